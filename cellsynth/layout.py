@@ -1,0 +1,435 @@
+# ==============================================================================
+# layout.py                         device placement and cell assembly
+# ==============================================================================
+
+import math
+from dataclasses import dataclass, field
+
+import klayout.db as db
+
+from cellsynth import pitches
+from cellsynth.route import M1, POLY, PinRequest, Router, RouteError, Shape, ShapeStore, Spacing, Terminal
+
+DBU = 0.001
+GRID = 5
+
+
+class LayoutError(Exception):
+    pass
+
+
+def nm(value):
+    return int(round(value / DBU))
+
+
+def snap_up(value, grid=GRID):
+    return int(math.ceil(value / grid)) * grid
+
+
+def clip(box, frame):
+    left, bottom = max(box[0], frame[0]), max(box[1], frame[1])
+    right, top = min(box[2], frame[2]), min(box[3], frame[3])
+    return (left, bottom, right, top) if left < right and bottom < top else None
+
+
+def to_box(shape, dx=0, dy=0):
+    """A klayout DBox or DPolygon as an integer box, moved by dx, dy."""
+    box = shape.bbox() if hasattr(shape, "bbox") else shape
+    return (nm(box.left) + dx, nm(box.bottom) + dy, nm(box.right) + dx, nm(box.top) + dy)
+
+
+@dataclass
+class Cellview:
+    name: str
+    width: int
+    height: int
+    sites: int
+    shapes: list = field(default_factory=list)
+    pins: dict = field(default_factory=dict)
+    labels: list = field(default_factory=list)
+    metal2_reasons: list = field(default_factory=list)
+    route_attempts: int = 0
+
+
+# --- row geometry from the template -------------------------------------------
+
+@dataclass
+class Row:
+    height: int
+    site: int
+    site_name: str
+    layers: dict
+    vss_rail: tuple
+    vdd_rail: tuple
+    ptap_activ: tuple
+    ntap_activ: tuple
+    ptap_psd: tuple
+    pmos_psd: tuple
+    psd_overhang: int
+    nwell: tuple
+    nwell_overhang: int
+    tap_contact: int
+    tap_pitch: int
+    tap_offset: int
+    pin_pitch: int
+    pin_offset: int
+
+
+def row_from_template(template):
+    rails, taps, wells, psd = template["rails"], template["taps"], template["nwell"], template["psd"]
+    names = {"activ": "Activ", "gatpoly": "GatPoly", "cont": "Cont", "metal1": "Metal1", "metal1_pin": "Metal1.pin",
+             "metal1_text": "Metal1.text", "psd": "pSD", "nwell": "NWell", "boundary": "Boundary"}
+    layers = {names[role]: (entry["layer"], entry["datatype"]) for role, entry in template["layers"].items()
+              if role in names}
+    if psd["pmos"]["extension_left"] != psd["pmos"]["extension_right"]:
+        raise LayoutError("template pSD overhang differs between the cell sides")
+    if wells["extension_left"] != wells["extension_right"]:
+        raise LayoutError("template NWell overhang differs between the cell sides")
+    return Row(
+        height=nm(template["cell"]["height"]),
+        site=nm(template["cell"]["site"]["width"]),
+        site_name=template["cell"]["site"]["name"],
+        layers=layers,
+        vss_rail=(nm(rails["VSS"]["bottom"]), nm(rails["VSS"]["top"])),
+        vdd_rail=(nm(rails["VDD"]["bottom"]), nm(rails["VDD"]["top"])),
+        ptap_activ=(nm(taps["ptap"]["activ_bottom"]), nm(taps["ptap"]["activ_top"])),
+        ntap_activ=(nm(taps["ntap"]["activ_bottom"]), nm(taps["ntap"]["activ_top"])),
+        ptap_psd=(nm(psd["ptap"]["bottom"]), nm(psd["ptap"]["top"])),
+        pmos_psd=(nm(psd["pmos"]["bottom"]), nm(psd["pmos"]["top"])),
+        psd_overhang=nm(psd["pmos"]["extension_left"]),
+        nwell=(nm(wells["bottom"]), nm(wells["top"])),
+        nwell_overhang=nm(wells["extension_left"]),
+        tap_contact=nm(taps["ptap"]["cont_size"]),
+        tap_pitch=nm(taps["ptap"]["cont_pitch_x"]),
+        tap_offset=nm(taps["ptap"]["cont_offset_x"]),
+        pin_pitch=nm(template["pin_grid"]["pitch"]),
+        pin_offset=nm(template["pin_grid"]["offset"]),
+    )
+
+
+# --- column placement ---------------------------------------------------------
+
+def junction_pitch(kind, left_width, right_width, rules):
+    if kind == "contact":
+        value = pitches.contacted_pitch(rules) if left_width == right_width else pitches.width_step_pitch(rules)
+    elif kind == "shared":
+        value = pitches.uncontacted_pitch(rules) if left_width == right_width else pitches.width_step_pitch(rules)
+    elif kind == "break":
+        value = pitches.break_pitch(rules)
+    elif kind == "end":
+        value = pitches.contacted_pitch(rules)
+    elif kind == "empty":
+        value = pitches.uncontacted_pitch(rules)
+    else:
+        raise LayoutError(f"unknown junction kind {kind}")
+    return snap_up(nm(value))
+
+
+def edge_margin(kind, rules):
+    """Boundary to the first or last gate centre on one side."""
+    if kind in ("end", "break"):
+        value = rules["Act.b"] / 2 + rules["Cnt.c"] + rules["Cnt.a"] / 2 + pitches.gate_to_contact(rules)
+    else:
+        value = rules["Gat.b"] / 2 + pitches.poly_contact_pad(rules) / 2
+    return snap_up(nm(value))
+
+
+def device_width(device):
+    return None if device is None else device.w
+
+
+def column_positions(order, rules):
+    columns = order.columns
+    sides = (("nmos", order.nmos), ("pmos", order.pmos))
+    gates = []
+    for index in range(len(columns)):
+        if index == 0:
+            margin = max(edge_margin(junctions[0].kind, rules) for _, junctions in sides)
+            gates.append(margin)
+            continue
+        step = 0
+        for side, junctions in sides:
+            left = getattr(columns[index - 1], side)
+            right = getattr(columns[index], side)
+            step = max(step, junction_pitch(junctions[index].kind, device_width(left), device_width(right), rules))
+        gates.append(gates[-1] + step)
+    last = len(columns)
+    right_margin = max(edge_margin(junctions[last].kind, rules) for _, junctions in sides)
+    return gates, gates[-1] + right_margin
+
+
+# --- cell assembly ------------------------------------------------------------
+
+class Assembler:
+    def __init__(self, cell, order, geometries, rules, template):
+        self.cell, self.order, self.geometries = cell, order, geometries
+        self.rules, self.row = rules, row_from_template(template)
+        self.shapes = []
+        self.store = ShapeStore()
+        self.terminals = {}
+        self.device_frames = {}
+
+    def add(self, layer, box, net=None, kind="", gate=None, route=None):
+        self.shapes.append((layer, box, net))
+        if route:
+            self.store.add(Shape(route, box, net, kind, gate))
+
+    # --- rows and taps --------------------------------------------------------
+
+    def draw_row(self, width):
+        row = self.row
+        self.add("Metal1", (0, row.vss_rail[0], width, row.vss_rail[1]), "VSS", route="M1")
+        self.add("Metal1", (0, row.vdd_rail[0], width, row.vdd_rail[1]), "VDD", route="M1")
+        self.add("Activ", (0, row.ptap_activ[0], width, row.ptap_activ[1]), route="ACTIV")
+        self.add("Activ", (0, row.ntap_activ[0], width, row.ntap_activ[1]), route="ACTIV")
+        overhang = row.psd_overhang
+        self.add("pSD", (-overhang, row.ptap_psd[0], width + overhang, row.ptap_psd[1]))
+        self.pmos_psd_box = (-overhang, row.pmos_psd[0], width + overhang, row.pmos_psd[1])
+        self.nwell_box = (-row.nwell_overhang, row.nwell[0], width + row.nwell_overhang, row.nwell[1])
+        self.add("pSD", self.pmos_psd_box)
+        self.add("NWell", self.nwell_box)
+        half = row.tap_contact // 2
+        for centre_y in ((row.ptap_activ[0] + row.ptap_activ[1]) // 2, (row.ntap_activ[0] + row.ntap_activ[1]) // 2):
+            x = row.tap_offset
+            while x + half <= width:
+                self.add("Cont", (x - half, centre_y - half, x + half, centre_y + half), route="CONT")
+                x += row.tap_pitch
+        self.add("Boundary", (0, 0, width, row.height))
+
+    # --- devices --------------------------------------------------------------
+
+    def diffusion_limits(self):
+        rules, row = self.rules, self.row
+        endcap = nm(rules["M1.c1"])
+        enclosure = nm(rules["Cnt.c"])
+        bottom = max(row.ptap_activ[1] + nm(rules["Act.b"]),
+                     row.ptap_psd[1] + nm(rules["pSD.d"]),
+                     row.vss_rail[1] + nm(rules["M1.b"]) + endcap - enclosure)
+        top = min(row.ntap_activ[0] - nm(rules["Act.b"]),
+                  row.vdd_rail[0] - nm(rules["M1.b"]) - endcap + enclosure)
+        return snap_up(bottom), top // GRID * GRID
+
+    def place_devices(self, gates):
+        bottom, top = self.diffusion_limits()
+        order, columns = self.order, self.order.columns
+        self.straps = []
+        for side, junctions in (("nmos", order.nmos), ("pmos", order.pmos)):
+            for index, column in enumerate(columns):
+                device = getattr(column, side)
+                if device is None:
+                    continue
+                geometry = self.geometries[(device.kind, device.w, device.l)]
+                width = nm(device.w)
+                centre_y = bottom + width // 2 if side == "nmos" else top - width // 2
+                self.place_device(side, index, device, geometry, gates[index], centre_y, junctions, gates)
+            self.place_junction_contacts(side, junctions, gates, bottom, top)
+
+    def junction_x(self, index, gates):
+        return (gates[index - 1] + gates[index]) // 2
+
+    def place_device(self, side, index, device, geometry, gate_x, centre_y, junctions, gates):
+        activ = to_box(geometry.activ, gate_x, centre_y)
+        left, right = activ[0], activ[2]
+        if junctions[index].kind in ("contact", "shared"):
+            left = self.junction_x(index, gates)
+        if junctions[index + 1].kind in ("contact", "shared"):
+            right = self.junction_x(index + 1, gates)
+        gate_box = to_box(geometry.gate, gate_x, centre_y)
+        span = (gate_box[0], gate_box[2], device.gate)
+        self.add("Activ", (left, activ[1], right, activ[3]), gate=span, route="ACTIV")
+        for shape in geometry.shapes.get("GatPoly", []):
+            self.add("GatPoly", to_box(shape, gate_x, centre_y), device.gate, route="POLY")
+        # Magic's implant and well reach past the cell edge, so they are clipped to the row's stripes
+        for layer, stripe in (("pSD", self.pmos_psd_box), ("NWell", self.nwell_box)):
+            for shape in geometry.shapes.get(layer, []):
+                clipped = clip(to_box(shape, gate_x, centre_y), stripe)
+                if clipped:
+                    self.add(layer, clipped)
+        self.device_frames[(side, index)] = (geometry, gate_x, centre_y)
+
+    def column_metal(self, geometry, column_side, dx, dy):
+        contacts = [to_box(box, dx, dy) for box in geometry.contacts[column_side]]
+        span = (min(box[0] for box in contacts), max(box[2] for box in contacts))
+        metal = [to_box(shape, dx, dy) for shape in geometry.shapes.get("Metal1", [])]
+        metal = [box for box in metal if box[0] <= span[1] and box[2] >= span[0]]
+        return contacts, metal
+
+    def place_junction_contacts(self, side, junctions, gates, bottom, top):
+        frames = self.device_frames
+        columns = self.order.columns
+        for index, junction in enumerate(junctions):
+            if junction.kind in ("shared", "empty"):
+                continue
+            candidates = []
+            if index > 0 and (side, index - 1) in frames:
+                candidates.append((frames[(side, index - 1)], "right", getattr(columns[index - 1], side)))
+            if index < len(columns) and (side, index) in frames:
+                candidates.append((frames[(side, index)], "left", getattr(columns[index], side)))
+            if junction.kind == "contact":
+                candidates.sort(key=lambda item: (item[2].w, item[1] != "right"))
+                kept = candidates[:1]
+                centre = self.junction_x(index, gates)
+            else:
+                kept = candidates
+                centre = None
+            for (geometry, gate_x, centre_y), column_side, device in kept:
+                contacts, metal = self.column_metal(geometry, column_side, gate_x, centre_y)
+                shift = 0
+                if centre is not None:
+                    shift = centre - (contacts[0][0] + contacts[0][2]) // 2
+                net = junction.right_net if column_side == "left" else junction.left_net
+                for box in contacts:
+                    moved = (box[0] + shift, box[1], box[2] + shift, box[3])
+                    self.add("Cont", moved, net, "diff", route="CONT")
+                strap = self.strap_box(metal, shift)
+                self.add("Metal1", strap, net, "strap", route="M1")
+                self.straps.append((side, net, strap))
+
+    def strap_box(self, metal, shift):
+        left = min(box[0] for box in metal) + shift
+        right = max(box[2] for box in metal) + shift
+        return (left, min(box[1] for box in metal), right, max(box[3] for box in metal))
+
+    # --- gate columns and supplies --------------------------------------------
+
+    def join_columns(self, gates):
+        frames = self.device_frames
+        for index, column in enumerate(self.order.columns):
+            if column.nmos is None or column.pmos is None:
+                continue
+            lower = [to_box(shape, *frames[("nmos", index)][1:]) for shape in frames[("nmos", index)][0].shapes["GatPoly"]]
+            upper = [to_box(shape, *frames[("pmos", index)][1:]) for shape in frames[("pmos", index)][0].shapes["GatPoly"]]
+            top_of_lower = max(box[3] for box in lower)
+            bottom_of_upper = min(box[1] for box in upper)
+            half = nm(column.nmos.l) // 2
+            self.add("GatPoly", (gates[index] - half, top_of_lower, gates[index] + half, bottom_of_upper),
+                     column.gate, route="POLY")
+
+    def tie_supplies(self):
+        row = self.row
+        for side, net, strap in self.straps:
+            if side == "nmos" and net == "VSS":
+                self.add("Metal1", (strap[0], row.vss_rail[0], strap[2], strap[3]), "VSS", route="M1")
+            elif side == "pmos" and net == "VDD":
+                self.add("Metal1", (strap[0], strap[1], strap[2], row.vdd_rail[1]), "VDD", route="M1")
+
+    # --- routing --------------------------------------------------------------
+
+    def spacing(self, width):
+        rules = self.rules
+        edge = nm(rules["M1.b"]) // 2
+        return Spacing(metal_width=nm(rules["M1.a"]), metal_space=nm(rules["M1.b"]),
+                       metal_endcap=nm(rules["M1.c1"]), poly_width=nm(rules["Gat.a"]),
+                       poly_space=nm(rules["Gat.b"]), poly_to_activ=nm(rules["Gat.d"]),
+                       contact_size=nm(rules["Cnt.a"]), contact_space=nm(rules["Cnt.b"]),
+                       poly_enclosure=nm(rules["Cnt.d"]), contact_to_activ=nm(rules["Cnt.e"]),
+                       contact_to_gate=nm(rules["Cnt.f"]), left=edge, right=width - edge)
+
+    def routing_grid(self, gates, width):
+        rules, row = self.rules, self.row
+        xs = set(gates)
+        for side, net, strap in self.straps:
+            xs.add((strap[0] + strap[2]) // 2)
+        pin_xs = []
+        x = row.pin_offset
+        while x <= width:
+            if nm(rules["M1.b"]) // 2 + nm(rules["M1.a"]) // 2 <= x <= width - nm(rules["M1.b"]) // 2 - nm(rules["M1.a"]) // 2:
+                pin_xs.append(x)
+            x += row.pin_pitch
+        xs.update(pin_xs)
+        step = nm(pitches.track_pitch(rules)) // 4
+        low = row.vss_rail[1] + nm(rules["M1.b"]) + nm(rules["M1.a"]) // 2
+        high = row.vdd_rail[0] - nm(rules["M1.b"]) - nm(rules["M1.a"]) // 2
+        ys = list(range(low, high + 1, step))
+        ys += [(row.vss_rail[0] + row.vss_rail[1]) // 2, (row.vdd_rail[0] + row.vdd_rail[1]) // 2]
+        return sorted(xs), sorted(ys), pin_xs
+
+    def build_terminals(self, router, gates):
+        terminals = {}
+        for side, net, strap in self.straps:
+            if (side, net) in (("nmos", "VSS"), ("pmos", "VDD")):
+                continue
+            x = (strap[0] + strap[2]) // 2
+            nodes = {(M1, router.x_index[x], router.y_index[y]) for y in router.ys if strap[1] <= y <= strap[3]}
+            if not nodes:
+                raise LayoutError(f"strap of {net} at x={x} holds no routing node")
+            terminals.setdefault(net, []).append(Terminal(net, nodes, "strap"))
+        for index, column in enumerate(self.order.columns):
+            boxes = [box for layer, box, net in self.shapes
+                     if layer == "GatPoly" and net == column.gate and box[0] <= gates[index] <= box[2]]
+            low, high = min(box[1] for box in boxes), max(box[3] for box in boxes)
+            nodes = {(POLY, router.x_index[gates[index]], router.y_index[y]) for y in router.ys if low <= y <= high}
+            terminals.setdefault(column.gate, []).append(Terminal(column.gate, nodes, "gate"))
+        for net, rail in (("VSS", self.row.vss_rail), ("VDD", self.row.vdd_rail)):
+            if net in terminals:
+                centre = (rail[0] + rail[1]) // 2
+                nodes = {(M1, index, router.y_index[centre]) for index in range(len(router.xs))}
+                terminals[net].insert(0, Terminal(net, nodes, "rail"))
+        return terminals
+
+    def route(self, gates, width):
+        xs, ys, pin_xs = self.routing_grid(gates, width)
+        router = Router(xs, ys, self.spacing(width), self.store)
+        terminals = self.build_terminals(router, gates)
+        length = snap_up(nm(self.rules["M1.d"] / self.rules["M1.a"]))
+        pins = {net: PinRequest(net, pin_xs, length) for net in self.cell.function_ports}
+        nets = sorted(set(terminals) | set(pins), key=lambda net: (-len(terminals.get(net, [])), net))
+        routed, store, attempts = router.route(nets, terminals, pins)
+        for net, result in routed.items():
+            for shape in result.shapes:
+                layer = {"M1": "Metal1", "POLY": "GatPoly", "CONT": "Cont"}[shape.layer]
+                self.shapes.append((layer, shape.box, net))
+        return routed, attempts
+
+    def build(self):
+        gates, extent = column_positions(self.order, self.rules)
+        site = self.row.site
+        sites = -(-extent // site)
+        width = sites * site
+        offset = (width - extent) // 2 // GRID * GRID
+        gates = [gate + offset for gate in gates]
+        self.draw_row(width)
+        self.place_devices(gates)
+        self.join_columns(gates)
+        self.tie_supplies()
+        routed, attempts = self.route(gates, width)
+        view = Cellview(self.cell.name, width, self.row.height, sites, self.shapes, route_attempts=attempts)
+        for net, result in routed.items():
+            if result.pin is not None:
+                view.pins[net] = result.pin
+        view.pins["VSS"] = (0, self.row.vss_rail[0], width, self.row.vss_rail[1])
+        view.pins["VDD"] = (0, self.row.vdd_rail[0], width, self.row.vdd_rail[1])
+        return view
+
+
+def assemble(cell, order, geometries, rules, template):
+    return Assembler(cell, order, geometries, rules, template).build()
+
+
+# --- GDS output ---------------------------------------------------------------
+
+def write_gds(view, layers, path):
+    layout = db.Layout()
+    layout.dbu = DBU
+    top = layout.create_cell(view.name)
+    regions = {}
+    for layer, box, net in view.shapes:
+        regions.setdefault(layer, db.Region()).insert(db.Box(*box))
+    for layer, region in regions.items():
+        if layer not in layers:
+            raise LayoutError(f"layer {layer} is not in the template")
+        index = layout.layer(*layers[layer])
+        top.shapes(index).insert(region.merged())
+    pin_layer = layout.layer(*layers["Metal1.pin"])
+    text_layer = layout.layer(*layers["Metal1.text"])
+    for net, box in sorted(view.pins.items()):
+        top.shapes(pin_layer).insert(db.Box(*box))
+        centre = db.Trans(db.Vector((box[0] + box[2]) // 2, (box[1] + box[3]) // 2))
+        top.shapes(text_layer).insert(db.Text(net, centre))
+    metal = db.Region(top.begin_shapes_rec(layout.layer(*layers["Metal1"])))
+    least = None
+    for polygon in metal.merged().each():
+        if least is None or polygon.area() < least:
+            least = polygon.area()
+    layout.write(str(path))
+    return least

@@ -1,0 +1,86 @@
+# ==============================================================================
+# pitches.py                      derived pitches computed from the rule table
+# ==============================================================================
+
+import math
+
+# Manufacturing grid of the kit in um
+GRID = 0.005
+
+
+def snap_up(value, grid=GRID):
+    """Value rounded up to the next grid point."""
+    # Divide through a rounded quotient so that sums such as 0.13 + 0.22 + 0.16 do not step up a grid point.
+    return round(math.ceil(round(value / grid, 6)) * grid, 6)
+
+
+def exact(value):
+    return round(value, 6)
+
+
+# --- gate pitches -------------------------------------------------------------
+# Pitches place gates and contacts, so they are rounded up to the grid.
+
+def contacted_pitch(rules):
+    """Gate to gate with one diffusion contact between."""
+    return snap_up(rules["Gat.a"] + 2 * rules["Cnt.f"] + rules["Cnt.a"])
+
+
+def width_step_pitch(rules):
+    """Gate to gate across a shared junction where the device width changes."""
+    return snap_up(rules["Gat.a"] + rules["Cnt.f"] + rules["Cnt.a"] + rules["Cnt.c"] + rules["Gat.d"])
+
+
+def uncontacted_pitch(rules):
+    """Gate to gate without a diffusion contact, limited by a neighbour's poly contact."""
+    poly_space_limited   = rules["Gat.a"] + rules["Gat.b"]
+    poly_contact_limited = rules["Gat.a"] / 2 + rules["Gat.b"] + rules["Cnt.a"] / 2 + rules["Cnt.d"]
+    return snap_up(max(poly_space_limited, poly_contact_limited))
+
+
+def break_pitch(rules):
+    """Gate to gate across a diffusion break with a contact on each side."""
+    return snap_up(rules["Gat.a"] + 2 * rules["Cnt.f"] + 2 * rules["Cnt.a"] + 2 * rules["Cnt.c"] + rules["Act.b"])
+
+
+def gate_to_contact(rules):
+    """Gate centre to diffusion contact centre, rounded up to the grid."""
+    return snap_up(rules["Gat.a"] / 2 + rules["Cnt.f"] + rules["Cnt.a"] / 2)
+
+
+# --- widths and tracks --------------------------------------------------------
+
+def straight_contact_width(rules):
+    """Narrowest Activ holding a straight contact, rounded up to the grid."""
+    return snap_up(rules["Cnt.a"] + 2 * rules["Cnt.c"])
+
+
+def track_pitch(rules):
+    """Metal1 track pitch at minimum width and space, rounded up to the grid."""
+    return snap_up(rules["M1.a"] + rules["M1.b"])
+
+
+def poly_contact_pad(rules):
+    """GatPoly pad around one contact, rounded up to the grid."""
+    return snap_up(rules["Cnt.a"] + 2 * rules["Cnt.d"])
+
+
+# --- device generator ---------------------------------------------------------
+
+def magic_overrides(rules):
+    """Ruleset values for Magic's device generator, in um."""
+    # Magic takes the two centre distances as they are, so they are rounded up like the pitches.
+    return {
+        "gate_to_diffcont": snap_up(rules["Cnt.f"] + rules["Cnt.a"] / 2),
+        "gate_to_polycont": snap_up(rules["Cnt.e"] + rules["Cnt.a"] / 2),
+        "contact_size":     exact(rules["Cnt.a"]),
+        "diff_surround":    exact(rules["Cnt.c"]),
+        "poly_surround":    exact(rules["Cnt.d"]),
+        "gate_extension":   exact(rules["Gat.c"]),
+        "diff_spacing":     exact(rules["Act.b"]),
+        "poly_spacing":     exact(rules["Gat.b"]),
+        "metal_surround":   exact(rules["M1.c1"]),
+        "diff_poly_space":  exact(rules["Gat.d"]),
+        "diff_gate_space":  exact(rules["Gat.d"]),
+        "metal_spacing":    exact(rules["M1.b"]),
+    }

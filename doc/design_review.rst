@@ -1,0 +1,168 @@
+.. ==============================================================================
+.. design_review.rst                findings of the plan's design review
+.. ==============================================================================
+
+Design review
+=============
+
+This table holds every fault that the review of the library's plan showed with
+a failing case, the change made to the plan, and the test or sign-off run that
+covers it. Rows DR-1 to DR-13 come from the first review and rows R2-1 and R2-2
+from a second review of the same plan.
+
+1. Severity
+-----------
+
+Each finding carries one of the severities in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 85
+
+   * - severity
+     - meaning
+   * - blocks
+     - the library or CI cannot succeed until it is fixed
+   * - wrong
+     - a result of the library or its proof would be false
+   * - rework
+     - the fix becomes costly if it waits
+
+2. Findings
+-----------
+
+The findings are given in the following table. A row whose test or run does
+not exist yet says so.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - DR-1
+     - The first th22_x1 needs Cnt.f for its contacted gate pitch, but the main
+       KLayout deck never reads Cnt.f, Gat.c, Act.c, NW.c, NW.d, pSD.c, pSD.d or
+       M1.c1. They exist only as numbers in the maximal deck, and the kit's JSON
+       cannot replace them because some of its values differ from that deck.
+     - blocks
+     - The rule reader parses both decks, keeps the file and line of every
+       value, compares rules found in both and stops on a disagreement or on a
+       needed rule that neither defines.
+     - rule reader unit tests (``tests/test_rules.py``), drc of the central
+       cells in the stage 1 sign-off run
+   * - DR-2
+     - With Cnt.f raised by 0.1 um the contacted pitch grows to 0.71 um, while
+       Magic keeps its built-in 0.19 um from gate to contact. Contacts at a
+       shared junction then sit 0.04 um apart and break Cnt.b.
+     - blocks
+     - Every device draw call passes the rule table's spacing values, which
+       replace Magic's own.
+     - device unit tests (``tests/test_devices.py``), raised-spacing run and
+       rule-spacing fault (both not built yet)
+   * - DR-3
+     - In th22_x1 a wide set device shares a junction with a narrow hold device.
+       Below 0.30 um Magic draws a dogbone whose contact lies further out, and
+       the deck reports Gat.d, CntB.f or CntB.a at every pitch tried while both
+       devices keep their contacts.
+     - blocks
+     - A shared junction keeps a single centred contact column, a change of
+       width gets its own pitch from the rule table (0.54 um), and hold devices
+       are at least 0.30 um wide.
+     - pitch unit tests (``tests/test_pitches.py``), drc of the central cells
+       in the stage 1 sign-off run
+   * - DR-4
+     - Views written straight into the committed folders make the committed and
+       the built file the same file, and the ``rebuilt`` check stops.
+     - blocks
+     - Views are built into ``build/`` and copied into ``lef/``, ``lib/`` and
+       ``verilog/`` by ``make views``.
+     - ``rebuilt`` entries of every stage run (not built yet, no committed view
+       exists)
+   * - DR-5
+     - Three stage runs under one configuration name share one report folder and
+       one set of pending keys, so an open stage 2 item becomes an error of the
+       stage 1 run and only the last report survives.
+     - blocks
+     - The configuration is named ``gates-$stage`` and pending rows are keyed
+       to their stage.
+     - stage 1 sign-off run (the stage 2 and stage 3 runs are not built yet)
+   * - DR-6
+     - A closed ring whose registers are all th22r_x1 stays NULL after reset and
+       never carries a DATA wavefront.
+     - wrong
+     - th22s_x1, which resets to DATA, joins stage 2.
+     - ring testbench that counts DATA wavefronts (not built yet)
+   * - DR-7
+     - With the th22 hold feedback cut, one sizing loses only the DATA level and
+       another only the NULL level, but a fault entry names a single row.
+     - rework
+     - Each cell has one figure, the worst hold error as a fraction of VDD, with
+       a maximum of 0.1, and the fault names that row.
+     - th22 feedback fault entry (not built yet)
+   * - DR-8
+     - Two characterisation processes on two cores, each starting ngspice's
+       default of two OpenMP threads, finished 3 of 7 points in 150 s, against
+       6 s with one thread each.
+     - blocks
+     - The project's ``.spiceinit`` sets ``num_threads=1``.
+     - thread unit test and ``make bench`` on two cores (not built yet)
+   * - DR-9
+     - Stages 1 to 3 need about 9,000 transients (86 arcs by 49 points by two
+       corners plus the side states), about 19 min on two cores against a
+       12 min budget line.
+     - blocks
+     - Transients end shortly after the last threshold, the line is set to
+       15 min from the measurement, and a 5 by 5 subset of the kit grid is the
+       stated fallback.
+     - ``make bench`` figure in the budget document (not built yet)
+   * - DR-10
+     - The 22 remaining gates of the 27-gate set add about 170 arcs, about
+       50 min of characterisation on two cores.
+     - blocks (later)
+     - The 60-minute budget covers stages 1 to 3, and stage 4 gets a budget
+       and plan of its own before its first cell.
+     - stage 4 plan (not written yet, due before its first cell)
+   * - DR-11
+     - Holding 74 partial input states for 1 ms at a 10 ns time step cost 21 s
+       per state at the slow corner, more than the whole sign-off budget.
+     - rework
+     - The bench uses a maximum step of 1 us with PWL breakpoints at the input
+       edges, at which a cut th22 still falls to about 0 V.
+     - hysteresis bench setting and its ``make bench`` figure (not built yet)
+   * - DR-12
+     - th22 has 30,976 NMOS and PMOS order pairs over its fewest-break covers
+       (0.2 s), 5.8 million with one extra break per side (32 s) and 180
+       million with two, and most threshold gates have more devices.
+     - rework
+     - Every order over the fewest-break covers is tried, covers with one extra
+       break up to a fixed count, and seeded tries above that count.
+     - search-time figure of each cell in the budget document (not built yet)
+   * - DR-13
+     - Yosys ``read_liberty`` without ``-lib`` stops on a statetable cell with
+       "Missing function on output Y".
+     - wrong
+     - The study scripts read Liberty with ``-lib`` and map the threshold gates
+       by techmap.
+     - study scripts and the testbenches of the mapped netlists (not built yet)
+   * - R2-1
+     - When RST of th22r_x1 is asserted while the hold-DATA network conducts,
+       reset wins only if the reset device outdrives the hold path, a ratio of
+       PMOS to NMOS current that is least certain near 400 mV.
+     - wrong
+     - A device driven by inverted RST is placed in series with the hold-DATA
+       path, so that network conducts only while the reset function is false.
+     - not built yet (th22r_x1 is not drawn)
+   * - R2-2
+     - Switching energy taken from a transient that stops at the output's last
+       threshold leaves out charge that the supply still delivers while input,
+       output and supply current settle, and no energy or leakage figure is
+       checked against anything else.
+     - wrong
+     - Energy is measured on transients that run until input, output and supply
+       current have settled, and energy and leakage each get one comparison
+       with a hand calculation or a second simulation.
+     - not built yet (the characteriser does not exist)

@@ -1,0 +1,7 @@
+# ==============================================================================
+# maximal_garbled.drc             maximal deck with a garbled value
+# ==============================================================================
+
+-> do
+    Cont_Act.ext_not(SVaricap).ext_separation(GP_Nsram, 0.11.um)
+end.().output("Cnt.f", "Min. Cont on Activ space to GatPoly = 0.1l")

@@ -1,0 +1,74 @@
+<!-- ==========================================================================
+     README.md                     blueprint-gates cell library
+     ========================================================================== -->
+
+# blueprint-gates
+
+blueprint-gates is a standard-cell library of static NCL threshold gates and complex gates for rows of the IHP SG13G2
+kit, with the Python synthesiser that draws every cell. Each cell is 3.78 um high and a whole number of 0.48 um CoreSite
+sites wide, with VDD and VSS rails and pins on Metal1, so it abuts sg13g2_stdcell in the same rows. Every cell carries
+its own substrate and well taps under its rails. The synthesiser reads a hand-written transistor netlist per cell and a
+rule table parsed from the kit's DRC decks, orders the devices along Euler paths, draws them with Magic's device
+generators and places and wires them with klayout.db.
+
+## 1. Cells
+
+The cells are built in stages, and a stage starts only when every cell of the stage before it passes sign-off. The
+stages are given in the following table. Whatever is not built yet stands in `signoff/pending`.
+
+| stage | cells | state |
+|---|---|---|
+| 1, central | th22_x1, th23_x1, th34w2_x1, aoi222_x1 | th22_x1 in progress, the others not drawn |
+| 2, sequential | th22r_x1, th22s_x1, th33_x1, th24comp_x1 | not drawn |
+| 3, library | oai222_x1, nand5_x1, nor5_x1, th22_x2 | not drawn |
+| 4, second ring | the other gates of the 27-gate set, x2 drives | not planned |
+
+## 2. Building and checking
+
+Two commands are run from the repository root on a fresh machine:
+
+    make          # builds the library into build/
+    make check    # unit tests, then signoff run signoff/gates.toml -D stage=central
+
+Sign-off needs the command `signoff` on the machine. Only a last line of `SIGNOFF PASS` means that the library is signed
+off. `SIGNOFF OPEN` means that every failure is an open item of `signoff/pending`, so the check passes while the
+library is not signed off. CI runs `.ci/run`, which creates `build/venv`, installs `requirements.txt` into it, runs
+both commands and prints the open items and the verdict last.
+
+## 3. Machine
+
+The machine must provide the tools in the following table on its PATH, and the kit under `$PDK_ROOT/ihp-sg13g2`. The
+Python packages come from `requirements.txt`.
+
+| tool | version on the build machine | used for |
+|---|---|---|
+| Python | 3.11 | synthesiser, characteriser and tests |
+| GNU Make | 4.4 | build targets |
+| signoff | 1.6c | sign-off |
+| Magic | 8.3.629 | device generators, and extraction and LVS inside sign-off |
+| KLayout | 0.30.8 | the kit's DRC decks inside sign-off |
+| Netgen | 1.5.321 | LVS inside sign-off |
+| ngspice | 45 | characterisation and benches |
+| OpenROAD, with its flow scripts at `$FLOW_HOME` | 26Q2 | routed blocks, once they exist |
+| Yosys, OpenSTA, Icarus Verilog | 0.69, 3.1.0, 13.0 | synthesis study and testbenches, once they exist |
+
+## 4. Repository
+
+The folders are given in the following table.
+
+| folder | contents |
+|---|---|
+| `cells/` | hand-written transistor netlists, which are also the LVS schematics |
+| `cellsynth/` | rule reader, row template, ordering, devices, placement, routing and LEF writer |
+| `cellchar/` | characteriser and Liberty, Verilog and datasheet writers |
+| `tech/` | generated rule table and row template |
+| `lef/`, `lib/`, `verilog/` | committed views, compared with a fresh build at sign-off |
+| `benches/` | ngspice benches |
+| `circuits/`, `studies/` | NCL circuits, testbenches and the synthesis study |
+| `block/` | routed block configuration |
+| `signoff/` | sign-off configuration, stage files and the pending list |
+| `tests/` | unit tests, with own inputs in `cases/`, outside files in `fixtures/` and planted faults in `faults/` |
+| `doc/` | design review, budget and datasheets |
+| `.ci/` | CI script |
+
+Generated layouts, extracted netlists, waveforms and routed results stay in `build/` and are never committed.
