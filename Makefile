@@ -6,6 +6,7 @@ PYTHON   ?= $(if $(wildcard build/venv/bin/python),build/venv/bin/python,python3
 KIT      ?= $(PDK_ROOT)/ihp-sg13g2
 STAGE    ?= central
 CELLS    ?= th22_x1
+OUT      ?= build
 
 RULES    := tech/sg13g2_rules.json
 TEMPLATE := tech/row_template.json
@@ -25,7 +26,7 @@ template:
 # --- cells --------------------------------------------------------------------
 
 cells:
-	$(PYTHON) -m cellsynth build --rules $(RULES) --template $(TEMPLATE) --out build $(CELLS)
+	$(PYTHON) -m cellsynth build --rules $(RULES) --template $(TEMPLATE) --out $(OUT) $(CELLS)
 
 # --- checks -------------------------------------------------------------------
 
@@ -36,7 +37,6 @@ signoff:
 	signoff run signoff/gates.toml -D stage=$(STAGE)
 
 check: test signoff
-	cat signoff/pending
 
 clean:
-	rm -rf build/gds build/lef build/devices build/signoff
+	rm -rf $(OUT)/gds $(OUT)/lef $(OUT)/devices $(OUT)/reports

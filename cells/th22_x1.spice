@@ -4,12 +4,12 @@
 .subckt th22_x1 A B Y VDD VSS
 
 * set
-XMN1 z  A sn  VSS sg13_lv_nmos w=0.74u l=0.13u
-XMN2 sn B VSS VSS sg13_lv_nmos w=0.74u l=0.13u
+XMN1 z  A sn  VSS sg13_lv_nmos w=0.52u l=0.13u
+XMN2 sn B VSS VSS sg13_lv_nmos w=0.52u l=0.13u
 
 * reset
-XMP1 z  A sp  VDD sg13_lv_pmos w=1.12u l=0.13u
-XMP2 sp B VDD VDD sg13_lv_pmos w=1.12u l=0.13u
+XMP1 z  A sp  VDD sg13_lv_pmos w=0.78u l=0.13u
+XMP2 sp B VDD VDD sg13_lv_pmos w=0.78u l=0.13u
 
 * hold DATA
 XMN3 z  Y hn  VSS sg13_lv_nmos w=0.30u l=0.13u

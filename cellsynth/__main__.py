@@ -11,24 +11,44 @@ from pathlib import Path
 from cellsynth import devices, layout, lef, netlist, order, pitches, rules, template
 
 
+ORDERS_TRIED = 12
+
+
+def place_and_route(cell, candidates, geometries, rule_table, row):
+    """The first candidate order that routes, and the failures before it."""
+    failures = []
+    for rank, arrangement in enumerate(candidates):
+        try:
+            return rank, arrangement, layout.assemble(cell, arrangement, geometries, rule_table, row), failures
+        except layout.RouteError as error:
+            failures.append(f"order {rank}: {error}")
+    raise layout.RouteError(f"{cell.name}: none of {len(candidates)} orders routes; "
+                            + " | ".join(failures[-3:]))
+
+
 def build_cell(name, rule_table, row, out, cells_folder):
     started = time.monotonic()
     cell = netlist.read(cells_folder / f"{name}.spice")
-    arrangement = order.order_cell(cell)
+    candidates = order.ranked_orders(cell, ORDERS_TRIED)
     ordered = time.monotonic()
 
     specs = sorted({devices.DeviceSpec(device.kind, device.w, device.l) for device in cell.devices},
                    key=lambda spec: (spec.kind, spec.w, spec.l))
     drawn = devices.draw_devices(specs, pitches.magic_overrides(rule_table), out / "devices" / name)
     geometries = {(spec.kind, spec.w, spec.l): geometry for spec, geometry in drawn.items()}
-    view = layout.assemble(cell, arrangement, geometries, rule_table, row)
+    rank, arrangement, view, failures = place_and_route(cell, candidates, geometries, rule_table, row)
 
     layers = layout.row_from_template(row).layers
     gds_path = out / "gds" / f"{name}.gds"
     gds_path.parent.mkdir(parents=True, exist_ok=True)
-    least = layout.write_gds(view, layers, gds_path)
-    if least is not None and least * layout.DBU ** 2 < rule_table["M1.d"] - 1e-9:
-        raise layout.LayoutError(f"{name}: a Metal1 piece of {least * layout.DBU ** 2:.4f} um2 is under M1.d")
+    spaces = {"Metal1": layout.nm(rule_table["M1.b"]), "GatPoly": layout.nm(rule_table["Gat.b"]),
+              "Metal2": layout.nm(rule_table["M2.b"])}
+    areas = {"Metal1": int(round(rule_table["M1.d"] / layout.DBU ** 2)),
+             "Metal2": int(round(rule_table["M2.d"] / layout.DBU ** 2))}
+    least = layout.write_gds(view, layers, gds_path, spaces, areas)
+    for layer, rule in (("Metal1", "M1.d"), ("Metal2", "M2.d")):
+        if least.get(layer) is not None and least[layer] < rule_table[rule] - 1e-9:
+            raise layout.LayoutError(f"{name}: a {layer} piece of {least[layer]:.4f} um2 is under {rule}")
     lef.write_lef(gds_path, cell, layers, row["cell"]["site"]["name"], out / "lef" / f"{name}.lef")
 
     finished = time.monotonic()
@@ -37,6 +57,9 @@ def build_cell(name, rule_table, row, out, cells_folder):
         "sites": view.sites,
         "width_um": view.width * layout.DBU,
         "columns": len(arrangement.columns),
+        "order": [column.gate for column in arrangement.columns],
+        "order_rank": rank,
+        "orders_failed": failures,
         "devices": len(cell.devices),
         "order_seconds": round(ordered - started, 2),
         "synthesis_seconds": round(finished - started, 2),

@@ -12,6 +12,7 @@ from cellsynth.route import M1, POLY, PinRequest, Router, RouteError, Shape, Sha
 
 DBU = 0.001
 GRID = 5
+ROUTE_LAYERS = {"M1": "Metal1", "POLY": "GatPoly", "CONT": "Cont", "M2": "Metal2", "VIA1": "Via1"}
 
 
 class LayoutError(Exception):
@@ -78,7 +79,8 @@ class Row:
 def row_from_template(template):
     rails, taps, wells, psd = template["rails"], template["taps"], template["nwell"], template["psd"]
     names = {"activ": "Activ", "gatpoly": "GatPoly", "cont": "Cont", "metal1": "Metal1", "metal1_pin": "Metal1.pin",
-             "metal1_text": "Metal1.text", "psd": "pSD", "nwell": "NWell", "boundary": "Boundary"}
+             "metal1_text": "Metal1.text", "via1": "Via1", "metal2": "Metal2", "psd": "pSD", "nwell": "NWell",
+             "boundary": "Boundary"}
     layers = {names[role]: (entry["layer"], entry["datatype"]) for role, entry in template["layers"].items()
               if role in names}
     if psd["pmos"]["extension_left"] != psd["pmos"]["extension_right"]:
@@ -110,10 +112,11 @@ def row_from_template(template):
 # --- column placement ---------------------------------------------------------
 
 def junction_pitch(kind, left_width, right_width, rules):
+    step = 0 if left_width == right_width else pitches.width_step_pitch(rules)
     if kind == "contact":
-        value = pitches.contacted_pitch(rules) if left_width == right_width else pitches.width_step_pitch(rules)
+        value = max(pitches.contacted_pitch(rules), step)
     elif kind == "shared":
-        value = pitches.uncontacted_pitch(rules) if left_width == right_width else pitches.width_step_pitch(rules)
+        value = max(pitches.uncontacted_pitch(rules), step)
     elif kind == "break":
         value = pitches.break_pitch(rules)
     elif kind == "end":
@@ -202,10 +205,14 @@ class Assembler:
         rules, row = self.rules, self.row
         endcap = nm(rules["M1.c1"])
         enclosure = nm(rules["Cnt.c"])
+        poly_end = nm(rules["Gat.d"]) + nm(rules["Gat.c"])
         bottom = max(row.ptap_activ[1] + nm(rules["Act.b"]),
-                     row.ptap_psd[1] + nm(rules["pSD.d"]),
+                     row.ptap_activ[1] + poly_end,
+                     row.ptap_psd[1] + nm(rules["pSD.j"]),
                      row.vss_rail[1] + nm(rules["M1.b"]) + endcap - enclosure)
         top = min(row.ntap_activ[0] - nm(rules["Act.b"]),
+                  row.ntap_activ[0] - poly_end,
+                  row.pmos_psd[1] - nm(rules["pSD.i"]),
                   row.vdd_rail[0] - nm(rules["M1.b"]) - endcap + enclosure)
         return snap_up(bottom), top // GRID * GRID
 
@@ -229,12 +236,21 @@ class Assembler:
 
     def place_device(self, side, index, device, geometry, gate_x, centre_y, junctions, gates):
         activ = to_box(geometry.activ, gate_x, centre_y)
+        gate_box = to_box(geometry.gate, gate_x, centre_y)
         left, right = activ[0], activ[2]
+        # a wider diffusion ends Act.c past its gate, short of the junction centre
+        reach = nm(self.rules["Act.c"])
+        columns = self.order.columns
         if junctions[index].kind in ("contact", "shared"):
             left = self.junction_x(index, gates)
+            neighbour = getattr(columns[index - 1], side)
+            if neighbour is not None and neighbour.w < device.w:
+                left = min(left, gate_box[0] - reach)
         if junctions[index + 1].kind in ("contact", "shared"):
             right = self.junction_x(index + 1, gates)
-        gate_box = to_box(geometry.gate, gate_x, centre_y)
+            neighbour = getattr(columns[index + 1], side)
+            if neighbour is not None and neighbour.w < device.w:
+                right = max(right, gate_box[2] + reach)
         span = (gate_box[0], gate_box[2], device.gate)
         self.add("Activ", (left, activ[1], right, activ[3]), gate=span, route="ACTIV")
         for shape in geometry.shapes.get("GatPoly", []):
@@ -323,7 +339,11 @@ class Assembler:
                        poly_space=nm(rules["Gat.b"]), poly_to_activ=nm(rules["Gat.d"]),
                        contact_size=nm(rules["Cnt.a"]), contact_space=nm(rules["Cnt.b"]),
                        poly_enclosure=nm(rules["Cnt.d"]), contact_to_activ=nm(rules["Cnt.e"]),
-                       contact_to_gate=nm(rules["Cnt.f"]), left=edge, right=width - edge)
+                       contact_to_gate=nm(rules["Cnt.f"]), left=edge, right=width - edge,
+                       metal2_width=nm(rules["M2.a"]), metal2_space=nm(rules["M2.b"]),
+                       metal2_enclosure=nm(rules["M2.c"]), metal2_endcap=nm(rules["M2.c1"]),
+                       via1_size=nm(rules["V1.a"]), via1_space=nm(rules["V1.b"]),
+                       via1_enclosure=nm(rules["V1.c"]), via1_endcap=nm(rules["V1.c1"]))
 
     def routing_grid(self, gates, width):
         rules, row = self.rules, self.row
@@ -337,12 +357,29 @@ class Assembler:
                 pin_xs.append(x)
             x += row.pin_pitch
         xs.update(pin_xs)
-        step = nm(pitches.track_pitch(rules)) // 4
+        step = nm(pitches.track_pitch(rules)) // 2
+        # a fine set of lines across the cell lets a wire pass beside a via or a strap
+        edge = nm(rules["M1.b"]) // 2 + nm(rules["M1.a"]) // 2
+        xs.update(range(edge, width - edge + 1, step))
         low = row.vss_rail[1] + nm(rules["M1.b"]) + nm(rules["M1.a"]) // 2
         high = row.vdd_rail[0] - nm(rules["M1.b"]) - nm(rules["M1.a"]) // 2
         ys = list(range(low, high + 1, step))
         ys += [(row.vss_rail[0] + row.vss_rail[1]) // 2, (row.vdd_rail[0] + row.vdd_rail[1]) // 2]
-        return sorted(xs), sorted(ys), pin_xs
+        ys += self.via_windows()
+        return sorted(xs), sorted(set(ys)), pin_xs
+
+    def via_windows(self):
+        """Lowest, middle and highest gate contact centre of every column between its diffusions."""
+        rules = self.rules
+        bottom, top = self.diffusion_limits()
+        reach = nm(rules["Gat.d"]) + nm(rules["Cnt.a"]) // 2 + nm(rules["Cnt.d"])
+        lines = []
+        for column in self.order.columns:
+            low = bottom + (nm(column.nmos.w) if column.nmos else 0) + reach
+            high = top - (nm(column.pmos.w) if column.pmos else 0) - reach
+            if low <= high:
+                lines += [snap_up(low), (low + high) // 2 // GRID * GRID, high // GRID * GRID]
+        return lines
 
     def build_terminals(self, router, gates):
         terminals = {}
@@ -360,6 +397,9 @@ class Assembler:
             low, high = min(box[1] for box in boxes), max(box[3] for box in boxes)
             nodes = {(POLY, router.x_index[gates[index]], router.y_index[y]) for y in router.ys if low <= y <= high}
             terminals.setdefault(column.gate, []).append(Terminal(column.gate, nodes, "gate"))
+        # a net starts from its gate column, so straps on both sides reach the poly on their own
+        for net, group in terminals.items():
+            group.sort(key=lambda terminal: terminal.name != "gate")
         for net, rail in (("VSS", self.row.vss_rail), ("VDD", self.row.vdd_rail)):
             if net in terminals:
                 centre = (rail[0] + rail[1]) // 2
@@ -377,7 +417,7 @@ class Assembler:
         routed, store, attempts = router.route(nets, terminals, pins)
         for net, result in routed.items():
             for shape in result.shapes:
-                layer = {"M1": "Metal1", "POLY": "GatPoly", "CONT": "Cont"}[shape.layer]
+                layer = ROUTE_LAYERS[shape.layer]
                 self.shapes.append((layer, shape.box, net))
         return routed, attempts
 
@@ -397,6 +437,8 @@ class Assembler:
         for net, result in routed.items():
             if result.pin is not None:
                 view.pins[net] = result.pin
+            if any(shape.layer == "M2" for shape in result.shapes):
+                view.metal2_reasons.append(f"net {net} crosses another net on Metal2")
         view.pins["VSS"] = (0, self.row.vss_rail[0], width, self.row.vss_rail[1])
         view.pins["VDD"] = (0, self.row.vdd_rail[0], width, self.row.vdd_rail[1])
         return view
@@ -408,13 +450,78 @@ def assemble(cell, order, geometries, rules, template):
 
 # --- GDS output ---------------------------------------------------------------
 
-def write_gds(view, layers, path):
+def close_notches(shapes, spaces):
+    """Each layer as a region, with gaps narrower than its space rule filled inside one net.
+
+    The router lets the wires of one net come closer than the space rule, so
+    notches between them are filled here; shapes of different nets are never
+    joined.
+    """
+    groups = {}
+    for layer, box, net in shapes:
+        groups.setdefault((layer, net), db.Region()).insert(db.Box(*box))
+    regions = {}
+    for (layer, net), region in groups.items():
+        region.merge()
+        space = spaces.get(layer)
+        if space and net is not None:
+            half = (space + 1) // 2
+            region = region.sized(half).sized(-half)
+        regions.setdefault(layer, db.Region()).insert(region)
+    return regions
+
+
+def grow_small_pieces(shapes, layer, least, space, frame):
+    """Widen each piece of one net on layer that is under the least area, along x, clear of other nets.
+
+    A stacked contact and Via1 leaves a Metal1 pad on its own; it is widened
+    in place, or to one side, within frame (left, right) and space from every
+    other net.  Pieces that cannot grow are left for the area check.
+    """
+    nets = {}
+    for shape_layer, box, net in shapes:
+        if shape_layer == layer:
+            nets.setdefault(net, db.Region()).insert(db.Box(*box))
+    added = []
+    for net, region in nets.items():
+        others = db.Region()
+        for other, other_region in nets.items():
+            if other != net:
+                others.insert(other_region)
+        for polygon in region.merged().each():
+            if polygon.area() >= least:
+                continue
+            for grown in growth_candidates(polygon.bbox(), least):
+                if grown.left < frame[0] or grown.right > frame[1]:
+                    continue
+                if (others & db.Region(grown.enlarged(space - 1, space - 1))).is_empty():
+                    added.append((layer, (grown.left, grown.bottom, grown.right, grown.top), net))
+                    break
+    return shapes + added
+
+
+def growth_candidates(box, least):
+    """Boxes of at least the least area that hold box: wider along x first, then taller along y."""
+    width = -(-(-(-least // box.height())) // GRID) * GRID
+    extra = width - box.width()
+    for left in (extra // 2 // GRID * GRID, 0, extra):
+        yield db.Box(box.left - left, box.bottom, box.left - left + width, box.top)
+    height = -(-(-(-least // box.width())) // GRID) * GRID
+    extra = height - box.height()
+    for below in (extra // 2 // GRID * GRID, 0, extra):
+        yield db.Box(box.left, box.bottom - below, box.right, box.bottom - below + height)
+
+
+def write_gds(view, layers, path, spaces=None, areas=None):
     layout = db.Layout()
     layout.dbu = DBU
     top = layout.create_cell(view.name)
-    regions = {}
-    for layer, box, net in view.shapes:
-        regions.setdefault(layer, db.Region()).insert(db.Box(*box))
+    shapes = list(view.shapes)
+    frame = (0, view.width)
+    for layer, least in (areas or {}).items():
+        space = (spaces or {}).get(layer, 0)
+        shapes = grow_small_pieces(shapes, layer, least, space, (frame[0] + space // 2, frame[1] - space // 2))
+    regions = close_notches(shapes, spaces or {})
     for layer, region in regions.items():
         if layer not in layers:
             raise LayoutError(f"layer {layer} is not in the template")
@@ -426,10 +533,11 @@ def write_gds(view, layers, path):
         top.shapes(pin_layer).insert(db.Box(*box))
         centre = db.Trans(db.Vector((box[0] + box[2]) // 2, (box[1] + box[3]) // 2))
         top.shapes(text_layer).insert(db.Text(net, centre))
-    metal = db.Region(top.begin_shapes_rec(layout.layer(*layers["Metal1"])))
-    least = None
-    for polygon in metal.merged().each():
-        if least is None or polygon.area() < least:
-            least = polygon.area()
     layout.write(str(path))
-    return least
+    return {layer: least_area(regions[layer]) for layer in ("Metal1", "Metal2") if layer in regions}
+
+
+def least_area(region):
+    """Area in um2 of the smallest merged piece of a region, or None when it is empty."""
+    areas = [polygon.area() for polygon in region.merged().each()]
+    return min(areas) * DBU ** 2 if areas else None

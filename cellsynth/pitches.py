@@ -27,8 +27,13 @@ def contacted_pitch(rules):
 
 
 def width_step_pitch(rules):
-    """Gate to gate across a shared junction where the device width changes."""
-    return snap_up(rules["Gat.a"] + rules["Cnt.f"] + rules["Cnt.a"] + rules["Cnt.c"] + rules["Gat.d"])
+    """Least gate to gate where the device width changes.
+
+    The wider diffusion ends Act.c past its own gate, and the narrower gate's
+    poly end keeps Gat.d from that wider diffusion.  A contacted junction takes
+    the greater of this and the contacted pitch.
+    """
+    return snap_up(rules["Gat.a"] + rules["Gat.d"] + rules["Act.c"])
 
 
 def uncontacted_pitch(rules):

@@ -1,12 +1,32 @@
 # ==============================================================================
-# route.py                          grid router on poly and Metal1
+# route.py                          negotiated grid router on poly and Metal1
 # ==============================================================================
+#
+# Every net is routed on a grid of x and y lines, on Metal1 and on poly, with a
+# contact where a path changes layer.  Fixed shapes (diffusion, gates, straps,
+# rails) block a move outright.  Shapes of other routed nets only add a cost,
+# which grows on each pass for the moves that still clash (negotiated
+# congestion, as in PathFinder), so a net that walls another one in is moved
+# on a later pass.  The pass count is fixed.
 
 import heapq
 from dataclasses import dataclass, field
 
-M1, POLY = 0, 1
-LAYER_NAMES = {M1: "Metal1", POLY: "GatPoly"}
+M1, POLY, M2 = 0, 1, 2
+LAYER_NAMES = {M1: "Metal1", POLY: "GatPoly", M2: "Metal2"}
+PLANE = {M1: "M1", POLY: "POLY", M2: "M2"}
+
+# negotiation costs, in database units of wire length
+VIA_COST = 400
+VIA1_COST = 8000
+M2_FACTOR = 20
+BEND_COST = 300
+POLY_FACTOR = 4
+HARD = float("inf")
+CLASH_COST = 2000
+HISTORY_COST = 1000
+PRESENT_GROWTH = 1.3
+PASSES = 40
 
 
 class RouteError(Exception):
@@ -22,6 +42,7 @@ class Shape:
     net: str = None
     kind: str = ""
     gate: tuple = None
+    routed: bool = False
 
 
 def box_distance_squared(first, second):
@@ -88,6 +109,18 @@ class Spacing:
     contact_to_gate: int
     left: int
     right: int
+    metal2_width: int = None
+    metal2_space: int = None
+    metal2_enclosure: int = None
+    metal2_endcap: int = None
+    via1_size: int = None
+    via1_space: int = None
+    via1_enclosure: int = None
+    via1_endcap: int = None
+
+    @property
+    def metal2(self):
+        return self.metal2_width is not None
 
 
 # --- the grid -----------------------------------------------------------------
@@ -111,6 +144,8 @@ class RoutedNet:
     net: str
     shapes: list = field(default_factory=list)
     pin: tuple = None
+    moves: list = field(default_factory=list)
+    pin_node: tuple = None
 
 
 class Router:
@@ -119,13 +154,15 @@ class Router:
         self.ys = sorted(set(ys))
         self.rules = spacing
         self.fixed = store
+        self.fixed_cache = {}
+        self.trace = None
         self.x_index = {x: index for index, x in enumerate(self.xs)}
         self.y_index = {y: index for index, y in enumerate(self.ys)}
 
     # --- geometry of moves and vias -------------------------------------------
 
     def segment_box(self, layer, first, second):
-        half = self.rules.metal_width // 2 if layer == M1 else self.rules.poly_width // 2
+        half = {M1: self.rules.metal_width, POLY: self.rules.poly_width, M2: self.rules.metal2_width}[layer] // 2
         (x1, y1), (x2, y2) = first, second
         return (min(x1, x2) - half, min(y1, y2) - half, max(x1, x2) + half, max(y1, y2) + half)
 
@@ -133,60 +170,108 @@ class Router:
         rules, (x, y) = self.rules, point
         half = rules.contact_size // 2
         pad = half + rules.poly_enclosure
-        metal = (x - rules.metal_width // 2, y - half - rules.metal_endcap,
-                 x + rules.metal_width // 2, y + half + rules.metal_endcap)
+        # the Metal1 pad lies along x, so a wire can pass one track above or below it
+        metal = (x - half - rules.metal_endcap, y - rules.metal_width // 2,
+                 x + half + rules.metal_endcap, y + rules.metal_width // 2)
         return [Shape("CONT", (x - half, y - half, x + half, y + half), net, "via"),
                 Shape("POLY", (x - pad, y - pad, x + pad, y + pad), net, "pad"),
                 Shape("M1", metal, net, "pad")]
 
+    def via1_shapes(self, net, point):
+        """Via1 with Metal1 and Metal2 pads along x."""
+        rules, (x, y) = self.rules, point
+        half = rules.via1_size // 2
+        lower = (x - half - rules.via1_endcap, y - half - rules.via1_enclosure,
+                 x + half + rules.via1_endcap, y + half + rules.via1_enclosure)
+        upper_half = max(half + rules.metal2_enclosure, rules.metal2_width // 2)
+        upper = (x - half - rules.metal2_endcap, y - upper_half, x + half + rules.metal2_endcap, y + upper_half)
+        return [Shape("VIA1", (x - half, y - half, x + half, y + half), net, "via"),
+                Shape("M1", lower, net, "pad"),
+                Shape("M2", upper, net, "pad")]
+
     # --- spacing checks -------------------------------------------------------
 
-    def _clear(self, store, shape):
+    def clashes(self, store, shape):
+        """None when a fixed shape blocks shape, else the set of routed nets in store it comes too near."""
+        key = (shape.layer, shape.box, shape.net)
+        if key not in self.fixed_cache:
+            self.fixed_cache[key] = self._check(self.fixed, shape) is not None
+        if not self.fixed_cache[key]:
+            return None
+        return self._check(store, shape)
+
+    def _check(self, store, shape):
         rules = self.rules
-        box, net = shape.box, shape.net
+        box = shape.box
+        nets = set()
+
+        def near(other, space):
+            return overlaps(box, other.box) or box_distance_squared(box, other.box) < space * space
+
+        def against(other, space):
+            if not near(other, space):
+                return True
+            if other.routed:
+                nets.add(other.net)
+                return True
+            return False
+
         if shape.layer == "M1":
             if box[0] < rules.left or box[2] > rules.right:
-                return self._rail_exception(shape)
-            return self._apart(store, shape, "M1", rules.metal_space)
+                return None
+            if not self._apart(store, shape, "M1", rules.metal_space, against):
+                return None
+            return nets
+        if shape.layer == "M2":
+            if box[0] < rules.left or box[2] > rules.right:
+                return None
+            if not self._apart(store, shape, "M2", rules.metal2_space, against):
+                return None
+            return nets
+        if shape.layer == "VIA1":
+            for other in store.near("VIA1", box, rules.via1_space):
+                if other.box == box and other.net == shape.net:
+                    continue
+                if other.net == shape.net and near(other, rules.via1_space):
+                    return None
+                if not against(other, rules.via1_space):
+                    return None
+            return nets
         if shape.layer == "POLY":
             if box[0] < rules.left or box[2] > rules.right:
-                return False
-            if not self._apart(store, shape, "POLY", rules.poly_space):
-                return False
+                return None
+            if not self._apart(store, shape, "POLY", rules.poly_space, against):
+                return None
             for other in store.near("ACTIV", box, rules.poly_to_activ):
-                if other.gate and other.gate[2] == net and inside(box, other.gate):
+                if other.gate and other.gate[2] == shape.net and inside(box, other.gate):
                     continue
-                if overlaps(box, other.box) or box_distance_squared(box, other.box) < rules.poly_to_activ ** 2:
-                    return False
+                if near(other, rules.poly_to_activ):
+                    return None
             for other in store.near("CONT", box, rules.contact_to_gate):
-                if other.kind == "diff" and box_distance_squared(box, other.box) < rules.contact_to_gate ** 2:
-                    return False
-                if other.kind == "diff" and overlaps(box, other.box):
-                    return False
-            return True
+                if other.kind == "diff" and near(other, rules.contact_to_gate):
+                    return None
+            return nets
         if shape.layer == "CONT":
             for other in store.near("CONT", box, rules.contact_space):
-                if other.box == box and other.net == net:
+                if other.box == box and other.net == shape.net:
                     continue
-                if overlaps(box, other.box) or box_distance_squared(box, other.box) < rules.contact_space ** 2:
-                    return False
+                if other.net == shape.net and near(other, rules.contact_space):
+                    return None
+                if not against(other, rules.contact_space):
+                    return None
             for other in store.near("ACTIV", box, rules.contact_to_activ):
-                if overlaps(box, other.box) or box_distance_squared(box, other.box) < rules.contact_to_activ ** 2:
-                    return False
-            return True
+                if near(other, rules.contact_to_activ):
+                    return None
+            return nets
         raise RouteError(f"no spacing rule for layer {shape.layer}")
 
-    def _rail_exception(self, shape):
-        return False
-
-    def _apart(self, store, shape, layer, space):
-        box, net = shape.box, shape.net
+    def _apart(self, store, shape, layer, space, against):
         # Shapes of one net may come closer than the space rule, because the moves of a path overlap one
         # another, so a notch inside one net is left to the kit's DRC.
-        for other in store.near(layer, box, space):
-            if other.net == net:
+        for other in store.near(layer, shape.box, space):
+            if other.net == shape.net:
                 continue
-            if overlaps(box, other.box) or box_distance_squared(box, other.box) < space * space:
+            if not against(other, space):
                 return False
         return True
 
@@ -198,65 +283,110 @@ class Router:
             jx, jy = ix + dx, iy + dy
             if 0 <= jx < len(self.xs) and 0 <= jy < len(self.ys):
                 yield (layer, jx, jy)
-        yield (1 - layer, ix, iy)
+        if layer == M1:
+            yield (POLY, ix, iy)
+            if self.rules.metal2:
+                yield (M2, ix, iy)
+        else:
+            yield (M1, ix, iy)
 
     def point(self, node):
         return (self.xs[node[1]], self.ys[node[2]])
 
     def move_shapes(self, net, node, other):
         if node[0] != other[0]:
-            return self.via_shapes(net, self.point(node))
-        layer = "M1" if node[0] == M1 else "POLY"
-        return [Shape(layer, self.segment_box(node[0], self.point(node), self.point(other)), net, "wire")]
+            vias = self.via1_shapes if M2 in (node[0], other[0]) else self.via_shapes
+            return [Shape(shape.layer, shape.box, net, shape.kind, routed=True)
+                    for shape in vias(net, self.point(node))]
+        return [Shape(PLANE[node[0]], self.segment_box(node[0], self.point(node), self.point(other)), net, "wire",
+                      routed=True)]
 
     def move_cost(self, node, other):
         if node[0] != other[0]:
-            return 400
+            return VIA1_COST if M2 in (node[0], other[0]) else VIA_COST
         (x1, y1), (x2, y2) = self.point(node), self.point(other)
         length = abs(x1 - x2) + abs(y1 - y2)
-        return length * (1 if node[0] == M1 else 4)
+        return length * {M1: 1, POLY: POLY_FACTOR, M2: M2_FACTOR}[node[0]]
 
-    def connect(self, store, net, sources, targets):
-        """Cheapest path from any source node to any target node, or None."""
+    def move_clashes(self, store, net, node, other):
+        nets = set()
+        for shape in self.move_shapes(net, node, other):
+            found = self.clashes(store, shape)
+            if found is None:
+                return None
+            nets |= found
+        return nets
+
+    def connect(self, store, net, sources, targets, penalty):
+        """Cheapest path from a source node to a target node, or None.
+
+        targets maps a node to the extra cost of ending there; penalty(key, nets)
+        prices a move that comes too near the routed nets in nets.
+        """
         cache = {}
 
-        def allowed(node, other):
+        def price(node, other):
             key = (node, other) if node <= other else (other, node)
             if key not in cache:
-                cache[key] = all(self._clear(store, shape) for shape in self.move_shapes(net, node, other))
+                nets = self.move_clashes(store, net, node, other)
+                cache[key] = None if nets is None else self.move_cost(node, other) + penalty(key, nets)
             return cache[key]
 
-        distance = {node: 0 for node in sources}
+        # a search state is a node and the direction it was entered by, so that a bend can be priced
+        # 1 along x, 2 along y, 3 through a via; two vias in a row would leave a bare pad
+        def heading(node, other):
+            if node[0] != other[0]:
+                return 3
+            return 1 if node[2] == other[2] else 2
+
+        distance = {(node, 0): 0 for node in sources}
         previous = {}
-        queue = [(0, node) for node in sorted(sources)]
+        queue = [(0, 0, node, 0) for node in sorted(sources)]
         heapq.heapify(queue)
         while queue:
-            cost, node = heapq.heappop(queue)
-            if cost > distance.get(node, float("inf")):
+            cost, final, node, entered = heapq.heappop(queue)
+            if final:
+                path = [node]
+                state = (node, entered)
+                while state in previous:
+                    state = previous[state]
+                    path.append(state[0])
+                return path[::-1]
+            if cost > distance.get((node, entered), float("inf")):
                 continue
             if node in targets:
-                path = [node]
-                while path[-1] in previous:
-                    path.append(previous[path[-1]])
-                return path[::-1]
+                heapq.heappush(queue, (cost + targets[node], 1, node, entered))
             for other in self.neighbours(node):
-                if not allowed(node, other):
+                step = price(node, other)
+                if step is None:
                     continue
-                total = cost + self.move_cost(node, other)
-                if total < distance.get(other, float("inf")):
-                    distance[other] = total
-                    previous[other] = node
-                    heapq.heappush(queue, (total, other))
+                direction = heading(node, other)
+                if direction == 3 and entered == 3:
+                    continue
+                if entered in (1, 2) and direction in (1, 2) and direction != entered:
+                    step += BEND_COST
+                total = cost + step
+                if total < distance.get((other, direction), float("inf")):
+                    distance[(other, direction)] = total
+                    previous[(other, direction)] = (node, entered)
+                    heapq.heappush(queue, (total, 0, other, direction))
         return None
 
     # --- pins -----------------------------------------------------------------
 
     def pin_bar(self, net, x, y, length):
-        half = self.rules.metal_width // 2
-        return Shape("M1", (x - half, y - half, x + half, y + length + half), net, "pin")
+        """A vertical Metal1 bar from the node at y up to the first grid line at least length above it.
 
-    def pin_targets(self, store, request):
-        targets = {}
+        The bar ends on a grid line so that a wire meeting its end is flush with it.
+        """
+        half = self.rules.metal_width // 2
+        ends = [other for other in self.ys if other >= y + length]
+        top = ends[0] if ends else y + length
+        return Shape("M1", (x - half, y - half, x + half, top + half), net, "pin", routed=True)
+
+    def pin_targets(self, store, request, penalty):
+        """Pin bar positions on the pin grid, each with the cost of its clashes."""
+        targets, bars = {}, {}
         for x in request.xs:
             if x not in self.x_index:
                 continue
@@ -264,33 +394,43 @@ class Router:
                 bar = self.pin_bar(request.net, x, y, request.length)
                 if bar.box[3] > self.ys[-1] + self.rules.metal_width:
                     continue
-                if self._clear(store, bar):
-                    targets[(M1, self.x_index[x], self.y_index[y])] = bar
-        return targets
+                nets = self.clashes(store, bar)
+                if nets is None:
+                    continue
+                node = (M1, self.x_index[x], self.y_index[y])
+                targets[node] = penalty(("pin", node), nets)
+                bars[node] = bar
+        return targets, bars
 
     # --- nets -----------------------------------------------------------------
 
-    def route_net(self, store, net, terminals, pin):
-        """Route one net into store; returns its RoutedNet or raises RouteError."""
+    def route_net(self, store, net, terminals, pin, penalty=None):
+        """Route one net into store; returns its RoutedNet and the keys of its clashing moves."""
+        penalty = penalty or (lambda key, nets: HARD if nets else 0)
         routed = RoutedNet(net)
+        clashing = []
         groups = [set(group.nodes) for group in terminals]
-        if not groups and pin is None:
-            return routed
-        if groups:
-            tree = set(groups.pop(0))
-        else:
+        if not groups:
+            if pin is None:
+                return routed, clashing
             raise RouteError(f"net {net} has a pin but no terminal")
+        tree = set(groups.pop(0))
 
         def commit(path):
             for node, other in zip(path, path[1:]):
+                key = (node, other) if node <= other else (other, node)
+                nets = self.move_clashes(store, net, node, other)
+                if nets:
+                    clashing.append((key, net, tuple(sorted(nets))))
+                routed.moves.append((node, other))
                 for shape in self.move_shapes(net, node, other):
                     store.add(shape)
                     routed.shapes.append(shape)
             tree.update(path)
 
         while groups:
-            targets = set().union(*groups)
-            path = self.connect(store, net, tree, targets)
+            targets = dict.fromkeys(set().union(*groups), 0)
+            path = self.connect(store, net, tree, targets, penalty)
             if path is None:
                 raise RouteError(f"net {net}: no path to a terminal")
             commit(path)
@@ -302,38 +442,105 @@ class Router:
                     break
 
         if pin is not None:
-            bars = self.pin_targets(store, pin)
-            if not bars:
+            targets, bars = self.pin_targets(store, pin, penalty)
+            if not targets:
                 raise RouteError(f"net {net}: no room for its pin")
-            path = self.connect(store, net, tree, set(bars))
+            path = self.connect(store, net, tree, targets, penalty)
             if path is None:
                 raise RouteError(f"net {net}: no path to a pin position")
             commit(path)
             bar = bars[path[-1]]
+            nets = self.clashes(store, bar)
+            if nets:
+                clashing.append((("pin", path[-1]), net, tuple(sorted(nets))))
             store.add(bar)
             routed.shapes.append(bar)
             routed.pin = bar.box
-        return routed
+            routed.pin_node = path[-1]
+        return routed, clashing
 
-    def route(self, nets, terminals, pins, attempts=40):
-        """Route every net, moving a failed net to the front; fixed count of attempts."""
-        order = list(nets)
-        failures = []
-        for attempt in range(attempts):
-            store = self.fixed.copy()
-            result, failed = {}, None
-            for net in order:
-                try:
-                    result[net] = self.route_net(store, net, terminals.get(net, []), pins.get(net))
-                except RouteError as error:
-                    failed = (net, str(error))
-                    break
-            if failed is None:
-                return result, store, attempt + 1
-            failures.append(failed)
-            order.remove(failed[0])
-            order.insert(0, failed[0])
-        reasons = "; ".join(f"{net}: {why}" for net, why in failures[-3:])
-        error = RouteError(f"routing failed after {attempts} attempts ({reasons})")
+    def others(self, result, net):
+        """The routed shapes of every net but net."""
+        store = ShapeStore()
+        for other, routed in result.items():
+            if other != net:
+                for shape in routed.shapes:
+                    store.add(shape)
+        return store
+
+    def own_vias(self, routed):
+        """Via moves of one net whose cuts come nearer one another than the cut space."""
+        cuts = []
+        for node, other in routed.moves:
+            if node[0] != other[0]:
+                key = (node, other) if node <= other else (other, node)
+                for shape in self.move_shapes(routed.net, node, other):
+                    if shape.layer in ("CONT", "VIA1"):
+                        cuts.append((key, shape))
+        space = {"CONT": self.rules.contact_space, "VIA1": self.rules.via1_space}
+        found = []
+        for index, (key, shape) in enumerate(cuts):
+            for other_key, other in cuts[index + 1:]:
+                if other.layer != shape.layer or other.box == shape.box:
+                    continue
+                if box_distance_squared(shape.box, other.box) < space[shape.layer] ** 2:
+                    found.append((key, routed.net, (routed.net,)))
+                    found.append((other_key, routed.net, (routed.net,)))
+        return found
+
+    def clashes_of(self, result, net):
+        """Moves and pin of one routed net that come too near another routed net or its own cuts."""
+        store = self.others(result, net)
+        routed = result[net]
+        found = self.own_vias(routed)
+        for node, other in routed.moves:
+            nets = self.move_clashes(store, net, node, other)
+            if nets is None or nets:
+                key = (node, other) if node <= other else (other, node)
+                found.append((key, net, tuple(sorted(nets or ()))))
+        if routed.pin is not None:
+            bar = Shape("M1", routed.pin, net, "pin", routed=True)
+            nets = self.clashes(store, bar)
+            if nets is None or nets:
+                found.append((("pin", routed.pin_node), net, tuple(sorted(nets or ()))))
+        return found
+
+    def route(self, nets, terminals, pins, passes=PASSES):
+        """Route every net with negotiated congestion; a fixed count of passes.
+
+        Each pass rips up one net at a time and routes it again among the
+        present routes of all others; a pass that leaves no clash ends it.
+        """
+        history = {}
+        present = 1.0
+        result = {}
+        clashing = []
+        for number in range(passes):
+            def penalty(key, nets, present=present):
+                if not nets:
+                    return history.get(key, 0)
+                return CLASH_COST * present * len(nets) + history.get(key, 0)
+
+            # the net order turns by one on each pass, so no net always routes first
+            turn = number % len(nets) if nets else 0
+            for net in nets[turn:] + nets[:turn]:
+                store = self.others(result, net)
+                result[net], _ = self.route_net(store, net, terminals.get(net, []), pins.get(net), penalty)
+            clashing = [found for net in nets for found in self.clashes_of(result, net)]
+            if self.trace is not None:
+                self.trace.append(sorted({(net, other) for _, net, others in clashing for other in others}))
+            if not clashing:
+                store = self.fixed.copy()
+                for routed in result.values():
+                    for shape in routed.shapes:
+                        store.add(shape)
+                return result, store, number + 1
+            for key, _, _ in clashing:
+                history[key] = history.get(key, 0) + HISTORY_COST
+            present *= PRESENT_GROWTH
+        pairs = sorted({(net, other) for _, net, others in clashing for other in others})
+        error = RouteError(f"routing failed after {passes} passes: {len(clashing)} moves still clash, "
+                           + ", ".join(f"{net} with {other}" for net, other in pairs))
         error.partial = result
+        error.clashing = clashing
         raise error

@@ -14,14 +14,14 @@ GENERATOR = "cellsynth.rules (python3 -m cellsynth.rules)"
 NOTE      = "Generated from the kit's KLayout DRC decks. Do not edit, run the generator again."
 
 NEEDED = (
-    "Act.a", "Act.b",
+    "Act.a", "Act.b", "Act.c",
     "Cnt.a", "Cnt.b", "Cnt.c", "Cnt.d", "Cnt.e", "Cnt.f",
     "Gat.a", "Gat.b", "Gat.c", "Gat.d",
     "M1.a", "M1.b", "M1.c", "M1.c1", "M1.d",
     "NW.c", "NW.d", "NW.e",
-    "pSD.c", "pSD.d",
-    "M2.a", "M2.b",
-    "V1.a", "V1.b", "V1.c1",
+    "pSD.c", "pSD.d", "pSD.i", "pSD.j",
+    "M2.a", "M2.b", "M2.c", "M2.c1", "M2.d",
+    "V1.a", "V1.b", "V1.c", "V1.c1",
 )
 
 MAIN_DECK    = "libs.tech/klayout/tech/drc/ihp-sg13g2.drc"

@@ -31,6 +31,8 @@ LAYER_NAMES = {
     "metal1":      "Metal1.drawing",
     "metal1_pin":  "Metal1.pin",
     "metal1_text": "Metal1.text",
+    "via1":        "Via1.drawing",
+    "metal2":      "Metal2.drawing",
     "psd":         "pSD.drawing",
     "nwell":       "NWell.drawing",
     "boundary":    "prBoundary.boundary",

@@ -28,7 +28,7 @@ def raised(table, **changes):
 
 @pytest.mark.parametrize("function, expected", [
     (pitches.contacted_pitch,        0.51),
-    (pitches.width_step_pitch,       0.54),
+    (pitches.width_step_pitch,       0.43),
     (pitches.uncontacted_pitch,      0.395),
     (pitches.break_pitch,            1.02),
     (pitches.gate_to_contact,        0.255),
@@ -58,7 +58,7 @@ def test_raised_cnt_f_table_copy(table, tmp_path):
     path.write_text(json.dumps(data), encoding="utf-8")
     higher = rules.load_table(path)
     assert pitches.contacted_pitch(higher) == pytest.approx(pitches.contacted_pitch(table) + 0.2)
-    assert pitches.width_step_pitch(higher) == pytest.approx(0.64)
+    assert pitches.width_step_pitch(higher) == pytest.approx(pitches.width_step_pitch(table))
     assert pitches.break_pitch(higher) == pytest.approx(1.22)
     assert pitches.gate_to_contact(higher) == pytest.approx(0.355)
     assert pitches.magic_overrides(higher)["gate_to_diffcont"] == pytest.approx(0.29)
@@ -77,3 +77,9 @@ def test_half_values_round_up_to_the_grid(table):
     assert pitches.uncontacted_pitch(raised(table, Gat_a=0.005)) == 0.4
     assert pitches.snap_up(0.13 + 0.22 + 0.16) == 0.51
     assert pitches.snap_up(0.5101) == 0.515
+
+
+def test_width_step_moves_with_act_c(table):
+    # Act.c 0.23 plus Gat.a 0.13 and Gat.d 0.07; raising Act.c by 0.1 raises the pitch by 0.1
+    assert pitches.width_step_pitch(raised(table, Act_c=0.1)) == pytest.approx(0.53)
+    assert pitches.width_step_pitch(raised(table, Gat_d=0.05)) == pytest.approx(0.48)
