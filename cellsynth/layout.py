@@ -465,7 +465,7 @@ def close_notches(shapes, spaces):
         region.merge()
         space = spaces.get(layer)
         if space and net is not None:
-            half = (space + 1) // 2
+            half = (space - 1) // 2
             region = region.sized(half).sized(-half)
         regions.setdefault(layer, db.Region()).insert(region)
     return regions

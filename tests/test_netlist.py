@@ -20,7 +20,7 @@ def test_th22_reads():
     first = cell.devices[0]
     assert (first.name, first.kind, first.drain, first.gate, first.source, first.bulk) == \
         ("XMN1", "nmos", "z", "A", "sn", "VSS")
-    assert (first.w, first.l, first.line) == (0.74, 0.13, 7)
+    assert (first.w, first.l, first.line) == (0.52, 0.13, 7)
     assert cell.function_ports == ["A", "B", "Y"]
     assert cell.inputs == ["A", "B"]
     assert cell.outputs == ["Y"]

@@ -62,7 +62,8 @@ def test_th22_fewest_columns():
     check_order(cell, order)
     stats = order.stats
     assert (stats.columns, stats.breaks, stats.mode) == (6, 0, "exhaustive")
-    assert stats.cost == measure(order) == (6, 4, 1)
+    # two width steps: hold (0.30) to set (0.52 and 0.78) and set to output (0.74 and 1.12)
+    assert stats.cost == measure(order) == (6, 4, 2)
     assert stats.fewest_pairs == 144 and stats.extra_pairs == 0
     assert all(column.nmos and column.pmos for column in order.columns)
     assert [junction.kind for junction in order.nmos] == \

@@ -136,7 +136,8 @@ def test_kit_layers_and_rails():
     measured = template.load_template(COMMITTED)
     numbers = {role: (info["layer"], info["datatype"]) for role, info in measured["layers"].items()}
     assert numbers == {"activ": (1, 0), "gatpoly": (5, 0), "cont": (6, 0), "metal1": (8, 0),
-                       "metal1_pin": (8, 2), "metal1_text": (8, 25), "psd": (14, 0),
+                       "metal1_pin": (8, 2), "metal1_text": (8, 25), "via1": (19, 0), "metal2": (10, 0),
+                       "psd": (14, 0),
                        "nwell": (31, 0), "boundary": (189, 4)}
     assert measured["kit_tap_cells"]["well_tie_cells"] == []
 

@@ -15,6 +15,8 @@ LAYERS = {
     "metal1":      ("Metal1.drawing",      8,   0),
     "metal1_pin":  ("Metal1.pin",          8,   2),
     "metal1_text": ("Metal1.text",         8,   25),
+    "via1":        ("Via1.drawing",        19,  0),
+    "metal2":      ("Metal2.drawing",      10,  0),
     "psd":         ("pSD.drawing",         14,  0),
     "nwell":       ("NWell.drawing",       31,  0),
     "boundary":    ("prBoundary.boundary", 189, 4),

@@ -1,0 +1,116 @@
+# ==============================================================================
+# test_layout.py                    pitches, row limits and clean-up of the layout
+# ==============================================================================
+
+from pathlib import Path
+
+import klayout.db as db
+import pytest
+
+from cellsynth import layout, rules, template
+
+ROOT = Path(__file__).resolve().parent.parent
+
+
+@pytest.fixture(scope="module")
+def table():
+    return rules.load_table(ROOT / "tech" / "sg13g2_rules.json")
+
+
+@pytest.fixture(scope="module")
+def row():
+    return template.load_template(ROOT / "tech" / "row_template.json")
+
+
+# --- junction pitches ---------------------------------------------------------
+
+def test_contacted_width_step_takes_the_contacted_pitch(table):
+    # Gat.a + Gat.d + Act.c = 0.43 is under Gat.a + 2 Cnt.f + Cnt.a = 0.51
+    assert layout.junction_pitch("contact", 0.30, 0.52, table) == 510
+    assert layout.junction_pitch("contact", 0.52, 0.30, table) == 510
+
+
+def test_shared_width_step_takes_act_c(table):
+    # uncontacted 0.395 for equal widths, 0.43 where the width changes
+    assert layout.junction_pitch("shared", 0.52, 0.52, table) == 395
+    assert layout.junction_pitch("shared", 0.52, 0.74, table) == 430
+    assert layout.junction_pitch("shared", 0.74, 0.52, table) == 430
+
+
+def test_unknown_junction_kind_fails(table):
+    with pytest.raises(layout.LayoutError):
+        layout.junction_pitch("bridge", 0.3, 0.3, table)
+
+
+# --- diffusion limits ---------------------------------------------------------
+
+class Bare:
+    """Only what diffusion_limits reads."""
+
+    def __init__(self, table, row):
+        self.rules, self.row = table, layout.row_from_template(row)
+
+
+def test_diffusion_limits_hand_values(table, row):
+    # NMOS: ptap pSD top 0.18 + pSD.j 0.30 = 0.48; PMOS: pMOS pSD top 3.60 - pSD.i 0.30 = 3.30
+    bottom, top = layout.Assembler.diffusion_limits(Bare(table, row))
+    assert (bottom, top) == (480, 3300)
+
+
+def test_diffusion_limits_follow_a_raised_rule(table, row):
+    raised = dict(table)
+    raised["pSD.j"] = table["pSD.j"] + 0.05
+    raised["pSD.i"] = table["pSD.i"] + 0.05
+    bottom, top = layout.Assembler.diffusion_limits(Bare(raised, row))
+    assert (bottom, top) == (530, 3250)
+
+
+# --- notches and small pieces -------------------------------------------------
+
+def boxes_of(region):
+    return sorted((box.left, box.bottom, box.right, box.top) for box in (p.bbox() for p in region.each()))
+
+
+def test_notch_inside_one_net_is_filled():
+    shapes = [("Metal1", (0, 0, 160, 500), "a"), ("Metal1", (260, 0, 420, 500), "a")]
+    regions = layout.close_notches(shapes, {"Metal1": 180})
+    assert boxes_of(regions["Metal1"].merged()) == [(0, 0, 420, 500)]
+
+
+def test_gap_between_two_nets_is_kept():
+    shapes = [("Metal1", (0, 0, 160, 500), "a"), ("Metal1", (260, 0, 420, 500), "b")]
+    regions = layout.close_notches(shapes, {"Metal1": 180})
+    assert boxes_of(regions["Metal1"].merged()) == [(0, 0, 160, 500), (260, 0, 420, 500)]
+
+
+def test_gap_at_the_space_rule_is_kept():
+    shapes = [("Metal1", (0, 0, 160, 500), "a"), ("Metal1", (340, 0, 500, 500), "a")]
+    regions = layout.close_notches(shapes, {"Metal1": 180})
+    assert len(boxes_of(regions["Metal1"].merged())) == 2
+
+
+def test_small_pad_grows_to_the_least_area():
+    pad = ("Metal1", (1000, 1000, 1260, 1160), "a")
+    grown = layout.grow_small_pieces([pad], "Metal1", 90000, 180, (0, 5000))
+    region = db.Region()
+    for _, box, _ in grown:
+        region.insert(db.Box(*box))
+    assert region.merged().area() >= 90000
+
+
+def test_small_pad_hemmed_in_is_left_for_the_area_check():
+    pad = ("Metal1", (1000, 1000, 1260, 1160), "a")
+    walls = [("Metal1", (700, 0, 860, 3000), "b"), ("Metal1", (1400, 0, 1560, 3000), "b"),
+             ("Metal1", (0, 1300, 3000, 1460), "b"), ("Metal1", (0, 700, 3000, 860), "b")]
+    grown = layout.grow_small_pieces([pad] + walls, "Metal1", 90000, 180, (0, 5000))
+    assert grown == [pad] + walls
+
+
+def test_least_area_in_both_orders():
+    small, large = db.Box(0, 0, 100, 100), db.Box(1000, 0, 1400, 400)
+    for first, second in ((small, large), (large, small)):
+        region = db.Region()
+        region.insert(first)
+        region.insert(second)
+        assert layout.least_area(region) == pytest.approx(0.01)
+    assert layout.least_area(db.Region()) is None
