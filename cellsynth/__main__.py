@@ -12,16 +12,38 @@ from cellsynth import devices, layout, lef, netlist, order, pitches, rules, temp
 
 
 ORDERS_TRIED = 12
+ORDERS_WITH_FEW_METAL2 = 4
+
+
+def crossing_nets(arrangement):
+    """Signal nets with a contacted junction in both rows: the nets that must cross the row's middle."""
+    sides = []
+    for row in (arrangement.nmos, arrangement.pmos):
+        nets = set()
+        for junction in row:
+            if junction.kind in ("contact", "end", "break"):
+                nets |= {junction.left_net, junction.right_net}
+        sides.append(nets - {None, order.POWER, order.GROUND})
+    return sides[0] & sides[1]
 
 
 def place_and_route(cell, candidates, geometries, rule_table, row):
-    """The first candidate order that routes, and the failures before it."""
+    """The first candidate order that routes, and the failures before it.
+
+    Metal2 is offered first only to the nets that join both rows, on the best
+    few orders, and then to every net on every order.
+    """
     failures = []
-    for rank, arrangement in enumerate(candidates):
+    attempts = [(rank, arrangement, crossing_nets(arrangement))
+                for rank, arrangement in enumerate(candidates[:ORDERS_WITH_FEW_METAL2])]
+    attempts += [(rank, arrangement, True) for rank, arrangement in enumerate(candidates)]
+    for rank, arrangement, metal2 in attempts:
         try:
-            return rank, arrangement, layout.assemble(cell, arrangement, geometries, rule_table, row), failures
+            view = layout.assemble(cell, arrangement, geometries, rule_table, row, metal2=metal2)
+            return rank, arrangement, view, failures
         except layout.RouteError as error:
-            failures.append(f"order {rank}: {error}")
+            offered = "every net" if metal2 is True else " ".join(sorted(metal2)) or "no net"
+            failures.append(f"order {rank}, Metal2 for {offered}: {error}")
     raise layout.RouteError(f"{cell.name}: none of {len(candidates)} orders routes; "
                             + " | ".join(failures[-3:]))
 

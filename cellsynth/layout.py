@@ -171,6 +171,7 @@ class Assembler:
         self.store = ShapeStore()
         self.terminals = {}
         self.device_frames = {}
+        self.metal2 = True
 
     def add(self, layer, box, net=None, kind="", gate=None, route=None):
         self.shapes.append((layer, box, net))
@@ -410,6 +411,7 @@ class Assembler:
     def route(self, gates, width):
         xs, ys, pin_xs = self.routing_grid(gates, width)
         router = Router(xs, ys, self.spacing(width), self.store)
+        router.allow_metal2 = self.metal2
         terminals = self.build_terminals(router, gates)
         length = snap_up(nm(self.rules["M1.d"] / self.rules["M1.a"]))
         pins = {net: PinRequest(net, pin_xs, length) for net in self.cell.function_ports}
@@ -444,8 +446,10 @@ class Assembler:
         return view
 
 
-def assemble(cell, order, geometries, rules, template):
-    return Assembler(cell, order, geometries, rules, template).build()
+def assemble(cell, order, geometries, rules, template, metal2=True):
+    assembler = Assembler(cell, order, geometries, rules, template)
+    assembler.metal2 = metal2
+    return assembler.build()
 
 
 # --- GDS output ---------------------------------------------------------------

@@ -156,6 +156,8 @@ class Router:
         self.fixed = store
         self.fixed_cache = {}
         self.trace = None
+        self.allow_metal2 = True
+        self.metal2_now = True
         self.x_index = {x: index for index, x in enumerate(self.xs)}
         self.y_index = {y: index for index, y in enumerate(self.ys)}
 
@@ -285,7 +287,7 @@ class Router:
                 yield (layer, jx, jy)
         if layer == M1:
             yield (POLY, ix, iy)
-            if self.rules.metal2:
+            if self.rules.metal2 and self.metal2_now:
                 yield (M2, ix, iy)
         else:
             yield (M1, ix, iy)
@@ -405,7 +407,12 @@ class Router:
     # --- nets -----------------------------------------------------------------
 
     def route_net(self, store, net, terminals, pin, penalty=None):
-        """Route one net into store; returns its RoutedNet and the keys of its clashing moves."""
+        """Route one net into store; returns its RoutedNet and the keys of its clashing moves.
+
+        allow_metal2 is True, False, or the set of nets that may use Metal2.
+        """
+        allowed = self.allow_metal2
+        self.metal2_now = allowed if isinstance(allowed, bool) else net in allowed
         penalty = penalty or (lambda key, nets: HARD if nets else 0)
         routed = RoutedNet(net)
         clashing = []
@@ -505,6 +512,32 @@ class Router:
                 found.append((("pin", routed.pin_node), net, tuple(sorted(nets or ()))))
         return found
 
+    def drop_metal2(self, result, nets, terminals, pins):
+        """Route each net that uses Metal2 again on poly and Metal1 alone, among the others as they are.
+
+        A net keeps its new route only when nothing clashes, so Metal2 stays only where it has to be.
+        """
+        allowed = self.allow_metal2
+        changed = True
+        while changed:
+            changed = False
+            for net in nets:
+                if not any(shape.layer in ("M2", "VIA1") for shape in result[net].shapes):
+                    continue
+                store = self.others(result, net)
+                self.allow_metal2 = False
+                try:
+                    routed, _ = self.route_net(store, net, terminals.get(net, []), pins.get(net))
+                except RouteError:
+                    continue
+                finally:
+                    self.allow_metal2 = allowed
+                trial = dict(result)
+                trial[net] = routed
+                if not self.clashes_of(trial, net):
+                    result[net] = routed
+                    changed = True
+
     def route(self, nets, terminals, pins, passes=PASSES):
         """Route every net with negotiated congestion; a fixed count of passes.
 
@@ -530,6 +563,7 @@ class Router:
             if self.trace is not None:
                 self.trace.append(sorted({(net, other) for _, net, others in clashing for other in others}))
             if not clashing:
+                self.drop_metal2(result, nets, terminals, pins)
                 store = self.fixed.copy()
                 for routed in result.values():
                     for shape in routed.shapes:
