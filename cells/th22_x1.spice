@@ -8,8 +8,8 @@ XMN1 z  A sn  VSS sg13_lv_nmos w=0.52u l=0.13u
 XMN2 sn B VSS VSS sg13_lv_nmos w=0.52u l=0.13u
 
 * reset
-XMP1 z  A sp  VDD sg13_lv_pmos w=0.78u l=0.13u
-XMP2 sp B VDD VDD sg13_lv_pmos w=0.78u l=0.13u
+XMP1 z  A sp  VDD sg13_lv_pmos w=1.02u l=0.13u
+XMP2 sp B VDD VDD sg13_lv_pmos w=1.02u l=0.13u
 
 * hold DATA
 XMN3 z  Y hn  VSS sg13_lv_nmos w=0.30u l=0.13u

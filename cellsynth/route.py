@@ -26,7 +26,7 @@ HARD = float("inf")
 CLASH_COST = 2000
 HISTORY_COST = 1000
 PRESENT_GROWTH = 1.3
-PASSES = 40
+PASSES = 24
 
 
 class RouteError(Exception):
