@@ -60,7 +60,7 @@ def inside(box, span):
 
 
 class ShapeStore:
-    """Shapes by layer, bucketed along x."""
+    """Shapes by layer, bucketed on a square grid."""
 
     BUCKET = 500
 
@@ -75,7 +75,7 @@ class ShapeStore:
 
     def near(self, layer, box, reach):
         seen = set()
-        grown = (box[0] - reach, box[1], box[2] + reach, box[3])
+        grown = (box[0] - reach, box[1] - reach, box[2] + reach, box[3] + reach)
         for key in self._keys(layer, grown):
             for shape in self.buckets.get(key, ()):
                 if id(shape) not in seen:
@@ -83,8 +83,10 @@ class ShapeStore:
                     yield shape
 
     def _keys(self, layer, box):
-        first, last = box[0] // self.BUCKET, box[2] // self.BUCKET
-        return [(layer, bucket) for bucket in range(first, last + 1)]
+        size = self.BUCKET
+        return [(layer, column, row)
+                for column in range(box[0] // size, box[2] // size + 1)
+                for row in range(box[1] // size, box[3] // size + 1)]
 
     def copy(self):
         other = ShapeStore()

@@ -70,10 +70,14 @@ not exist yet says so.
        devices keep their contacts.
      - blocks
      - A shared junction keeps a single centred contact column, a change of
-       width gets its own pitch from the rule table (0.54 um), and hold devices
-       are at least 0.30 um wide.
-     - pitch unit tests (``tests/test_pitches.py``), drc of the central cells
-       in the stage 1 sign-off run
+       width gets its own pitch from the rule table, and hold devices are at
+       least 0.30 um wide. The plan's 0.54 um width-step pitch left the wider
+       diffusion 0.205 um past its gate and the kit deck reported Act.c
+       (0.23 um) at every step of th22_x1; the wider diffusion now ends Act.c
+       past its gate, and the step pitch is Gat.a + Gat.d + Act.c (0.43 um),
+       or the contacted pitch where the junction has a contact.
+     - pitch unit tests (``tests/test_pitches.py``), junction pitch tests
+       (``tests/test_layout.py``), drc of th22_x1 in the stage 1 sign-off run
    * - DR-4
      - Views written straight into the committed folders make the committed and
        the built file the same file, and the ``rebuilt`` check stops.
@@ -140,7 +144,9 @@ not exist yet says so.
      - rework
      - Every order over the fewest-break covers is tried, covers with one extra
        break up to a fixed count, and seeded tries above that count.
-     - search-time figure of each cell in the budget document (not built yet)
+     - ordering unit tests (144 pairs for th22_x1) and the search and
+       synthesis times of th22_x1 in the budget document; the capped and
+       seeded modes have unit tests, and no cell needs them yet
    * - DR-13
      - Yosys ``read_liberty`` without ``-lib`` stops on a statetable cell with
        "Missing function on output Y".

@@ -18,10 +18,16 @@ stages are given in the following table. Whatever is not built yet stands in `si
 
 | stage | cells | state |
 |---|---|---|
-| 1, central | th22_x1, th23_x1, th34w2_x1, aoi222_x1 | th22_x1 in progress, the others not drawn |
+| 1, central | th22_x1, th23_x1, th34w2_x1, aoi222_x1 | th22_x1 drawn and through the layout checks, the others not drawn |
 | 2, sequential | th22r_x1, th22s_x1, th33_x1, th24comp_x1 | not drawn |
 | 3, library | oai222_x1, nand5_x1, nor5_x1, th22_x2 | not drawn |
 | 4, second ring | the other gates of the 27-gate set, x2 drives | not planned |
+
+th22_x1 is 8 sites wide. In the stage 1 sign-off run it passes drc, abutment, lvs, pex, lef and original; its Liberty,
+Verilog model and routed block do not exist yet and stand in `signoff/pending`. Its routing uses Metal2 on two nets,
+z and Y: the synthesiser offers Metal2 first only to nets that join both device rows, and no order of th22_x1 routed
+on poly and Metal1 alone (twelve orders tried, 24 negotiation passes each). Each cell's report in
+`build/reports/NAME.json` names the nets that use Metal2.
 
 ## 2. Building and checking
 
@@ -38,7 +44,7 @@ both commands and prints the open items and the verdict last.
 ## 3. Machine
 
 The machine must provide the tools in the following table on its PATH, and the kit under `$PDK_ROOT/ihp-sg13g2`. The
-Python packages come from `requirements.txt`.
+Python packages come from `requirements.txt`; networkx and the klayout module, which the statement of work names, are both served by PyPI and pinned there.
 
 | tool | version on the build machine | used for |
 |---|---|---|
@@ -60,10 +66,10 @@ The folders are given in the following table.
 |---|---|
 | `cells/` | hand-written transistor netlists, which are also the LVS schematics |
 | `cellsynth/` | rule reader, row template, ordering, devices, placement, routing and LEF writer |
-| `cellchar/` | characteriser and Liberty, Verilog and datasheet writers |
+| `cellchar/` | characteriser and Liberty, Verilog and datasheet writers (not written yet) |
 | `tech/` | generated rule table and row template |
 | `lef/`, `lib/`, `verilog/` | committed views, compared with a fresh build at sign-off |
-| `benches/` | ngspice benches |
+| `benches/` | ngspice benches and their `.spiceinit` (one thread, kit models) |
 | `circuits/`, `studies/` | NCL circuits, testbenches and the synthesis study |
 | `block/` | routed block configuration |
 | `signoff/` | sign-off configuration, stage files and the pending list |
