@@ -27,28 +27,32 @@ def crossing_nets(arrangement):
     return sides[0] & sides[1]
 
 
-def place_and_route(cell, candidates, geometries, rule_table, row):
+def place_and_route(cell, candidates, geometries, rule_table, row, metal2="crossing"):
     """The first candidate order that routes, and the failures before it.
 
-    Metal2 is offered first only to the nets that join both rows, on the best
-    few orders, and then to every net on every order.
+    With metal2 "crossing", Metal2 is offered first only to the nets that join
+    both rows, on the best few orders, and then to every net on every order.
+    With metal2 "none", every order is tried on poly and Metal1 alone.
     """
     failures = []
-    attempts = [(rank, arrangement, crossing_nets(arrangement))
-                for rank, arrangement in enumerate(candidates[:ORDERS_WITH_FEW_METAL2])]
-    attempts += [(rank, arrangement, True) for rank, arrangement in enumerate(candidates)]
+    if metal2 == "none":
+        attempts = [(rank, arrangement, False) for rank, arrangement in enumerate(candidates)]
+    else:
+        attempts = [(rank, arrangement, crossing_nets(arrangement))
+                    for rank, arrangement in enumerate(candidates[:ORDERS_WITH_FEW_METAL2])]
+        attempts += [(rank, arrangement, True) for rank, arrangement in enumerate(candidates)]
     for rank, arrangement, metal2 in attempts:
         try:
             view = layout.assemble(cell, arrangement, geometries, rule_table, row, metal2=metal2)
             return rank, arrangement, view, failures
         except layout.RouteError as error:
-            offered = "every net" if metal2 is True else " ".join(sorted(metal2)) or "no net"
+            offered = {True: "every net", False: "no net"}.get(metal2) or " ".join(sorted(metal2)) or "no net"
             failures.append(f"order {rank}, Metal2 for {offered}: {error}")
     raise layout.RouteError(f"{cell.name}: none of {len(candidates)} orders routes; "
                             + " | ".join(failures[-3:]))
 
 
-def build_cell(name, rule_table, row, out, cells_folder):
+def build_cell(name, rule_table, row, out, cells_folder, metal2="crossing"):
     started = time.monotonic()
     cell = netlist.read(cells_folder / f"{name}.spice")
     candidates = order.ranked_orders(cell, ORDERS_TRIED)
@@ -58,7 +62,7 @@ def build_cell(name, rule_table, row, out, cells_folder):
                    key=lambda spec: (spec.kind, spec.w, spec.l))
     drawn = devices.draw_devices(specs, pitches.magic_overrides(rule_table), out / "devices" / name)
     geometries = {(spec.kind, spec.w, spec.l): geometry for spec, geometry in drawn.items()}
-    rank, arrangement, view, failures = place_and_route(cell, candidates, geometries, rule_table, row)
+    rank, arrangement, view, failures = place_and_route(cell, candidates, geometries, rule_table, row, metal2)
 
     layers = layout.row_from_template(row).layers
     gds_path = out / "gds" / f"{name}.gds"
@@ -102,6 +106,8 @@ def main(argv=None):
     build.add_argument("--template", default="tech/row_template.json")
     build.add_argument("--cells", default="cells")
     build.add_argument("--out", default="build")
+    build.add_argument("--metal2", choices=("crossing", "none"), default="crossing",
+                       help="offer Metal2 to the nets that must cross (default), or to no net")
     build.add_argument("names", nargs="+")
     arguments = parser.parse_args(argv)
 
@@ -110,7 +116,7 @@ def main(argv=None):
     failed = False
     for name in arguments.names:
         try:
-            record = build_cell(name, rule_table, row, Path(arguments.out), Path(arguments.cells))
+            record = build_cell(name, rule_table, row, Path(arguments.out), Path(arguments.cells), arguments.metal2)
         except (layout.LayoutError, netlist.NetlistError, devices.DeviceError, lef.AbstractError,
                 layout.RouteError) as error:
             print(f"{name}: FAILED: {error}", file=sys.stderr)

@@ -36,3 +36,9 @@ def test_unknown_cell_fails(tmp_path):
     run = subprocess.run([sys.executable, "-m", "cellsynth", "build", "--out", str(tmp_path), "nocell_x1"],
                          cwd=ROOT, capture_output=True, text=True, timeout=600)
     assert run.returncode != 0
+
+
+def test_metal2_policy_is_checked(tmp_path):
+    run = subprocess.run([sys.executable, "-m", "cellsynth", "build", "--metal2", "everywhere", "--out", str(tmp_path),
+                          "th22_x1"], cwd=ROOT, capture_output=True, text=True, timeout=600)
+    assert run.returncode != 0 and "invalid choice" in run.stderr

@@ -25,9 +25,10 @@ stages are given in the following table. Whatever is not built yet stands in `si
 
 th22_x1 is 8 sites wide. In the stage 1 sign-off run it passes drc, abutment, lvs, pex, lef and original; its Liberty,
 Verilog model and routed block do not exist yet and stand in `signoff/pending`. Its routing uses Metal2 on two nets,
-z and Y: the synthesiser offers Metal2 first only to nets that join both device rows, and no order of th22_x1 routed
-on poly and Metal1 alone (twelve orders tried, 24 negotiation passes each). Each cell's report in
-`build/reports/NAME.json` names the nets that use Metal2.
+z and Y: the synthesiser offers Metal2 first only to nets that join both device rows. On poly and Metal1 alone none of
+the twelve orders of th22_x1 routes in 24 negotiation passes each
+(`python3 -m cellsynth build --metal2 none --out build/none th22_x1`, run on 2026-12-22, fails with that message).
+Each cell's report in `build/reports/NAME.json` names the nets that use Metal2.
 
 ## 2. Building and checking
 
