@@ -46,7 +46,10 @@ def place_and_route(cell, candidates, geometries, rule_table, row, metal2="cross
             view = layout.assemble(cell, arrangement, geometries, rule_table, row, metal2=metal2)
             return rank, arrangement, view, failures
         except layout.RouteError as error:
-            offered = {True: "every net", False: "no net"}.get(metal2) or " ".join(sorted(metal2)) or "no net"
+            if isinstance(metal2, bool):
+                offered = "every net" if metal2 else "no net"
+            else:
+                offered = " ".join(sorted(metal2)) or "no net"
             failures.append(f"order {rank}, Metal2 for {offered}: {error}")
     raise layout.RouteError(f"{cell.name}: none of {len(candidates)} orders routes; "
                             + " | ".join(failures[-3:]))
