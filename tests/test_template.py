@@ -13,12 +13,21 @@ import pytest
 from cellsynth import template
 
 ROOT  = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-CASES = os.path.join(ROOT, "tests", "cases", "template")
+GENERATOR = os.path.join(ROOT, "tests", "cases", "template", "make_cases.py")
 COMMITTED = os.path.join(ROOT, "tech", "row_template.json")
+CASES = {}
+
+
+@pytest.fixture(scope="session", autouse=True)
+def generated_cases(tmp_path_factory):
+    """The template cases, written by their generator; GDS files are never committed."""
+    folder = tmp_path_factory.mktemp("template_cases")
+    subprocess.run([sys.executable, GENERATOR, str(folder)], check=True, timeout=120)
+    CASES["folder"] = str(folder)
 
 
 def case(name):
-    return os.path.join(CASES, name)
+    return os.path.join(CASES["folder"], name)
 
 
 @pytest.fixture(scope="module")

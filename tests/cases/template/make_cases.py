@@ -1,8 +1,13 @@
 # ==============================================================================
 # make_cases.py                   writes the synthetic row template cases
 # ==============================================================================
+#
+# python3 make_cases.py FOLDER writes the GDS, LEF, layer and JSON cases into
+# FOLDER.  The template tests run it into a temporary folder, so none of its
+# output is committed.
 
 import os
+import sys
 
 import klayout.db as db
 
@@ -149,7 +154,7 @@ NAME             Metal1/PIN                   8                  25
 
 # --- writers ------------------------------------------------------------------
 
-def write_gds(name, cell_name="sg13g2_inv_1", shapes=None):
+def write_gds(folder, name, cell_name="sg13g2_inv_1", shapes=None):
     shapes = SHAPES if shapes is None else shapes
     layout = db.Layout()
     layout.dbu = 0.001
@@ -171,7 +176,7 @@ def write_gds(name, cell_name="sg13g2_inv_1", shapes=None):
     # Timestamps off so that rewriting gives the same bytes
     options = db.SaveLayoutOptions()
     options.gds2_write_timestamps = False
-    layout.write(os.path.join(HERE, name), options)
+    layout.write(os.path.join(folder, name), options)
 
 
 def replaced(role, old, new):
@@ -180,36 +185,36 @@ def replaced(role, old, new):
     return shapes
 
 
-def main():
-    write_gds("good.gds")
-    write_gds("nocell.gds", cell_name="sg13g2_buf_1")
-    write_gds("norail.gds", shapes=replaced("metal1", (0, 3750, 1500, 4250), None))
-    write_gds("shortrail.gds", shapes=replaced("metal1", (0, 3750, 1500, 4250),
+def main(folder=HERE):
+    write_gds(folder, "good.gds")
+    write_gds(folder, "nocell.gds", cell_name="sg13g2_buf_1")
+    write_gds(folder, "norail.gds", shapes=replaced("metal1", (0, 3750, 1500, 4250), None))
+    write_gds(folder, "shortrail.gds", shapes=replaced("metal1", (0, 3750, 1500, 4250),
                                                (0, 3750, 1495, 4250)))
-    write_gds("ntap_psd.gds", shapes=replaced("psd", (-100, 2000, 1600, 3700),
+    write_gds(folder, "ntap_psd.gds", shapes=replaced("psd", (-100, 2000, 1600, 3700),
                                               (-100, 2000, 1600, 4300)))
-    with open(os.path.join(HERE, "garbled.gds"), "w", encoding="utf-8") as handle:
+    with open(os.path.join(folder, "garbled.gds"), "w", encoding="utf-8") as handle:
         handle.write("this is not a GDS stream\n")
 
-    with open(os.path.join(HERE, "tech.lef"), "w", encoding="utf-8") as handle:
+    with open(os.path.join(folder, "tech.lef"), "w", encoding="utf-8") as handle:
         handle.write(TECH_LEF)
     for name, (old, new) in LEF_VARIANTS.items():
         text = CELL_LEF if old is None else CELL_LEF.replace(old, new, 1)
-        with open(os.path.join(HERE, name), "w", encoding="utf-8") as handle:
+        with open(os.path.join(folder, name), "w", encoding="utf-8") as handle:
             handle.write(text)
 
     entries = "".join(
         f" <properties>\n  <source>{number}/{datatype}@1</source>\n  <name>{name}</name>\n"
         f" </properties>\n" for name, number, datatype in LAYERS.values())
-    with open(os.path.join(HERE, "layers.lyp"), "w", encoding="utf-8") as handle:
+    with open(os.path.join(folder, "layers.lyp"), "w", encoding="utf-8") as handle:
         handle.write(LAYER_PROPERTIES.format(entries=entries))
     for name, pin in (("layers.map", 2), ("mismatch.map", 3)):
-        with open(os.path.join(HERE, name), "w", encoding="utf-8") as handle:
+        with open(os.path.join(folder, name), "w", encoding="utf-8") as handle:
             handle.write(LAYER_MAP.format(pin=pin))
 
-    with open(os.path.join(HERE, "garbled.json"), "w", encoding="utf-8") as handle:
+    with open(os.path.join(folder, "garbled.json"), "w", encoding="utf-8") as handle:
         handle.write('{"cell": {"height": 3.78,\n')
 
 
 if __name__ == "__main__":
-    main()
+    main(sys.argv[1] if len(sys.argv) > 1 else HERE)
