@@ -220,27 +220,26 @@ class Router:
                 return True
             return False
 
-        if shape.layer == "M1":
+        def cuts_apart(space):
+            # a cut of the same net is never merged with a near one, so it blocks like any other
+            for other in store.near(shape.layer, box, space):
+                if other.box == box and other.net == shape.net:
+                    continue
+                if other.net == shape.net and near(other, space):
+                    return False
+                if not against(other, space):
+                    return False
+            return True
+
+        if shape.layer in ("M1", "M2"):
+            space = rules.metal_space if shape.layer == "M1" else rules.metal2_space
             if box[0] < rules.left or box[2] > rules.right:
                 return None
-            if not self._apart(store, shape, "M1", rules.metal_space, against):
-                return None
-            return nets
-        if shape.layer == "M2":
-            if box[0] < rules.left or box[2] > rules.right:
-                return None
-            if not self._apart(store, shape, "M2", rules.metal2_space, against):
+            if not self._apart(store, shape, shape.layer, space, against):
                 return None
             return nets
         if shape.layer == "VIA1":
-            for other in store.near("VIA1", box, rules.via1_space):
-                if other.box == box and other.net == shape.net:
-                    continue
-                if other.net == shape.net and near(other, rules.via1_space):
-                    return None
-                if not against(other, rules.via1_space):
-                    return None
-            return nets
+            return nets if cuts_apart(rules.via1_space) else None
         if shape.layer == "POLY":
             if box[0] < rules.left or box[2] > rules.right:
                 return None
@@ -256,13 +255,8 @@ class Router:
                     return None
             return nets
         if shape.layer == "CONT":
-            for other in store.near("CONT", box, rules.contact_space):
-                if other.box == box and other.net == shape.net:
-                    continue
-                if other.net == shape.net and near(other, rules.contact_space):
-                    return None
-                if not against(other, rules.contact_space):
-                    return None
+            if not cuts_apart(rules.contact_space):
+                return None
             for other in store.near("ACTIV", box, rules.contact_to_activ):
                 if near(other, rules.contact_to_activ):
                     return None
