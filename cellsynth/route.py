@@ -157,7 +157,6 @@ class Router:
         self.rules = spacing
         self.fixed = store
         self.fixed_cache = {}
-        self.trace = None
         self.allow_metal2 = True
         self.metal2_now = True
         self.x_index = {x: index for index, x in enumerate(self.xs)}
@@ -508,32 +507,6 @@ class Router:
                 found.append((("pin", routed.pin_node), net, tuple(sorted(nets or ()))))
         return found
 
-    def drop_metal2(self, result, nets, terminals, pins):
-        """Route each net that uses Metal2 again on poly and Metal1 alone, among the others as they are.
-
-        A net keeps its new route only when nothing clashes, so Metal2 stays only where it has to be.
-        """
-        allowed = self.allow_metal2
-        changed = True
-        while changed:
-            changed = False
-            for net in nets:
-                if not any(shape.layer in ("M2", "VIA1") for shape in result[net].shapes):
-                    continue
-                store = self.others(result, net)
-                self.allow_metal2 = False
-                try:
-                    routed, _ = self.route_net(store, net, terminals.get(net, []), pins.get(net))
-                except RouteError:
-                    continue
-                finally:
-                    self.allow_metal2 = allowed
-                trial = dict(result)
-                trial[net] = routed
-                if not self.clashes_of(trial, net):
-                    result[net] = routed
-                    changed = True
-
     def route(self, nets, terminals, pins, passes=PASSES):
         """Route every net with negotiated congestion; a fixed count of passes.
 
@@ -556,10 +529,7 @@ class Router:
                 store = self.others(result, net)
                 result[net], _ = self.route_net(store, net, terminals.get(net, []), pins.get(net), penalty)
             clashing = [found for net in nets for found in self.clashes_of(result, net)]
-            if self.trace is not None:
-                self.trace.append(sorted({(net, other) for _, net, others in clashing for other in others}))
             if not clashing:
-                self.drop_metal2(result, nets, terminals, pins)
                 store = self.fixed.copy()
                 for routed in result.values():
                     for shape in routed.shapes:
