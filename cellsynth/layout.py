@@ -239,7 +239,7 @@ class Assembler:
         activ = to_box(geometry.activ, gate_x, centre_y)
         gate_box = to_box(geometry.gate, gate_x, centre_y)
         left, right = activ[0], activ[2]
-        # a wider diffusion ends Act.c past its gate, short of the junction centre
+        # at a width step the wider diffusion reaches Act.c past its gate, beyond the junction centre
         reach = nm(self.rules["Act.c"])
         columns = self.order.columns
         if junctions[index].kind in ("contact", "shared"):

@@ -1,9 +1,10 @@
 # ==============================================================================
-# route.py                          negotiated grid router on poly and Metal1
+# route.py                          negotiated grid router on poly, Metal1 and Metal2
 # ==============================================================================
 #
 # Every net is routed on a grid of x and y lines, on Metal1 and on poly, with a
-# contact where a path changes layer.  Fixed shapes (diffusion, gates, straps,
+# contact where a path changes layer, and on Metal2 through Via1 where the
+# caller allows it for that net.  Fixed shapes (diffusion, gates, straps,
 # rails) block a move outright.  Shapes of other routed nets only add a cost,
 # which grows on each pass for the moves that still clash (negotiated
 # congestion, as in PathFinder), so a net that walls another one in is moved
@@ -13,7 +14,6 @@ import heapq
 from dataclasses import dataclass, field
 
 M1, POLY, M2 = 0, 1, 2
-LAYER_NAMES = {M1: "Metal1", POLY: "GatPoly", M2: "Metal2"}
 PLANE = {M1: "M1", POLY: "POLY", M2: "M2"}
 
 # negotiation costs, in database units of wire length
