@@ -15,7 +15,7 @@ below come from `taskset -c 0,1 make cells`, which prints the width and the time
 
 | cell | width (sites) | order search (s) | synthesis time (s) | command and run |
 |---|---|---|---|---|
-| th22_x1 | 8 (3.84 um) | 0.04 to 0.08 | 9.98, 13.07 and 12.29 | `taskset -c 0,1 make cells`, three runs on 2026-12-22 |
+| th22_x1 | 8 (3.84 um) | 0.04 to 0.08 | 13.58, 12.18 and 12.36 | `taskset -c 0,1 make cells`, three runs on 2026-12-22 at commit d5be522 |
 
 The goal for th22_x1 is 8 sites or fewer, and it is met. The time varies because the first order tried for th22_x1
 fails after 24 negotiation passes and the second one routes; the synthesiser records both in the cell's report.
