@@ -70,14 +70,7 @@ def build_cell(name, rule_table, row, out, cells_folder, metal2="crossing"):
     layers = layout.row_from_template(row).layers
     gds_path = out / "gds" / f"{name}.gds"
     gds_path.parent.mkdir(parents=True, exist_ok=True)
-    spaces = {"Metal1": layout.nm(rule_table["M1.b"]), "GatPoly": layout.nm(rule_table["Gat.b"]),
-              "Metal2": layout.nm(rule_table["M2.b"])}
-    areas = {"Metal1": int(round(rule_table["M1.d"] / layout.DBU ** 2)),
-             "Metal2": int(round(rule_table["M2.d"] / layout.DBU ** 2))}
-    least = layout.write_gds(view, layers, gds_path, spaces, areas)
-    for layer, rule in (("Metal1", "M1.d"), ("Metal2", "M2.d")):
-        if least.get(layer) is not None and least[layer] < rule_table[rule] - 1e-9:
-            raise layout.LayoutError(f"{name}: a {layer} piece of {least[layer]:.4f} um2 is under {rule}")
+    layout.write_cell_gds(view, layers, gds_path, rule_table)
     lef.write_lef(gds_path, cell, layers, row["cell"]["site"]["name"], out / "lef" / f"{name}.lef")
 
     finished = time.monotonic()

@@ -416,7 +416,7 @@ class Assembler:
         length = snap_up(nm(self.rules["M1.d"] / self.rules["M1.a"]))
         pins = {net: PinRequest(net, pin_xs, length) for net in self.cell.function_ports}
         nets = sorted(set(terminals) | set(pins), key=lambda net: (-len(terminals.get(net, [])), net))
-        routed, store, attempts = router.route(nets, terminals, pins)
+        routed, attempts = router.route(nets, terminals, pins)
         for net, result in routed.items():
             for shape in result.shapes:
                 layer = ROUTE_LAYERS[shape.layer]
@@ -514,6 +514,19 @@ def growth_candidates(box, least):
     extra = height - box.height()
     for below in (extra // 2 // GRID * GRID, 0, extra):
         yield db.Box(box.left, box.bottom - below, box.right, box.bottom - below + height)
+
+
+def write_cell_gds(view, layers, path, rules):
+    """Write a synthesised cell with notches filled and small pieces grown by the rule table's values.
+
+    Fails when a Metal1 or Metal2 piece stays under its least area.
+    """
+    spaces = {"Metal1": nm(rules["M1.b"]), "GatPoly": nm(rules["Gat.b"]), "Metal2": nm(rules["M2.b"])}
+    areas = {"Metal1": int(round(rules["M1.d"] / DBU ** 2)), "Metal2": int(round(rules["M2.d"] / DBU ** 2))}
+    least = write_gds(view, layers, path, spaces, areas)
+    for layer, rule in (("Metal1", "M1.d"), ("Metal2", "M2.d")):
+        if least.get(layer) is not None and least[layer] < rules[rule] - 1e-9:
+            raise LayoutError(f"{view.name}: a {layer} piece of {least[layer]:.4f} um2 is under {rule}")
 
 
 def write_gds(view, layers, path, spaces=None, areas=None):

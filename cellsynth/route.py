@@ -264,7 +264,7 @@ class Router:
 
     def _apart(self, store, shape, layer, space, against):
         # Shapes of one net may come closer than the space rule, because the moves of a path overlap one
-        # another, so a notch inside one net is left to the kit's DRC.
+        # another; the layout fills such notches inside one net before it writes the GDS.
         for other in store.near(layer, shape.box, space):
             if other.net == shape.net:
                 continue
@@ -402,7 +402,7 @@ class Router:
     # --- nets -----------------------------------------------------------------
 
     def route_net(self, store, net, terminals, pin, penalty=None):
-        """Route one net into store; returns its RoutedNet and the keys of its clashing moves.
+        """Route one net into store and return its RoutedNet; clashes are judged by clashes_of.
 
         allow_metal2 is True, False, or the set of nets that may use Metal2.
         """
@@ -410,20 +410,15 @@ class Router:
         self.metal2_now = allowed if isinstance(allowed, bool) else net in allowed
         penalty = penalty or (lambda key, nets: HARD if nets else 0)
         routed = RoutedNet(net)
-        clashing = []
         groups = [set(group.nodes) for group in terminals]
         if not groups:
             if pin is None:
-                return routed, clashing
+                return routed
             raise RouteError(f"net {net} has a pin but no terminal")
         tree = set(groups.pop(0))
 
         def commit(path):
             for node, other in zip(path, path[1:]):
-                key = (node, other) if node <= other else (other, node)
-                nets = self.move_clashes(store, net, node, other)
-                if nets:
-                    clashing.append((key, net, tuple(sorted(nets))))
                 routed.moves.append((node, other))
                 for shape in self.move_shapes(net, node, other):
                     store.add(shape)
@@ -452,14 +447,11 @@ class Router:
                 raise RouteError(f"net {net}: no path to a pin position")
             commit(path)
             bar = bars[path[-1]]
-            nets = self.clashes(store, bar)
-            if nets:
-                clashing.append((("pin", path[-1]), net, tuple(sorted(nets))))
             store.add(bar)
             routed.shapes.append(bar)
             routed.pin = bar.box
             routed.pin_node = path[-1]
-        return routed, clashing
+        return routed
 
     def others(self, result, net):
         """The routed shapes of every net but net."""
@@ -527,14 +519,10 @@ class Router:
             turn = number % len(nets) if nets else 0
             for net in nets[turn:] + nets[:turn]:
                 store = self.others(result, net)
-                result[net], _ = self.route_net(store, net, terminals.get(net, []), pins.get(net), penalty)
+                result[net] = self.route_net(store, net, terminals.get(net, []), pins.get(net), penalty)
             clashing = [found for net in nets for found in self.clashes_of(result, net)]
             if not clashing:
-                store = self.fixed.copy()
-                for routed in result.values():
-                    for shape in routed.shapes:
-                        store.add(shape)
-                return result, store, number + 1
+                return result, number + 1
             for key, _, _ in clashing:
                 history[key] = history.get(key, 0) + HISTORY_COST
             present *= PRESENT_GROWTH

@@ -114,3 +114,29 @@ def test_least_area_in_both_orders():
         region.insert(second)
         assert layout.least_area(region) == pytest.approx(0.01)
     assert layout.least_area(db.Region()) is None
+
+
+# --- least area at the GDS ----------------------------------------------------
+
+def hemmed_view(gap):
+    """A lone Metal1 pad of net a, with net b walls gap nm away on all four sides."""
+    pad = (1000, 1000, 1260, 1160)
+    view = layout.Cellview("hemmed", 4000, 3780, 1)
+    view.shapes = [("Metal1", pad, "a"),
+                   ("Metal1", (pad[0] - gap - 160, 0, pad[0] - gap, 3000), "b"),
+                   ("Metal1", (pad[2] + gap, 0, pad[2] + gap + 160, 3000), "b"),
+                   ("Metal1", (0, pad[3] + gap, 4000, pad[3] + gap + 160), "b"),
+                   ("Metal1", (0, pad[1] - gap - 160, 4000, pad[1] - gap), "b")]
+    return view
+
+
+def test_piece_that_cannot_grow_fails(table, row, tmp_path):
+    layers = layout.row_from_template(row).layers
+    with pytest.raises(layout.LayoutError, match="under M1.d"):
+        layout.write_cell_gds(hemmed_view(180), layers, tmp_path / "hemmed.gds", table)
+
+
+def test_piece_with_room_grows(table, row, tmp_path):
+    # 0.26 x 0.16 um needs 0.5625 um along x for M1.d 0.09 um2; 0.36 um on each side leaves room
+    layers = layout.row_from_template(row).layers
+    layout.write_cell_gds(hemmed_view(360), layers, tmp_path / "roomy.gds", table)

@@ -35,7 +35,7 @@ def terminal(grid, net, x, y):
 
 def test_straight_wire_between_two_points():
     grid = router()
-    result, _, passes = grid.route(["a"], {"a": [terminal(grid, "a", 370, 710), terminal(grid, "a", 2410, 710)]}, {})
+    result, passes = grid.route(["a"], {"a": [terminal(grid, "a", 370, 710), terminal(grid, "a", 2410, 710)]}, {})
     assert passes == 1
     boxes = [shape.box for shape in result["a"].shapes]
     assert all(box[1] == 630 and box[3] == 790 for box in boxes)
@@ -44,7 +44,7 @@ def test_straight_wire_between_two_points():
 def test_fixed_wall_forces_a_detour():
     wall = Shape("M1", (1300, 0, 1460, 1500), "other")
     grid = router([wall])
-    result, _, _ = grid.route(["a"], {"a": [terminal(grid, "a", 370, 710), terminal(grid, "a", 2410, 710)]}, {})
+    result, _ = grid.route(["a"], {"a": [terminal(grid, "a", 370, 710), terminal(grid, "a", 2410, 710)]}, {})
     tops = max(shape.box[3] for shape in result["a"].shapes)
     assert tops > 1500 + 180
 
@@ -62,7 +62,7 @@ def test_two_nets_that_cross_use_metal2_when_allowed():
     wall = Shape("M1", (1300, 0, 1460, 3100), "a")
     activ = Shape("ACTIV", (0, 0, 4000, 3100), None)
     grid = router([wall, activ], metal2=True)
-    result, _, _ = grid.route(["b"], {"b": [terminal(grid, "b", 370, 1390), terminal(grid, "b", 2410, 1390)]}, {})
+    result, _ = grid.route(["b"], {"b": [terminal(grid, "b", 370, 1390), terminal(grid, "b", 2410, 1390)]}, {})
     assert any(shape.layer == "M2" for shape in result["b"].shapes)
     with pytest.raises(RouteError):
         router([wall, activ]).route(["b"], {"b": [terminal(grid, "b", 370, 1390),
@@ -75,7 +75,7 @@ def test_negotiation_separates_two_nets_in_either_order():
         terminals = {"a": [terminal(grid, "a", 370, 1390), terminal(grid, "a", 2410, 1390)],
                      "b": [terminal(grid, "b", 1390, 200), terminal(grid, "b", 1390, 2920)]}
         # a and b must cross: one of them goes through poly under the other
-        result, _, _ = grid.route(nets, terminals, {})
+        result, _ = grid.route(nets, terminals, {})
         layers = {shape.layer for net in result.values() for shape in net.shapes}
         assert "POLY" in layers and "CONT" in layers
 
