@@ -1,0 +1,261 @@
+# ==============================================================================
+# function.py                       cell function table and its derived sets
+# ==============================================================================
+
+import itertools
+import re
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+TABLE = Path(__file__).resolve().parent.parent / "cells" / "functions.toml"
+
+TOKEN = re.compile(r"\s*(?:([A-Za-z_][A-Za-z0-9_]*)|([!&|()]))")
+
+
+class FunctionError(ValueError):
+    pass
+
+
+# --- expressions --------------------------------------------------------------
+
+class Expression:
+    """A Boolean expression over named inputs, with ! & | and parentheses."""
+
+    def __init__(self, text):
+        self.text = text
+        self.tokens = self._tokenise(text)
+        self.position = 0
+        self.tree = self._parse_or()
+        if self.position != len(self.tokens):
+            raise FunctionError(f"unexpected '{self.tokens[self.position]}' in '{text}'")
+
+    def _tokenise(self, text):
+        tokens = []
+        position = 0
+        while position < len(text):
+            if text[position:].strip() == "":
+                break
+            match = TOKEN.match(text, position)
+            if not match:
+                raise FunctionError(f"cannot read '{text[position:]}' in '{text}'")
+            tokens.append(match.group(1) or match.group(2))
+            position = match.end()
+        if not tokens:
+            raise FunctionError("empty expression")
+        return tokens
+
+    def _peek(self):
+        return self.tokens[self.position] if self.position < len(self.tokens) else None
+
+    def _take(self, expected=None):
+        token = self._peek()
+        if token is None or (expected and token != expected):
+            raise FunctionError(f"expected '{expected or 'a term'}' in '{self.text}'")
+        self.position += 1
+        return token
+
+    def _parse_or(self):
+        terms = [self._parse_and()]
+        while self._peek() == "|":
+            self._take("|")
+            terms.append(self._parse_and())
+        return ("|", terms) if len(terms) > 1 else terms[0]
+
+    def _parse_and(self):
+        factors = [self._parse_not()]
+        while self._peek() == "&":
+            self._take("&")
+            factors.append(self._parse_not())
+        return ("&", factors) if len(factors) > 1 else factors[0]
+
+    def _parse_not(self):
+        if self._peek() == "!":
+            self._take("!")
+            return ("!", [self._parse_not()])
+        if self._peek() == "(":
+            self._take("(")
+            inner = self._parse_or()
+            self._take(")")
+            return inner
+        token = self._take()
+        if token in "!&|()":
+            raise FunctionError(f"expected a name, found '{token}' in '{self.text}'")
+        return token
+
+    def names(self, node=None):
+        node = self.tree if node is None else node
+        if isinstance(node, str):
+            return {node}
+        return set().union(*(self.names(child) for child in node[1]))
+
+    def value(self, inputs, node=None):
+        node = self.tree if node is None else node
+        if isinstance(node, str):
+            return bool(inputs[node])
+        operator, children = node
+        if operator == "!":
+            return not self.value(inputs, children[0])
+        if operator == "&":
+            return all(self.value(inputs, child) for child in children)
+        return any(self.value(inputs, child) for child in children)
+
+    def liberty(self, node=None):
+        node = self.tree if node is None else node
+        if isinstance(node, str):
+            return node
+        operator, children = node
+        if operator == "!":
+            inner = self.liberty(children[0])
+            return "!" + (inner if isinstance(children[0], str) else f"({inner})")
+        parts = [self.liberty(child) if isinstance(child, str) or child[0] == "!" or child[0] == operator
+                 else f"({self.liberty(child)})" for child in children]
+        return (" * " if operator == "&" else " + ").join(parts)
+
+
+# --- cells --------------------------------------------------------------------
+
+@dataclass
+class Arc:
+    pin: str
+    output_edge: str          # "rise" or "fall" of the output
+    input_edge: str           # "rise" or "fall" of the pin
+    side_states: list         # dicts of the other inputs, each lets the pin move the output
+    start_state: int          # output level before the edge
+
+
+class Cell:
+    def __init__(self, name, entry):
+        self.name = name
+        try:
+            self.inputs = entry["inputs"].split()
+            self.output = entry["output"]
+        except KeyError as missing:
+            raise FunctionError(f"{name}: no '{missing.args[0]}' in the function table") from None
+        self.holds = "set" in entry or "reset" in entry
+        if self.holds:
+            if "set" not in entry or "reset" not in entry or "function" in entry:
+                raise FunctionError(f"{name}: a threshold gate needs 'set' and 'reset' and no 'function'")
+            self.set = Expression(entry["set"])
+            self.reset = Expression(entry["reset"])
+            used = self.set.names() | self.reset.names()
+        else:
+            if "function" not in entry:
+                raise FunctionError(f"{name}: neither 'function' nor 'set' and 'reset'")
+            self.function = Expression(entry["function"])
+            used = self.function.names()
+        unknown = used - set(self.inputs)
+        if unknown:
+            raise FunctionError(f"{name}: unknown input {', '.join(sorted(unknown))}")
+        if self.holds:
+            for vector in self.vectors():
+                if self.set.value(vector) and self.reset.value(vector):
+                    raise FunctionError(f"{name}: set and reset both true at {self.describe(vector)}")
+
+    @property
+    def ports(self):
+        return self.inputs + [self.output]
+
+    def vectors(self):
+        for values in itertools.product((0, 1), repeat=len(self.inputs)):
+            yield dict(zip(self.inputs, values))
+
+    @staticmethod
+    def describe(vector):
+        return " ".join(f"{name}={value}" for name, value in vector.items())
+
+    def next_state(self, vector, state):
+        """Output after the inputs settle at vector, from the output level state."""
+        if not self.holds:
+            return int(self.function.value(vector))
+        if self.set.value(vector):
+            return 1
+        if self.reset.value(vector):
+            return 0
+        return state
+
+    # --- threshold gates ----------------------------------------------------------
+
+    def partial_data(self):
+        """Input sets that are neither NULL nor DATA, entered from NULL: the output must stay 0."""
+        return [vector for vector in self.vectors()
+                if any(vector.values()) and not self.set.value(vector) and not self.reset.value(vector)]
+
+    def partial_null(self):
+        """Input sets that are neither DATA nor NULL, entered from DATA: the output must stay 1."""
+        return [vector for vector in self.vectors()
+                if not all(vector.values()) and not self.set.value(vector) and not self.reset.value(vector)]
+
+    def statetable_rows(self):
+        """One Liberty statetable row per input vector: L, H or N (hold)."""
+        rows = []
+        for vector in self.vectors():
+            levels = " ".join("H" if vector[name] else "L" for name in self.inputs)
+            if self.set.value(vector):
+                rows.append(f"{levels} : - : H")
+            elif self.reset.value(vector):
+                rows.append(f"{levels} : - : L")
+            else:
+                rows.append(f"{levels} : - : N")
+        return rows
+
+    # --- arcs ---------------------------------------------------------------------
+
+    def arcs(self):
+        """Every pin and output edge with the side states that let the pin move the output.
+
+        A threshold gate starts from NULL (all inputs low) for a rising output
+        and from DATA for a falling one, so the held level is the one meant.
+        """
+        found = {}
+        for pin in self.inputs:
+            others = [name for name in self.inputs if name != pin]
+            for values in itertools.product((0, 1), repeat=len(others)):
+                side = dict(zip(others, values))
+                for before in (0, 1):
+                    for start in (0, 1):
+                        if self.holds:
+                            origin = dict.fromkeys(self.inputs, start)
+                            state = self.next_state(origin, start)
+                            if state != start:
+                                continue
+                        else:
+                            state = None
+                        vector = dict(side, **{pin: before})
+                        state = self.next_state(vector, state)
+                        if self.holds and state != start:
+                            continue
+                        after = self.next_state(dict(side, **{pin: 1 - before}), state)
+                        if after == state:
+                            continue
+                        key = (pin, "rise" if after else "fall", "rise" if before == 0 else "fall")
+                        arc = found.setdefault(key, Arc(pin, key[1], key[2], [], state))
+                        if side not in arc.side_states:
+                            arc.side_states.append(side)
+        return [found[key] for key in sorted(found)]
+
+    def timing_sense(self, pin):
+        edges = {(arc.input_edge, arc.output_edge) for arc in self.arcs() if arc.pin == pin}
+        if edges <= {("rise", "rise"), ("fall", "fall")}:
+            return "positive_unate"
+        if edges <= {("rise", "fall"), ("fall", "rise")}:
+            return "negative_unate"
+        return "non_unate"
+
+
+def load(path=TABLE):
+    path = Path(path)
+    if not path.is_file():
+        raise FunctionError(f"no function table at {path}")
+    try:
+        entries = tomllib.loads(path.read_text())
+    except tomllib.TOMLDecodeError as error:
+        raise FunctionError(f"{path}: {error}") from None
+    return {name: Cell(name, entry) for name, entry in entries.items()}
+
+
+def cell(name, path=TABLE):
+    cells = load(path)
+    if name not in cells:
+        raise FunctionError(f"{name}: not in the function table {path}")
+    return cells[name]
