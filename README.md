@@ -42,6 +42,20 @@ off. `SIGNOFF OPEN` means that every failure is an open item of `signoff/pending
 library is not signed off. CI runs `.ci/run`, which creates `build/venv`, installs `requirements.txt` into it, runs
 both commands and prints the open items and the verdict last.
 
+### 2.1 Verilog models
+
+The Verilog model of each cell is written from a Liberty file by
+
+    python3 -m cellchar.verilog --lib build/lib/blueprint_gates_typ_1p20V_25C.lib --out build/verilog
+
+which writes `CELL.v` for every cell of `cells/functions.toml` that the Liberty file holds, or for the cells named after
+the options. The ports are those of the cell's `.subckt` line without VDD and VSS, in the same order, and carry no power
+pins, as in the kit's own models. A threshold gate is a sequential UDP that goes to 1 on its set inputs, to 0 on its
+reset inputs and holds otherwise. An ordinary gate is built from Verilog gate primitives. Each input has one path to
+the output with the delays of the middle grid point of its `cell_rise` and `cell_fall` tables (row and column 3 of a
+7x7 table). Icarus applies these delays only when it is run with `-gspecify`. The characteriser that writes the
+Liberty file is not built yet, so the writer has been run only on the Liberty cases of the unit tests.
+
 ## 3. Machine
 
 The machine must provide the tools in the following table on its PATH, and the kit under `$PDK_ROOT/ihp-sg13g2`. The
@@ -57,7 +71,8 @@ Python packages come from `requirements.txt`; networkx and the klayout module, w
 | Netgen | 1.5.321 | LVS inside sign-off |
 | ngspice | 45 | characterisation and benches |
 | OpenROAD, with its flow scripts at `$FLOW_HOME` | 26Q2 | routed blocks, once they exist |
-| Yosys, OpenSTA, Icarus Verilog | 0.69, 3.1.0, 13.0 | synthesis study and testbenches, once they exist |
+| Icarus Verilog | 13.0 | unit tests of the Verilog models, and testbenches once they exist |
+| Yosys, OpenSTA | 0.69, 3.1.0 | synthesis study, once it exists |
 
 ## 4. Repository
 
@@ -67,7 +82,7 @@ The folders are given in the following table.
 |---|---|
 | `cells/` | hand-written transistor netlists, which are also the LVS schematics |
 | `cellsynth/` | rule reader, row template, ordering, devices, placement, routing and LEF writer |
-| `cellchar/` | characteriser and Liberty, Verilog and datasheet writers (not written yet) |
+| `cellchar/` | cell function table, Liberty reader and Verilog model writer (the characteriser, Liberty writer and datasheet writer are not written yet) |
 | `tech/` | generated rule table and row template |
 | `lef/`, `lib/`, `verilog/` | committed views, compared with a fresh build at sign-off |
 | `benches/` | ngspice benches and their `.spiceinit` (one thread, kit models) |
