@@ -1,0 +1,232 @@
+# ==============================================================================
+# hysteresis.py                     hold-error bench of the threshold gates
+# ==============================================================================
+
+import argparse
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+from cellchar import function
+from cellsynth import netlist
+
+ROOT  = Path(__file__).resolve().parent.parent
+CELLS = ROOT / "cells"
+
+# times in ps
+HOLD   = 1_000_000_000
+REST   = 10_000_000
+EDGE   = 100
+SETTLE = 100_000
+STEP   = 1_000_000
+
+NULL, DATA = 0, 1
+LEVEL_NAMES = {NULL: "NULL", DATA: "DATA"}
+
+
+class BenchError(ValueError):
+    pass
+
+
+@dataclass(frozen=True)
+class State:
+    vector: dict              # input name to 0 or 1
+    start:  int               # ps, start of its input edge
+    end:    int               # ps, start of the next edge
+    holds:  int = None        # output level that must hold, or None for NULL and DATA
+
+    @property
+    def window(self):
+        """Measured span: from settling after the input edge to the next edge."""
+        return self.start + EDGE + SETTLE, self.end
+
+
+# --- stimulus -----------------------------------------------------------------
+
+def states(cell, data_sets=None, null_sets=None, hold=HOLD, rest=REST):
+    """NULL, each partial DATA set and back, DATA, each partial NULL set and back.
+
+    data_sets and null_sets default to the function table's partial sets.
+    """
+    data_sets = cell.partial_data() if data_sets is None else data_sets
+    null_sets = cell.partial_null() if null_sets is None else null_sets
+    null = dict.fromkeys(cell.inputs, 0)
+    data = dict.fromkeys(cell.inputs, 1)
+    if cell.next_state(null, DATA) != NULL or cell.next_state(data, NULL) != DATA:
+        raise BenchError(f"{cell.name}: all inputs low must reset and all inputs high must set")
+    if not data_sets and not null_sets:
+        raise BenchError(f"{cell.name}: no partial input set, so the gate has no state to hold")
+
+    sequence = [(null, rest, None)]
+    for vector in data_sets:
+        sequence += [(vector, hold, NULL), (null, rest, None)]
+    sequence.append((data, rest, None))
+    for vector in null_sets:
+        sequence += [(vector, hold, DATA), (data, rest, None)]
+
+    timed, time = [], 0
+    for vector, duration, holds in sequence:
+        timed.append(State(dict(vector), time, time + duration, holds))
+        time += duration
+    return timed
+
+
+def microseconds(picoseconds):
+    whole, part = divmod(picoseconds, 1_000_000)
+    text = f"{whole}.{part:06d}".rstrip("0").rstrip(".")
+    return f"{text}u"
+
+
+def pwl(timed, name):
+    points = [f"0 {level(timed[0].vector[name])}"]
+    for before, after in zip(timed, timed[1:]):
+        if before.vector[name] != after.vector[name]:
+            points.append(f"{microseconds(after.start)} {level(before.vector[name])}")
+            points.append(f"{microseconds(after.start + EDGE)} {level(after.vector[name])}")
+    return f"pwl({' '.join(points)})"
+
+
+def level(bit):
+    return "{vdd}" if bit else "0"
+
+
+def describe(vector):
+    return " ".join(f"{name}={bit}" for name, bit in vector.items())
+
+
+# --- cells --------------------------------------------------------------------
+
+def node(cell_name, port):
+    return f"{cell_name}_{port.lower()}"
+
+
+def instance(cell, cells):
+    """Instance line in the netlist's own port order."""
+    drawn = netlist.read(Path(cells) / f"{cell.name}.spice")
+    if drawn.name != cell.name:
+        raise BenchError(f"{drawn.path}: holds .subckt {drawn.name}, expected {cell.name}")
+    if set(drawn.function_ports) != set(cell.ports):
+        raise BenchError(f"{cell.name}: netlist ports {' '.join(drawn.function_ports)} differ from the "
+                         f"function table's {' '.join(cell.ports)}")
+    nets = {netlist.POWER: "vdd", netlist.GROUND: "0"}
+    return f"X{cell.name} {' '.join(nets.get(port) or node(cell.name, port) for port in drawn.ports)} {cell.name}"
+
+
+def section(cell, timed, cells):
+    rule = f"* --- {cell.name} " + "-" * (73 - len(cell.name))
+    lines = [rule, "", f"* {'held state':<16} {'from (us)':>10} {'to (us)':>11}   must hold"]
+    for state in timed:
+        if state.holds is not None:
+            start, end = state.window
+            lines.append(f"* {describe(state.vector):<16} {microseconds(start)[:-1]:>10} {microseconds(end)[:-1]:>11}"
+                         f"   {LEVEL_NAMES[state.holds]}")
+    lines.append("")
+    lines.append(instance(cell, cells))
+    for name in cell.inputs:
+        lines.append(f"V{cell.name}_{name.lower()} {node(cell.name, name)} 0 {pwl(timed, name)}")
+    return lines
+
+
+def spans(timed, holds):
+    windows = [state.window for state in timed if state.holds == holds]
+    return " or ".join(f"(time ge {microseconds(start)} and time le {microseconds(end)})" for start, end in windows)
+
+
+def measures(cell, timed):
+    """Control lines that leave CELL_hold_error, a fraction of VDD."""
+    name = cell.name
+    output = node(name, cell.output)
+    lines = [f"* {name}"]
+    terms = []
+
+    # Samples outside the windows are moved 10 VDD away, so they never set the extreme.
+    if any(state.holds == NULL for state in timed):
+        lines.append(f"let {name}_null = {spans(timed, NULL)}")
+        lines.append(f"let {name}_high = vecmax(v({output}) - (1 - {name}_null) * 10 * supply)")
+        terms.append(f"{name}_high / supply")
+    if any(state.holds == DATA for state in timed):
+        lines.append(f"let {name}_data = {spans(timed, DATA)}")
+        lines.append(f"let {name}_low = vecmin(v({output}) + (1 - {name}_data) * 10 * supply)")
+        terms.append(f"(supply - {name}_low) / supply")
+    lines.append(f"let {name}_hold_error = {terms[0]}")
+    for term in terms[1:]:
+        lines.append(f"if {term} gt {name}_hold_error")
+        lines.append(f"  let {name}_hold_error = {term}")
+        lines.append("end")
+    lines.append(f'echo "{name}_hold_error = $&{name}_hold_error"')
+    return lines
+
+
+# --- deck ---------------------------------------------------------------------
+
+def deck(schedules, cells=CELLS):
+    """Deck text for a list of (cell, timed states), all in one transient."""
+    if not schedules:
+        raise BenchError("no threshold gate in the function table")
+    stop = max(timed[-1].end for _, timed in schedules)
+    lines = [
+        "hysteresis bench of the threshold gates",
+        "* " + "=" * 78,
+        "* hysteresis.sp                    hold error of every threshold gate",
+        "* " + "=" * 78,
+        "* Generated by cellchar/hysteresis.py from the cell function table. Edit the",
+        "* generator and run it again rather than editing this deck.",
+        "*",
+        "* Each gate goes from NULL through every partial DATA set and from DATA through",
+        "* every partial NULL set, with NULL or DATA again between sets. The figure",
+        "* CELL_hold_error is the worst drift of Y from the level it must hold, as a",
+        "* fraction of VDD, after the settling time that follows each input edge.",
+        "",
+        "* Gear integration is used because the trapezoidal rule rings by about 0.1 mV",
+        "* from point to point at the 1 us step, far above the drift being measured.",
+        ".option method=gear",
+        "",
+        "VDD vdd 0 {vdd}",
+        "",
+    ]
+    for cell, timed in schedules:
+        lines += section(cell, timed, cells)
+        lines.append("")
+    lines += [
+        "* " + "-" * 78,
+        "",
+        ".control",
+        f"tran {microseconds(STEP)} {microseconds(stop)} 0 {microseconds(STEP)}",
+        "let supply = vecmax(v(vdd))",
+    ]
+    for cell, timed in schedules:
+        lines += measures(cell, timed)
+    lines += [".endc", "", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def threshold_gates(table=function.TABLE):
+    gates = [cell for cell in function.load(table).values() if cell.holds]
+    if not gates:
+        raise BenchError(f"{table}: no threshold gate in the function table")
+    return gates
+
+
+def bench(table=function.TABLE, cells=CELLS):
+    return deck([(cell, states(cell)) for cell in threshold_gates(table)], cells)
+
+
+# --- command line -------------------------------------------------------------
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="cellchar.hysteresis")
+    parser.add_argument("--out", required=True, help="deck to write")
+    parser.add_argument("--table", default=str(function.TABLE), help="cell function table")
+    parser.add_argument("--cells", default=str(CELLS), help="folder of the cell netlists")
+    arguments = parser.parse_args(argv)
+    try:
+        text = bench(Path(arguments.table), Path(arguments.cells))
+    except (function.FunctionError, netlist.NetlistError, BenchError) as error:
+        print(f"cellchar.hysteresis: {error}", file=sys.stderr)
+        return 1
+    Path(arguments.out).write_text(text)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

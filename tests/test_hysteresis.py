@@ -1,0 +1,246 @@
+# ==============================================================================
+# test_hysteresis.py                tests of the hysteresis bench generator
+# ==============================================================================
+
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from cellchar import function, hysteresis
+
+ROOT  = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases" / "hysteresis"
+DECK  = ROOT / "benches" / "hysteresis.sp"
+
+VDD = 1.2
+
+HEADER = f"""\
+test run of the hysteresis bench
+.lib cornerMOSlv.lib mos_tt
+.include {ROOT / "cells" / "th22_x1.spice"}
+.param vdd={VDD}
+.temp 25
+"""
+
+
+# --- deck reading -------------------------------------------------------------
+
+def picoseconds(text):
+    assert text.endswith("u"), text
+    return round(float(text[:-1]) * 1_000_000)
+
+
+def read_deck(text):
+    """Input levels by node, as (time, bit) corners, and measured windows by (cell, side)."""
+    sources, windows = {}, {}
+    for line in text.splitlines():
+        source = re.fullmatch(r"V\S+ (\S+) 0 (pwl\(.*\))", line)
+        if source:
+            sources[source.group(1)] = corners(source.group(2))
+        mask = re.fullmatch(r"let (\w+)_(null|data) = (.*)", line)
+        if mask:
+            spans = re.findall(r"\(time ge (\S+) and time le (\S+)\)", mask.group(3))
+            windows[mask.group(1), mask.group(2)] = [(picoseconds(start), picoseconds(end)) for start, end in spans]
+    return sources, windows
+
+
+def corners(text):
+    values = re.fullmatch(r"pwl\((.*)\)", text).group(1).split()
+    return [(0 if time == "0" else picoseconds(time), {"0": 0, "{vdd}": 1}[level])
+            for time, level in zip(values[::2], values[1::2])]
+
+
+def level_at(points, time):
+    return [bit for corner, bit in points if corner <= time][-1]
+
+
+def vector_at(sources, cell, time):
+    return {name: level_at(sources[hysteresis.node(cell.name, name)], time) for name in cell.inputs}
+
+
+# --- ngspice ------------------------------------------------------------------
+
+def ngspice(folder, text):
+    assert shutil.which("ngspice"), "ngspice is not on PATH"
+    shutil.copy(ROOT / "benches" / ".spiceinit", folder / ".spiceinit")
+    (folder / "run.sp").write_text(text)
+    run = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True, timeout=60)
+    assert run.returncode == 0, run.stdout + run.stderr
+    assert not re.search(r"^\s*error", run.stdout + run.stderr, re.IGNORECASE | re.MULTILINE), run.stdout
+    return run.stdout
+
+
+def figure(output, name):
+    found = re.findall(rf"^{name} = (\S+)$", output, re.MULTILINE)
+    assert len(found) == 1, output
+    return float(found[0])
+
+
+# --- generated deck -----------------------------------------------------------
+
+def test_committed_deck_is_current():
+    assert DECK.read_text() == hysteresis.bench()
+
+
+def test_deck_holds_every_partial_set_of_the_table():
+    sources, windows = read_deck(DECK.read_text())
+    gates = [cell for cell in function.load().values() if cell.holds]
+    assert gates and {cell for cell, _ in windows} == {cell.name for cell in gates}
+
+    for cell in gates:
+        null = dict.fromkeys(cell.inputs, 0)
+        data = dict.fromkeys(cell.inputs, 1)
+        for side, expected, origin in (("null", cell.partial_data(), null), ("data", cell.partial_null(), data)):
+            spans = windows[cell.name, side]
+            assert [vector_at(sources, cell, (start + end) // 2) for start, end in spans] == expected
+            for start, end in spans:
+                edge = start - hysteresis.SETTLE - hysteresis.EDGE
+                assert end - edge == 1_000_000_000
+                assert vector_at(sources, cell, edge - 1) == origin
+                assert vector_at(sources, cell, end + hysteresis.EDGE + 1) == origin
+
+
+def test_transient_steps_at_most_one_microsecond():
+    steps = re.findall(r"^tran (\S+) (\S+) 0 (\S+)$", DECK.read_text(), re.MULTILINE)
+    assert len(steps) == 1
+    assert steps[0][2] == "1u"
+
+
+def test_three_input_gate_visits_each_partial_set():
+    cell = function.load(CASES / "th23.toml")["th23_x1"]
+    timed = hysteresis.states(cell)
+    held = [(state.vector, state.holds) for state in timed if state.holds is not None]
+    assert held == [(vector, hysteresis.NULL) for vector in cell.partial_data()] + \
+                   [(vector, hysteresis.DATA) for vector in cell.partial_null()]
+    assert len(held) == 6
+    waves = {name: corners(hysteresis.pwl(timed, name)) for name in cell.inputs}
+    for state in timed:
+        middle = (state.start + state.end) // 2
+        assert {name: level_at(waves[name], middle) for name in cell.inputs} == state.vector
+
+
+# --- bad function tables ------------------------------------------------------
+
+@pytest.mark.parametrize("table, phrase", [
+    (CASES / "absent.toml",        "no function table"),
+    (CASES / "garbled.toml",       "garbled.toml"),
+    (CASES / "no_threshold.toml",  "no threshold gate"),
+    (CASES / "port_mismatch.toml", "differ from the function table"),
+    (CASES / "no_netlist.toml",    "cannot read netlist"),
+    (CASES / "odd_data.toml",      "all inputs high must set"),
+])
+def test_bad_table_stops_the_generator(tmp_path, table, phrase):
+    out = tmp_path / "hysteresis.sp"
+    run = subprocess.run([sys.executable, "-m", "cellchar.hysteresis", "--table", str(table), "--out", str(out)],
+                         cwd=ROOT, capture_output=True, text=True, timeout=60)
+    assert run.returncode != 0
+    assert phrase in run.stderr
+    assert not out.exists()
+
+
+# --- measurement --------------------------------------------------------------
+
+HOLD = 20_000_000
+REST = 10_000_000
+
+
+def synthetic_run(folder, bumps):
+    """Figure of th22_x1 when Y follows its held level but for bumps of (start ps, end ps, volts)."""
+    cell = function.cell("th22_x1")
+    timed = hysteresis.states(cell, hold=HOLD, rest=REST)
+    points = []
+    for state in timed:
+        base = VDD if state.holds == hysteresis.DATA or state.vector == dict.fromkeys(cell.inputs, 1) else 0
+        points.append((state.start + hysteresis.EDGE, base))
+        points.append((state.end, base))
+        for start, end, height in bumps:
+            if state.start <= start < state.end:
+                sign = -1 if base else 1
+                points += [(start, base), (start + 1000, base + sign * height),
+                           (end - 1000, base + sign * height), (end, base)]
+    points.sort()
+    wave = " ".join(f"{time}p {value}" for time, value in points)
+    lines = ["synthetic hold error", f"VDD vdd 0 {VDD}", f"VY th22_x1_y 0 pwl(0 0 {wave})", ".control",
+             f"tran 10n {timed[-1].end}p 0 10n", "let supply = vecmax(v(vdd))"]
+    lines += hysteresis.measures(cell, timed) + [".endc", ".end"]
+    return figure(ngspice(folder, "\n".join(lines) + "\n"), "th22_x1_hold_error")
+
+
+def window(timed, index):
+    return [state.window for state in timed if state.holds is not None][index]
+
+
+def test_worst_side_wins_null_high(tmp_path):
+    timed = hysteresis.states(function.cell("th22_x1"), hold=HOLD, rest=REST)
+    (null_start, _), (data_start, _) = window(timed, 1), window(timed, 2)
+    value = synthetic_run(tmp_path, [(null_start + 2_000_000, null_start + 3_000_000, 0.06),
+                                     (data_start + 2_000_000, data_start + 3_000_000, 0.03)])
+    assert value == pytest.approx(0.05, rel=1e-6)
+
+
+def test_worst_side_wins_data_low(tmp_path):
+    timed = hysteresis.states(function.cell("th22_x1"), hold=HOLD, rest=REST)
+    (null_start, _), (data_start, _) = window(timed, 1), window(timed, 3)
+    value = synthetic_run(tmp_path, [(null_start + 2_000_000, null_start + 3_000_000, 0.03),
+                                     (data_start + 2_000_000, data_start + 3_000_000, 0.06)])
+    assert value == pytest.approx(0.05, rel=1e-6)
+
+
+def test_bump_just_inside_the_window_counts(tmp_path):
+    timed = hysteresis.states(function.cell("th22_x1"), hold=HOLD, rest=REST)
+    start, _ = window(timed, 0)
+    value = synthetic_run(tmp_path, [(start + 1000, start + 500_000, 0.6)])
+    assert value == pytest.approx(0.5, rel=1e-6)
+
+
+def test_bump_before_settling_is_ignored(tmp_path):
+    timed = hysteresis.states(function.cell("th22_x1"), hold=HOLD, rest=REST)
+    start, _ = window(timed, 0)
+    value = synthetic_run(tmp_path, [(start - 60_000, start - 1000, 0.6),
+                                     (start + 2_000_000, start + 3_000_000, 0.012)])
+    assert value == pytest.approx(0.01, rel=1e-6)
+
+
+def test_bump_after_the_window_is_ignored(tmp_path):
+    timed = hysteresis.states(function.cell("th22_x1"), hold=HOLD, rest=REST)
+    start, end = window(timed, 2)
+    value = synthetic_run(tmp_path, [(end + 1000, end + 2_000_000, 0.6),
+                                     (start + 2_000_000, start + 3_000_000, 0.012)])
+    assert value == pytest.approx(0.01, rel=1e-6)
+
+
+# --- figure against an operating point ----------------------------------------
+
+@pytest.mark.parametrize("vector, held", [({"A": 1, "B": 0}, hysteresis.NULL),
+                                          ({"A": 0, "B": 1}, hysteresis.DATA)])
+def test_held_state_matches_operating_point(tmp_path, vector, held):
+    cell = function.cell("th22_x1")
+    data_sets, null_sets = ([vector], []) if held == hysteresis.NULL else ([], [vector])
+    timed = hysteresis.states(cell, data_sets=data_sets, null_sets=null_sets)
+    bench = hysteresis.deck([(cell, timed)])
+    (tmp_path / "bench").mkdir()
+    value = figure(ngspice(tmp_path / "bench", HEADER + bench.split("\n", 1)[1]), "th22_x1_hold_error")
+
+    # nodeset picks the held state
+    z = VDD if held == hysteresis.NULL else 0
+    inputs = "\n".join(f"V{name} {name.lower()} 0 {VDD if bit else 0}" for name, bit in vector.items())
+    error = "v(y)" if held == hysteresis.NULL else "v(vdd) - v(y)"
+    point = f"""{HEADER}VDD vdd 0 {VDD}
+{inputs}
+X1 a b y vdd 0 th22_x1
+.nodeset v(x1.z)={z} v(y)={VDD - z}
+.control
+op
+let drift = ({error}) / {VDD}
+echo "drift = $&drift"
+.endc
+.end
+"""
+    (tmp_path / "point").mkdir()
+    expected = figure(ngspice(tmp_path / "point", point), "drift")
+    assert 0 < expected < 1e-3
+    assert value == pytest.approx(expected, rel=0.01)
