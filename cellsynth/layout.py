@@ -498,10 +498,22 @@ def grow_small_pieces(shapes, layer, least, space, frame):
             for grown in growth_candidates(polygon.bbox(), least):
                 if grown.left < frame[0] or grown.right > frame[1]:
                     continue
-                if (others & db.Region(grown.enlarged(space - 1, space - 1))).is_empty():
+                if clear_of(grown, others, space):
                     added.append((layer, (grown.left, grown.bottom, grown.right, grown.top), net))
                     break
     return shapes + added
+
+
+def clear_of(box, others, space):
+    """Whether box keeps space from every shape in others, measured as the kit's deck measures it.
+
+    The deck's space rules are Euclidean, so a corner diagonally across from
+    another shape may come closer along x and y than space.
+    """
+    region = db.Region(box)
+    if not region.interacting(others).is_empty():
+        return False
+    return region.separation_check(others, space, False, db.Metrics.Euclidian).is_empty()
 
 
 def growth_candidates(box, least):

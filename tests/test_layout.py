@@ -140,3 +140,25 @@ def test_piece_with_room_grows(table, row, tmp_path):
     # 0.26 x 0.16 um needs 0.5625 um along x for M1.d 0.09 um2; 0.36 um on each side leaves room
     layers = layout.row_from_template(row).layers
     layout.write_cell_gds(hemmed_view(360), layers, tmp_path / "roomy.gds", table)
+
+
+# --- clearance of grown pads ----------------------------------------------------
+
+def test_diagonal_corner_clearance_is_euclidean():
+    others = db.Region(db.Box(400, 1620, 560, 2430))
+    # 130 nm along x and 155 nm along y from the corner: 202 nm apart, legal at 180 nm
+    assert layout.clear_of(db.Box(690, 2585, 1120, 2795), others, 180)
+    # 120 nm along x and 100 nm along y: 156 nm apart
+    assert not layout.clear_of(db.Box(680, 2530, 1120, 2795), others, 180)
+
+
+def test_clearance_just_short_of_the_space_fails():
+    others = db.Region(db.Box(0, 0, 100, 100))
+    assert layout.clear_of(db.Box(280, 0, 400, 100), others, 180)
+    assert not layout.clear_of(db.Box(279, 0, 400, 100), others, 180)
+
+
+def test_touching_and_overlapping_shapes_are_not_clear():
+    others = db.Region(db.Box(0, 0, 100, 100))
+    assert not layout.clear_of(db.Box(100, 0, 200, 100), others, 180)
+    assert not layout.clear_of(db.Box(50, 50, 200, 200), others, 180)
