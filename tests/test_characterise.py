@@ -1,0 +1,217 @@
+# ==============================================================================
+# test_characterise.py              characteriser runs, failures and cross-checks
+# ==============================================================================
+
+import os
+import re
+import shutil
+import subprocess
+import tomllib
+from pathlib import Path
+
+import pytest
+
+from cellchar import characterise, function, measure
+
+ROOT = Path(__file__).resolve().parent.parent
+SCHEMATIC = ROOT / "cells" / "th22_x1.spice"
+KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
+
+
+@pytest.fixture(scope="module")
+def setting():
+    corner = characterise.corners()["typ_1p20V_25C"]
+    grid = characterise.kit_grid(KIT, corner.name)
+    return corner, grid, function.cell("th22_x1")
+
+
+def middle_point(grid):
+    row, column = grid.middle()
+    return [(grid.slews[row], grid.loads[column])]
+
+
+def require_ngspice():
+    assert shutil.which("ngspice"), "ngspice is not on PATH"
+
+
+# --- corners and grid -------------------------------------------------------------
+
+def test_corners_come_from_the_limits_file():
+    found = characterise.corners()
+    assert found["slow_1p08V_125C"].process == "ss"
+    assert found["slow_1p08V_125C"].vdd == pytest.approx(1.08)
+    assert found["typ_1p20V_25C"].temp == pytest.approx(25)
+
+
+def test_limits_file_without_corners_fails(tmp_path):
+    path = tmp_path / "limits.toml"
+    path.write_text('kind = "cells"\n')
+    with pytest.raises(characterise.CharacterisationError):
+        characterise.corners(path)
+
+
+def test_corner_without_a_process_fails(tmp_path):
+    path = tmp_path / "limits.toml"
+    path.write_text('[[corner]]\nname = "typ"\nvdd = 1.2\ntemp = 25\n')
+    with pytest.raises(characterise.CharacterisationError, match="process"):
+        characterise.corners(path)
+
+
+def test_kit_grid_is_seven_by_seven(setting):
+    _, grid, _ = setting
+    assert len(grid.slews) == 7 and len(grid.loads) == 7
+    assert grid.slews[0] == pytest.approx(0.0186) and grid.loads[-1] == pytest.approx(0.3)
+    assert (grid.input_threshold, grid.slew_lower, grid.slew_upper) == (0.5, 0.2, 0.8)
+    assert grid.middle() == (3, 3)
+
+
+def test_grid_of_a_missing_kit_fails(tmp_path):
+    with pytest.raises(characterise.CharacterisationError, match="no Liberty"):
+        characterise.kit_grid(tmp_path / "nokit", "typ_1p20V_25C")
+
+
+def test_ramp_length_follows_the_slew_thresholds(setting):
+    _, grid, _ = setting
+    assert characterise.ramp_seconds(0.3, grid) == pytest.approx(0.5e-9)
+
+
+# --- ngspice set-up -------------------------------------------------------------
+
+def test_every_spiceinit_and_the_signoff_runs_use_one_thread():
+    inits = [path for path in ROOT.rglob(".spiceinit") if "build" not in path.parts]
+    assert inits
+    for path in inits:
+        assert re.search(r"^\s*set\s+num_threads\s*=\s*1\s*$", path.read_text(), re.MULTILINE), path
+    configuration = tomllib.loads((ROOT / "signoff" / "gates.toml").read_text())
+    assert "set num_threads=1" in configuration["spice"]["init"]
+
+
+def test_deck_without_one_thread_is_refused(tmp_path, monkeypatch):
+    init = tmp_path / ".spiceinit"
+    init.write_text("* two threads by default\n")
+    monkeypatch.setattr(characterise, "SPICEINIT", init)
+    with pytest.raises(characterise.CharacterisationError, match="num_threads"):
+        characterise.run_deck(tmp_path / "run", "* empty\n.end\n")
+
+
+def test_ngspice_error_fails_the_run(tmp_path):
+    require_ngspice()
+    deck = "* unknown subcircuit\nX1 a b nokit_cell\nV1 a 0 1\n.control\nop\nquit\n.endc\n.end\n"
+    with pytest.raises(characterise.CharacterisationError):
+        characterise.run_deck(tmp_path / "run", deck)
+
+
+@pytest.mark.parametrize("log", ["", "leakage power 1e-10\nleakage power 2e-10\n", "leakage power abc\n",
+                                 "leakage power\n"])
+def test_unparsed_leakage_output_fails(log):
+    with pytest.raises(characterise.CharacterisationError):
+        characterise.parse_leakage(log, "run")
+
+
+def test_missing_extracted_netlist_fails(setting, tmp_path):
+    corner, grid, cell = setting
+    with pytest.raises(characterise.CharacterisationError, match="extracted netlist"):
+        characterise.characterise([cell], corner, tmp_path, grid, tmp_path / "work", 1)
+
+
+def test_waveform_without_its_columns_fails(setting, tmp_path):
+    corner, grid, _ = setting
+    path = tmp_path / "point0.txt"
+    path.write_text(" time v(a) v(y)\n 0 0 0\n 1e-9 1.2 1.2\n")
+    with pytest.raises(characterise.CharacterisationError, match="no column"):
+        characterise.measure_point(path, "A", "Y", corner.vdd, grid, "rise", "rise", 0.001, True)
+
+
+# --- states -----------------------------------------------------------------------
+
+def test_passive_edges_of_th22(setting):
+    _, _, cell = setting
+    rising = characterise.passive_states(cell, "A", "rise")
+    assert [(vector, held) for _, vector, held in rising] == [({"B": 0, "A": 0}, 0), ({"B": 1, "A": 0}, 1)]
+
+
+def test_leakage_states_of_th22(setting):
+    _, _, cell = setting
+    states = characterise.leakage_states(cell)
+    assert len(states) == 6
+    assert ({"A": 1, "B": 0}, 0) in states and ({"A": 1, "B": 0}, 1) in states
+
+
+# --- second simulations -----------------------------------------------------------
+
+def cycle_deck(corner, load):
+    """NULL, B up, A up (Y rises), B down, A down (Y falls), each edge 50 ps and 5 ns apart."""
+    vdd = corner.vdd
+    return f"""* th22_x1 full cycle energy
+.lib cornerMOSlv.lib mos_{corner.process}
+.include {SCHEMATIC}
+.temp {corner.temp:g}
+VDD vdd 0 {vdd}
+VB b 0 pwl(0 0 5n 0 5.05n {vdd} 15n {vdd} 15.05n 0)
+VA a 0 pwl(0 0 10n 0 10.05n {vdd} 20n {vdd} 20.05n 0)
+X1 a b y vdd 0 th22_x1
+CL y 0 {load:g}
+.control
+tran 1p 25n
+meas tran charge integ i(VDD) from=2n to=25n
+let energy = -{vdd} * charge
+echo "cycle $&energy"
+quit
+.endc
+.end
+"""
+
+
+def test_energy_of_a_cycle_against_the_characterised_events(setting, tmp_path):
+    """The supply energy of a settled cycle, less the load's C V squared, equals the four events summed."""
+    require_ngspice()
+    corner, grid, cell = setting
+    load = 0.0648
+    points = [(0.03, load)]     # the cycle's 50 ps edges, in 20 to 80 % slew
+    events = [("A", "rise", "rise", {"A": 0, "B": 1}, 0, True),
+              ("A", "fall", "fall", {"A": 1, "B": 0}, 1, True),
+              ("B", "rise", "fall", {"A": 0, "B": 0}, 0, False),
+              ("B", "fall", "rise", {"A": 1, "B": 1}, 1, False)]
+    total = 0.0
+    for pin, input_edge, output_edge, vector, start, switching in events:
+        job = characterise.Job(f"{pin}_{input_edge}", "table" if switching else "passive", cell,
+                               dict.fromkeys(cell.inputs, start), vector, pin, input_edge, output_edge, points)
+        total += characterise.run_job(job, corner, SCHEMATIC, grid, tmp_path)["points"][0]["energy"]
+    log = characterise.run_deck(tmp_path / "cycle", cycle_deck(corner, load * 1e-12))
+    cycle = float(re.search(r"^cycle\s+(\S+)", log, re.MULTILINE).group(1))
+    internal = cycle - load * 1e-12 * corner.vdd ** 2
+    assert internal > 0
+    print(f"events {total:.4e} J, cycle {internal:.4e} J")
+    assert total == pytest.approx(internal, rel=0.1)
+
+
+def test_leakage_against_a_settled_transient(setting, tmp_path):
+    """The held DATA state A=1 B=0 by .op with a nodeset, and at the end of a transient that reaches it."""
+    require_ngspice()
+    corner, grid, cell = setting
+    job = characterise.Job("leakage", "leakage", cell, {"A": 1, "B": 0}, {"A": 1, "B": 0}, state=1)
+    operating = characterise.run_job(job, corner, SCHEMATIC, grid, tmp_path)["power"]
+    vdd = corner.vdd
+    deck = f"""* th22_x1 held DATA by transient
+.lib cornerMOSlv.lib mos_{corner.process}
+.include {SCHEMATIC}
+.temp {corner.temp:g}
+VDD vdd 0 {vdd}
+VA a 0 pwl(0 0 1n 0 1.05n {vdd})
+VB b 0 pwl(0 0 1n 0 1.05n {vdd} 3n {vdd} 3.05n 0)
+X1 a b y vdd 0 th22_x1
+.control
+tran 10p 200n
+let power = -(v(vdd) * i(VDD) + v(a) * i(VA) + v(b) * i(VB))
+meas tran settled find power at=199n
+meas tran level find v(y) at=199n
+echo "held $&settled $&level"
+quit
+.endc
+.end
+"""
+    log = characterise.run_deck(tmp_path / "transient", deck)
+    settled, level = (float(value) for value in re.search(r"^held\s+(\S+)\s+(\S+)", log, re.MULTILINE).groups())
+    assert level > 0.9 * vdd
+    print(f"operating point {operating:.4e} W, transient {settled:.4e} W")
+    assert operating == pytest.approx(settled, rel=0.05)

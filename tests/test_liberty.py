@@ -1,0 +1,96 @@
+# ==============================================================================
+# test_liberty.py                   Liberty writer on a made-up record
+# ==============================================================================
+
+import copy
+
+import pytest
+
+from cellchar import characterise, function, liberty, liberty_parser
+
+SLEWS = [0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074]
+LOADS = [0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3]
+HEADER = {"input_threshold_pct_rise": 50.0, "input_threshold_pct_fall": 50.0, "output_threshold_pct_rise": 50.0,
+          "output_threshold_pct_fall": 50.0, "slew_lower_threshold_pct_rise": 20.0,
+          "slew_lower_threshold_pct_fall": 20.0, "slew_upper_threshold_pct_rise": 80.0,
+          "slew_upper_threshold_pct_fall": 80.0, "slew_derate_from_library": 1.0, "nom_process": 1.0,
+          "nom_temperature": 25.0, "nom_voltage": 1.2}
+
+
+def table(offset):
+    return [[offset + row + column / 10 for column in range(7)] for row in range(7)]
+
+
+@pytest.fixture
+def made_up():
+    cell = function.cell("th22_x1")
+    grid = characterise.Grid(SLEWS, LOADS, 0.5, 0.5, 0.2, 0.8, HEADER)
+    corner = characterise.Corner("typ_1p20V_25C", "tt", 1.2, 25)
+    record = {"cell": "th22_x1", "arcs": [], "pins": {}, "leakage": []}
+    for pin in cell.inputs:
+        for edge, offset in (("rise", 10), ("fall", 20)):
+            record["arcs"].append({"pin": pin, "input_edge": edge, "output_edge": edge,
+                                   "delay": table(offset), "transition": table(offset + 100),
+                                   "energy": table(offset + 200)})
+        record["pins"][pin] = {"rise_capacitance": 0.003, "fall_capacitance": 0.004,
+                               "rise_capacitance_range": [0.0029, 0.0031],
+                               "fall_capacitance_range": [0.0039, 0.0041],
+                               "rise_energy": [-0.001] * 7, "fall_energy": [0.002] * 7}
+    for vector, state in characterise.leakage_states(cell):
+        record["leakage"].append({"vector": vector, "state": state, "power": 100.0 + 10 * state})
+    return cell, grid, corner, record
+
+
+def write(made_up, tmp_path, record=None):
+    cell, grid, corner, original = made_up
+    (tmp_path / "th22_x1.lef").write_text("MACRO th22_x1\n  SIZE 3.84 BY 3.78 ;\nEND th22_x1\n")
+    text = liberty.write([record or original], corner, grid, [cell], tmp_path)
+    path = tmp_path / "out.lib"
+    path.write_text(text)
+    return liberty_parser.read(path)
+
+
+def test_written_library_reads_back(made_up, tmp_path):
+    library = write(made_up, tmp_path)
+    cell = library.only("cell", "th22_x1")
+    assert float(cell.value("area")) == pytest.approx(3.84 * 3.78)
+    output = cell.only("pin", "Y")
+    assert output.value("state_function") == "IQ"
+    timing = [group for group in output.subgroups("timing") if group.value("related_pin") == "B"][0]
+    rise = liberty_parser.numbers(timing.only("cell_rise"), timing.only("cell_rise").find("values")[0])
+    fall = liberty_parser.numbers(timing.only("cell_fall"), timing.only("cell_fall").find("values")[0])
+    assert rise[3][3] == pytest.approx(13.3) and fall[3][3] == pytest.approx(23.3)
+    assert timing.value("timing_sense") == "positive_unate"
+
+
+def test_statetable_follows_the_function_table(made_up, tmp_path):
+    library = write(made_up, tmp_path)
+    statetable = library.only("cell", "th22_x1").only("statetable")
+    rows = [row.strip(" ,") for row in statetable.value("table").split(",")]
+    assert rows == ["L L : - : L", "L H : - : N", "H L : - : N", "H H : - : H"]
+
+
+def test_held_leakage_states_name_the_output(made_up, tmp_path):
+    library = write(made_up, tmp_path)
+    whens = [group.value("when") for group in library.only("cell", "th22_x1").subgroups("leakage_power")]
+    assert whens == ["!A&!B", "!A&B&!Y", "!A&B&Y", "A&!B&!Y", "A&!B&Y", "A&B"]
+
+
+def test_table_of_the_wrong_shape_fails(made_up, tmp_path):
+    record = copy.deepcopy(made_up[3])
+    record["arcs"][0]["delay"] = record["arcs"][0]["delay"][:6]
+    with pytest.raises(liberty.LibertyError, match="7 by 7"):
+        write(made_up, tmp_path, record)
+
+
+def test_pin_without_an_arc_fails(made_up, tmp_path):
+    record = copy.deepcopy(made_up[3])
+    record["arcs"] = [arc for arc in record["arcs"] if arc["pin"] != "B"]
+    with pytest.raises(liberty.LibertyError, match="pin B has no arc"):
+        write(made_up, tmp_path, record)
+
+
+def test_missing_lef_fails(made_up, tmp_path):
+    cell, grid, corner, record = made_up
+    with pytest.raises(liberty.LibertyError, match="no LEF"):
+        liberty.write([record], corner, grid, [cell], tmp_path / "nokit")
