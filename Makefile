@@ -7,13 +7,17 @@ KIT      ?= $(PDK_ROOT)/ihp-sg13g2
 STAGE    ?= central
 CELLS    ?= th22_x1
 OUT      ?= build
+JOBS     ?= $(shell nproc)
 
 RULES    := tech/sg13g2_rules.json
 TEMPLATE := tech/row_template.json
+CORNERS  := typ_1p20V_25C slow_1p08V_125C
+LIBRARY  := blueprint_gates
+TYPICAL  := $(OUT)/lib/$(LIBRARY)_typ_1p20V_25C.lib
 
-.PHONY: all rules template cells check test signoff clean
+.PHONY: all rules template cells extract liberty verilog views benches bench check test signoff clean
 
-all: cells
+all: verilog
 
 # --- technology tables --------------------------------------------------------
 
@@ -28,6 +32,38 @@ template:
 cells:
 	$(PYTHON) -m cellsynth build --rules $(RULES) --template $(TEMPLATE) --out $(OUT) $(CELLS)
 
+extract: cells
+	signoff extract signoff/gates.toml $(CELLS)
+
+# --- models -------------------------------------------------------------------
+
+liberty: extract
+	for corner in $(CORNERS); do \
+	    $(PYTHON) -m cellchar.characterise --corner $$corner --jobs $(JOBS) \
+	        --netlists $(OUT)/extracted --lef $(OUT)/lef --out $(OUT)/lib --work $(OUT)/char $(CELLS) || exit 1; \
+	done
+
+verilog: liberty
+	$(PYTHON) -m cellchar.verilog --lib $(TYPICAL) --out $(OUT)/verilog $(CELLS)
+
+# Views are always built into build/ and only copied here, so that sign-off
+# compares the committed files with a fresh build.
+views:
+	mkdir -p lef lib verilog
+	cp $(foreach cell,$(CELLS),$(OUT)/lef/$(cell).lef) lef/
+	cp $(foreach corner,$(CORNERS),$(OUT)/lib/$(LIBRARY)_$(corner).lib) lib/
+	cp $(foreach cell,$(CELLS),$(OUT)/verilog/$(cell).v) verilog/
+
+# --- benches ------------------------------------------------------------------
+
+benches:
+	$(PYTHON) -m cellchar.hysteresis --out benches/hysteresis.sp
+
+# Characterisation time on two cores, written into doc/budget.md.
+bench: extract
+	taskset -c 0,1 $(PYTHON) -m cellchar.budget --cells "$(CELLS)" --jobs 2 --out $(OUT)/bench \
+	    --command "make bench"
+
 # --- checks -------------------------------------------------------------------
 
 test:
@@ -39,4 +75,4 @@ signoff:
 check: test signoff
 
 clean:
-	rm -rf $(OUT)/gds $(OUT)/lef $(OUT)/devices $(OUT)/reports
+	rm -rf $(OUT)/gds $(OUT)/lef $(OUT)/devices $(OUT)/reports $(OUT)/extracted $(OUT)/char $(OUT)/lib $(OUT)/verilog

@@ -1,0 +1,42 @@
+// =============================================================================
+// th22_x1.v                        simulation model of th22_x1
+// =============================================================================
+// Written by cellchar.verilog from library blueprint_gates_typ_1p20V_25C in build/lib/blueprint_gates_typ_1p20V_25C.lib.
+// Edits are lost when the model is written again.
+
+`timescale 1ns/1ps
+
+primitive th22_x1_state (IQ, A, B);
+    output IQ;
+    reg    IQ;
+    input  A, B;
+
+    table
+    // A   B   :  IQ  :  IQ+
+       0   0   :  ?   :  0;
+       0   1   :  ?   :  -;
+       1   0   :  ?   :  -;
+       1   1   :  ?   :  1;
+    endtable
+endprimitive
+
+`celldefine
+module th22_x1 (A, B, Y);
+
+    input  A, B;
+    output Y;
+
+    // function
+    wire IQ;
+
+    th22_x1_state state (IQ, A, B);
+    buf (Y, IQ);
+
+    // timing at the middle of the Liberty delay tables
+    specify
+        (A => Y) = (0.377889, 0.336233);
+        (B => Y) = (0.366826, 0.32493);
+    endspecify
+
+endmodule
+`endcelldefine
