@@ -84,8 +84,8 @@ not exist yet says so.
      - blocks
      - Views are built into ``build/`` and copied into ``lef/``, ``lib/`` and
        ``verilog/`` by ``make views``.
-     - ``rebuilt`` entries of every stage run (not built yet, no committed view
-       exists)
+     - ``rebuilt`` items of the stage 1 sign-off run, which compare ``lef/``,
+       ``lib/`` and ``verilog/`` with ``build/``
    * - DR-5
      - Three stage runs under one configuration name share one report folder and
        one set of pending keys, so an open stage 2 item becomes an error of the
@@ -106,14 +106,18 @@ not exist yet says so.
      - rework
      - Each cell has one figure, the worst hold error as a fraction of VDD, with
        a maximum of 0.1, and the fault names that row.
-     - th22 feedback fault entry (not built yet)
+     - th22 feedback fault entry of the stage 1 run, caught by the row
+       th22_x1_hold (schematic figure with the feedback cut: about 1.0 at both
+       corners, against 5e-8 and 6e-7 for the drawn cell)
    * - DR-8
      - Two characterisation processes on two cores, each starting ngspice's
        default of two OpenMP threads, finished 3 of 7 points in 150 s, against
        6 s with one thread each.
      - blocks
      - The project's ``.spiceinit`` sets ``num_threads=1``.
-     - thread unit test and ``make bench`` on two cores (not built yet)
+     - thread tests (``tests/test_characterise.py``), which also require
+       ``set num_threads=1`` in the sign-off configuration's ``[spice] init``,
+       and ``make bench`` on two cores
    * - DR-9
      - Stages 1 to 3 need about 9,000 transients (86 arcs by 49 points by two
        corners plus the side states), about 19 min on two cores against a
@@ -122,7 +126,8 @@ not exist yet says so.
      - Transients end shortly after the last threshold, the line is set to
        15 min from the measurement, and a 5 by 5 subset of the kit grid is the
        stated fallback.
-     - ``make bench`` figure in the budget document (not built yet)
+     - ``make bench`` figure in the budget document, section 3 (the 7 by 7
+       grid projects to 12.1 min for th22_x1's cost per arc)
    * - DR-10
      - The 22 remaining gates of the 27-gate set add about 170 arcs, about
        50 min of characterisation on two cores.
@@ -136,7 +141,9 @@ not exist yet says so.
      - rework
      - The bench uses a maximum step of 1 us with PWL breakpoints at the input
        edges, at which a cut th22 still falls to about 0 V.
-     - hysteresis bench setting and its ``make bench`` figure (not built yet)
+     - hysteresis bench setting (``benches/hysteresis.sp``) and the stage 1
+       spec run, which takes about 2 s for both corners; ``make bench`` does not
+       time the bench yet
    * - DR-12
      - th22 has 30,976 NMOS and PMOS order pairs over its fewest-break covers
        (0.2 s), 5.8 million with one extra break per side (32 s) and 180
@@ -171,4 +178,9 @@ not exist yet says so.
      - Energy is measured on transients that run until input, output and supply
        current have settled, and energy and leakage each get one comparison
        with a hand calculation or a second simulation.
-     - not built yet (the characteriser does not exist)
+     - Runs stop only once the input ramp has ended, the output is within 1 %
+       of its rail and the supply current is under 1 uA, and the load term is
+       C VDD times the output's actual rise. ``tests/test_characterise.py``
+       compares the four characterised events of a th22_x1 cycle with one
+       settled cycle (18.53 fJ against 18.47 fJ) and a held state's leakage by
+       ``.op`` with a settled transient

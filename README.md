@@ -18,15 +18,16 @@ stages are given in the following table. Whatever is not built yet stands in `si
 
 | stage | cells | state |
 |---|---|---|
-| 1, central | th22_x1, th23_x1, th34w2_x1, aoi222_x1 | th22_x1 drawn and through the layout checks, the others not drawn |
+| 1, central | th22_x1, th23_x1, th34w2_x1, aoi222_x1 | th22_x1 drawn, characterised and modelled, the others not drawn |
 | 2, sequential | th22r_x1, th22s_x1, th33_x1, th24comp_x1 | not drawn |
 | 3, library | oai222_x1, nand5_x1, nor5_x1, th22_x2 | not drawn |
 | 4, second ring | the other gates of the 27-gate set, x2 drives | not planned |
 
-th22_x1 is 8 sites wide. In the stage 1 sign-off run it passes drc, abutment, lvs, pex, lef and original; its Liberty,
-Verilog model and routed block do not exist yet and stand in `signoff/pending`. Its routing uses Metal2 on two nets,
-z and Y: the synthesiser offers Metal2 first only to nets that join both device rows. On poly and Metal1 alone none of
-the twelve orders of th22_x1 routes in 24 negotiation passes each
+th22_x1 is 8 sites wide. In the stage 1 sign-off run it passes drc, abutment, lvs, pex, lef, original, logic,
+liberty, arcs, spec and rebuilt, and the planted cut of its hold feedback is caught by its hysteresis row. Its routed
+block does not exist yet and stands in `signoff/pending`. Its routing uses Metal2 on two nets, z and Y: the
+synthesiser offers Metal2 first only to nets that join both device rows. On poly and Metal1 alone none of the twelve
+orders of th22_x1 routes in 24 negotiation passes each
 (`python3 -m cellsynth build --metal2 none --out build/none th22_x1`, run on 2026-12-22, fails with that message).
 Each cell's report in `build/reports/NAME.json` names the nets that use Metal2.
 
@@ -34,15 +35,34 @@ Each cell's report in `build/reports/NAME.json` names the nets that use Metal2.
 
 Two commands are run from the repository root on a fresh machine:
 
-    make          # builds the library into build/
+    make          # builds, extracts and characterises the library into build/
     make check    # unit tests, then signoff run signoff/gates.toml -D stage=central
+
+`make` draws each cell, extracts it with `signoff extract`, characterises the extracted netlist at both corners into
+`build/lib/blueprint_gates_CORNER.lib` and writes the Verilog models into `build/verilog/`. `make views` copies the
+LEF, Liberty and Verilog views into the committed folders `lef/`, `lib/` and `verilog/`, which sign-off compares with
+a fresh build. `make bench` times the characterisation on two cores and writes the figure into `doc/budget.md`, and
+`make benches` writes the hysteresis bench from the cell function table.
 
 Sign-off needs the command `signoff` on the machine. Only a last line of `SIGNOFF PASS` means that the library is signed
 off. `SIGNOFF OPEN` means that every failure is an open item of `signoff/pending`, so the check passes while the
 library is not signed off. CI runs `.ci/run`, which creates `build/venv`, installs `requirements.txt` into it, runs
 both commands and prints the open items and the verdict last.
 
-### 2.1 Verilog models
+### 2.1 Characterisation
+
+The characteriser (`python3 -m cellchar.characterise --corner CORNER CELL ...`) simulates the netlist that
+`signoff extract` writes with the kit's corner models, one ngspice process per arc and the arcs in parallel. The
+corners come from `signoff/gates.limits.toml`, and the index grid and thresholds from the kit's Liberty file of the same
+corner (7 by 7, 50 % delay, 20 to 80 % slew). The input is a straight ramp. Each arc starts from NULL for a rising
+output and from DATA for a falling one, and where several side states let the input move the output, all are
+simulated at the middle grid point and the slowest is taken for the table. A transient ends once the input ramp is
+over, the output is within 1 % of its rail and the supply current is under 1 uA. Internal energy is the supply energy
+less leakage and less C VDD times the output's rise. Leakage is the static power of every source, input drivers
+included, at each input vector and each output level that the vector can hold. Pin capacitance is the input charge
+over the swing on edges that leave the output alone.
+
+### 2.2 Verilog models
 
 The Verilog model of each cell is written from a Liberty file by
 
@@ -53,8 +73,7 @@ the options. The ports are those of the cell's `.subckt` line without VDD and VS
 pins, as in the kit's own models. A threshold gate is a sequential UDP that goes to 1 on its set inputs, to 0 on its
 reset inputs and holds otherwise. An ordinary gate is built from Verilog gate primitives. Each input has one path to
 the output with the delays of the middle grid point of its `cell_rise` and `cell_fall` tables (row and column 3 of a
-7x7 table). Icarus applies these delays only when it is run with `-gspecify`. The characteriser that writes the
-Liberty file is not built yet, so the writer has been run only on the Liberty cases of the unit tests.
+7x7 table). Icarus applies these delays only when it is run with `-gspecify`.
 
 ## 3. Machine
 
@@ -80,9 +99,9 @@ The folders are given in the following table.
 
 | folder | contents |
 |---|---|
-| `cells/` | hand-written transistor netlists, which are also the LVS schematics |
+| `cells/` | hand-written transistor netlists, which are also the LVS schematics, and the function table `functions.toml` |
 | `cellsynth/` | rule reader, row template, ordering, devices, placement, routing and LEF writer |
-| `cellchar/` | cell function table, Liberty reader and Verilog model writer (the characteriser, Liberty writer and datasheet writer are not written yet) |
+| `cellchar/` | cell function table reader, characteriser, Liberty writer and reader, Verilog model writer, hysteresis bench writer and budget timer (the datasheet writer is not written yet) |
 | `tech/` | generated rule table and row template |
 | `lef/`, `lib/`, `verilog/` | committed views, compared with a fresh build at sign-off |
 | `benches/` | ngspice benches and their `.spiceinit` (one thread, kit models) |

@@ -25,3 +25,21 @@ fails after 24 negotiation passes and the second one routes; the synthesiser rec
 The fewest-break covers of th22_x1 give 144 NMOS and PMOS order pairs, counted by `ranked_orders` in the ordering
 module and asserted by the ordering unit tests; the design review's figure of 30,976 pairs counted the trails
 differently. All 144 pairs are scored, and the twelve cheapest orders are offered to placement and routing.
+
+## 3. Characterisation
+
+The characteriser runs every grid point of an arc in one ngspice process and the arcs of a cell in parallel, two
+at a time on the two cores of the budget. The budget line for stages 1 to 3 is 15 minutes for 86 arcs at both
+corners. `make bench` times it with the characteriser pinned to two cores (`taskset -c 0,1`) and rewrites the
+section below.
+
+<!-- make bench: characterisation -->
+The characterisation of the cells below was timed by `make bench` on 2 cores, at commit 337bb77, on 2026-12-22. The times are given in the following table.
+
+| corner | cells | arcs | wall time (s) |
+|---|---|---|---|
+| typ_1p20V_25C | th22_x1 | 4 | 17.1 |
+| slow_1p08V_125C | th22_x1 | 4 | 16.6 |
+
+At 8.43 s an arc over both corners, the 86 arcs of stages 1 to 3 project to 12.1 min, within the 15-minute line. The projection scales the measured cells by their arc count alone, so cells with more side states or partial input sets than these may take longer an arc.
+<!-- end of make bench -->
