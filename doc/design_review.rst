@@ -126,8 +126,8 @@ not exist yet says so.
      - Transients end shortly after the last threshold, the line is set to
        15 min from the measurement, and a 5 by 5 subset of the kit grid is the
        stated fallback.
-     - ``make bench`` figure in the budget document, section 3 (the 7 by 7
-       grid projects to 12.1 min for th22_x1's cost per arc)
+     - ``make bench`` figure in the budget document, section 3, which projects
+       th22_x1's cost per arc on the 7 by 7 grid to the 86 arcs
    * - DR-10
      - The 22 remaining gates of the 27-gate set add about 170 arcs, about
        50 min of characterisation on two cores.

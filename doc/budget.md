@@ -34,12 +34,12 @@ corners. `make bench` times it with the characteriser pinned to two cores (`task
 section below.
 
 <!-- make bench: characterisation -->
-The characterisation of the cells below was timed by `make bench` on 2 cores, at commit 337bb77, on 2026-12-22. The times are given in the following table.
+The characterisation of the cells below was timed by `make bench` on 2 cores, at commit 8afc9b0, on 2026-12-22. The times are given in the following table.
 
 | corner | cells | arcs | wall time (s) |
 |---|---|---|---|
-| typ_1p20V_25C | th22_x1 | 4 | 17.1 |
-| slow_1p08V_125C | th22_x1 | 4 | 16.6 |
+| typ_1p20V_25C | th22_x1 | 4 | 16.4 |
+| slow_1p08V_125C | th22_x1 | 4 | 19.2 |
 
-At 8.43 s an arc over both corners, the 86 arcs of stages 1 to 3 project to 12.1 min, within the 15-minute line. The projection scales the measured cells by their arc count alone, so cells with more side states or partial input sets than these may take longer an arc.
+At 8.90 s an arc over both corners, the 86 arcs of stages 1 to 3 project to 12.8 min, within the 15-minute line. The projection scales the measured cells by their arc count alone, so cells with more side states or partial input sets than these may take longer an arc.
 <!-- end of make bench -->
