@@ -16,12 +16,17 @@ import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from cellchar import function, measure
+from cellchar import function, liberty_parser, measure
 
 ROOT = Path(__file__).resolve().parent.parent
 SPICEINIT = ROOT / "benches" / ".spiceinit"
 LIMITS = ROOT / "signoff" / "gates.limits.toml"
 KIT_LIBERTY = "libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_{corner}.lib"
+DELAY_TEMPLATE = "TIMING_DELAY_7x7ds1"
+HEADER_KEYS = ("input_threshold_pct_rise", "input_threshold_pct_fall", "output_threshold_pct_rise",
+               "output_threshold_pct_fall", "slew_lower_threshold_pct_rise", "slew_lower_threshold_pct_fall",
+               "slew_upper_threshold_pct_rise", "slew_upper_threshold_pct_fall", "slew_derate_from_library",
+               "nom_process", "nom_temperature", "nom_voltage")
 MODEL_LIBRARY = "cornerMOSlv.lib"
 SUPPLY, GROUND = "VDD", "VSS"
 
@@ -92,38 +97,39 @@ def kit_grid(kit, corner_name):
     path = Path(kit) / KIT_LIBERTY.format(corner=corner_name)
     if not path.is_file():
         raise CharacterisationError(f"the kit has no Liberty file {path}")
-    text = path.read_text(errors="replace")
-    header = {}
-    for key in ("input_threshold_pct_rise", "input_threshold_pct_fall", "output_threshold_pct_rise",
-                "output_threshold_pct_fall", "slew_lower_threshold_pct_rise", "slew_lower_threshold_pct_fall",
-                "slew_upper_threshold_pct_rise", "slew_upper_threshold_pct_fall", "slew_derate_from_library",
-                "nom_process", "nom_temperature", "nom_voltage"):
-        match = re.search(rf"^\s*{key}\s*:\s*([-0-9.eE+]+)\s*;", text, re.MULTILINE)
-        if not match:
-            raise CharacterisationError(f"{path}: no '{key}'")
-        header[key] = float(match.group(1))
+    try:
+        library = liberty_parser.read(path)
+        header = {}
+        for key in HEADER_KEYS:
+            value = library.value(key)
+            if value is None:
+                raise CharacterisationError(f"{path}: no '{key}'")
+            header[key] = float(value)
+        template = library.only("lu_table_template", DELAY_TEMPLATE)
+        if template is None:
+            raise CharacterisationError(f"{path}: no lu_table_template {DELAY_TEMPLATE}")
+        variables = (template.value("variable_1"), template.value("variable_2"))
+        if variables != ("input_net_transition", "total_output_net_capacitance"):
+            raise CharacterisationError(f"{path}: unexpected variables {variables} in {DELAY_TEMPLATE}")
+        indices = {}
+        for key in ("index_1", "index_2"):
+            found = template.find(key)
+            if len(found) != 1:
+                raise CharacterisationError(f"{path}: {DELAY_TEMPLATE} has no single {key}")
+            indices[key] = liberty_parser.numbers(template, found[0])[0]
+    except ValueError:
+        raise CharacterisationError(f"{path}: a header value is not a number") from None
+    except liberty_parser.LibertyError as error:
+        raise CharacterisationError(str(error)) from None
     for edge in ("input", "output", "slew_lower", "slew_upper"):
         prefix = edge + "_threshold_pct"
         if header[f"{prefix}_rise"] != header[f"{prefix}_fall"]:
             raise CharacterisationError(f"{path}: {prefix} differs between rise and fall")
     if header["slew_derate_from_library"] != 1.0:
         raise CharacterisationError(f"{path}: slew_derate_from_library is not 1")
-    template = re.search(r"lu_table_template\s*\(\s*TIMING_DELAY_7x7ds1\s*\)\s*\{(.*?)\}", text, re.DOTALL)
-    if not template:
-        raise CharacterisationError(f"{path}: no lu_table_template TIMING_DELAY_7x7ds1")
-    body = template.group(1)
-    variables = dict(re.findall(r"(variable_\d)\s*:\s*(\w+)\s*;", body))
-    if variables != {"variable_1": "input_net_transition", "variable_2": "total_output_net_capacitance"}:
-        raise CharacterisationError(f"{path}: unexpected variables {variables} in TIMING_DELAY_7x7ds1")
-    indices = dict(re.findall(r"(index_\d)\s*\(\s*\"([^\"]*)\"\s*\)", body))
-    try:
-        slews = [float(value) for value in indices["index_1"].split(",")]
-        loads = [float(value) for value in indices["index_2"].split(",")]
-    except (KeyError, ValueError):
-        raise CharacterisationError(f"{path}: cannot read the indices of TIMING_DELAY_7x7ds1") from None
-    return Grid(slews, loads, header["input_threshold_pct_rise"] / 100, header["output_threshold_pct_rise"] / 100,
-                header["slew_lower_threshold_pct_rise"] / 100, header["slew_upper_threshold_pct_rise"] / 100,
-                header)
+    return Grid(indices["index_1"], indices["index_2"], header["input_threshold_pct_rise"] / 100,
+                header["output_threshold_pct_rise"] / 100, header["slew_lower_threshold_pct_rise"] / 100,
+                header["slew_upper_threshold_pct_rise"] / 100, header)
 
 
 # --- decks --------------------------------------------------------------------

@@ -215,3 +215,21 @@ quit
     assert level > 0.9 * vdd
     print(f"operating point {operating:.4e} W, transient {settled:.4e} W")
     assert operating == pytest.approx(settled, rel=0.05)
+
+
+def test_garbled_kit_liberty_fails_with_its_line(tmp_path):
+    folder = tmp_path / Path(characterise.KIT_LIBERTY).parent
+    folder.mkdir(parents=True)
+    path = tmp_path / characterise.KIT_LIBERTY.format(corner="typ_1p20V_25C")
+    path.write_text('library (nokit) {\n  time_unit : "1ns";\n  lu_table_template (TIMING_DELAY_7x7ds1) {\n')
+    with pytest.raises(characterise.CharacterisationError, match=r":3:"):
+        characterise.kit_grid(tmp_path, "typ_1p20V_25C")
+
+
+def test_kit_liberty_without_the_delay_template_fails(tmp_path):
+    source = (KIT / characterise.KIT_LIBERTY.format(corner="typ_1p20V_25C")).read_text()
+    path = tmp_path / characterise.KIT_LIBERTY.format(corner="typ_1p20V_25C")
+    path.parent.mkdir(parents=True)
+    path.write_text(source.replace("TIMING_DELAY_7x7ds1", "TIMING_DELAY_other"))
+    with pytest.raises(characterise.CharacterisationError, match="no lu_table_template"):
+        characterise.kit_grid(tmp_path, "typ_1p20V_25C")
