@@ -15,7 +15,7 @@ CORNERS  := typ_1p20V_25C slow_1p08V_125C
 LIBRARY  := blueprint_gates
 TYPICAL  := $(OUT)/lib/$(LIBRARY)_typ_1p20V_25C.lib
 
-.PHONY: all rules template cells extract liberty verilog views benches bench check test signoff clean
+.PHONY: all rules template cells extract liberty verilog views benches bench survey check test signoff clean
 
 all: verilog
 
@@ -34,6 +34,12 @@ cells:
 
 extract: cells
 	signoff extract signoff/gates.toml $(CELLS)
+
+# Every corpus and library netlist built, one folder each; fails when the table
+# differs from the committed doc/survey.md (time aside) or a miss has no pending row.
+survey:
+	$(PYTHON) -m cellsynth.survey --corpus tests/cases/corpus/corpus.txt --library cells --jobs $(JOBS) \
+	    --rules $(RULES) --template $(TEMPLATE) --out $(OUT)/survey --table doc/survey.md --pending signoff/pending
 
 # --- models -------------------------------------------------------------------
 

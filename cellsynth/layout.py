@@ -48,7 +48,8 @@ class Cellview:
     shapes: list = field(default_factory=list)
     pins: dict = field(default_factory=dict)
     labels: list = field(default_factory=list)
-    metal2_reasons: list = field(default_factory=list)
+    metal2_nets: list = field(default_factory=list)
+    gates: list = field(default_factory=list)
     route_attempts: int = 0
 
 
@@ -72,8 +73,6 @@ class Row:
     tap_contact: int
     tap_pitch: int
     tap_offset: int
-    pin_pitch: int
-    pin_offset: int
 
 
 def row_from_template(template):
@@ -104,8 +103,6 @@ def row_from_template(template):
         tap_contact=nm(taps["ptap"]["cont_size"]),
         tap_pitch=nm(taps["ptap"]["cont_pitch_x"]),
         tap_offset=nm(taps["ptap"]["cont_offset_x"]),
-        pin_pitch=nm(template["pin_grid"]["pitch"]),
-        pin_offset=nm(template["pin_grid"]["offset"]),
     )
 
 
@@ -351,13 +348,6 @@ class Assembler:
         xs = set(gates)
         for side, net, strap in self.straps:
             xs.add((strap[0] + strap[2]) // 2)
-        pin_xs = []
-        x = row.pin_offset
-        while x <= width:
-            if nm(rules["M1.b"]) // 2 + nm(rules["M1.a"]) // 2 <= x <= width - nm(rules["M1.b"]) // 2 - nm(rules["M1.a"]) // 2:
-                pin_xs.append(x)
-            x += row.pin_pitch
-        xs.update(pin_xs)
         step = nm(pitches.track_pitch(rules)) // 2
         # a fine set of lines across the cell lets a wire pass beside a via or a strap
         edge = nm(rules["M1.b"]) // 2 + nm(rules["M1.a"]) // 2
@@ -367,7 +357,7 @@ class Assembler:
         ys = list(range(low, high + 1, step))
         ys += [(row.vss_rail[0] + row.vss_rail[1]) // 2, (row.vdd_rail[0] + row.vdd_rail[1]) // 2]
         ys += self.via_windows()
-        return sorted(xs), sorted(set(ys)), pin_xs
+        return sorted(xs), sorted(set(ys))
 
     def via_windows(self):
         """Lowest, middle and highest gate contact centre of every column between its diffusions."""
@@ -409,12 +399,14 @@ class Assembler:
         return terminals
 
     def route(self, gates, width):
-        xs, ys, pin_xs = self.routing_grid(gates, width)
+        xs, ys = self.routing_grid(gates, width)
         router = Router(xs, ys, self.spacing(width), self.store)
         router.allow_metal2 = self.metal2
         terminals = self.build_terminals(router, gates)
-        length = snap_up(nm(self.rules["M1.d"] / self.rules["M1.a"]))
-        pins = {net: PinRequest(net, pin_xs, length) for net in self.cell.function_ports}
+        rules = self.rules
+        across = nm(rules["V1.a"]) + 2 * nm(rules["V1.c"])
+        along = nm(rules["V1.a"]) + 2 * nm(rules["V1.c1"])
+        pins = {net: PinRequest(net, across, along) for net in self.cell.function_ports}
         nets = sorted(set(terminals) | set(pins), key=lambda net: (-len(terminals.get(net, [])), net))
         routed, attempts = router.route(nets, terminals, pins)
         for net, result in routed.items():
@@ -423,10 +415,13 @@ class Assembler:
                 self.shapes.append((layer, shape.box, net))
         return routed, attempts
 
-    def build(self):
+    def build(self, sites=None):
         gates, extent = column_positions(self.order, self.rules)
         site = self.row.site
-        sites = -(-extent // site)
+        narrowest = -(-extent // site)
+        sites = narrowest if sites is None else sites
+        if sites < narrowest:
+            raise LayoutError(f"{self.cell.name}: {sites} sites is under the {narrowest} its columns need")
         width = sites * site
         offset = (width - extent) // 2 // GRID * GRID
         gates = [gate + offset for gate in gates]
@@ -435,21 +430,31 @@ class Assembler:
         self.join_columns(gates)
         self.tie_supplies()
         routed, attempts = self.route(gates, width)
-        view = Cellview(self.cell.name, width, self.row.height, sites, self.shapes, route_attempts=attempts)
+        view = Cellview(self.cell.name, width, self.row.height, sites, self.shapes, route_attempts=attempts,
+                        gates=gates)
         for net, result in routed.items():
             if result.pin is not None:
                 view.pins[net] = result.pin
             if any(shape.layer == "M2" for shape in result.shapes):
-                view.metal2_reasons.append(f"net {net} crosses another net on Metal2")
+                view.metal2_nets.append(net)
+        view.metal2_nets.sort()
         view.pins["VSS"] = (0, self.row.vss_rail[0], width, self.row.vss_rail[1])
         view.pins["VDD"] = (0, self.row.vdd_rail[0], width, self.row.vdd_rail[1])
         return view
 
 
-def assemble(cell, order, geometries, rules, template, metal2=True):
+def narrowest_sites(order, rules, template):
+    """Fewest sites that hold an order's columns."""
+    _, extent = column_positions(order, rules)
+    site = row_from_template(template).site
+    return -(-extent // site)
+
+
+def assemble(cell, order, geometries, rules, template, metal2=True, sites=None):
+    """The cell drawn and routed at sites wide (default: the narrowest its columns allow)."""
     assembler = Assembler(cell, order, geometries, rules, template)
     assembler.metal2 = metal2
-    return assembler.build()
+    return assembler.build(sites)
 
 
 # --- GDS output ---------------------------------------------------------------

@@ -136,8 +136,9 @@ class Terminal:
 
 @dataclass
 class PinRequest:
+    """Room on a net's Metal1 for a Via1 and its enclosures: width by length, either way round."""
     net: str
-    xs: list
+    width: int
     length: int
 
 
@@ -371,32 +372,29 @@ class Router:
 
     # --- pins -----------------------------------------------------------------
 
-    def pin_bar(self, net, x, y, length):
-        """A vertical Metal1 bar from the node at y up to the first grid line at least length above it.
-
-        The bar ends on a grid line so that a wire meeting its end is flush with it.
-        """
-        half = self.rules.metal_width // 2
-        ends = [other for other in self.ys if other >= y + length]
-        top = ends[0] if ends else y + length
-        return Shape("M1", (x - half, y - half, x + half, top + half), net, "pin", routed=True)
+    def pin_pad(self, net, x, y, width, length, upright):
+        """A Metal1 landing centred on x, y: width across and length along, standing or lying."""
+        across, along = (width, length) if upright else (length, width)
+        return Shape("M1", (x - across // 2, y - along // 2, x + across // 2, y + along // 2), net, "pin",
+                     routed=True)
 
     def pin_targets(self, store, request, penalty):
-        """Pin bar positions on the pin grid, each with the cost of its clashes."""
+        """Every Metal1 node with room for the pin's landing, each with the cost of its clashes.
+
+        Of the two ways round, the one with fewer clashes is kept; standing wins a tie.
+        """
         targets, bars = {}, {}
-        for x in request.xs:
-            if x not in self.x_index:
-                continue
-            for y in self.ys:
-                bar = self.pin_bar(request.net, x, y, request.length)
-                if bar.box[3] > self.ys[-1] + self.rules.metal_width:
-                    continue
-                nets = self.clashes(store, bar)
-                if nets is None:
-                    continue
-                node = (M1, self.x_index[x], self.y_index[y])
-                targets[node] = penalty(("pin", node), nets)
-                bars[node] = bar
+        for ix, x in enumerate(self.xs):
+            for iy, y in enumerate(self.ys):
+                node = (M1, ix, iy)
+                for upright in (True, False):
+                    pad = self.pin_pad(request.net, x, y, request.width, request.length, upright)
+                    nets = self.clashes(store, pad)
+                    if nets is None:
+                        continue
+                    cost = penalty(("pin", node), nets)
+                    if node not in targets or cost < targets[node]:
+                        targets[node], bars[node] = cost, pad
         return targets, bars
 
     # --- nets -----------------------------------------------------------------

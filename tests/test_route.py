@@ -80,11 +80,32 @@ def test_negotiation_separates_two_nets_in_either_order():
         assert "POLY" in layers and "CONT" in layers
 
 
-def test_pin_bar_ends_on_a_grid_line():
+def test_pin_pad_holds_a_via1_landing_either_way_round():
     grid = router()
-    bar = grid.pin_bar("a", 370, 710, 565)
-    assert bar.box[3] - 80 in grid.ys
-    assert bar.box[3] - 80 - 710 >= 565
+    standing = grid.pin_pad("a", 370, 710, 210, 290, True)
+    lying = grid.pin_pad("a", 370, 710, 210, 290, False)
+    assert standing.box == (265, 565, 475, 855)
+    assert lying.box == (225, 605, 515, 815)
+
+
+def test_pin_lands_on_the_nets_own_metal():
+    grid = router()
+    routed = grid.route_net(ShapeStore(), "a", [terminal(grid, "a", 370, 710), terminal(grid, "a", 1050, 710)],
+                            PinRequest("a", 210, 290))
+    pad = routed.pin
+    assert pad[2] - pad[0] in (210, 290) and pad[3] - pad[1] in (210, 290)
+    assert routed.pin_node[0] == M1
+    # the pad sits on a node of the wire, so no wire was added to reach it
+    wire_nodes = {node for move in routed.moves for node in move}
+    assert routed.pin_node in wire_nodes
+
+
+def test_pin_with_no_room_fails():
+    wall = [Shape("M1", (0, 0, 4000, 3000), "other")]
+    grid = router(fixed=wall)
+    with pytest.raises(RouteError, match="no room for its pin"):
+        grid.route_net(ShapeStore(), "a", [Terminal("a", {node(grid, 370, 710, POLY)}, "gate")],
+                       PinRequest("a", 210, 290))
 
 
 def test_own_cuts_too_close_are_reported():
@@ -100,4 +121,4 @@ def test_own_cuts_too_close_are_reported():
 def test_missing_terminal_with_a_pin_fails():
     grid = router()
     with pytest.raises(RouteError):
-        grid.route_net(ShapeStore(), "a", [], PinRequest("a", [370], 565))
+        grid.route_net(ShapeStore(), "a", [], PinRequest("a", 210, 290))

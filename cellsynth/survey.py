@@ -1,0 +1,318 @@
+# ==============================================================================
+# survey.py                         every corpus and library netlist built
+# ==============================================================================
+#
+# Builds each netlist of the corpus list and of the library folder with the
+# synthesiser, one process and one folder per cell, and writes a table of
+# width, Metal2 nets, tries, time and failure reason.  The fresh table is
+# compared with the one it replaces, time aside, and the cells that miss the
+# aim (narrowest width on poly and Metal1 alone) are compared with the rows
+# of the pending list.
+
+import argparse
+import datetime
+import json
+import os
+import subprocess
+import sys
+import time
+from collections import Counter
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+from cellsynth import netlist
+
+GENERATOR = "cellsynth.survey (make survey)"
+HEADER = ["cell", "source", "devices", "columns", "width (sites)", "narrowest (sites)", "Metal2 nets",
+          "tries", "time (s)", "reason"]
+TIME_COLUMN = HEADER.index("time (s)")
+PENDING_PREFIX = "blueprint:survey:"
+
+
+class SurveyError(Exception):
+    pass
+
+
+# --- inputs -------------------------------------------------------------------
+
+def read_corpus(listing):
+    """Netlist paths named by a corpus list, one cell name a line; '#' starts a comment.
+
+    Fails with the list's file and line for a name without a netlist, a name
+    given twice, and with the netlist's name for a netlist that is not listed.
+    """
+    listing = Path(listing)
+    try:
+        text = listing.read_text()
+    except OSError as error:
+        raise SurveyError(f"{listing}:0: cannot read corpus list ({error.strerror})") from error
+    folder = listing.parent
+    names = {}
+    for number, line in enumerate(text.splitlines(), 1):
+        name = line.split("#", 1)[0].strip()
+        if not name:
+            continue
+        if len(name.split()) != 1:
+            raise SurveyError(f"{listing}:{number}: one cell name a line, found '{name}'")
+        if name in names:
+            raise SurveyError(f"{listing}:{number}: {name} listed twice (first at line {names[name]})")
+        if not (folder / f"{name}.spice").is_file():
+            raise SurveyError(f"{listing}:{number}: no netlist {folder / (name + '.spice')}")
+        names[name] = number
+    if not names:
+        raise SurveyError(f"{listing}:0: the corpus list names no cell")
+    unlisted = sorted(path.stem for path in folder.glob("*.spice") if path.stem not in names)
+    if unlisted:
+        raise SurveyError(f"{listing}:0: netlists not in the list: {' '.join(unlisted)}")
+    return [folder / f"{name}.spice" for name in names]
+
+
+def collect(corpus_list, library):
+    """(name, source, path) of every netlist, each read once so that a garbled one stops the survey."""
+    entries = [(path.stem, "corpus", path) for path in read_corpus(corpus_list)]
+    library = Path(library)
+    if not library.is_dir():
+        raise SurveyError(f"{library}:0: no library folder")
+    entries += [(path.stem, "library", path) for path in sorted(library.glob("*.spice"))]
+    seen = Counter(name for name, _, _ in entries)
+    doubled = sorted(name for name, count in seen.items() if count > 1)
+    if doubled:
+        raise SurveyError(f"cell names in both the corpus and the library: {' '.join(doubled)}")
+    for name, _, path in entries:
+        cell = netlist.read(path)
+        if cell.name != name:
+            raise SurveyError(f"{path}:0: holds cell {cell.name}, not {name}")
+    return entries
+
+
+# --- building -----------------------------------------------------------------
+
+def build_one(entry, out, rules, template):
+    """Run the synthesiser on one netlist in its own folder and return its report."""
+    name, source, path = entry
+    folder = Path(out) / name
+    command = [sys.executable, "-m", "cellsynth", "build", "--rules", str(rules), "--template", str(template),
+               "--cells", str(path.parent), "--out", str(folder), name]
+    started = time.monotonic()
+    run = subprocess.run(command, capture_output=True, text=True)
+    seconds = time.monotonic() - started
+    report = folder / "reports" / f"{name}.json"
+    if not report.is_file():
+        raise SurveyError(f"{name}: the synthesiser wrote no report (exit {run.returncode}): "
+                          f"{run.stderr.strip()[-400:]}")
+    record = json.loads(report.read_text())
+    if record.get("result") not in ("routed", "failed"):
+        raise SurveyError(f"{report}: unknown result {record.get('result')!r}")
+    if (record["result"] == "routed") != (run.returncode == 0):
+        raise SurveyError(f"{name}: report says {record['result']} but the synthesiser exited {run.returncode}")
+    record["source"] = source
+    record["wall_seconds"] = seconds
+    return record
+
+
+def build_all(entries, out, rules, template, jobs):
+    with ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
+        return list(pool.map(lambda entry: build_one(entry, out, rules, template), entries))
+
+
+# --- the table ----------------------------------------------------------------
+
+def tries_text(tries):
+    """Widths and Metal2 settings tried, in order, with the count of orders at each: '8 none 12, 8 crossing 2'."""
+    groups = []
+    for attempt in tries:
+        key = (attempt["sites"], attempt["metal2"])
+        if groups and groups[-1][0] == key:
+            groups[-1][1] += 1
+        else:
+            groups.append([key, 1])
+    return ", ".join(f"{sites} {setting} {count}" for (sites, setting), count in groups)
+
+
+def misses(record):
+    """Why a cell misses the aim of its narrowest width on poly and Metal1 alone; empty when it meets it."""
+    if record["result"] == "failed":
+        return ["does not route"]
+    found = []
+    if record["sites"] > record["narrowest_sites"]:
+        found.append(f"{record['sites'] - record['narrowest_sites']} site(s) wider than its columns allow")
+    if record["metal2_nets"]:
+        found.append("uses Metal2")
+    return found
+
+
+def reason(record):
+    """The failure that kept a cell off its aim: the last failed try at its narrowest width on poly and Metal1."""
+    if record["result"] == "failed":
+        return record["reason"]
+    if not misses(record):
+        return ""
+    failed = [attempt for attempt in record["tries"]
+              if attempt["result"] != "routed" and attempt["sites"] == record["narrowest_sites"]
+              and attempt["metal2"] == "none"]
+    return failed[-1]["result"] if failed else "no try on poly and Metal1 alone at the narrowest width"
+
+
+def row(record):
+    routed = record["result"] == "routed"
+    return [record["cell"], record["source"], str(record["devices"]), str(record["columns"]),
+            str(record["sites"]) if routed else "none", str(record["narrowest_sites"]),
+            " ".join(record["metal2_nets"]) if routed and record["metal2_nets"] else "none",
+            tries_text(record["tries"]), f"{record['synthesis_seconds']:.1f}",
+            reason(record).replace("|", "/") or "meets the aim"]
+
+
+def table(records, jobs, wall, described):
+    routed = sum(record["result"] == "routed" for record in records)
+    aim = sum(not misses(record) for record in records)
+    lines = ["<!-- ==========================================================================",
+             "     survey.md                     synthesis of every corpus and library netlist",
+             "     ========================================================================== -->",
+             "",
+             f"<!-- generated by {GENERATOR}; do not edit by hand -->",
+             "",
+             "# Synthesis survey",
+             "",
+             "## 1. Run",
+             "",
+             f"`make survey` built {len(records)} netlists on {jobs} workers in {wall:.0f} s, on "
+             f"{datetime.date.today().isoformat()}, from the tree {described}. {routed} routed, and {aim} met the "
+             "aim of the narrowest width on poly and Metal1 alone. Corpus gates are test inputs in "
+             "tests/cases/corpus, never library cells. Every cell that misses the aim is a row of "
+             "signoff/pending.",
+             "",
+             "## 2. Cells",
+             "",
+             "Each row gives one netlist. Tries list, in order, the width in sites, the Metal2 setting (none, "
+             "crossing nets, every net) and the count of orders tried at that step. The reason is the error of "
+             "the last failed try on poly and Metal1 alone at the narrowest width, or the error that stopped "
+             "the cell. Times are the synthesiser's own, and they are left out when the table is compared "
+             "with the committed one.",
+             "",
+             "| " + " | ".join(HEADER) + " |",
+             "|" + "---|" * len(HEADER)]
+    lines += ["| " + " | ".join(row(record)) + " |" for record in records]
+    return "\n".join(lines) + "\n"
+
+
+def table_rows(text, where):
+    """Rows of a survey table as lists of cells, the time column blanked."""
+    rows, header_seen = [], False
+    for number, line in enumerate(text.splitlines(), 1):
+        if not line.startswith("|"):
+            continue
+        cells = [cell.strip() for cell in line.strip().strip("|").split("|")]
+        if cells == HEADER:
+            header_seen = True
+            continue
+        if set(line.replace("|", "").strip()) <= {"-"}:
+            continue
+        if not header_seen or len(cells) != len(HEADER):
+            raise SurveyError(f"{where}:{number}: not a survey row: {line[:80]}")
+        cells[TIME_COLUMN] = ""
+        rows.append(cells)
+    if not header_seen:
+        raise SurveyError(f"{where}:0: no survey table header")
+    return rows
+
+
+def differences(old_text, new_text, where):
+    """Rows that differ in any column but time, as text lines."""
+    old, new = table_rows(old_text, where), table_rows(new_text, "new table")
+    found = []
+    for index in range(max(len(old), len(new))):
+        before = old[index] if index < len(old) else None
+        after = new[index] if index < len(new) else None
+        if before != after:
+            found.append(f"  committed: {' | '.join(before) if before else '(none)'}\n"
+                         f"  now:       {' | '.join(after) if after else '(none)'}")
+    return found
+
+
+# --- pending rows -------------------------------------------------------------
+
+def pending_rows(path):
+    """Cell names of the survey rows in the pending list."""
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise SurveyError(f"{path}:0: cannot read the pending list ({error.strerror})") from error
+    names = {}
+    for number, line in enumerate(text.splitlines(), 1):
+        key = line.split()[0] if line.strip() and not line.startswith("#") else ""
+        if key.startswith(PENDING_PREFIX):
+            name = key[len(PENDING_PREFIX):]
+            if name in names:
+                raise SurveyError(f"{path}:{number}: {key} given twice")
+            names[name] = number
+    return names
+
+
+def pending_mismatch(records, listed):
+    """Cells that miss the aim with no pending row, and rows for cells that meet it or are not surveyed."""
+    missing = sorted(record["cell"] for record in records if misses(record) and record["cell"] not in listed)
+    meeting = {record["cell"] for record in records if not misses(record)}
+    surveyed = {record["cell"] for record in records}
+    stale = sorted(name for name in listed if name in meeting or name not in surveyed)
+    return missing, stale
+
+
+# --- command line -------------------------------------------------------------
+
+def describe():
+    run = subprocess.run(["git", "describe", "--always", "--dirty"], capture_output=True, text=True)
+    return run.stdout.strip() if run.returncode == 0 and run.stdout.strip() else "outside git"
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="cellsynth.survey")
+    parser.add_argument("--corpus", required=True, help="list of corpus cell names beside their netlists")
+    parser.add_argument("--library", required=True, help="folder of library netlists")
+    parser.add_argument("--rules", default="tech/sg13g2_rules.json")
+    parser.add_argument("--template", default="tech/row_template.json")
+    parser.add_argument("--out", required=True, help="build folder, one subfolder per cell")
+    parser.add_argument("--table", required=True, help="survey table to compare with and rewrite")
+    parser.add_argument("--pending", required=True, help="pending list that must name every miss")
+    parser.add_argument("--jobs", type=int, default=os.cpu_count() or 1)
+    arguments = parser.parse_args(argv)
+
+    try:
+        entries = collect(arguments.corpus, arguments.library)
+        started = time.monotonic()
+        records = build_all(entries, arguments.out, arguments.rules, arguments.template, arguments.jobs)
+        wall = time.monotonic() - started
+        new = table(records, arguments.jobs, wall, describe())
+        table_path = Path(arguments.table)
+        old = table_path.read_text() if table_path.is_file() else None
+        changed = differences(old, new, table_path) if old is not None else ["  no committed table"]
+        listed = pending_rows(arguments.pending)
+    except (SurveyError, netlist.NetlistError) as error:
+        print(f"survey: FAILED: {error}", file=sys.stderr)
+        return 1
+
+    table_path.parent.mkdir(parents=True, exist_ok=True)
+    table_path.write_text(new)
+    for record in records:
+        state = "routed" if record["result"] == "routed" else "FAILED"
+        print(f"{record['cell']}: {state}, {'; '.join(misses(record)) or 'meets the aim'}")
+    missing, stale = pending_mismatch(records, listed)
+    failed = False
+    if changed:
+        print(f"survey: {table_path} differs from the committed table in {len(changed)} row(s), time aside; "
+              "the new table is written, commit it:", file=sys.stderr)
+        print("\n".join(changed), file=sys.stderr)
+        failed = True
+    if missing:
+        print(f"survey: no row {PENDING_PREFIX}NAME in {arguments.pending} for: {' '.join(missing)}",
+              file=sys.stderr)
+        failed = True
+    if stale:
+        print(f"survey: rows in {arguments.pending} for cells that meet the aim or are not surveyed: "
+              f"{' '.join(stale)}", file=sys.stderr)
+        failed = True
+    print(f"survey: {len(records)} cells in {wall:.0f} s on {arguments.jobs} workers")
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,15 @@
+* ==============================================================================
+* oai221_x1.spice                  survey input: Y = !((A1 | A2) & (B1 | B2) & C1)
+* ==============================================================================
+.subckt oai221_x1 A1 A2 B1 B2 C1 Y VDD VSS
+XMN1 n1 A1 VSS VSS sg13_lv_nmos w=0.74u l=0.13u
+XMN2 n1 A2 VSS VSS sg13_lv_nmos w=0.74u l=0.13u
+XMN3 n2 B1 n1  VSS sg13_lv_nmos w=0.74u l=0.13u
+XMN4 n2 B2 n1  VSS sg13_lv_nmos w=0.74u l=0.13u
+XMN5 Y  C1 n2  VSS sg13_lv_nmos w=0.74u l=0.13u
+XMP1 p1 A1 VDD VDD sg13_lv_pmos w=1.12u l=0.13u
+XMP2 Y  A2 p1  VDD sg13_lv_pmos w=1.12u l=0.13u
+XMP3 p2 B1 VDD VDD sg13_lv_pmos w=1.12u l=0.13u
+XMP4 Y  B2 p2  VDD sg13_lv_pmos w=1.12u l=0.13u
+XMP5 Y  C1 VDD VDD sg13_lv_pmos w=1.12u l=0.13u
+.ends oai221_x1

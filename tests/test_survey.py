@@ -1,0 +1,165 @@
+# ==============================================================================
+# test_survey.py                    survey inputs, table comparison and misses
+# ==============================================================================
+
+import shutil
+from pathlib import Path
+
+import pytest
+
+from cellsynth import netlist, survey
+
+ROOT = Path(__file__).resolve().parent.parent
+CORPUS = ROOT / "tests" / "cases" / "corpus"
+
+
+def record(cell="nand2_x1", result="routed", sites=4, narrowest=4, metal2=(), tries=None, seconds=0.5):
+    tries = tries if tries is not None else [{"sites": narrowest, "order": 0, "metal2": "none", "result": "routed"}]
+    entry = {"cell": cell, "source": "corpus", "result": result, "devices": 4, "columns": 2,
+             "narrowest_sites": narrowest, "tries": tries, "synthesis_seconds": seconds}
+    if result == "routed":
+        entry.update({"sites": sites, "metal2_nets": list(metal2)})
+    else:
+        entry["reason"] = "nand2_x1: none of 2 orders routes at 4 to 6 sites"
+    return entry
+
+
+def corpus_copy(tmp_path, names):
+    folder = tmp_path / "corpus"
+    folder.mkdir()
+    for name in names:
+        shutil.copy(CORPUS / f"{name}.spice", folder)
+    (folder / "corpus.txt").write_text("# list\n" + "\n".join(names) + "\n")
+    return folder
+
+
+# --- inputs -------------------------------------------------------------------
+
+def test_corpus_list_reads_every_netlist():
+    paths = survey.read_corpus(CORPUS / "corpus.txt")
+    assert len(paths) == 19 and all(path.is_file() for path in paths)
+
+
+def test_missing_corpus_netlist_fails_with_file_and_line(tmp_path):
+    folder = corpus_copy(tmp_path, ["inv_x1", "nand2_x1"])
+    (folder / "nand2_x1.spice").unlink()
+    with pytest.raises(survey.SurveyError, match=r"corpus\.txt:3: no netlist .*nand2_x1\.spice"):
+        survey.read_corpus(folder / "corpus.txt")
+
+
+def test_garbled_corpus_netlist_fails_with_file_and_line(tmp_path):
+    folder = corpus_copy(tmp_path, ["inv_x1"])
+    path = folder / "inv_x1.spice"
+    path.write_text(path.read_text().replace("w=0.74u", "w=0.7q4u"))
+    library = tmp_path / "cells"
+    library.mkdir()
+    with pytest.raises(netlist.NetlistError, match=r"inv_x1\.spice:5: garbled number"):
+        survey.collect(folder / "corpus.txt", library)
+
+
+def test_unlisted_and_twice_listed_netlists_fail(tmp_path):
+    folder = corpus_copy(tmp_path, ["inv_x1"])
+    shutil.copy(CORPUS / "nor2_x1.spice", folder)
+    with pytest.raises(survey.SurveyError, match="not in the list: nor2_x1"):
+        survey.read_corpus(folder / "corpus.txt")
+    (folder / "corpus.txt").write_text("inv_x1\nnor2_x1\ninv_x1\n")
+    with pytest.raises(survey.SurveyError, match=r"corpus\.txt:3: inv_x1 listed twice"):
+        survey.read_corpus(folder / "corpus.txt")
+
+
+def test_missing_or_empty_list_fails(tmp_path):
+    with pytest.raises(survey.SurveyError, match="cannot read corpus list"):
+        survey.read_corpus(tmp_path / "corpus.txt")
+    (tmp_path / "corpus.txt").write_text("# nothing\n")
+    with pytest.raises(survey.SurveyError, match="names no cell"):
+        survey.read_corpus(tmp_path / "corpus.txt")
+
+
+def test_survey_command_fails_on_a_missing_netlist(tmp_path, capsys):
+    folder = corpus_copy(tmp_path, ["inv_x1", "nand2_x1"])
+    (folder / "inv_x1.spice").unlink()
+    status = survey.main(["--corpus", str(folder / "corpus.txt"), "--library", str(ROOT / "cells"),
+                          "--out", str(tmp_path / "out"), "--table", str(tmp_path / "survey.md"),
+                          "--pending", str(ROOT / "signoff" / "pending")])
+    assert status == 1
+    assert "corpus.txt:2: no netlist" in capsys.readouterr().err
+
+
+# --- misses -------------------------------------------------------------------
+
+def test_one_site_wider_is_a_miss_and_the_narrowest_is_not():
+    assert survey.misses(record(sites=4, narrowest=4)) == []
+    assert survey.misses(record(sites=5, narrowest=4)) == ["1 site(s) wider than its columns allow"]
+
+
+def test_metal2_and_failure_are_misses():
+    assert survey.misses(record(metal2=["Y"])) == ["uses Metal2"]
+    assert survey.misses(record(result="failed")) == ["does not route"]
+
+
+def test_reason_is_the_last_failure_on_poly_and_metal1_at_the_narrowest_width():
+    tries = [{"sites": 4, "order": 0, "metal2": "none", "result": "first"},
+             {"sites": 4, "order": 1, "metal2": "none", "result": "second"},
+             {"sites": 4, "order": 0, "metal2": "crossing", "result": "third"},
+             {"sites": 5, "order": 0, "metal2": "none", "result": "routed"}]
+    assert survey.reason(record(sites=5, narrowest=4, tries=tries)) == "second"
+    assert survey.reason(record()) == ""
+
+
+def test_tries_are_grouped_in_order():
+    tries = [{"sites": 8, "metal2": "none"}] * 3 + [{"sites": 8, "metal2": "crossing"}] + [{"sites": 9, "metal2": "none"}]
+    assert survey.tries_text(tries) == "8 none 3, 8 crossing 1, 9 none 1"
+
+
+# --- table comparison ---------------------------------------------------------
+
+def test_time_alone_is_no_difference():
+    old = survey.table([record(seconds=0.5)], 2, 10, "tree")
+    new = survey.table([record(seconds=9.5)], 8, 99, "other")
+    assert survey.differences(old, new, "old") == []
+
+
+def test_width_difference_is_found_in_either_direction():
+    narrow = survey.table([record(sites=4)], 2, 10, "tree")
+    wide = survey.table([record(sites=5)], 2, 10, "tree")
+    assert len(survey.differences(narrow, wide, "old")) == 1
+    assert len(survey.differences(wide, narrow, "old")) == 1
+
+
+def test_a_dropped_row_is_a_difference():
+    both = survey.table([record(), record(cell="inv_x1")], 2, 10, "tree")
+    one = survey.table([record()], 2, 10, "tree")
+    assert len(survey.differences(both, one, "old")) == 1
+
+
+def test_garbled_table_fails_with_its_line():
+    text = survey.table([record()], 2, 10, "tree").replace("| corpus | 4 |", "| corpus |")
+    with pytest.raises(survey.SurveyError, match=r"old:\d+: not a survey row"):
+        survey.differences(text, text, "old")
+    with pytest.raises(survey.SurveyError, match="no survey table header"):
+        survey.differences("nothing here\n", text, "old")
+
+
+# --- pending rows -------------------------------------------------------------
+
+def test_pending_rows_must_match_the_misses_both_ways(tmp_path):
+    records = [record(), record(cell="aoi21_x1", metal2=["Y"])]
+    assert survey.pending_mismatch(records, {}) == (["aoi21_x1"], [])
+    assert survey.pending_mismatch(records, {"aoi21_x1": 1, "nand2_x1": 2}) == ([], ["nand2_x1"])
+    assert survey.pending_mismatch(records, {"aoi21_x1": 1, "gone_x1": 3}) == ([], ["gone_x1"])
+    pending = tmp_path / "pending"
+    pending.write_text("# x\nblueprint:survey:aoi21_x1   uses Metal2\nblueprint:survey:aoi21_x1   again\n")
+    with pytest.raises(survey.SurveyError, match="pending:3: blueprint:survey:aoi21_x1 given twice"):
+        survey.pending_rows(pending)
+
+
+def test_committed_table_and_pending_list_agree():
+    rows = survey.table_rows((ROOT / "doc" / "survey.md").read_text(), "doc/survey.md")
+    header = survey.HEADER
+    missing = {row[0] for row in rows
+               if row[header.index("width (sites)")] != row[header.index("narrowest (sites)")]
+               or row[header.index("Metal2 nets")] != "none"}
+    assert set(survey.pending_rows(ROOT / "signoff" / "pending")) == missing
+    names = {row[0] for row in rows}
+    assert {path.stem for path in CORPUS.glob("*.spice")} | {path.stem for path in (ROOT / "cells").glob("*.spice")} \
+        == names

@@ -23,13 +23,14 @@ stages are given in the following table. Whatever is not built yet stands in `si
 | 3, library | oai222_x1, nand5_x1, nor5_x1, th22_x2 | not drawn |
 | 4, second ring | the other gates of the 27-gate set, x2 drives | not planned |
 
-th22_x1 is 8 sites wide. In the stage 1 sign-off run it passes drc, abutment, lvs, pex, lef, original, logic,
-liberty, arcs, spec and rebuilt, and the planted cut of its hold feedback is caught by its hysteresis row. Its routed
-block does not exist yet and stands in `signoff/pending`. Its routing uses Metal2 on two nets, z and Y: the
-synthesiser offers Metal2 first only to nets that join both device rows. On poly and Metal1 alone none of the twelve
-orders of th22_x1 routes in 24 negotiation passes each
-(`python3 -m cellsynth build --metal2 none --out build/none th22_x1`, run on 2026-12-22, fails with that message).
-Each cell's report in `build/reports/NAME.json` names the nets that use Metal2.
+th22_x1 is 8 sites wide, the narrowest width its columns allow. In the stage 1 sign-off run it passes drc, abutment,
+lvs, pex, lef, original, logic, liberty, arcs, spec and rebuilt, and the planted cut of its hold feedback is caught by
+its hysteresis row. Its routed block does not exist yet and stands in `signoff/pending`. Its routing uses Metal2 on
+two nets, z and Y, as it did before pins could sit on any Metal1: the synthesiser tries all twelve orders on poly and
+Metal1 alone first, none routes in 24 negotiation passes, and the second order then routes with Metal2 offered to the
+nets that join both device rows. The router cannot yet show that no route exists on poly and Metal1, so th22_x1 is a
+row of `signoff/pending` as well. Each cell's report in `build/reports/NAME.json` lists every try and the nets that use
+Metal2.
 
 ## 2. Building and checking
 
@@ -41,15 +42,45 @@ Two commands are run from the repository root on a fresh machine:
 `make` draws each cell, extracts it with `signoff extract`, characterises the extracted netlist at both corners into
 `build/lib/blueprint_gates_CORNER.lib` and writes the Verilog models into `build/verilog/`. `make views` copies the
 LEF, Liberty and Verilog views into the committed folders `lef/`, `lib/` and `verilog/`, which sign-off compares with
-a fresh build. `make bench` times the characterisation on two cores and writes the figure into `doc/budget.md`, and
-`make benches` writes the hysteresis bench from the cell function table.
+a fresh build. `make bench` times the characterisation on two cores and writes the figure into `doc/budget.md`,
+`make benches` writes the hysteresis bench from the cell function table, and `make survey` builds every corpus and
+library netlist (section 2.2).
 
 Sign-off needs the command `signoff` on the machine. Only a last line of `SIGNOFF PASS` means that the library is signed
 off. `SIGNOFF OPEN` means that every failure is an open item of `signoff/pending`, so the check passes while the
 library is not signed off. CI runs `.ci/run`, which creates `build/venv`, installs `requirements.txt` into it, runs
-both commands and prints the open items and the verdict last.
+both commands and `make survey`, and prints the open items and the verdict last.
 
-### 2.1 Characterisation
+### 2.1 Synthesis
+
+`python3 -m cellsynth build CELL ...` draws each cell from `cells/CELL.spice` into `build/gds`, `build/lef` and
+`build/reports`. The width search is given in the following table; the synthesiser stops at the first try that routes
+and whose Metal1 and Metal2 pieces all meet their least area.
+
+| step | width | Metal2 offered to | orders tried |
+|---|---|---|---|
+| 1 | narrowest that any order's columns allow | no net | every order that fits, best first |
+| 2 | the same | the nets with a contacted junction in both rows | the best four that fit |
+| 3 | the same | every net | every order that fits |
+| 4 | one site wider, then again up to 2 extra sites | as steps 1 to 3 | as steps 1 to 3 |
+
+A pin is any Metal1 of an input or output net with room for a Via1 and its enclosures (V1.a, V1.c along one axis,
+V1.c1 along the other), standing or lying, clear of other nets by M1.b; the router may land it on a wire or contact
+pad that the net already has. The whole Metal1 piece that holds it is the LEF pin, and it must meet M1.d like every
+other piece. Gate contacts of neighbouring columns reach Metal1 on their own: the router places each contact on poly
+anywhere on its grid, so two contacts are staggered in height or jogged sideways on poly where they would clash.
+`--metal2 none` stops after step 1 at each width.
+
+### 2.2 Synthesis survey
+
+`make survey` builds every netlist named in `tests/cases/corpus/corpus.txt` (19 ordinary gates written as test inputs,
+never library cells) and every netlist in `cells/`, one process and one folder under `build/survey/` for each, on
+`JOBS` workers. It rewrites `doc/survey.md` and fails when the table differs from the committed one in any column but
+time, when a cell that misses the aim of its narrowest width on poly and Metal1 alone has no `blueprint:survey:CELL` row
+in `signoff/pending`, or when such a row names a cell that meets it. A corpus list entry without its netlist, a
+netlist not in the list and a garbled netlist each stop the survey with the file and line.
+
+### 2.3 Characterisation
 
 The characteriser (`python3 -m cellchar.characterise --corner CORNER CELL ...`) simulates the netlist that
 `signoff extract` writes with the kit's corner models, one ngspice process per arc and the arcs in parallel. The
@@ -62,7 +93,7 @@ less leakage and less C VDD times the output's rise. Leakage is the static power
 included, at each input vector and each output level that the vector can hold. Pin capacitance is the input charge
 over the swing on edges that leave the output alone.
 
-### 2.2 Verilog models
+### 2.4 Verilog models
 
 The Verilog model of each cell is written from a Liberty file by
 
@@ -100,7 +131,7 @@ The folders are given in the following table.
 | folder | contents |
 |---|---|
 | `cells/` | hand-written transistor netlists, which are also the LVS schematics, and the function table `functions.toml` |
-| `cellsynth/` | rule reader, row template, ordering, devices, placement, routing and LEF writer |
+| `cellsynth/` | rule reader, row template, ordering, devices, placement, routing, LEF writer and the synthesis survey |
 | `cellchar/` | cell function table reader, characteriser, Liberty writer and reader, Verilog model writer, hysteresis bench writer and budget timer (the datasheet writer is not written yet) |
 | `tech/` | generated rule table and row template |
 | `lef/`, `lib/`, `verilog/` | committed views, compared with a fresh build at sign-off |
@@ -108,8 +139,8 @@ The folders are given in the following table.
 | `circuits/`, `studies/` | NCL circuits, testbenches and the synthesis study |
 | `block/` | routed block configuration |
 | `signoff/` | sign-off configuration, stage files and the pending list |
-| `tests/` | unit tests, with own inputs in `cases/`, outside files in `fixtures/` and planted faults in `faults/` |
-| `doc/` | design review, budget and datasheets |
+| `tests/` | unit tests, with own inputs in `cases/` (the survey corpus in `cases/corpus/`), outside files in `fixtures/` and planted faults in `faults/` |
+| `doc/` | design review, budget, synthesis survey and datasheets |
 | `.ci/` | CI script |
 
 Generated layouts, extracted netlists, waveforms and routed results stay in `build/` and are never committed.
