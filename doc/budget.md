@@ -9,16 +9,31 @@ CI must end within 60 minutes on two cores. Every figure here is measured by `ma
 
 ## 1. Synthesis
 
-A cell must synthesise in under 20 s, order search included. There is no `make bench` target yet, so the figures
-below come from `taskset -c 0,1 make cells`, which prints the width and the time of each cell; the width is also in
-`build/reports/NAME.json`. The measured figures are given in the following table.
+A cell must synthesise in under 20 s, order search included. There is no `make bench` target for synthesis yet, so
+the figures below come from `taskset -c 0,1 make cells`, which prints the width and the time of each cell; the width,
+the Metal2 nets and every try are also in `build/reports/NAME.json`. The measured figures for th22_x1, before and
+after the width search and the pins on any Metal1, are given in the following table.
 
-| cell | width (sites) | order search (s) | synthesis time (s) | command and run |
-|---|---|---|---|---|
-| th22_x1 | 8 (3.84 um) | 0.04 to 0.08 | 13.58, 12.18 and 12.36 | `taskset -c 0,1 make cells`, three runs on 2026-12-22 at commit d5be522 |
+| cell | width (sites) | Metal2 nets | order search (s) | synthesis time (s) | command and run |
+|---|---|---|---|---|---|
+| th22_x1, before | 8 (3.84 um) | Y, z | 0.04 to 0.08 | 13.58, 12.18 and 12.36 | `taskset -c 0,1 make cells`, three runs on 2026-12-22 at commit d5be522 |
+| th22_x1, after | 8 (3.84 um) | Y, z | 0.05 | 104.28 | `taskset -c 0,1 make cells`, one run on 2026-12-22 at commit 9e49551 |
 
-The goal for th22_x1 is 8 sites or fewer, and it is met. The time varies because the first order tried for th22_x1
-fails after 24 negotiation passes and the second one routes; the synthesiser records both in the cell's report.
+The goal for th22_x1 is 8 sites or fewer, and it is met. The time is over the 20 s line after the change: the
+synthesiser now tries all twelve orders on poly and Metal1 alone before it offers Metal2, and each of the twelve fails
+only after 24 negotiation passes. signoff/pending carries the row blueprint:budget:synthesis-time.
+
+### 1.1 Survey
+
+`make survey` builds the 19 corpus gates and every library netlist. Its time on two cores is given in the following
+table; the time of each cell is in the Synthesis survey, section 2.
+
+| netlists | workers | wall time (s) | command and run |
+|---|---|---|---|
+| 20 | 2 | 235 | `taskset -c 0,1 make survey JOBS=2`, one run on 2026-12-22 at commit 9e49551 |
+
+An earlier run of the same command on the uncommitted tree of the same change took 264 s, while the unit tests ran
+on the other cores of the machine.
 
 ## 2. Order search
 

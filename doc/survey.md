@@ -8,7 +8,7 @@
 
 ## 1. Run
 
-`make survey` built 20 netlists on 2 workers in 264 s, on 2026-12-22, from the tree 844a194-dirty. 20 routed, and 7 met the aim of the narrowest width on poly and Metal1 alone. Corpus gates are test inputs in tests/cases/corpus, never library cells. Every cell that misses the aim is a row of signoff/pending.
+`make survey` built 20 netlists on 2 workers in 235 s, on 2026-12-22, from the tree 9e49551. 20 routed, and 7 met the aim of the narrowest width on poly and Metal1 alone. Corpus gates are test inputs in tests/cases/corpus, never library cells. Every cell that misses the aim is a row of signoff/pending.
 
 ## 2. Cells
 
@@ -17,22 +17,22 @@ Each row gives one netlist. Tries list, in order, the width in sites, the Metal2
 | cell | source | devices | columns | width (sites) | narrowest (sites) | Metal2 nets | tries | time (s) | reason |
 |---|---|---|---|---|---|---|---|---|---|
 | inv_x1 | corpus | 2 | 1 | 3 | 3 | none | 3 none 1 | 0.5 | meets the aim |
-| inv_x2 | corpus | 4 | 2 | 4 | 4 | none | 4 none 1 | 0.4 | meets the aim |
-| nand2_x1 | corpus | 4 | 2 | 4 | 4 | none | 4 none 1 | 0.3 | meets the aim |
-| nand3_x1 | corpus | 6 | 3 | 5 | 5 | none | 5 none 1 | 0.4 | meets the aim |
+| inv_x2 | corpus | 4 | 2 | 4 | 4 | none | 4 none 1 | 0.5 | meets the aim |
+| nand2_x1 | corpus | 4 | 2 | 4 | 4 | none | 4 none 1 | 0.5 | meets the aim |
+| nand3_x1 | corpus | 6 | 3 | 5 | 5 | none | 5 none 1 | 0.7 | meets the aim |
 | nand4_x1 | corpus | 8 | 4 | 6 | 6 | none | 6 none 1 | 0.7 | meets the aim |
-| nor2_x1 | corpus | 4 | 2 | 4 | 4 | none | 4 none 1 | 0.3 | meets the aim |
-| nor3_x1 | corpus | 6 | 3 | 5 | 5 | none | 5 none 1 | 1.5 | meets the aim |
-| nor4_x1 | corpus | 8 | 4 | 6 | 6 | Y | 6 none 2, 6 crossing 2 | 4.5 | nor4_x1: a Metal1 piece of 0.0689 um2 is under M1.d |
+| nor2_x1 | corpus | 4 | 2 | 4 | 4 | none | 4 none 1 | 0.4 | meets the aim |
+| nor3_x1 | corpus | 6 | 3 | 5 | 5 | none | 5 none 1 | 1.0 | meets the aim |
+| nor4_x1 | corpus | 8 | 4 | 6 | 6 | Y | 6 none 2, 6 crossing 2 | 3.6 | nor4_x1: a Metal1 piece of 0.0689 um2 is under M1.d |
 | aoi21_x1 | corpus | 6 | 3 | 5 | 5 | Y | 5 none 4, 5 crossing 2 | 6.9 | routing failed after 24 passes: 25 moves still clash, A2 with p1, B1 with Y, Y with B1, p1 with A2 |
-| oai21_x1 | corpus | 6 | 3 | 5 | 5 | Y | 5 none 4, 5 crossing 3 | 7.6 | routing failed after 24 passes: 25 moves still clash, A1 with Y, B1 with Y, Y with A1, Y with B1 |
-| aoi22_x1 | corpus | 8 | 4 | 6 | 6 | Y n1 p1 | 6 none 8, 6 crossing 4, 6 every 3 | 34.0 | routing failed after 24 passes: 73 moves still clash, A1 with p1, A2 with p1, B1 with Y, B2 with p1, Y with B1, Y with n2, n2 with Y, p1 with A1, p1 with A2, p1 with B2 |
-| oai22_x1 | corpus | 8 | 4 | 6 | 6 | Y | 6 none 8, 6 crossing 1 | 23.6 | routing failed after 24 passes: 73 moves still clash, A1 with n1, A2 with n1, B1 with Y, B2 with n1, Y with B1, Y with p2, n1 with A1, n1 with A2, n1 with B2, p2 with Y |
-| aoi211_x1 | corpus | 8 | 4 | 6 | 6 | Y | 6 none 4, 6 crossing 1 | 9.4 | routing failed after 24 passes: 28 moves still clash, A2 with p1, B1 with Y, Y with B1, p1 with A2 |
-| oai211_x1 | corpus | 8 | 4 | 6 | 6 | Y | 6 none 4, 6 crossing 2 | 9.1 | routing failed after 24 passes: 19 moves still clash, A1 with Y, B1 with n1, Y with A1, n1 with B1 |
-| aoi221_x1 | corpus | 10 | 5 | 9 | 8 | Y p1 p2 | 8 none 1, 8 crossing 1, 8 every 1, 9 none 1, 9 crossing 1, 9 every 1 | 28.4 | routing failed after 24 passes: 55 moves still clash, A2 with p1, B1 with Y, B2 with Y, C1 with Y, Y with B1, Y with B2, Y with C1, p1 with A2, p1 with p2, p2 with p1 |
-| oai221_x1 | corpus | 10 | 5 | 9 | 8 | Y n1 n2 | 8 none 1, 8 crossing 1, 8 every 1, 9 none 1, 9 crossing 1, 9 every 1 | 21.6 | routing failed after 24 passes: 42 moves still clash, B1 with Y, C1 with Y, Y with B1, Y with C1, n1 with n2, n2 with n1 |
-| xor2_x1 | corpus | 10 | 5 | 8 | 8 | Y nr | 8 none 12, 8 crossing 1 | 78.2 | routing failed after 24 passes: 73 moves still clash, A with B, A with nr, B with A, B with Y, B with nr, Y with B, Y with nr, nr with A, nr with B, nr with Y |
-| xnor2_x1 | corpus | 10 | 5 | 8 | 8 | Y nd | 8 none 12, 8 crossing 2 | 77.8 | routing failed after 24 passes: 97 moves still clash, A with Y, A with nd, B with n1, B with nd, Y with A, Y with nd, n1 with B, nd with A, nd with B, nd with Y |
-| mux2_x1 | corpus | 6 | 3 | 6 | 6 | A0 A1 Y sn | 6 none 4, 6 crossing 1 | 22.7 | routing failed after 24 passes: 66 moves still clash, A0 with A1, A0 with S, A0 with Y, A1 with A0, A1 with Y, A1 with sn, S with A0, S with Y, S with sn, Y with A0, Y with A1, Y with S, sn with A1, sn with S |
-| th22_x1 | library | 12 | 6 | 8 | 8 | Y z | 8 none 12, 8 crossing 2 | 107.0 | routing failed after 24 passes: 34 moves still clash, A with B, B with A, hn with z, hp with z, z with hn, z with hp |
+| oai21_x1 | corpus | 6 | 3 | 5 | 5 | Y | 5 none 4, 5 crossing 3 | 7.4 | routing failed after 24 passes: 25 moves still clash, A1 with Y, B1 with Y, Y with A1, Y with B1 |
+| aoi22_x1 | corpus | 8 | 4 | 6 | 6 | Y n1 p1 | 6 none 8, 6 crossing 4, 6 every 3 | 31.6 | routing failed after 24 passes: 73 moves still clash, A1 with p1, A2 with p1, B1 with Y, B2 with p1, Y with B1, Y with n2, n2 with Y, p1 with A1, p1 with A2, p1 with B2 |
+| oai22_x1 | corpus | 8 | 4 | 6 | 6 | Y | 6 none 8, 6 crossing 1 | 22.8 | routing failed after 24 passes: 73 moves still clash, A1 with n1, A2 with n1, B1 with Y, B2 with n1, Y with B1, Y with p2, n1 with A1, n1 with A2, n1 with B2, p2 with Y |
+| aoi211_x1 | corpus | 8 | 4 | 6 | 6 | Y | 6 none 4, 6 crossing 1 | 9.6 | routing failed after 24 passes: 28 moves still clash, A2 with p1, B1 with Y, Y with B1, p1 with A2 |
+| oai211_x1 | corpus | 8 | 4 | 6 | 6 | Y | 6 none 4, 6 crossing 2 | 8.6 | routing failed after 24 passes: 19 moves still clash, A1 with Y, B1 with n1, Y with A1, n1 with B1 |
+| aoi221_x1 | corpus | 10 | 5 | 9 | 8 | Y p1 p2 | 8 none 1, 8 crossing 1, 8 every 1, 9 none 1, 9 crossing 1, 9 every 1 | 20.9 | routing failed after 24 passes: 55 moves still clash, A2 with p1, B1 with Y, B2 with Y, C1 with Y, Y with B1, Y with B2, Y with C1, p1 with A2, p1 with p2, p2 with p1 |
+| oai221_x1 | corpus | 10 | 5 | 9 | 8 | Y n1 n2 | 8 none 1, 8 crossing 1, 8 every 1, 9 none 1, 9 crossing 1, 9 every 1 | 15.9 | routing failed after 24 passes: 42 moves still clash, B1 with Y, C1 with Y, Y with B1, Y with C1, n1 with n2, n2 with n1 |
+| xor2_x1 | corpus | 10 | 5 | 8 | 8 | Y nr | 8 none 12, 8 crossing 1 | 63.1 | routing failed after 24 passes: 73 moves still clash, A with B, A with nr, B with A, B with Y, B with nr, Y with B, Y with nr, nr with A, nr with B, nr with Y |
+| xnor2_x1 | corpus | 10 | 5 | 8 | 8 | Y nd | 8 none 12, 8 crossing 2 | 72.2 | routing failed after 24 passes: 97 moves still clash, A with Y, A with nd, B with n1, B with nd, Y with A, Y with nd, n1 with B, nd with A, nd with B, nd with Y |
+| mux2_x1 | corpus | 6 | 3 | 6 | 6 | A0 A1 Y sn | 6 none 4, 6 crossing 1 | 19.8 | routing failed after 24 passes: 66 moves still clash, A0 with A1, A0 with S, A0 with Y, A1 with A0, A1 with Y, A1 with sn, S with A0, S with Y, S with sn, Y with A0, Y with A1, Y with S, sn with A1, sn with S |
+| th22_x1 | library | 12 | 6 | 8 | 8 | Y z | 8 none 12, 8 crossing 2 | 92.8 | routing failed after 24 passes: 34 moves still clash, A with B, B with A, hn with z, hp with z, z with hn, z with hp |
