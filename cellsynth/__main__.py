@@ -100,7 +100,7 @@ def place_and_route(cell, candidates, geometries, rule_table, row, metal2="cross
     raise error
 
 
-def build_cell(name, rule_table, row, out, cells_folder, metal2="crossing"):
+def build_cell(name, rule_table, row, out, cells_folder, metal2="crossing", extra=EXTRA_SITES):
     """Synthesise one cell into out; its report is written whether it routes or not."""
     started = time.monotonic()
     report = out / "reports" / f"{name}.json"
@@ -125,9 +125,12 @@ def build_cell(name, rule_table, row, out, cells_folder, metal2="crossing"):
               "orders": len(candidates), "order_seconds": round(ordered - started, 2)}
     try:
         rank, arrangement, view, tries, narrowest = place_and_route(
-            cell, candidates, geometries, rule_table, row, metal2,
+            cell, candidates, geometries, rule_table, row, metal2, extra,
             finish=lambda view: layout.write_cell_gds(view, layers, gds_path, rule_table))
     except layout.RouteError as error:
+        # a try refused for its least area leaves its GDS behind
+        if gds_path.exists():
+            gds_path.unlink()
         record.update({"result": "failed", "reason": str(error), "narrowest_sites": error.narrowest,
                        "tries": error.tries, "synthesis_seconds": round(time.monotonic() - started, 2)})
         report.write_text(json.dumps(record, indent=2) + "\n")

@@ -124,6 +124,15 @@ def test_attempt_plan_widens_after_every_metal2_setting():
     assert synthesiser.attempt_plan([]) == []
 
 
+def test_failed_build_leaves_a_report_and_no_layout(tmp_path, kit_tables):
+    # the last try of aoi221_x1 at 8 sites routes, writes its GDS and is refused for a piece under M1.d
+    with pytest.raises(layout.RouteError):
+        synthesiser.build_cell("aoi221_x1", *kit_tables, tmp_path, CORPUS, extra=0)
+    report = json.loads((tmp_path / "reports" / "aoi221_x1.json").read_text())
+    assert report["result"] == "failed" and "under M1.d" in report["tries"][-1]["result"]
+    assert not (tmp_path / "gds" / "aoi221_x1.gds").exists()
+
+
 def test_unknown_cell_fails(tmp_path):
     run = subprocess.run([sys.executable, "-m", "cellsynth", "build", "--out", str(tmp_path), "nocell_x1"],
                          cwd=ROOT, capture_output=True, text=True, timeout=900)
