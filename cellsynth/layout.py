@@ -418,7 +418,7 @@ class Assembler:
     def build(self, sites=None):
         gates, extent = column_positions(self.order, self.rules)
         site = self.row.site
-        narrowest = -(-extent // site)
+        narrowest = whole_sites(extent, site)
         sites = narrowest if sites is None else sites
         if sites < narrowest:
             raise LayoutError(f"{self.cell.name}: {sites} sites is under the {narrowest} its columns need")
@@ -443,11 +443,15 @@ class Assembler:
         return view
 
 
+def whole_sites(extent, site):
+    """Fewest whole sites that hold extent."""
+    return -(-extent // site)
+
+
 def narrowest_sites(order, rules, template):
     """Fewest sites that hold an order's columns."""
     _, extent = column_positions(order, rules)
-    site = row_from_template(template).site
-    return -(-extent // site)
+    return whole_sites(extent, row_from_template(template).site)
 
 
 def assemble(cell, order, geometries, rules, template, metal2=True, sites=None):
