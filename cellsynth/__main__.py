@@ -8,15 +8,12 @@ import sys
 import time
 from pathlib import Path
 
-from cellsynth import devices, layout, lef, netlist, order, pitches, rules, template
+from cellsynth import devices, exact, layout, lef, netlist, order, pitches, rules, template
 
 
 ORDERS_TRIED = 12
-ORDERS_WITH_FEW_METAL2 = 4
+ORDERS_DECIDED = 2
 EXTRA_SITES = 2
-
-# Metal2 settings in the order they are tried at one width
-METAL2_STEPS = {"none": ("none",), "crossing": ("none", "crossing", "every")}
 
 
 def crossing_nets(arrangement):
@@ -31,76 +28,102 @@ def crossing_nets(arrangement):
     return sides[0] & sides[1]
 
 
-def attempt_plan(widths, metal2="crossing", extra=EXTRA_SITES):
-    """Tries as (sites, rank, setting), given each ranked order's narrowest width in sites.
-
-    From the least width over all orders up to extra sites more, each width is
-    tried on poly and Metal1 alone, then with Metal2 for the nets that cross
-    the row's middle (on the best few orders), then with Metal2 for every net.
-    At each step only the orders whose columns fit the width are tried, best
-    rank first.
-    """
-    if not widths:
-        return []
-    least = min(widths)
-    plan = []
-    for sites in range(least, least + extra + 1):
-        fitting = [rank for rank, width in enumerate(widths) if width <= sites]
-        for setting in METAL2_STEPS[metal2]:
-            ranks = fitting[:ORDERS_WITH_FEW_METAL2] if setting == "crossing" else fitting
-            plan += [(sites, rank, setting) for rank in ranks]
-    return plan
+def metal2_candidates(cell, arrangement):
+    """Nets in the order Metal2 is offered: the crossing nets, then every other signal net, each by name."""
+    crossing = crossing_nets(arrangement)
+    signals = {net for device in cell.devices for net in (device.gate, device.drain, device.source)}
+    signals -= {order.POWER, order.GROUND}
+    return sorted(crossing) + sorted(signals - crossing)
 
 
-def offered_metal2(setting, arrangement):
-    """Router argument for a Metal2 setting: False, True or the set of crossing nets."""
-    if setting == "none":
-        return False
-    if setting == "every":
-        return True
-    return crossing_nets(arrangement)
-
-
-def place_and_route(cell, candidates, geometries, rule_table, row, metal2="crossing", extra=EXTRA_SITES,
-                    finish=None):
+def place_and_route(cell, candidates, geometries, rule_table, row, metal2="offered", extra=EXTRA_SITES,
+                    finish=None, limit=exact.CONFLICTS):
     """The first try that routes, its rank and width, and every try before it.
 
-    Each try is a record of sites, order rank, Metal2 setting, the nets
-    offered Metal2 and the outcome.  finish(view) writes the routed view and
-    may refuse it with a LayoutError, which counts as a failed try.  When
-    none routes, the error names the widths tried.
+    From the least width over all orders up to extra sites more, each width
+    is tried in three steps: the negotiated router on every order whose
+    columns fit, on poly and Metal1; the exact model on the best
+    ORDERS_DECIDED of them; then, on each order the model proved to have no
+    route, Metal2 offered one more net in each round, each net only after the
+    model proved the set before it has no route.  A round tries the
+    negotiated router on every such order before the model runs on any.  An
+    undecided model ends the Metal2 rounds of that order.  finish(view) writes
+    the routed view and may refuse it with a LayoutError, which counts as a
+    failed try.
     """
     widths = [layout.narrowest_sites(arrangement, rule_table, row) for arrangement in candidates]
     tries = []
-    for sites, rank, setting in attempt_plan(widths, metal2, extra):
-        arrangement = candidates[rank]
-        offered = offered_metal2(setting, arrangement)
-        if setting == "crossing" and not offered:
-            continue
-        record = {"sites": sites, "order": rank, "metal2": setting,
-                  "offered": sorted(offered) if isinstance(offered, set) else setting}
+
+    def attempt(sites, rank, offered, method):
+        record = {"sites": sites, "order": rank, "metal2": list(offered), "method": method}
+        started = time.monotonic()
         try:
-            view = layout.assemble(cell, arrangement, geometries, rule_table, row, metal2=offered, sites=sites)
+            view = layout.assemble(cell, candidates[rank], geometries, rule_table, row,
+                                   metal2=set(offered) if offered else False, sites=sites, method=method,
+                                   limit=limit)
             if finish is not None:
                 finish(view)
         except (layout.RouteError, layout.LayoutError) as error:
-            record["result"] = str(error)
+            decision = getattr(error, "decision", None)
+            record.update(result=decision.status if decision else "failed", reason=str(error),
+                          seconds=round(time.monotonic() - started, 2))
             tries.append(record)
-            continue
-        record["result"] = "routed"
+            return None, decision
+        record.update(result="routed", reason=view.method, seconds=round(time.monotonic() - started, 2))
         tries.append(record)
-        return rank, arrangement, view, tries, min(widths)
+        return view, None
+
+    least = min(widths) if widths else None
+    for sites in range(least, least + extra + 1) if widths else ():
+        fitting = [rank for rank, width in enumerate(widths) if width <= sites]
+        for rank in fitting:
+            view, _ = attempt(sites, rank, (), "negotiate")
+            if view is not None:
+                return rank, candidates[rank], view, tries, least
+
+        proofs = {}
+        for rank in fitting[:ORDERS_DECIDED]:
+            view, decision = attempt(sites, rank, (), "model")
+            if view is not None:
+                return rank, candidates[rank], view, tries, least
+            if decision is not None and decision.status == exact.INFEASIBLE:
+                proofs[rank] = decision.text()
+        if metal2 == "none":
+            continue
+
+        # Metal2 in rounds: one more net on every proved order, negotiated first on all of them
+        offers = {rank: (metal2_candidates(cell, candidates[rank]), {}) for rank in proofs}
+        for count in range(1, 1 + max((len(nets) for nets, _ in offers.values()), default=0)):
+            open_orders = [rank for rank in offers if count <= len(offers[rank][0])]
+            for rank in open_orders:
+                nets, sent = offers[rank]
+                sent[nets[count - 1]] = proofs[rank]
+                view, _ = attempt(sites, rank, nets[:count], "negotiate")
+                if view is not None:
+                    view.metal2_proofs = {net: sent[net] for net in view.metal2_nets}
+                    return rank, candidates[rank], view, tries, least
+            for rank in open_orders:
+                nets, sent = offers[rank]
+                view, decision = attempt(sites, rank, nets[:count], "model")
+                if view is not None:
+                    view.metal2_proofs = {net: sent[net] for net in view.metal2_nets}
+                    return rank, candidates[rank], view, tries, least
+                if decision is not None and decision.status == exact.INFEASIBLE:
+                    proofs[rank] = decision.text()
+                else:
+                    del offers[rank]
+
     tried = sorted({record["sites"] for record in tries})
     span = f"{tried[0]} to {tried[-1]} sites" if len(tried) > 1 else f"{tried[0]} sites" if tried else "no width"
-    last = tries[-1]["result"] if tries else "no try"
+    last = tries[-1]["reason"] if tries else "no try"
     error = layout.RouteError(f"{cell.name}: none of {len(candidates)} orders routes at {span} "
                               f"({len(tries)} tries); last: {last}")
     error.tries = tries
-    error.narrowest = min(widths) if widths else None
+    error.narrowest = least
     raise error
 
 
-def build_cell(name, rule_table, row, out, cells_folder, metal2="crossing", extra=EXTRA_SITES):
+def build_cell(name, rule_table, row, out, cells_folder, metal2="offered", extra=EXTRA_SITES, limit=exact.CONFLICTS):
     """Synthesise one cell into out; its report is written whether it routes or not."""
     started = time.monotonic()
     report = out / "reports" / f"{name}.json"
@@ -125,7 +148,7 @@ def build_cell(name, rule_table, row, out, cells_folder, metal2="crossing", extr
               "orders": len(candidates), "order_seconds": round(ordered - started, 2)}
     try:
         rank, arrangement, view, tries, narrowest = place_and_route(
-            cell, candidates, geometries, rule_table, row, metal2, extra,
+            cell, candidates, geometries, rule_table, row, metal2, extra, limit=limit,
             finish=lambda view: layout.write_cell_gds(view, layers, gds_path, rule_table))
     except layout.RouteError as error:
         # a try refused for its least area leaves its GDS behind
@@ -147,6 +170,10 @@ def build_cell(name, rule_table, row, out, cells_folder, metal2="crossing", extr
         "gate_x_um": [round(x * layout.DBU, 3) for x in view.gates],
         "order_rank": rank,
         "metal2_nets": view.metal2_nets,
+        "metal2_proofs": getattr(view, "metal2_proofs", {}),
+        "routed_by": view.method,
+        "conflict_limit": limit,
+        "ortools": exact.version(),
         "route_passes": view.route_attempts,
         "tries": tries,
         "synthesis_seconds": round(time.monotonic() - started, 2),
@@ -163,17 +190,25 @@ def main(argv=None):
     build.add_argument("--template", default="tech/row_template.json")
     build.add_argument("--cells", default="cells")
     build.add_argument("--out", default="build")
-    build.add_argument("--metal2", choices=("crossing", "none"), default="crossing",
-                       help="offer Metal2 to the nets that must cross (default), or to no net")
+    build.add_argument("--metal2", choices=("offered", "none"), default="offered",
+                       help="offer Metal2 net by net where poly and Metal1 are proved to have no route (default), "
+                            "or never")
+    build.add_argument("--conflicts", type=int, default=exact.CONFLICTS,
+                       help=f"conflict limit of each exact model run (default {exact.CONFLICTS})")
     build.add_argument("names", nargs="+")
     arguments = parser.parse_args(argv)
 
-    rule_table = rules.load_table(Path(arguments.rules))
+    try:
+        rule_table = rules.load_table(Path(arguments.rules))
+    except rules.RuleError as error:
+        print(f"cellsynth: FAILED: {error}", file=sys.stderr)
+        return 1
     row = template.load_template(Path(arguments.template))
     failed = False
     for name in arguments.names:
         try:
-            record = build_cell(name, rule_table, row, Path(arguments.out), Path(arguments.cells), arguments.metal2)
+            record = build_cell(name, rule_table, row, Path(arguments.out), Path(arguments.cells), arguments.metal2,
+                                limit=arguments.conflicts)
         except (layout.LayoutError, netlist.NetlistError, devices.DeviceError, lef.AbstractError,
                 layout.RouteError) as error:
             print(f"{name}: FAILED: {error}", file=sys.stderr)

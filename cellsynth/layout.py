@@ -7,7 +7,7 @@ from dataclasses import dataclass, field
 
 import klayout.db as db
 
-from cellsynth import pitches
+from cellsynth import exact, pitches
 from cellsynth.route import M1, POLY, PinRequest, Router, RouteError, Shape, ShapeStore, Spacing, Terminal
 
 DBU = 0.001
@@ -51,6 +51,7 @@ class Cellview:
     metal2_nets: list = field(default_factory=list)
     gates: list = field(default_factory=list)
     route_attempts: int = 0
+    method: str = ""
 
 
 # --- row geometry from the template -------------------------------------------
@@ -169,6 +170,8 @@ class Assembler:
         self.terminals = {}
         self.device_frames = {}
         self.metal2 = True
+        self.method = "negotiate"
+        self.limit = exact.CONFLICTS
 
     def add(self, layer, box, net=None, kind="", gate=None, route=None):
         self.shapes.append((layer, box, net))
@@ -399,6 +402,11 @@ class Assembler:
         return terminals
 
     def route(self, gates, width):
+        """Routed nets and how they were found.
+
+        method is negotiate (the negotiated router) or model (the exact
+        model).  A failure of the model carries its decision.
+        """
         xs, ys = self.routing_grid(gates, width)
         router = Router(xs, ys, self.spacing(width), self.store)
         router.allow_metal2 = self.metal2
@@ -408,7 +416,21 @@ class Assembler:
         along = nm(rules["V1.a"]) + 2 * nm(rules["V1.c1"])
         pins = {net: PinRequest(net, across, along) for net in self.cell.function_ports}
         nets = sorted(set(terminals) | set(pins), key=lambda net: (-len(terminals.get(net, [])), net))
-        routed, attempts = router.route(nets, terminals, pins)
+        if self.method == "negotiate":
+            routed, attempts = router.route(nets, terminals, pins)
+            how = f"negotiated in {attempts} passes"
+        elif self.method == "model":
+            offered = nets if self.metal2 is True else () if self.metal2 is False else self.metal2
+            decision = exact.decide(router, nets, terminals, pins, offered, self.limit)
+            if decision.status != exact.ROUTED:
+                error = RouteError(decision.text())
+                error.decision = decision
+                raise error
+            routed, attempts, how = decision.routed, 0, decision.text()
+        else:
+            raise LayoutError(f"unknown routing method {self.method}")
+        self.method_text = how
+
         for net, result in routed.items():
             for shape in result.shapes:
                 layer = ROUTE_LAYERS[shape.layer]
@@ -431,7 +453,7 @@ class Assembler:
         self.tie_supplies()
         routed, attempts = self.route(gates, width)
         view = Cellview(self.cell.name, width, self.row.height, sites, self.shapes, route_attempts=attempts,
-                        gates=gates)
+                        gates=gates, method=self.method_text)
         for net, result in routed.items():
             if result.pin is not None:
                 view.pins[net] = result.pin
@@ -454,10 +476,13 @@ def narrowest_sites(order, rules, template):
     return whole_sites(extent, row_from_template(template).site)
 
 
-def assemble(cell, order, geometries, rules, template, metal2=True, sites=None):
+def assemble(cell, order, geometries, rules, template, metal2=True, sites=None, method="negotiate",
+             limit=exact.CONFLICTS):
     """The cell drawn and routed at sites wide (default: the narrowest its columns allow)."""
     assembler = Assembler(cell, order, geometries, rules, template)
     assembler.metal2 = metal2
+    assembler.method = method
+    assembler.limit = limit
     return assembler.build(sites)
 
 

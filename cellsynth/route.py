@@ -149,6 +149,9 @@ class RoutedNet:
     pin: tuple = None
     moves: list = field(default_factory=list)
     pin_node: tuple = None
+    reserved: list = field(default_factory=list)
+    pin_upright: bool = True
+    pin_request: PinRequest = None
 
 
 class Router:
@@ -378,24 +381,46 @@ class Router:
         return Shape("M1", (x - across // 2, y - along // 2, x + across // 2, y + along // 2), net, "pin",
                      routed=True)
 
+    def pin_reserve(self, net, x, y, upright):
+        """The block's Via1 on a landing and its Metal2 pad, kept clear of the cell's other nets but not drawn."""
+        rules = self.rules
+        if not rules.metal2:
+            return []
+        half = rules.via1_size // 2
+        across, along = half + rules.metal2_enclosure, half + rules.metal2_endcap
+        across, along = (across, along) if upright else (along, across)
+        return [Shape("VIA1", (x - half, y - half, x + half, y + half), net, "reserve", routed=True),
+                Shape("M2", (x - across, y - along, x + across, y + along), net, "reserve", routed=True)]
+
+    def pin_clashes(self, store, net, request, node, upright):
+        """Nets that a pin landing and its reserve come too near, or None when a fixed shape blocks it."""
+        x, y = self.point(node)
+        nets = set()
+        for shape in [self.pin_pad(net, x, y, request.width, request.length, upright)] + \
+                self.pin_reserve(net, x, y, upright):
+            found = self.clashes(store, shape)
+            if found is None:
+                return None
+            nets |= found
+        return nets
+
     def pin_targets(self, store, request, penalty):
         """Every Metal1 node with room for the pin's landing, each with the cost of its clashes.
 
         Of the two ways round, the one with fewer clashes is kept; standing wins a tie.
         """
-        targets, bars = {}, {}
-        for ix, x in enumerate(self.xs):
-            for iy, y in enumerate(self.ys):
+        targets, ways = {}, {}
+        for ix in range(len(self.xs)):
+            for iy in range(len(self.ys)):
                 node = (M1, ix, iy)
                 for upright in (True, False):
-                    pad = self.pin_pad(request.net, x, y, request.width, request.length, upright)
-                    nets = self.clashes(store, pad)
+                    nets = self.pin_clashes(store, request.net, request, node, upright)
                     if nets is None:
                         continue
                     cost = penalty(("pin", node), nets)
                     if node not in targets or cost < targets[node]:
-                        targets[node], bars[node] = cost, pad
-        return targets, bars
+                        targets[node], ways[node] = cost, upright
+        return targets, ways
 
     # --- nets -----------------------------------------------------------------
 
@@ -437,26 +462,32 @@ class Router:
                     break
 
         if pin is not None:
-            targets, bars = self.pin_targets(store, pin, penalty)
+            targets, ways = self.pin_targets(store, pin, penalty)
             if not targets:
                 raise RouteError(f"net {net}: no room for its pin")
             path = self.connect(store, net, tree, targets, penalty)
             if path is None:
                 raise RouteError(f"net {net}: no path to a pin position")
             commit(path)
-            bar = bars[path[-1]]
-            store.add(bar)
-            routed.shapes.append(bar)
-            routed.pin = bar.box
-            routed.pin_node = path[-1]
+            self.place_pin(store, routed, pin, path[-1], ways[path[-1]])
         return routed
 
+    def place_pin(self, store, routed, request, node, upright):
+        x, y = self.point(node)
+        bar = self.pin_pad(routed.net, x, y, request.width, request.length, upright)
+        store.add(bar)
+        routed.shapes.append(bar)
+        routed.pin, routed.pin_node, routed.pin_upright, routed.pin_request = bar.box, node, upright, request
+        routed.reserved = self.pin_reserve(routed.net, x, y, upright)
+        for shape in routed.reserved:
+            store.add(shape)
+
     def others(self, result, net):
-        """The routed shapes of every net but net."""
+        """The routed and reserved shapes of every net but net."""
         store = ShapeStore()
         for other, routed in result.items():
             if other != net:
-                for shape in routed.shapes:
+                for shape in routed.shapes + routed.reserved:
                     store.add(shape)
         return store
 
@@ -491,11 +522,33 @@ class Router:
                 key = (node, other) if node <= other else (other, node)
                 found.append((key, net, tuple(sorted(nets or ()))))
         if routed.pin is not None:
-            bar = Shape("M1", routed.pin, net, "pin", routed=True)
-            nets = self.clashes(store, bar)
+            nets = self.pin_clashes(store, net, routed.pin_request, routed.pin_node, routed.pin_upright)
             if nets is None or nets:
                 found.append((("pin", routed.pin_node), net, tuple(sorted(nets or ()))))
         return found
+
+    def cost_of(self, routed):
+        return sum(self.move_cost(node, other) for node, other in routed.moves)
+
+    def shorten(self, result, nets, terminals, pins):
+        """Each net routed again on its own among the others' routes, kept where it is clear and cheaper.
+
+        The exact model finds a route with no regard to length, so this pass
+        takes out its detours.
+        """
+        for net in nets:
+            store = self.others(result, net)
+            try:
+                candidate = self.route_net(store, net, terminals.get(net, []), pins.get(net))
+            except RouteError:
+                continue
+            trial = dict(result)
+            trial[net] = candidate
+            if self.clashes_of(trial, net):
+                continue
+            if self.cost_of(candidate) < self.cost_of(result[net]):
+                result[net] = candidate
+        return result
 
     def route(self, nets, terminals, pins, passes=PASSES):
         """Route every net with negotiated congestion; a fixed count of passes.

@@ -4,7 +4,8 @@
 #
 # Builds each netlist of the corpus list and of the library folder with the
 # synthesiser, one process and one folder per cell, and writes a table of
-# width, Metal2 nets, tries, time and failure reason.  The fresh table is
+# width, Metal2 nets with their proofs, undecided tries, tries, time and
+# failure reason.  The fresh table is
 # compared with the one it replaces, time aside, and the cells that miss the
 # aim (narrowest width on poly and Metal1 alone) are compared with the rows
 # of the pending list.
@@ -23,8 +24,8 @@ from pathlib import Path
 from cellsynth import netlist
 
 GENERATOR = "cellsynth.survey (make survey)"
-HEADER = ["cell", "source", "devices", "columns", "width (sites)", "narrowest (sites)", "Metal2 nets",
-          "tries", "time (s)", "reason"]
+HEADER = ["cell", "source", "devices", "columns", "width (sites)", "narrowest (sites)", "Metal2 nets and proofs",
+          "undecided", "tries", "time (s)", "reason"]
 TIME_COLUMN = HEADER.index("time (s)")
 PENDING_PREFIX = "blueprint:survey:"
 
@@ -117,16 +118,40 @@ def build_all(entries, out, rules, template, jobs):
 
 # --- the table ----------------------------------------------------------------
 
+def step(attempt):
+    """Short name of a try's step: the router, and the nets offered Metal2 if any."""
+    name = {"negotiate": "negotiated", "model": "model"}[attempt["method"]]
+    return f"{name} Metal2 " + "+".join(attempt["metal2"]) if attempt["metal2"] else name
+
+
 def tries_text(tries):
-    """Widths and Metal2 settings tried, in order, with the count of orders at each: '8 none 12, 8 crossing 2'."""
+    """Widths and steps tried, in order, with the count of tries at each: '8 negotiated 12, 8 model 2'."""
     groups = []
     for attempt in tries:
-        key = (attempt["sites"], attempt["metal2"])
+        key = (attempt["sites"], step(attempt))
         if groups and groups[-1][0] == key:
             groups[-1][1] += 1
         else:
             groups.append([key, 1])
-    return ", ".join(f"{sites} {setting} {count}" for (sites, setting), count in groups)
+    return ", ".join(f"{sites} {name} {count}" for (sites, name), count in groups)
+
+
+def undecided_text(tries):
+    """Every try the exact model left undecided: width, order and Metal2 nets."""
+    found = [f"{attempt['sites']} sites order {attempt['order']} {step(attempt)}" for attempt in tries
+             if attempt["result"] == "undecided"]
+    return "; ".join(found) or "none"
+
+
+def metal2_text(record):
+    """Each net on Metal2 with the proof that sent it there."""
+    if record["result"] != "routed" or not record["metal2_nets"]:
+        return "none"
+    proofs = record.get("metal2_proofs", {})
+    unproved = [net for net in record["metal2_nets"] if net not in proofs]
+    if unproved:
+        raise SurveyError(f"{record['cell']}: Metal2 on {' '.join(unproved)} with no proof in its report")
+    return "; ".join(f"{net} ({proofs[net]})" for net in record["metal2_nets"])
 
 
 def misses(record):
@@ -149,15 +174,15 @@ def reason(record):
         return ""
     failed = [attempt for attempt in record["tries"]
               if attempt["result"] != "routed" and attempt["sites"] == record["narrowest_sites"]
-              and attempt["metal2"] == "none"]
-    return failed[-1]["result"] if failed else "no try on poly and Metal1 alone at the narrowest width"
+              and not attempt["metal2"]]
+    return failed[-1]["reason"] if failed else "no try on poly and Metal1 alone at the narrowest width"
 
 
 def row(record):
     routed = record["result"] == "routed"
     return [record["cell"], record["source"], str(record["devices"]), str(record["columns"]),
             str(record["sites"]) if routed else "none", str(record["narrowest_sites"]),
-            " ".join(record["metal2_nets"]) if routed and record["metal2_nets"] else "none",
+            metal2_text(record).replace("|", "/"), undecided_text(record["tries"]),
             tries_text(record["tries"]), f"{record['synthesis_seconds']:.1f}",
             reason(record).replace("|", "/") or "meets the aim"]
 
@@ -183,11 +208,14 @@ def table(records, jobs, wall, described):
              "",
              "## 2. Cells",
              "",
-             "Each row gives one netlist. Tries list, in order, the width in sites, the Metal2 setting (none, "
-             "crossing nets, every net) and the count of orders tried at that step. The reason is the error of "
-             "the last failed try on poly and Metal1 alone at the narrowest width, or the error that stopped "
-             "the cell. Times are the synthesiser's own, and they are left out when the table is compared "
-             "with the committed one.",
+             "Each row gives one netlist. Tries list, in order, the width in sites, the step and the count "
+             "of tries at that step. The steps are the negotiated router on poly and Metal1 (negotiated), the "
+             "exact model on poly and Metal1 (model), and the Metal2 steps, named by the nets offered Metal2. "
+             "Each net on Metal2 is given with the proof that sent it there, which is the exact model's "
+             "finding that the step before had no route, with the conflicts it took and the conflict limit. "
+             "Undecided lists every try that reached the conflict limit. The reason is the last failed try "
+             "on poly and Metal1 alone at the narrowest width, or the error that stopped the cell. Times are "
+             "the synthesiser's own, and they are left out when the table is compared with the committed one.",
              "",
              "| " + " | ".join(HEADER) + " |",
              "|" + "---|" * len(HEADER)]

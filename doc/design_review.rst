@@ -8,7 +8,9 @@ Design review
 This table holds every fault that the review of the library's plan showed with
 a failing case, the change made to the plan, and the test or sign-off run that
 covers it. Rows DR-1 to DR-13 come from the first review and rows R2-1 and R2-2
-from a second review of the same plan.
+from a second review of the same plan. Rows RV-1 to RV-8 come from the review
+of the routing plan (section 4.3 of the plan, with the exact router), given in
+section 3.
 
 1. Severity
 -----------
@@ -184,3 +186,100 @@ not exist yet says so.
        compares the four characterised events of a th22_x1 cycle with one
        settled cycle (18.53 fJ against 18.47 fJ) and a held state's leakage by
        ``.op`` with a settled transient
+
+3. Routing review
+-----------------
+
+The changed routing plan (two routers on one grid, an exact CP-SAT model with a
+conflict limit, and Metal2 offered net by net after a proof) was reviewed on
+the statement of work and the plan's routing section alone. The reviewer ran a
+toy CP-SAT model of its own for RV-1. The findings are given in the following
+table, with the state of each fix at this change.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - RV-1
+     - Proofs that two nets must cross take many conflicts. In the reviewer's
+       toy model a crossing on one layer of 7 by 7 nodes was undecided at 2000
+       conflicts, so a cell that needs Metal2 could stay undecided, never be
+       offered Metal2 and fail.
+     - blocks
+     - The limit stays at 2000 conflicts, set from measured needs. The
+       crossing case of 9 by 9 lines needs about 110 conflicts beyond the
+       solver's initial phase, and the proofs of th22_x1 orders 0 and 1 at
+       8 sites took 101 and 155 conflicts. Undecided tries are listed in the
+       survey. No redundant cut constraints were added, so a larger crossing
+       can still come back undecided. This part is open.
+     - ``tests/test_exact.py`` (crossing case, limit just below its need),
+       the undecided column of ``doc/survey.md``
+   * - RV-2
+     - With a clique radius read as "at most half the space", two wires of
+       different nets exactly M1.b apart would fall in one clique, and a legal
+       route at the Metal1 track pitch would be proved not to exist.
+     - wrong
+     - Cliques and conflicting pairs use strict inequalities on whole numbers
+       (coordinates doubled, so halfway points stay whole).
+     - ``tests/test_exact.py`` (two nets exactly M1.b apart route, 1 nm more
+       does not; halfway points at and under the space)
+   * - RV-3
+     - The rails are 0.44 um wide, so M1.e (0.22 um beside Metal1 wider than
+       0.30 um over a long run) applies next to them. A wire 0.21 um from a
+       rail passes M1.b in the model and breaks M1.e in the kit's deck.
+     - wrong
+     - Open. Neither router models M1.e. A missing rule only makes the model
+       more permissive, so a proof of no route stays sound, and a route that
+       breaks M1.e fails the drc check of the sign-off run.
+     - drc of each cell in the sign-off run
+   * - RV-4
+     - Minimum area and notch filling are done after routing, outside the
+       model. A route that the finishing step refuses could be read as no
+       route and open Metal2 without a proof.
+     - wrong
+     - A route refused for its least area is a failed try, never a proof, so
+       it opens no Metal2 step. Minimum area is not in the model, so such a
+       try moves the search on to the next order or width. This part is open.
+     - ``tests/test_build.py`` (failed build leaves no layout),
+       ``tests/test_exact.py`` (undecided build offers no Metal2)
+   * - RV-5
+     - With nets offered in a fixed order, a net offered early can end on
+       Metal2 while a later one was the net that needed it, and the recorded
+       proof says nothing about the early net.
+     - wrong
+     - Nets offered but left on Metal1 are not reported as Metal2 nets. No
+       proof is run that withdrawing each Metal2 net alone has no route. This
+       part is open.
+     - the Metal2 column of ``doc/survey.md``
+   * - RV-6
+     - A proof on one order does not show that the width needs Metal2. Another
+       order could route on poly and Metal1 where the negotiated router
+       failed.
+     - wrong
+     - The model decides the best two orders that fit at each width, and the
+       README states the bound. The other orders are tried by the negotiated
+       router alone, so this part is open. Metal2 at a width is preferred to
+       poly and Metal1 one site wider, as the width search table states.
+     - the tries column of ``doc/survey.md``
+   * - RV-7
+     - A net on Metal2 could run over an input's pin landing, or put a Via1
+       beside it, so the block router's Via1 on the pin would short or break
+       V1.b.
+     - blocks
+     - Each landing keeps the block's Via1 (V1.b to every other cut) and its
+       Metal2 pad (M2.b to other nets) clear, in both routers. The reserve is
+       not drawn.
+     - ``tests/test_route.py`` and ``tests/test_exact.py`` (landing reserve)
+   * - RV-8
+     - Another OR-Tools release may stop on another solution or turn a proof
+       into undecided, so rebuilt views would differ from the committed ones.
+     - blocks
+     - OR-Tools is pinned in ``requirements.txt`` and its release is written
+       in each cell report. One worker and a fixed seed give the same answer
+       on every run of that release.
+     - the rebuilt check of the sign-off run

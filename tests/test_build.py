@@ -6,6 +6,7 @@ import json
 import subprocess
 import sys
 from pathlib import Path
+from types import SimpleNamespace
 
 import pytest
 
@@ -77,60 +78,70 @@ def test_nand2_gets_both_input_pins_at_its_narrowest_width(tmp_path):
     assert {"A", "B", "Y"} <= set(lef_pins(tmp_path / "lef" / "nand2_x1.lef"))
 
 
-def test_gate_that_needs_one_extra_site_routes_one_site_wider(tmp_path):
-    run, report = build(tmp_path, "aoi221_x1", CORPUS)
-    assert run.returncode == 0, run.stderr
-    assert report["sites"] == report["narrowest_sites"] + 1
-    assert {attempt["sites"] for attempt in report["tries"]} == {report["narrowest_sites"], report["sites"]}
-    narrow = [attempt for attempt in report["tries"] if attempt["sites"] == report["narrowest_sites"]]
-    assert narrow and all(attempt["result"] != "routed" for attempt in narrow)
-
-
 def test_gate_that_needs_more_than_the_extra_count_fails_naming_the_widths(tmp_path, kit_tables):
-    cell, candidates, geometries = prepared("aoi221_x1", kit_tables, tmp_path)
+    # aoi21_x1 has no route on poly and Metal1 at 5 sites in either decided order
+    cell, candidates, geometries = prepared("aoi21_x1", kit_tables, tmp_path)
     rule_table, row = kit_tables
-    layers = layout.row_from_template(row).layers
-
-    def finish(view):
-        layout.write_cell_gds(view, layers, tmp_path / "aoi221_x1.gds", rule_table)
-
-    with pytest.raises(layout.RouteError, match=r"at 8 sites \(3 tries\)") as caught:
-        synthesiser.place_and_route(cell, candidates, geometries, rule_table, row, extra=0, finish=finish)
-    assert {attempt["sites"] for attempt in caught.value.tries} == {8}
+    with pytest.raises(layout.RouteError, match=r"at 5 sites \(6 tries\)") as caught:
+        synthesiser.place_and_route(cell, candidates, geometries, rule_table, row, metal2="none", extra=0)
+    assert {attempt["sites"] for attempt in caught.value.tries} == {5}
+    assert [attempt["result"] for attempt in caught.value.tries if attempt["method"] == "model"] == ["infeasible"] * 2
 
 
 class Fake:
-    def __init__(self, name, sites):
-        self.name, self.sites = name, sites
+    def __init__(self, name, sites, routes_at=None):
+        self.name, self.sites, self.routes_at = name, sites, routes_at
         self.nmos = self.pmos = []
+
+
+def fake_assemble(cell, arrangement, *args, sites=None, **kwargs):
+    if arrangement.routes_at is not None and sites < arrangement.routes_at:
+        raise layout.RouteError(f"{arrangement.name} does not route at {sites} sites")
+    return SimpleNamespace(name=arrangement.name, method="negotiated in 1 passes", metal2_nets=[])
+
+
+class FakeCell:
+    name = "fake_x1"
+    devices = []
 
 
 def test_unequal_widths_pick_the_narrower_order_in_either_order(monkeypatch):
     narrow, wide = Fake("narrow", 5), Fake("wide", 6)
     monkeypatch.setattr(layout, "narrowest_sites", lambda arrangement, rule_table, row: arrangement.sites)
-    monkeypatch.setattr(layout, "assemble", lambda cell, arrangement, *args, **kwargs: arrangement.name)
+    monkeypatch.setattr(layout, "assemble", fake_assemble)
     for candidates in ([narrow, wide], [wide, narrow]):
-        rank, arrangement, view, tries, least = synthesiser.place_and_route(None, candidates, {}, {}, {})
-        assert view == "narrow" and least == 5 and tries[-1]["sites"] == 5
+        rank, arrangement, view, tries, least = synthesiser.place_and_route(FakeCell(), candidates, {}, {}, {})
+        assert view.name == "narrow" and least == 5 and tries[-1]["sites"] == 5
 
 
-def test_attempt_plan_widens_after_every_metal2_setting():
-    plan = synthesiser.attempt_plan([6, 5], extra=1)
-    assert plan[0] == (5, 1, "none")
-    assert [step for step in plan if step[0] == 5] == [(5, 1, "none"), (5, 1, "crossing"), (5, 1, "every")]
-    assert plan[3:] == [(6, 0, "none"), (6, 1, "none"), (6, 0, "crossing"), (6, 1, "crossing"),
-                        (6, 0, "every"), (6, 1, "every")]
-    assert synthesiser.attempt_plan([6, 5], metal2="none", extra=0) == [(5, 1, "none")]
-    assert synthesiser.attempt_plan([]) == []
+def test_gate_that_routes_one_site_wider_tries_each_router_at_the_narrowest_first(monkeypatch):
+    late, never = Fake("late", 5, routes_at=6), Fake("never", 5, routes_at=99)
+    monkeypatch.setattr(layout, "narrowest_sites", lambda arrangement, rule_table, row: arrangement.sites)
+    monkeypatch.setattr(layout, "assemble", fake_assemble)
+    rank, arrangement, view, tries, least = synthesiser.place_and_route(FakeCell(), [never, late], {}, {}, {})
+    assert view.name == "late" and least == 5
+    steps = [(attempt["sites"], attempt["order"], attempt["method"]) for attempt in tries]
+    # a model failure that is no proof opens no Metal2 step
+    assert steps == [(5, 0, "negotiate"), (5, 1, "negotiate"), (5, 0, "model"), (5, 1, "model"),
+                     (6, 0, "negotiate"), (6, 1, "negotiate")]
 
 
 def test_failed_build_leaves_a_report_and_no_layout(tmp_path, kit_tables):
-    # the last try of aoi221_x1 at 8 sites routes, writes its GDS and is refused for a piece under M1.d
+    # order 1 of nor4_x1 routes, writes its GDS and is refused for a piece under M1.d; the model stays undecided
     with pytest.raises(layout.RouteError):
-        synthesiser.build_cell("aoi221_x1", *kit_tables, tmp_path, CORPUS, extra=0)
-    report = json.loads((tmp_path / "reports" / "aoi221_x1.json").read_text())
-    assert report["result"] == "failed" and "under M1.d" in report["tries"][-1]["result"]
-    assert not (tmp_path / "gds" / "aoi221_x1.gds").exists()
+        synthesiser.build_cell("nor4_x1", *kit_tables, tmp_path, CORPUS, metal2="none", extra=0, limit=1)
+    report = json.loads((tmp_path / "reports" / "nor4_x1.json").read_text())
+    assert report["result"] == "failed"
+    assert any("under M1.d" in attempt["reason"] for attempt in report["tries"])
+    assert not (tmp_path / "gds" / "nor4_x1.gds").exists()
+
+
+def test_model_and_negotiation_agree_where_negotiation_routes(kit_tables, tmp_path):
+    # the exact model on its own finds a route for an order and width that negotiation routes
+    cell, candidates, geometries = prepared("nand2_x1", kit_tables, tmp_path)
+    for method in ("negotiate", "model"):
+        view = layout.assemble(cell, candidates[0], geometries, *kit_tables, metal2=False, method=method)
+        assert view.sites == 4 and view.metal2_nets == []
 
 
 def test_unknown_cell_fails(tmp_path):

@@ -122,3 +122,14 @@ def test_missing_terminal_with_a_pin_fails():
     grid = router()
     with pytest.raises(RouteError):
         grid.route_net(ShapeStore(), "a", [], PinRequest("a", 210, 290))
+
+
+def test_pin_keeps_the_blocks_via1_and_metal2_pad_clear_of_other_nets():
+    grid = router(metal2=True)
+    request = PinRequest("a", 210, 290)
+    store = ShapeStore()
+    store.add(Shape("M2", (0, 1290, 4000, 1490), "x", "wire", routed=True))
+    assert grid.pin_clashes(store, "a", request, node(grid, 1390, 1390), True) == {"x"}
+    assert grid.pin_clashes(store, "a", request, node(grid, 1390, 2070), True) == set()
+    # without Metal2 rules there is nothing to keep clear above the landing
+    assert router().pin_reserve("a", 1390, 1390, True) == []

@@ -13,12 +13,18 @@ ROOT = Path(__file__).resolve().parent.parent
 CORPUS = ROOT / "tests" / "cases" / "corpus"
 
 
+def attempt(sites, order, method, result, metal2=(), reason=""):
+    return {"sites": sites, "order": order, "method": method, "metal2": list(metal2), "result": result,
+            "reason": reason or result}
+
+
 def record(cell="nand2_x1", result="routed", sites=4, narrowest=4, metal2=(), tries=None, seconds=0.5):
-    tries = tries if tries is not None else [{"sites": narrowest, "order": 0, "metal2": "none", "result": "routed"}]
+    tries = tries if tries is not None else [attempt(narrowest, 0, "negotiate", "routed")]
     entry = {"cell": cell, "source": "corpus", "result": result, "devices": 4, "columns": 2,
              "narrowest_sites": narrowest, "tries": tries, "synthesis_seconds": seconds}
     if result == "routed":
-        entry.update({"sites": sites, "metal2_nets": list(metal2)})
+        entry.update({"sites": sites, "metal2_nets": list(metal2),
+                      "metal2_proofs": {net: f"proof of {net}" for net in metal2}})
     else:
         entry["reason"] = "nand2_x1: none of 2 orders routes at 4 to 6 sites"
     return entry
@@ -98,17 +104,36 @@ def test_metal2_and_failure_are_misses():
 
 
 def test_reason_is_the_last_failure_on_poly_and_metal1_at_the_narrowest_width():
-    tries = [{"sites": 4, "order": 0, "metal2": "none", "result": "first"},
-             {"sites": 4, "order": 1, "metal2": "none", "result": "second"},
-             {"sites": 4, "order": 0, "metal2": "crossing", "result": "third"},
-             {"sites": 5, "order": 0, "metal2": "none", "result": "routed"}]
+    tries = [attempt(4, 0, "negotiate", "failed", reason="first"),
+             attempt(4, 0, "model", "infeasible", reason="second"),
+             attempt(4, 0, "negotiate", "failed", ["Y"], reason="third"),
+             attempt(5, 0, "negotiate", "routed")]
     assert survey.reason(record(sites=5, narrowest=4, tries=tries)) == "second"
     assert survey.reason(record()) == ""
 
 
 def test_tries_are_grouped_in_order():
-    tries = [{"sites": 8, "metal2": "none"}] * 3 + [{"sites": 8, "metal2": "crossing"}] + [{"sites": 9, "metal2": "none"}]
-    assert survey.tries_text(tries) == "8 none 3, 8 crossing 1, 9 none 1"
+    tries = [attempt(8, rank, "negotiate", "failed") for rank in range(3)] + [attempt(8, 0, "model", "infeasible")] \
+        + [attempt(8, 0, "negotiate", "failed", ["Y"]), attempt(8, 0, "model", "infeasible", ["Y"])] \
+        + [attempt(8, 0, "negotiate", "routed", ["Y", "z"]), attempt(9, 0, "negotiate", "routed")]
+    assert survey.tries_text(tries) == ("8 negotiated 3, 8 model 1, 8 negotiated Metal2 Y 1, 8 model Metal2 Y 1, "
+                                        "8 negotiated Metal2 Y+z 1, 9 negotiated 1")
+
+
+def test_undecided_tries_are_listed_and_no_other():
+    tries = [attempt(8, 1, "model", "undecided"), attempt(8, 0, "model", "infeasible"),
+             attempt(8, 0, "model", "undecided", ["Y"])]
+    assert survey.undecided_text(tries) == "8 sites order 1 model; 8 sites order 0 model Metal2 Y"
+    assert survey.undecided_text(tries[1:2]) == "none"
+
+
+def test_each_metal2_net_carries_its_proof():
+    assert survey.metal2_text(record(metal2=["Y", "z"])) == "Y (proof of Y); z (proof of z)"
+    assert survey.metal2_text(record()) == "none"
+    bare = record(metal2=["Y"])
+    del bare["metal2_proofs"]
+    with pytest.raises(survey.SurveyError, match="nand2_x1: Metal2 on Y with no proof"):
+        survey.metal2_text(bare)
 
 
 # --- table comparison ---------------------------------------------------------
@@ -158,7 +183,7 @@ def test_committed_table_and_pending_list_agree():
     header = survey.HEADER
     missing = {row[0] for row in rows
                if row[header.index("width (sites)")] != row[header.index("narrowest (sites)")]
-               or row[header.index("Metal2 nets")] != "none"}
+               or row[header.index("Metal2 nets and proofs")] != "none"}
     assert set(survey.pending_rows(ROOT / "signoff" / "pending")) == missing
     names = {row[0] for row in rows}
     assert {path.stem for path in CORPUS.glob("*.spice")} | {path.stem for path in (ROOT / "cells").glob("*.spice")} \

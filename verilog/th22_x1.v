@@ -34,8 +34,8 @@ module th22_x1 (A, B, Y);
 
     // timing at the middle of the Liberty delay tables
     specify
-        (A => Y) = (0.37257, 0.331754);
-        (B => Y) = (0.364486, 0.322494);
+        (A => Y) = (0.372685, 0.331838);
+        (B => Y) = (0.364598, 0.322577);
     endspecify
 
 endmodule

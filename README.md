@@ -54,31 +54,54 @@ both commands and `make survey`, and prints the open items and the verdict last.
 ### 2.1 Synthesis
 
 `python3 -m cellsynth build CELL ...` draws each cell from `cells/CELL.spice` into `build/gds`, `build/lef` and
-`build/reports`. The width search is given in the following table; the synthesiser stops at the first try that routes
-and whose Metal1 and Metal2 pieces all meet their least area.
+`build/reports`. Two routers share one grid of lines through the gate and contact columns, a lattice at half the
+Metal1 track pitch, the rails and the gate contact windows. The negotiated router (`cellsynth/route.py`, 24 passes)
+is the fast first try. The exact model (`cellsynth/exact.py`) writes the same problem for OR-Tools CP-SAT and
+decides it: a route, a proof that the grid holds none, or undecided when the solver reaches its limit of 500
+conflicts. It runs on one worker with seed 1 and presolve off, so a run gives the same answer on every machine with
+the pinned OR-Tools release. An undecided run is never read as "no route". A route from the model is then shortened
+net by net by the negotiated router's own path search.
 
-| step | width | Metal2 offered to | orders tried |
-|---|---|---|---|
-| 1 | narrowest that any order's columns allow | no net | every order that fits, best first |
-| 2 | the same | the nets with a contacted junction in both rows | the best four that fit |
-| 3 | the same | every net | every order that fits |
-| 4 | one site wider, then again up to 2 extra sites | as steps 1 to 3 | as steps 1 to 3 |
+The model's constraints are given in the following table. Every value comes from the rule table.
 
-A pin is any Metal1 of an input or output net with room for a Via1 and its enclosures (V1.a, V1.c along one axis,
-V1.c1 along the other), standing or lying, clear of other nets by M1.b; the router may land it on a wire or contact
+| part | constraint |
+|---|---|
+| wire, Cont, Via1 | usable by a net only where all its shapes clear the fixed shapes for that net (Gat.b, Gat.d, M1.b, Cnt.b, Cnt.e, Cnt.f, the cell edge) |
+| Metal1, GatPoly, Metal2 | shapes of different nets nearer than M1.b, Gat.b or M2.b are never both used |
+| Cont, Via1 | two cuts nearer than Cnt.b or V1.b are never both used, whatever their nets |
+| pin | one landing per input and output for a Via1 with V1.c across and V1.c1 along, standing or lying, on any Metal1 node; other nets keep M1.b from it, and the block's Via1 and its Metal2 pad on it keep V1.b and M2.b from the cell's own Via1 and other nets' Metal2 |
+| connection | one flow per net from its first terminal to every other terminal and to its landing |
+
+The width search is given in the following table. It stops at the first try that routes and whose Metal1 and Metal2
+pieces all meet their least area; a route refused for its least area is a failed try, never a proof.
+
+| step | width | router | Metal2 offered to | orders |
+|---|---|---|---|---|
+| 1 | narrowest that any order's columns allow | negotiated | no net | every order that fits, best first |
+| 2 | the same | exact | no net | the best two that fit |
+| 3 | the same | negotiated, then exact | one more net at each step, crossing nets first | each order that step 2 proved to have no route |
+| 4 | one site wider, then again up to 2 extra sites | as steps 1 to 3 | as steps 1 to 3 | as steps 1 to 3 |
+
+In step 3 the crossing nets are those with a contacted junction in both rows, and each group is taken by name. A net
+is offered Metal2 only after the exact model proved that the set before it has no route at that order and width, and
+an undecided step ends step 3 for that order. The report lists every try with its router, result and conflicts,
+and names each net on Metal2 with the proof that sent it there. `--metal2 none` leaves out step 3, and
+`--conflicts N` sets the model's limit.
+
+A pin is any Metal1 of an input or output net with room for its landing. The router may land it on a wire or contact
 pad that the net already has. The whole Metal1 piece that holds it is the LEF pin, and it must meet M1.d like every
 other piece. Gate contacts of neighbouring columns reach Metal1 on their own: the router places each contact on poly
 anywhere on its grid, so two contacts are staggered in height or jogged sideways on poly where they would clash.
-`--metal2 none` stops after step 1 at each width.
 
 ### 2.2 Synthesis survey
 
 `make survey` builds every netlist named in `tests/cases/corpus/corpus.txt` (19 ordinary gates written as test inputs,
 never library cells) and every netlist in `cells/`, one process and one folder under `build/survey/` for each, on
-`JOBS` workers. It rewrites `doc/survey.md` and fails when the table differs from the committed one in any column but
-time, when a cell that misses the aim of its narrowest width on poly and Metal1 alone has no `blueprint:survey:CELL` row
-in `signoff/pending`, or when such a row names a cell that meets it. A corpus list entry without its netlist, a
-netlist not in the list and a garbled netlist each stop the survey with the file and line.
+`JOBS` workers. It rewrites `doc/survey.md`, whose table gives each cell's width, its Metal2 nets with the proofs that
+sent them there and every try the exact model left undecided. It fails when the table differs from the committed one in
+any column but time, when a cell that misses the aim of its narrowest width on poly and Metal1 alone has no
+`blueprint:survey:CELL` row in `signoff/pending`, or when such a row names a cell that meets it. A corpus list entry
+without its netlist, a netlist not in the list and a garbled netlist each stop the survey with the file and line.
 
 ### 2.3 Characterisation
 
