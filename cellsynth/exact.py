@@ -20,7 +20,7 @@ import numpy
 import ortools
 from ortools.sat.python import cp_model
 
-from cellsynth.route import M1, M2, POLY, RoutedNet, ShapeStore
+from cellsynth.route import M1, M2, POLY, RoutedNet, RouteError, ShapeStore
 
 CONFLICTS = 500
 SEED = 1
@@ -318,6 +318,8 @@ class Model:
         for net in self.nets:
             groups = [sorted(group.nodes) for group in self.terminals.get(net, [])]
             landings = self.pin_items[net]
+            if net in self.pins and not groups:
+                raise RouteError(f"net {net} has a pin but no terminal")
             sinks = len(groups) - 1 + (1 if landings else 0)
             if net in self.pins and not landings:
                 model.AddBoolOr([])

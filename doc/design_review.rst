@@ -211,12 +211,12 @@ table, with the state of each fix at this change.
        conflicts, so a cell that needs Metal2 could stay undecided, never be
        offered Metal2 and fail.
      - blocks
-     - The limit stays at 2000 conflicts, set from measured needs. The
-       crossing case of 9 by 9 lines needs about 110 conflicts beyond the
-       solver's initial phase, and the proofs of th22_x1 orders 0 and 1 at
-       8 sites took 101 and 155 conflicts. Undecided tries are listed in the
-       survey. No redundant cut constraints were added, so a larger crossing
-       can still come back undecided. This part is open.
+     - The limit is 500 conflicts, set from measured needs. The crossing case
+       of 9 by 9 lines in ``tests/cases/route`` is decided from a limit of 106.
+       In the survey at f90b99b every proof took at most 341 conflicts
+       (th22_x1 with Y on Metal2), and two runs of mux2_x1 were undecided, so
+       it is one site wider there. No redundant cut constraints were added,
+       so a larger crossing can still come back undecided. This part is open.
      - ``tests/test_exact.py`` (crossing case, limit just below its need),
        the undecided column of ``doc/survey.md``
    * - RV-2

@@ -12,7 +12,7 @@ import pytest
 
 from cellsynth import __main__ as synthesiser
 from cellsynth import exact, layout, rules, template
-from cellsynth.route import M1, PinRequest, Router, Shape, ShapeStore, Spacing, Terminal
+from cellsynth.route import M1, PinRequest, RouteError, Router, Shape, ShapeStore, Spacing, Terminal
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "route"
@@ -197,3 +197,9 @@ def test_model_route_places_its_pin_with_the_reserve():
     assert placed.pin is not None and placed.pin_request == pins["a"]
     assert {shape.layer for shape in placed.reserved} == {"VIA1", "M2"}
     assert not [found for net in nets for found in router.clashes_of(decision.routed, net)]
+
+
+def test_pin_net_without_a_terminal_fails():
+    router, nets, terminals = load("detour")
+    with pytest.raises(RouteError, match="net q has a pin but no terminal"):
+        exact.decide(router, nets + ["q"], terminals, {"q": PinRequest("q", 210, 290)})

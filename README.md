@@ -54,13 +54,14 @@ both commands and `make survey`, and prints the open items and the verdict last.
 ### 2.1 Synthesis
 
 `python3 -m cellsynth build CELL ...` draws each cell from `cells/CELL.spice` into `build/gds`, `build/lef` and
-`build/reports`. Two routers share one grid of lines through the gate and contact columns, a lattice at half the
-Metal1 track pitch, the rails and the gate contact windows. The negotiated router (`cellsynth/route.py`, 24 passes)
-is the fast first try. The exact model (`cellsynth/exact.py`) writes the same problem for OR-Tools CP-SAT and
-decides it: a route, a proof that the grid holds none, or undecided when the solver reaches its limit of 500
-conflicts. It runs on one worker with seed 1 and presolve off, so a run gives the same answer on every machine with
-the pinned OR-Tools release. An undecided run is never read as "no route". A route from the model is then shortened
-net by net by the negotiated router's own path search.
+`build/reports`. Two routers share one grid of lines through the gate and contact columns, a lattice at half the Metal1
+track pitch, the rails and the gate contact windows. The negotiated router (`cellsynth/route.py`, 24 passes) is the
+fast first try. The exact model (`cellsynth/exact.py`) writes the same problem for OR-Tools CP-SAT and decides it: a
+route, a proof that the grid holds none, or undecided when the solver reaches its limit of 500 conflicts. It runs on
+one worker with seed 1 and presolve off, so that a run is repeatable with the pinned OR-Tools release. An undecided run
+is never read as "no route". The conflicts given in a report include those of the solver's first pass before its
+search, which the limit does not count, so a count can exceed the limit. A route from the model is then shortened net
+by net by the negotiated router's own path search.
 
 The model's constraints are given in the following table. Every value comes from the rule table.
 

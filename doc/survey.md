@@ -8,31 +8,31 @@
 
 ## 1. Run
 
-`make survey` built 20 netlists on 2 workers in 235 s, on 2026-12-22, from the tree 9e49551. 20 routed, and 7 met the aim of the narrowest width on poly and Metal1 alone. Corpus gates are test inputs in tests/cases/corpus, never library cells. Every cell that misses the aim is a row of signoff/pending.
+`make survey` built 20 netlists on 2 workers in 1109 s, on 2026-12-22, from the tree f90b99b. 20 routed, and 8 met the aim of the narrowest width on poly and Metal1 alone. Corpus gates are test inputs in tests/cases/corpus, never library cells. Every cell that misses the aim is a row of signoff/pending.
 
 ## 2. Cells
 
-Each row gives one netlist. Tries list, in order, the width in sites, the Metal2 setting (none, crossing nets, every net) and the count of orders tried at that step. The reason is the error of the last failed try on poly and Metal1 alone at the narrowest width, or the error that stopped the cell. Times are the synthesiser's own, and they are left out when the table is compared with the committed one.
+Each row gives one netlist. Tries list, in order, the width in sites, the step and the count of tries at that step. The steps are the negotiated router on poly and Metal1 (negotiated), the exact model on poly and Metal1 (model), and the Metal2 steps, named by the nets offered Metal2. Each net on Metal2 is given with the proof that sent it there, which is the exact model's finding that the step before had no route, with the conflicts it took and the conflict limit. Undecided lists every try that reached the conflict limit. The reason is the last failed try on poly and Metal1 alone at the narrowest width, or the error that stopped the cell. Times are the synthesiser's own, and they are left out when the table is compared with the committed one.
 
-| cell | source | devices | columns | width (sites) | narrowest (sites) | Metal2 nets | tries | time (s) | reason |
-|---|---|---|---|---|---|---|---|---|---|
-| inv_x1 | corpus | 2 | 1 | 3 | 3 | none | 3 none 1 | 0.5 | meets the aim |
-| inv_x2 | corpus | 4 | 2 | 4 | 4 | none | 4 none 1 | 0.5 | meets the aim |
-| nand2_x1 | corpus | 4 | 2 | 4 | 4 | none | 4 none 1 | 0.5 | meets the aim |
-| nand3_x1 | corpus | 6 | 3 | 5 | 5 | none | 5 none 1 | 0.7 | meets the aim |
-| nand4_x1 | corpus | 8 | 4 | 6 | 6 | none | 6 none 1 | 0.7 | meets the aim |
-| nor2_x1 | corpus | 4 | 2 | 4 | 4 | none | 4 none 1 | 0.4 | meets the aim |
-| nor3_x1 | corpus | 6 | 3 | 5 | 5 | none | 5 none 1 | 1.0 | meets the aim |
-| nor4_x1 | corpus | 8 | 4 | 6 | 6 | Y | 6 none 2, 6 crossing 2 | 3.6 | nor4_x1: a Metal1 piece of 0.0689 um2 is under M1.d |
-| aoi21_x1 | corpus | 6 | 3 | 5 | 5 | Y | 5 none 4, 5 crossing 2 | 6.9 | routing failed after 24 passes: 25 moves still clash, A2 with p1, B1 with Y, Y with B1, p1 with A2 |
-| oai21_x1 | corpus | 6 | 3 | 5 | 5 | Y | 5 none 4, 5 crossing 3 | 7.4 | routing failed after 24 passes: 25 moves still clash, A1 with Y, B1 with Y, Y with A1, Y with B1 |
-| aoi22_x1 | corpus | 8 | 4 | 6 | 6 | Y n1 p1 | 6 none 8, 6 crossing 4, 6 every 3 | 31.6 | routing failed after 24 passes: 73 moves still clash, A1 with p1, A2 with p1, B1 with Y, B2 with p1, Y with B1, Y with n2, n2 with Y, p1 with A1, p1 with A2, p1 with B2 |
-| oai22_x1 | corpus | 8 | 4 | 6 | 6 | Y | 6 none 8, 6 crossing 1 | 22.8 | routing failed after 24 passes: 73 moves still clash, A1 with n1, A2 with n1, B1 with Y, B2 with n1, Y with B1, Y with p2, n1 with A1, n1 with A2, n1 with B2, p2 with Y |
-| aoi211_x1 | corpus | 8 | 4 | 6 | 6 | Y | 6 none 4, 6 crossing 1 | 9.6 | routing failed after 24 passes: 28 moves still clash, A2 with p1, B1 with Y, Y with B1, p1 with A2 |
-| oai211_x1 | corpus | 8 | 4 | 6 | 6 | Y | 6 none 4, 6 crossing 2 | 8.6 | routing failed after 24 passes: 19 moves still clash, A1 with Y, B1 with n1, Y with A1, n1 with B1 |
-| aoi221_x1 | corpus | 10 | 5 | 9 | 8 | Y p1 p2 | 8 none 1, 8 crossing 1, 8 every 1, 9 none 1, 9 crossing 1, 9 every 1 | 20.9 | routing failed after 24 passes: 55 moves still clash, A2 with p1, B1 with Y, B2 with Y, C1 with Y, Y with B1, Y with B2, Y with C1, p1 with A2, p1 with p2, p2 with p1 |
-| oai221_x1 | corpus | 10 | 5 | 9 | 8 | Y n1 n2 | 8 none 1, 8 crossing 1, 8 every 1, 9 none 1, 9 crossing 1, 9 every 1 | 15.9 | routing failed after 24 passes: 42 moves still clash, B1 with Y, C1 with Y, Y with B1, Y with C1, n1 with n2, n2 with n1 |
-| xor2_x1 | corpus | 10 | 5 | 8 | 8 | Y nr | 8 none 12, 8 crossing 1 | 63.1 | routing failed after 24 passes: 73 moves still clash, A with B, A with nr, B with A, B with Y, B with nr, Y with B, Y with nr, nr with A, nr with B, nr with Y |
-| xnor2_x1 | corpus | 10 | 5 | 8 | 8 | Y nd | 8 none 12, 8 crossing 2 | 72.2 | routing failed after 24 passes: 97 moves still clash, A with Y, A with nd, B with n1, B with nd, Y with A, Y with nd, n1 with B, nd with A, nd with B, nd with Y |
-| mux2_x1 | corpus | 6 | 3 | 6 | 6 | A0 A1 Y sn | 6 none 4, 6 crossing 1 | 19.8 | routing failed after 24 passes: 66 moves still clash, A0 with A1, A0 with S, A0 with Y, A1 with A0, A1 with Y, A1 with sn, S with A0, S with Y, S with sn, Y with A0, Y with A1, Y with S, sn with A1, sn with S |
-| th22_x1 | library | 12 | 6 | 8 | 8 | Y z | 8 none 12, 8 crossing 2 | 92.8 | routing failed after 24 passes: 34 moves still clash, A with B, B with A, hn with z, hp with z, z with hn, z with hp |
+| cell | source | devices | columns | width (sites) | narrowest (sites) | Metal2 nets and proofs | undecided | tries | time (s) | reason |
+|---|---|---|---|---|---|---|---|---|---|---|
+| inv_x1 | corpus | 2 | 1 | 3 | 3 | none | none | 3 negotiated 1 | 0.3 | meets the aim |
+| inv_x2 | corpus | 4 | 2 | 4 | 4 | none | none | 4 negotiated 1 | 0.5 | meets the aim |
+| nand2_x1 | corpus | 4 | 2 | 4 | 4 | none | none | 4 negotiated 1 | 0.4 | meets the aim |
+| nand3_x1 | corpus | 6 | 3 | 5 | 5 | none | none | 5 negotiated 1 | 0.5 | meets the aim |
+| nand4_x1 | corpus | 8 | 4 | 6 | 6 | none | none | 6 negotiated 1 | 0.8 | meets the aim |
+| nor2_x1 | corpus | 4 | 2 | 4 | 4 | none | none | 4 negotiated 1 | 0.4 | meets the aim |
+| nor3_x1 | corpus | 6 | 3 | 5 | 5 | none | none | 5 negotiated 1 | 1.3 | meets the aim |
+| nor4_x1 | corpus | 8 | 4 | 6 | 6 | none | none | 6 negotiated 2, 6 model 2 | 30.1 | meets the aim |
+| aoi21_x1 | corpus | 6 | 3 | 5 | 5 | Y (no route on poly and Metal1, proved in 24 conflicts, limit 500) | none | 5 negotiated 4, 5 model 2, 5 negotiated Metal2 Y 2 | 18.9 | no route on poly and Metal1, proved in 24 conflicts, limit 500 |
+| oai21_x1 | corpus | 6 | 3 | 5 | 5 | Y (no route on poly and Metal1, proved in 36 conflicts, limit 500) | none | 5 negotiated 4, 5 model 2, 5 negotiated Metal2 Y 2, 5 model Metal2 Y 1 | 31.3 | no route on poly and Metal1, proved in 36 conflicts, limit 500 |
+| aoi22_x1 | corpus | 8 | 4 | 6 | 6 | Y (no route on poly and Metal1, proved in 40 conflicts, limit 500) | none | 6 negotiated 8, 6 model 2, 6 negotiated Metal2 Y 2, 6 model Metal2 Y 1 | 65.5 | no route on poly and Metal1, proved in 19 conflicts, limit 500 |
+| oai22_x1 | corpus | 8 | 4 | 6 | 6 | Y (no route on poly and Metal1, proved in 35 conflicts, limit 500) | none | 6 negotiated 8, 6 model 2, 6 negotiated Metal2 Y 2, 6 model Metal2 Y 1 | 71.8 | no route on poly and Metal1, proved in 51 conflicts, limit 500 |
+| aoi211_x1 | corpus | 8 | 4 | 6 | 6 | Y (no route on poly and Metal1, proved in 40 conflicts, limit 500) | none | 6 negotiated 4, 6 model 2, 6 negotiated Metal2 Y 2 | 28.7 | no route on poly and Metal1, proved in 40 conflicts, limit 500 |
+| oai211_x1 | corpus | 8 | 4 | 6 | 6 | Y (no route on poly and Metal1, proved in 41 conflicts, limit 500) | none | 6 negotiated 4, 6 model 2, 6 negotiated Metal2 Y 2 | 28.7 | no route on poly and Metal1, proved in 41 conflicts, limit 500 |
+| aoi221_x1 | corpus | 10 | 5 | 8 | 8 | Y (no route on poly and Metal1, proved in 27 conflicts, limit 500); p1 (no route on poly, Metal1 and Metal2 for A1 A2 B1 B2 C1 Y n1 n2, proved in 35 conflicts, limit 500) | none | 8 negotiated 1, 8 model 1, 8 negotiated Metal2 Y 1, 8 model Metal2 Y 1, 8 negotiated Metal2 Y+A1 1, 8 model Metal2 Y+A1 1, 8 negotiated Metal2 Y+A1+A2 1, 8 model Metal2 Y+A1+A2 1, 8 negotiated Metal2 Y+A1+A2+B1 1, 8 model Metal2 Y+A1+A2+B1 1, 8 negotiated Metal2 Y+A1+A2+B1+B2 1, 8 model Metal2 Y+A1+A2+B1+B2 1, 8 negotiated Metal2 Y+A1+A2+B1+B2+C1 1, 8 model Metal2 Y+A1+A2+B1+B2+C1 1, 8 negotiated Metal2 Y+A1+A2+B1+B2+C1+n1 1, 8 model Metal2 Y+A1+A2+B1+B2+C1+n1 1, 8 negotiated Metal2 Y+A1+A2+B1+B2+C1+n1+n2 1, 8 model Metal2 Y+A1+A2+B1+B2+C1+n1+n2 1, 8 negotiated Metal2 Y+A1+A2+B1+B2+C1+n1+n2+p1 1 | 240.1 | no route on poly and Metal1, proved in 27 conflicts, limit 500 |
+| oai221_x1 | corpus | 10 | 5 | 8 | 8 | Y (no route on poly and Metal1, proved in 28 conflicts, limit 500); n1 (no route on poly, Metal1 and Metal2 for A1 A2 B1 B2 C1 Y, proved in 32 conflicts, limit 500) | none | 8 negotiated 1, 8 model 1, 8 negotiated Metal2 Y 1, 8 model Metal2 Y 1, 8 negotiated Metal2 Y+A1 1, 8 model Metal2 Y+A1 1, 8 negotiated Metal2 Y+A1+A2 1, 8 model Metal2 Y+A1+A2 1, 8 negotiated Metal2 Y+A1+A2+B1 1, 8 model Metal2 Y+A1+A2+B1 1, 8 negotiated Metal2 Y+A1+A2+B1+B2 1, 8 model Metal2 Y+A1+A2+B1+B2 1, 8 negotiated Metal2 Y+A1+A2+B1+B2+C1 1, 8 model Metal2 Y+A1+A2+B1+B2+C1 1, 8 negotiated Metal2 Y+A1+A2+B1+B2+C1+n1 1 | 192.5 | no route on poly and Metal1, proved in 28 conflicts, limit 500 |
+| xor2_x1 | corpus | 10 | 5 | 8 | 8 | Y (no route on poly and Metal1, proved in 33 conflicts, limit 500); nr (no route on poly, Metal1 and Metal2 for Y, proved in 41 conflicts, limit 500) | none | 8 negotiated 12, 8 model 2, 8 negotiated Metal2 Y 2, 8 model Metal2 Y 2, 8 negotiated Metal2 Y+nr 1 | 157.4 | no route on poly and Metal1, proved in 38 conflicts, limit 500 |
+| xnor2_x1 | corpus | 10 | 5 | 8 | 8 | Y (no route on poly and Metal1, proved in 61 conflicts, limit 500); nd (no route on poly, Metal1 and Metal2 for Y, proved in 32 conflicts, limit 500) | none | 8 negotiated 12, 8 model 2, 8 negotiated Metal2 Y 2, 8 model Metal2 Y 2, 8 negotiated Metal2 Y+nd 2 | 162.0 | no route on poly and Metal1, proved in 61 conflicts, limit 500 |
+| mux2_x1 | corpus | 6 | 3 | 7 | 6 | A0 (no route on poly and Metal1, proved in 63 conflicts, limit 500); A1 (no route on poly, Metal1 and Metal2 for A0, proved in 45 conflicts, limit 500); Y (no route on poly, Metal1 and Metal2 for A0 A1, proved in 93 conflicts, limit 500) | 6 sites order 2 model Metal2 A0+A1+Y; 6 sites order 3 model Metal2 A0+A1+Y | 6 negotiated 4, 6 model 2, 6 negotiated Metal2 A0 2, 6 model Metal2 A0 2, 6 negotiated Metal2 A0+A1 2, 6 model Metal2 A0+A1 2, 6 negotiated Metal2 A0+A1+Y 2, 6 model Metal2 A0+A1+Y 2, 7 negotiated 6, 7 model 2, 7 negotiated Metal2 A0 2, 7 model Metal2 A0 2, 7 negotiated Metal2 A0+A1 2, 7 model Metal2 A0+A1 2, 7 negotiated Metal2 A0+A1+Y 1 | 595.3 | no route on poly and Metal1, proved in 32 conflicts, limit 500 |
+| th22_x1 | library | 12 | 6 | 8 | 8 | Y (no route on poly and Metal1, proved in 219 conflicts, limit 500); z (no route on poly, Metal1 and Metal2 for Y, proved in 341 conflicts, limit 500) | none | 8 negotiated 12, 8 model 2, 8 negotiated Metal2 Y 2, 8 model Metal2 Y 2, 8 negotiated Metal2 Y+z 2 | 397.2 | no route on poly and Metal1, proved in 219 conflicts, limit 500 |
