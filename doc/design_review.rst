@@ -190,11 +190,12 @@ not exist yet says so.
 3. Routing review
 -----------------
 
-The changed routing plan (two routers on one grid, an exact CP-SAT model with a
-conflict limit, and Metal2 offered net by net after a proof) was reviewed on
-the statement of work and the plan's routing section alone. The reviewer ran a
-toy CP-SAT model of its own for RV-1. The findings are given in the following
-table, with the state of each fix at this change.
+A reviewer who had no part in the change read the statement of work, the plan's
+routing section and the changed routing plan (two routers on one grid, an exact
+CP-SAT model with a conflict limit, and Metal2 offered net by net after a proof)
+and nothing else of the project. It ran a toy CP-SAT model of its own for RV-1.
+The findings are given in the following table, with the state of each fix at
+this change.
 
 .. list-table::
    :header-rows: 1

@@ -26,7 +26,7 @@ of 7 sites, so no router can reach 7 sites without a narrower placement. At 8 si
 0 and 1 have no route on poly and Metal1, and none with Y alone on Metal2, so Y and z stay on Metal2.
 
 The time is over the 20 s line. The negotiated router takes 24 passes on each of the twelve orders before the model
-runs (about 92 s), and each of the four model runs takes 50 to 91 s. signoff/pending carries the row
+runs (105 s in all), and each of the four model runs takes 50 to 91 s (264 s in all). signoff/pending carries the row
 blueprint:budget:synthesis-time.
 
 ### 1.1 Survey
