@@ -13,6 +13,7 @@ from cellsynth import devices, exact, layout, lef, netlist, order, pitches, rule
 
 ORDERS_TRIED = 12
 ORDERS_DECIDED = 2
+METAL2_ROUNDS = 4
 EXTRA_SITES = 2
 
 
@@ -28,12 +29,31 @@ def crossing_nets(arrangement):
     return sides[0] & sides[1]
 
 
-def metal2_candidates(cell, arrangement):
-    """Nets in the order Metal2 is offered: the crossing nets, then every other signal net, each by name."""
-    crossing = crossing_nets(arrangement)
-    signals = {net for device in cell.devices for net in (device.gate, device.drain, device.source)}
-    signals -= {order.POWER, order.GROUND}
-    return sorted(crossing) + sorted(signals - crossing)
+def signal_nets(cell):
+    nets = {net for device in cell.devices for net in (device.gate, device.drain, device.source)}
+    return nets - {order.POWER, order.GROUND}
+
+
+def next_metal2_net(cell, arrangement, offered, clashes):
+    """The next net to offer Metal2: a crossing net, then the net with the most clashing moves in the
+    last failed negotiation, then any other signal net; each group by name where it ties."""
+    signals = signal_nets(cell) - set(offered)
+    crossing = sorted(crossing_nets(arrangement) & signals)
+    if crossing:
+        return crossing[0]
+    clashing = sorted((-count, net) for net, count in clashes.items() if net in signals)
+    if clashing:
+        return clashing[0][1]
+    return min(signals) if signals else None
+
+
+def clash_counts(error):
+    """Clashing moves of each net in a failed negotiation, counting both nets of every clash."""
+    counts = {}
+    for _, net, others in getattr(error, "clashing", ()):
+        for name in (net, *others):
+            counts[name] = counts.get(name, 0) + 1
+    return counts
 
 
 def place_and_route(cell, candidates, geometries, rule_table, row, metal2="offered", extra=EXTRA_SITES,
@@ -44,15 +64,16 @@ def place_and_route(cell, candidates, geometries, rule_table, row, metal2="offer
     is tried in three steps: the negotiated router on every order whose
     columns fit, on poly and Metal1; the exact model on the best
     ORDERS_DECIDED of them; then, on each order the model proved to have no
-    route, Metal2 offered one more net in each round, each net only after the
-    model proved the set before it has no route.  A round tries the
-    negotiated router on every such order before the model runs on any.  An
-    undecided model ends the Metal2 rounds of that order.  finish(view) writes
+    route, Metal2 offered one more net in each of up to METAL2_ROUNDS rounds,
+    each net only after the model proved the set before it has no route.  A
+    round tries the negotiated router on every such order before the model
+    runs on any.  An undecided model ends the Metal2 rounds of that order.  finish(view) writes
     the routed view and may refuse it with a LayoutError, which counts as a
     failed try.
     """
     widths = [layout.narrowest_sites(arrangement, rule_table, row) for arrangement in candidates]
     tries = []
+    clashes = {}
 
     def attempt(sites, rank, offered, method):
         record = {"sites": sites, "order": rank, "metal2": list(offered), "method": method}
@@ -67,7 +88,10 @@ def place_and_route(cell, candidates, geometries, rule_table, row, metal2="offer
             decision = getattr(error, "decision", None)
             record.update(result=decision.status if decision else "failed", reason=str(error),
                           seconds=round(time.monotonic() - started, 2))
+            if decision is not None:
+                record["work"] = round(decision.work, 3)
             tries.append(record)
+            clashes[rank] = clash_counts(error) if method == "negotiate" else clashes.get(rank, {})
             return None, decision
         record.update(result="routed", reason=view.method, seconds=round(time.monotonic() - started, 2))
         tries.append(record)
@@ -92,19 +116,25 @@ def place_and_route(cell, candidates, geometries, rule_table, row, metal2="offer
             continue
 
         # Metal2 in rounds: one more net on every proved order, negotiated first on all of them
-        offers = {rank: (metal2_candidates(cell, candidates[rank]), {}) for rank in proofs}
-        for count in range(1, 1 + max((len(nets) for nets, _ in offers.values()), default=0)):
-            open_orders = [rank for rank in offers if count <= len(offers[rank][0])]
-            for rank in open_orders:
-                nets, sent = offers[rank]
-                sent[nets[count - 1]] = proofs[rank]
-                view, _ = attempt(sites, rank, nets[:count], "negotiate")
+        offers = {rank: ([], {}) for rank in proofs}
+        for _ in range(METAL2_ROUNDS):
+            for rank in list(offers):
+                offered, sent = offers[rank]
+                net = next_metal2_net(cell, candidates[rank], offered, clashes.get(rank, {}))
+                if net is None:
+                    del offers[rank]
+                    continue
+                offered.append(net)
+                sent[net] = proofs[rank]
+            for rank in offers:
+                offered, sent = offers[rank]
+                view, _ = attempt(sites, rank, offered, "negotiate")
                 if view is not None:
                     view.metal2_proofs = {net: sent[net] for net in view.metal2_nets}
                     return rank, candidates[rank], view, tries, least
-            for rank in open_orders:
-                nets, sent = offers[rank]
-                view, decision = attempt(sites, rank, nets[:count], "model")
+            for rank in list(offers):
+                offered, sent = offers[rank]
+                view, decision = attempt(sites, rank, offered, "model")
                 if view is not None:
                     view.metal2_proofs = {net: sent[net] for net in view.metal2_nets}
                     return rank, candidates[rank], view, tries, least
@@ -173,6 +203,7 @@ def build_cell(name, rule_table, row, out, cells_folder, metal2="offered", extra
         "metal2_proofs": getattr(view, "metal2_proofs", {}),
         "routed_by": view.method,
         "conflict_limit": limit,
+        "work_limit": exact.WORK,
         "ortools": exact.version(),
         "route_passes": view.route_attempts,
         "tries": tries,

@@ -9,7 +9,8 @@
 # space rule exclude one another, and two cuts nearer than the cut space
 # exclude one another whatever their nets.  Each net is one flow from its
 # first terminal to all others and to one pin landing.  The solver runs on
-# one worker with a fixed seed and stops after a fixed count of conflicts:
+# one worker with a fixed seed and stops after a fixed count of conflicts or
+# of deterministic work units, which it counts the same way on every run:
 # its answer is a route, a proof that none exists on this grid, or
 # "undecided".
 
@@ -23,6 +24,7 @@ from ortools.sat.python import cp_model
 from cellsynth.route import M1, M2, POLY, RoutedNet, RouteError, ShapeStore
 
 CONFLICTS = 500
+WORK = 40
 SEED = 1
 CHUNK = 400
 CUT_LAYERS = ("CONT", "VIA1")
@@ -37,6 +39,7 @@ class Decision:
     routed: dict = field(default_factory=dict)
     conflicts: int = 0
     branches: int = 0
+    work: float = 0.0
     limit: int = CONFLICTS
     variables: int = 0
     cliques: int = 0
@@ -361,14 +364,18 @@ class Model:
 
     # --- solving --------------------------------------------------------------
 
-    def solve(self, limit=CONFLICTS):
+    def solve(self, limit=CONFLICTS, work=WORK):
         if isinstance(limit, bool) or not isinstance(limit, int) or limit < 1:
             raise ValueError(f"conflict limit must be a whole number above 0, not {limit!r}")
+        if isinstance(work, bool) or not isinstance(work, (int, float)) or not work > 0:
+            raise ValueError(f"work limit must be a number above 0, not {work!r}")
         model, use, flows = self.build()
         solver = cp_model.CpSolver()
         solver.parameters.num_workers = 1
         solver.parameters.random_seed = SEED
         solver.parameters.max_number_of_conflicts = limit
+        # the conflict count leaves out the solver's first pass, so its deterministic work is capped as well
+        solver.parameters.max_deterministic_time = work
         # on th22_x1 presolve and these cut families cost more time than they saved
         solver.parameters.cp_model_presolve = False
         solver.parameters.add_cg_cuts = False
@@ -377,6 +384,7 @@ class Model:
         solver.parameters.add_clique_cuts = False
         status = solver.Solve(model)
         decision = Decision(UNDECIDED, conflicts=solver.NumConflicts(), branches=solver.NumBranches(), limit=limit,
+                            work=solver.ResponseProto().deterministic_time,
                             variables=len(use), cliques=len(self.cliques),
                             layers=self.layers_text())
         if status == cp_model.INFEASIBLE:
@@ -408,13 +416,13 @@ class Model:
         return result
 
 
-def decide(router, nets, terminals, pins, metal2_nets=(), limit=CONFLICTS):
+def decide(router, nets, terminals, pins, metal2_nets=(), limit=CONFLICTS, work=WORK):
     """Route, proof of none, or undecided for one routing problem on the router's grid.
 
     A route found by the model is shortened net by net by the router's own
     path search before it is returned.
     """
-    decision = Model(router, nets, terminals, pins, metal2_nets).solve(limit)
+    decision = Model(router, nets, terminals, pins, metal2_nets).solve(limit, work)
     if decision.status == ROUTED:
         allowed = router.allow_metal2
         router.allow_metal2 = set(metal2_nets)

@@ -154,3 +154,24 @@ def test_metal2_policy_is_checked(tmp_path):
     run = subprocess.run([sys.executable, "-m", "cellsynth", "build", "--metal2", "everywhere", "--out", str(tmp_path),
                           "th22_x1"], cwd=ROOT, capture_output=True, text=True, timeout=600)
     assert run.returncode != 0 and "invalid choice" in run.stderr
+
+
+def test_metal2_goes_first_to_a_crossing_net_then_to_the_most_clashing(monkeypatch):
+    device = SimpleNamespace
+    cell = SimpleNamespace(devices=[device(gate="A", drain="Y", source="n1"), device(gate="B", drain="n1", source="VSS"),
+                                    device(gate="A", drain="Y", source="VDD")])
+    monkeypatch.setattr(synthesiser, "crossing_nets", lambda arrangement: {"Y"})
+    assert synthesiser.next_metal2_net(cell, None, [], {"n1": 9}) == "Y"
+    assert synthesiser.next_metal2_net(cell, None, ["Y"], {"A": 3, "n1": 5}) == "n1"
+    assert synthesiser.next_metal2_net(cell, None, ["Y"], {"A": 5, "n1": 3}) == "A"
+    # a tie goes by name, supplies are never offered, and with no clash the first other net by name
+    assert synthesiser.next_metal2_net(cell, None, ["Y"], {"n1": 4, "B": 4, "VSS": 9}) == "B"
+    assert synthesiser.next_metal2_net(cell, None, ["Y"], {}) == "A"
+    assert synthesiser.next_metal2_net(cell, None, ["Y", "A", "B", "n1"], {}) is None
+
+
+def test_clash_counts_take_both_nets_of_each_clash():
+    error = layout.RouteError("failed")
+    error.clashing = [("move", "A", ("Y",)), ("move", "Y", ("A", "z"))]
+    assert synthesiser.clash_counts(error) == {"A": 2, "Y": 2, "z": 1}
+    assert synthesiser.clash_counts(layout.RouteError("no clash list")) == {}

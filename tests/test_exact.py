@@ -86,6 +86,21 @@ def test_limit_that_is_no_count_fails(limit):
         exact.decide(router, nets, terminals, {}, limit=limit)
 
 
+@pytest.mark.parametrize("work", [0, -1.0, "40", True, float("nan")])
+def test_work_limit_that_is_no_number_fails(work):
+    router, nets, terminals = load("crossing")
+    with pytest.raises(ValueError, match="work limit"):
+        exact.decide(router, nets, terminals, {}, work=work)
+
+
+def test_work_limit_below_the_need_is_undecided():
+    router, nets, terminals = load("crossing")
+    decided = exact.decide(router, nets, terminals, {})
+    assert decided.status == exact.INFEASIBLE and 0 < decided.work < exact.WORK
+    short = exact.decide(router, nets, terminals, {}, work=decided.work / 10)
+    assert short.status == exact.UNDECIDED and short.routed == {}
+
+
 def test_shorter_way_round_is_taken_in_both_orders():
     # the same net with its ends given in either order, and the case mirrored so the short way is above
     for mirror, side in ((False, "below"), (True, "above")):
