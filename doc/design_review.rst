@@ -212,14 +212,19 @@ this change.
        conflicts, so a cell that needs Metal2 could stay undecided, never be
        offered Metal2 and fail.
      - blocks
-     - The limit is 500 conflicts, set from measured needs. The crossing case
-       of 9 by 9 lines in ``tests/cases/route`` is decided from a limit of 106.
-       In the survey at f90b99b every proof took at most 341 conflicts
-       (th22_x1 with Y on Metal2), and two runs of mux2_x1 were undecided, so
-       it is one site wider there. No redundant cut constraints were added,
-       so a larger crossing can still come back undecided. This part is open.
-     - ``tests/test_exact.py`` (crossing case, limit just below its need),
-       the undecided column of ``doc/survey.md``
+     - The limit is 500 conflicts, set from measured needs, and 40 of the
+       solver's deterministic work units, because the conflict count leaves
+       out the solver's first pass. The crossing case of 9 by 9 lines in
+       ``tests/cases/route`` is decided from a conflict limit of 106. The
+       hardest proof of th22_x1 (Y on Metal2, order 0) took 325 conflicts and
+       21.8 work units. Undecided runs are listed in the survey. No redundant
+       cut constraints were added, so a larger crossing can still come back
+       undecided. The planted th22_x1 fault with its hold gates tied to VSS and
+       VDD is such a case: the model is undecided at 9 to 11 sites and the
+       cell is not drawn. This part is open.
+     - ``tests/test_exact.py`` (crossing case, limits just below its need),
+       the undecided column of ``doc/survey.md``, the pending row
+       gates-central:faults
    * - RV-2
      - With a clique radius read as "at most half the space", two wires of
        different nets exactly M1.b apart would fall in one clique, and a legal
@@ -253,9 +258,11 @@ this change.
        Metal2 while a later one was the net that needed it, and the recorded
        proof says nothing about the early net.
      - wrong
-     - Nets offered but left on Metal1 are not reported as Metal2 nets. No
-       proof is run that withdrawing each Metal2 net alone has no route. This
-       part is open.
+     - After the crossing nets, the next net offered is the one with the
+       most clashing moves in the last failed negotiation, and nets offered
+       but left on Metal1 are not reported as Metal2 nets. No proof is run
+       that withdrawing each Metal2 net alone has no route. This part is
+       open.
      - the Metal2 column of ``doc/survey.md``
    * - RV-6
      - A proof on one order does not show that the width needs Metal2. Another

@@ -57,11 +57,11 @@ both commands and `make survey`, and prints the open items and the verdict last.
 `build/reports`. Two routers share one grid of lines through the gate and contact columns, a lattice at half the Metal1
 track pitch, the rails and the gate contact windows. The negotiated router (`cellsynth/route.py`, 24 passes) is the
 fast first try. The exact model (`cellsynth/exact.py`) writes the same problem for OR-Tools CP-SAT and decides it: a
-route, a proof that the grid holds none, or undecided when the solver reaches its limit of 500 conflicts. It runs on
-one worker with seed 1 and presolve off, so that a run is repeatable with the pinned OR-Tools release. An undecided run
-is never read as "no route". The conflicts given in a report include those of the solver's first pass before its
-search, which the limit does not count, so a count can exceed the limit. A route from the model is then shortened net
-by net by the negotiated router's own path search.
+route, a proof that the grid holds none, or undecided when the solver reaches its limit of 500 conflicts or 40 of its
+deterministic work units. It runs on one worker with seed 1 and presolve off, so that a run is repeatable with the
+pinned OR-Tools release. An undecided run is never read as "no route". The conflicts given in a report include those of
+the solver's first pass before its search, which the limit does not count, so a count can exceed the limit. A route
+from the model is then shortened net by net by the negotiated router's own path search.
 
 The model's constraints are given in the following table. Every value comes from the rule table.
 
@@ -80,14 +80,16 @@ pieces all meet their least area; a route refused for its least area is a failed
 |---|---|---|---|---|
 | 1 | narrowest that any order's columns allow | negotiated | no net | every order that fits, best first |
 | 2 | the same | exact | no net | the best two that fit |
-| 3 | the same | negotiated, then exact | one more net at each step, crossing nets first | each order that step 2 proved to have no route |
+| 3 | the same | negotiated, then exact | one more net in each of up to four rounds | each order that step 2 proved to have no route |
 | 4 | one site wider, then again up to 2 extra sites | as steps 1 to 3 | as steps 1 to 3 | as steps 1 to 3 |
 
-In step 3 the crossing nets are those with a contacted junction in both rows, and each group is taken by name. A net
-is offered Metal2 only after the exact model proved that the set before it has no route at that order and width, and
-an undecided step ends step 3 for that order. The report lists every try with its router, result and conflicts,
-and names each net on Metal2 with the proof that sent it there. `--metal2 none` leaves out step 3, and
-`--conflicts N` sets the model's limit.
+Step 3 offers first the crossing nets, which have a contacted junction in both rows. After them, the next net is the
+one with the most clashing moves in the order's last failed negotiation, then any other signal net, by name where they
+tie. A net is offered Metal2 only after the exact model proved that the set before it has no route at that order and
+width. Each round first tries the negotiated router on every order still in step 3, then the model on each. An
+undecided step ends step 3 for that order, and step 3 ends after four rounds. The report lists every try with its
+router, result and conflicts, and names each net on Metal2 with the proof that sent it there. `--metal2 none` leaves
+out step 3, and `--conflicts N` sets the model's limit.
 
 A pin is any Metal1 of an input or output net with room for its landing. The router may land it on a wire or contact
 pad that the net already has. The whole Metal1 piece that holds it is the LEF pin, and it must meet M1.d like every

@@ -18,7 +18,7 @@ after the width search and the pins on any Metal1, are given in the following ta
 |---|---|---|---|---|---|
 | th22_x1, before | 8 (3.84 um) | Y, z | 0.04 to 0.08 | 13.58, 12.18 and 12.36 | `taskset -c 0,1 make cells`, three runs on 2026-12-22 at commit d5be522 |
 | th22_x1, after | 8 (3.84 um) | Y, z | 0.05 | 104.28 | `taskset -c 0,1 make cells`, one run on 2026-12-22 at commit 9e49551 |
-| th22_x1, exact router | 8 (3.84 um) | Y, z | 0.04 | 397.24 | survey on two workers (section 1.1), one run on 2026-12-22 at commit f90b99b |
+| th22_x1, exact router | 8 (3.84 um) | Y, z | 0.04 | 381.01 | survey on two workers (section 1.1), one run on 2026-12-23 at commit 417d510 |
 
 The goal for th22_x1 was 8 sites or fewer, and it is met. The goal for the exact router was 7 sites on poly and Metal1
 alone, and it is not met. Every one of the twelve orders of th22_x1 spans 3.455 um of columns, more than the 3.36 um
@@ -26,7 +26,7 @@ of 7 sites, so no router can reach 7 sites without a narrower placement. At 8 si
 0 and 1 have no route on poly and Metal1, and none with Y alone on Metal2, so Y and z stay on Metal2.
 
 The time is over the 20 s line. The negotiated router takes 24 passes on each of the twelve orders before the model
-runs (105 s in all), and each of the four model runs takes 50 to 91 s (264 s in all). signoff/pending carries the row
+runs (100 s in all), and each of the four model runs takes 47 to 86 s (251 s in all). signoff/pending carries the row
 blueprint:budget:synthesis-time.
 
 ### 1.1 Survey
@@ -37,12 +37,15 @@ router, is given in the following table; the time of each cell is in the Synthes
 | router | netlists | workers | wall time (s) | command and run |
 |---|---|---|---|---|
 | negotiated alone | 20 | 2 | 254 | `taskset -c 0,1 make survey JOBS=2`, one run on 2026-12-22 at commit 1090195 |
-| negotiated, then exact | 20 | 2 | 1109 | `taskset -c 0,1 python -m cellsynth.survey ... --jobs 2`, one run on 2026-12-22 at commit f90b99b |
+| negotiated, then exact | 20 | 2 | 883 | `taskset -c 0,1 python -m cellsynth.survey ... --jobs 2`, one run on 2026-12-23 at commit 417d510 |
 
-The second run gave the same arguments as `make survey` except the table and build paths, which were outside the tree
-so that the run saw a clean checkout. mux2_x1 (595 s) and th22_x1 (397 s) take most of it. The exact model ran 59 times
-in the survey. In an earlier survey of the uncommitted tree on four workers, with a limit of 2000 conflicts, two
-undecided runs of mux2_x1 took 260 and 448 s, so the limit was lowered to 500.
+The second run gave the same arguments as `make survey` except the table and build paths, which were outside the tree.
+The survey table calls the tree 417d510-dirty because the README and the design review were being edited during the
+run; no code differed from the commit. mux2_x1 (565 s) and th22_x1 (381 s) take most of the time, and the exact model
+ran 47 times. An earlier survey of an uncommitted tree on four workers, with a limit of 2000 conflicts, took about 22
+minutes, and two undecided runs of mux2_x1 in it took 260 and 448 s, so the limit was lowered to 500. The survey at
+f90b99b took 1109 s on two workers. It offered Metal2 after the crossing nets to the other signal nets in name order,
+and the cap of 40 work units came after it.
 
 ## 2. Order search
 

@@ -8,7 +8,7 @@
 
 ## 1. Run
 
-`make survey` built 20 netlists on 2 workers in 1109 s, on 2026-12-22, from the tree f90b99b. 20 routed, and 8 met the aim of the narrowest width on poly and Metal1 alone. Corpus gates are test inputs in tests/cases/corpus, never library cells. Every cell that misses the aim is a row of signoff/pending.
+`make survey` built 20 netlists on 2 workers in 883 s, on 2026-12-23, from the tree 417d510-dirty. 20 routed, and 8 met the aim of the narrowest width on poly and Metal1 alone. Corpus gates are test inputs in tests/cases/corpus, never library cells. Every cell that misses the aim is a row of signoff/pending.
 
 ## 2. Cells
 
@@ -17,22 +17,22 @@ Each row gives one netlist. Tries list, in order, the width in sites, the step a
 | cell | source | devices | columns | width (sites) | narrowest (sites) | Metal2 nets and proofs | undecided | tries | time (s) | reason |
 |---|---|---|---|---|---|---|---|---|---|---|
 | inv_x1 | corpus | 2 | 1 | 3 | 3 | none | none | 3 negotiated 1 | 0.3 | meets the aim |
-| inv_x2 | corpus | 4 | 2 | 4 | 4 | none | none | 4 negotiated 1 | 0.5 | meets the aim |
+| inv_x2 | corpus | 4 | 2 | 4 | 4 | none | none | 4 negotiated 1 | 0.4 | meets the aim |
 | nand2_x1 | corpus | 4 | 2 | 4 | 4 | none | none | 4 negotiated 1 | 0.4 | meets the aim |
 | nand3_x1 | corpus | 6 | 3 | 5 | 5 | none | none | 5 negotiated 1 | 0.5 | meets the aim |
-| nand4_x1 | corpus | 8 | 4 | 6 | 6 | none | none | 6 negotiated 1 | 0.8 | meets the aim |
+| nand4_x1 | corpus | 8 | 4 | 6 | 6 | none | none | 6 negotiated 1 | 0.7 | meets the aim |
 | nor2_x1 | corpus | 4 | 2 | 4 | 4 | none | none | 4 negotiated 1 | 0.4 | meets the aim |
-| nor3_x1 | corpus | 6 | 3 | 5 | 5 | none | none | 5 negotiated 1 | 1.3 | meets the aim |
-| nor4_x1 | corpus | 8 | 4 | 6 | 6 | none | none | 6 negotiated 2, 6 model 2 | 30.1 | meets the aim |
-| aoi21_x1 | corpus | 6 | 3 | 5 | 5 | Y (no route on poly and Metal1, proved in 24 conflicts, limit 500) | none | 5 negotiated 4, 5 model 2, 5 negotiated Metal2 Y 2 | 18.9 | no route on poly and Metal1, proved in 24 conflicts, limit 500 |
-| oai21_x1 | corpus | 6 | 3 | 5 | 5 | Y (no route on poly and Metal1, proved in 36 conflicts, limit 500) | none | 5 negotiated 4, 5 model 2, 5 negotiated Metal2 Y 2, 5 model Metal2 Y 1 | 31.3 | no route on poly and Metal1, proved in 36 conflicts, limit 500 |
-| aoi22_x1 | corpus | 8 | 4 | 6 | 6 | Y (no route on poly and Metal1, proved in 40 conflicts, limit 500) | none | 6 negotiated 8, 6 model 2, 6 negotiated Metal2 Y 2, 6 model Metal2 Y 1 | 65.5 | no route on poly and Metal1, proved in 19 conflicts, limit 500 |
-| oai22_x1 | corpus | 8 | 4 | 6 | 6 | Y (no route on poly and Metal1, proved in 35 conflicts, limit 500) | none | 6 negotiated 8, 6 model 2, 6 negotiated Metal2 Y 2, 6 model Metal2 Y 1 | 71.8 | no route on poly and Metal1, proved in 51 conflicts, limit 500 |
-| aoi211_x1 | corpus | 8 | 4 | 6 | 6 | Y (no route on poly and Metal1, proved in 40 conflicts, limit 500) | none | 6 negotiated 4, 6 model 2, 6 negotiated Metal2 Y 2 | 28.7 | no route on poly and Metal1, proved in 40 conflicts, limit 500 |
-| oai211_x1 | corpus | 8 | 4 | 6 | 6 | Y (no route on poly and Metal1, proved in 41 conflicts, limit 500) | none | 6 negotiated 4, 6 model 2, 6 negotiated Metal2 Y 2 | 28.7 | no route on poly and Metal1, proved in 41 conflicts, limit 500 |
-| aoi221_x1 | corpus | 10 | 5 | 8 | 8 | Y (no route on poly and Metal1, proved in 27 conflicts, limit 500); p1 (no route on poly, Metal1 and Metal2 for A1 A2 B1 B2 C1 Y n1 n2, proved in 35 conflicts, limit 500) | none | 8 negotiated 1, 8 model 1, 8 negotiated Metal2 Y 1, 8 model Metal2 Y 1, 8 negotiated Metal2 Y+A1 1, 8 model Metal2 Y+A1 1, 8 negotiated Metal2 Y+A1+A2 1, 8 model Metal2 Y+A1+A2 1, 8 negotiated Metal2 Y+A1+A2+B1 1, 8 model Metal2 Y+A1+A2+B1 1, 8 negotiated Metal2 Y+A1+A2+B1+B2 1, 8 model Metal2 Y+A1+A2+B1+B2 1, 8 negotiated Metal2 Y+A1+A2+B1+B2+C1 1, 8 model Metal2 Y+A1+A2+B1+B2+C1 1, 8 negotiated Metal2 Y+A1+A2+B1+B2+C1+n1 1, 8 model Metal2 Y+A1+A2+B1+B2+C1+n1 1, 8 negotiated Metal2 Y+A1+A2+B1+B2+C1+n1+n2 1, 8 model Metal2 Y+A1+A2+B1+B2+C1+n1+n2 1, 8 negotiated Metal2 Y+A1+A2+B1+B2+C1+n1+n2+p1 1 | 240.1 | no route on poly and Metal1, proved in 27 conflicts, limit 500 |
-| oai221_x1 | corpus | 10 | 5 | 8 | 8 | Y (no route on poly and Metal1, proved in 28 conflicts, limit 500); n1 (no route on poly, Metal1 and Metal2 for A1 A2 B1 B2 C1 Y, proved in 32 conflicts, limit 500) | none | 8 negotiated 1, 8 model 1, 8 negotiated Metal2 Y 1, 8 model Metal2 Y 1, 8 negotiated Metal2 Y+A1 1, 8 model Metal2 Y+A1 1, 8 negotiated Metal2 Y+A1+A2 1, 8 model Metal2 Y+A1+A2 1, 8 negotiated Metal2 Y+A1+A2+B1 1, 8 model Metal2 Y+A1+A2+B1 1, 8 negotiated Metal2 Y+A1+A2+B1+B2 1, 8 model Metal2 Y+A1+A2+B1+B2 1, 8 negotiated Metal2 Y+A1+A2+B1+B2+C1 1, 8 model Metal2 Y+A1+A2+B1+B2+C1 1, 8 negotiated Metal2 Y+A1+A2+B1+B2+C1+n1 1 | 192.5 | no route on poly and Metal1, proved in 28 conflicts, limit 500 |
-| xor2_x1 | corpus | 10 | 5 | 8 | 8 | Y (no route on poly and Metal1, proved in 33 conflicts, limit 500); nr (no route on poly, Metal1 and Metal2 for Y, proved in 41 conflicts, limit 500) | none | 8 negotiated 12, 8 model 2, 8 negotiated Metal2 Y 2, 8 model Metal2 Y 2, 8 negotiated Metal2 Y+nr 1 | 157.4 | no route on poly and Metal1, proved in 38 conflicts, limit 500 |
-| xnor2_x1 | corpus | 10 | 5 | 8 | 8 | Y (no route on poly and Metal1, proved in 61 conflicts, limit 500); nd (no route on poly, Metal1 and Metal2 for Y, proved in 32 conflicts, limit 500) | none | 8 negotiated 12, 8 model 2, 8 negotiated Metal2 Y 2, 8 model Metal2 Y 2, 8 negotiated Metal2 Y+nd 2 | 162.0 | no route on poly and Metal1, proved in 61 conflicts, limit 500 |
-| mux2_x1 | corpus | 6 | 3 | 7 | 6 | A0 (no route on poly and Metal1, proved in 63 conflicts, limit 500); A1 (no route on poly, Metal1 and Metal2 for A0, proved in 45 conflicts, limit 500); Y (no route on poly, Metal1 and Metal2 for A0 A1, proved in 93 conflicts, limit 500) | 6 sites order 2 model Metal2 A0+A1+Y; 6 sites order 3 model Metal2 A0+A1+Y | 6 negotiated 4, 6 model 2, 6 negotiated Metal2 A0 2, 6 model Metal2 A0 2, 6 negotiated Metal2 A0+A1 2, 6 model Metal2 A0+A1 2, 6 negotiated Metal2 A0+A1+Y 2, 6 model Metal2 A0+A1+Y 2, 7 negotiated 6, 7 model 2, 7 negotiated Metal2 A0 2, 7 model Metal2 A0 2, 7 negotiated Metal2 A0+A1 2, 7 model Metal2 A0+A1 2, 7 negotiated Metal2 A0+A1+Y 1 | 595.3 | no route on poly and Metal1, proved in 32 conflicts, limit 500 |
-| th22_x1 | library | 12 | 6 | 8 | 8 | Y (no route on poly and Metal1, proved in 219 conflicts, limit 500); z (no route on poly, Metal1 and Metal2 for Y, proved in 341 conflicts, limit 500) | none | 8 negotiated 12, 8 model 2, 8 negotiated Metal2 Y 2, 8 model Metal2 Y 2, 8 negotiated Metal2 Y+z 2 | 397.2 | no route on poly and Metal1, proved in 219 conflicts, limit 500 |
+| nor3_x1 | corpus | 6 | 3 | 5 | 5 | none | none | 5 negotiated 1 | 1.4 | meets the aim |
+| nor4_x1 | corpus | 8 | 4 | 6 | 6 | none | none | 6 negotiated 2, 6 model 2 | 31.1 | meets the aim |
+| aoi21_x1 | corpus | 6 | 3 | 5 | 5 | Y (no route on poly and Metal1, proved in 24 conflicts, limit 500) | none | 5 negotiated 4, 5 model 2, 5 negotiated Metal2 Y 2 | 19.3 | no route on poly and Metal1, proved in 24 conflicts, limit 500 |
+| oai21_x1 | corpus | 6 | 3 | 5 | 5 | Y (no route on poly and Metal1, proved in 36 conflicts, limit 500) | none | 5 negotiated 4, 5 model 2, 5 negotiated Metal2 Y 2, 5 model Metal2 Y 1 | 32.9 | no route on poly and Metal1, proved in 36 conflicts, limit 500 |
+| aoi22_x1 | corpus | 8 | 4 | 6 | 6 | Y (no route on poly and Metal1, proved in 40 conflicts, limit 500) | none | 6 negotiated 8, 6 model 2, 6 negotiated Metal2 Y 2, 6 model Metal2 Y 1 | 63.3 | no route on poly and Metal1, proved in 19 conflicts, limit 500 |
+| oai22_x1 | corpus | 8 | 4 | 6 | 6 | Y (no route on poly and Metal1, proved in 35 conflicts, limit 500) | none | 6 negotiated 8, 6 model 2, 6 negotiated Metal2 Y 2, 6 model Metal2 Y 1 | 62.8 | no route on poly and Metal1, proved in 51 conflicts, limit 500 |
+| aoi211_x1 | corpus | 8 | 4 | 6 | 6 | Y (no route on poly and Metal1, proved in 40 conflicts, limit 500) | none | 6 negotiated 4, 6 model 2, 6 negotiated Metal2 Y 2 | 25.6 | no route on poly and Metal1, proved in 40 conflicts, limit 500 |
+| oai211_x1 | corpus | 8 | 4 | 6 | 6 | Y (no route on poly and Metal1, proved in 41 conflicts, limit 500) | none | 6 negotiated 4, 6 model 2, 6 negotiated Metal2 Y 2 | 27.6 | no route on poly and Metal1, proved in 41 conflicts, limit 500 |
+| aoi221_x1 | corpus | 10 | 5 | 8 | 8 | Y (no route on poly and Metal1, proved in 27 conflicts, limit 500); p1 (no route on poly, Metal1 and Metal2 for Y, proved in 20 conflicts, limit 500) | none | 8 negotiated 1, 8 model 1, 8 negotiated Metal2 Y 1, 8 model Metal2 Y 1, 8 negotiated Metal2 Y+p1 1 | 44.7 | no route on poly and Metal1, proved in 27 conflicts, limit 500 |
+| oai221_x1 | corpus | 10 | 5 | 8 | 8 | Y (no route on poly and Metal1, proved in 28 conflicts, limit 500); n1 (no route on poly, Metal1 and Metal2 for Y, proved in 35 conflicts, limit 500) | none | 8 negotiated 1, 8 model 1, 8 negotiated Metal2 Y 1, 8 model Metal2 Y 1, 8 negotiated Metal2 Y+n1 1 | 47.2 | no route on poly and Metal1, proved in 28 conflicts, limit 500 |
+| xor2_x1 | corpus | 10 | 5 | 8 | 8 | Y (no route on poly and Metal1, proved in 33 conflicts, limit 500); nr (no route on poly, Metal1 and Metal2 for Y, proved in 41 conflicts, limit 500) | none | 8 negotiated 12, 8 model 2, 8 negotiated Metal2 Y 2, 8 model Metal2 Y 2, 8 negotiated Metal2 Y+nr 1 | 143.7 | no route on poly and Metal1, proved in 38 conflicts, limit 500 |
+| xnor2_x1 | corpus | 10 | 5 | 8 | 8 | Y (no route on poly and Metal1, proved in 61 conflicts, limit 500); nd (no route on poly, Metal1 and Metal2 for Y, proved in 32 conflicts, limit 500) | none | 8 negotiated 12, 8 model 2, 8 negotiated Metal2 Y 2, 8 model Metal2 Y 2, 8 negotiated Metal2 Y+nd 2 | 145.8 | no route on poly and Metal1, proved in 61 conflicts, limit 500 |
+| mux2_x1 | corpus | 6 | 3 | 7 | 6 | A0 (no route on poly and Metal1, proved in 63 conflicts, limit 500); A1 (no route on poly, Metal1 and Metal2 for A0, proved in 45 conflicts, limit 500); Y (no route on poly, Metal1 and Metal2 for A0 A1, proved in 93 conflicts, limit 500) | 6 sites order 2 model Metal2 A0+A1+Y; 6 sites order 3 model Metal2 A0+A1+Y | 6 negotiated 4, 6 model 2, 6 negotiated Metal2 A0 2, 6 model Metal2 A0 2, 6 negotiated Metal2 A0+A1 2, 6 model Metal2 A0+A1 2, 6 negotiated Metal2 A0+A1+Y 2, 6 model Metal2 A0+A1+Y 2, 7 negotiated 6, 7 model 2, 7 negotiated Metal2 A0 2, 7 model Metal2 A0 2, 7 negotiated Metal2 A0+A1 2, 7 model Metal2 A0+A1 2, 7 negotiated Metal2 A0+A1+Y 1 | 565.5 | no route on poly and Metal1, proved in 32 conflicts, limit 500 |
+| th22_x1 | library | 12 | 6 | 8 | 8 | Y (no route on poly and Metal1, proved in 219 conflicts, limit 500); z (no route on poly, Metal1 and Metal2 for Y, proved in 341 conflicts, limit 500) | none | 8 negotiated 12, 8 model 2, 8 negotiated Metal2 Y 2, 8 model Metal2 Y 2, 8 negotiated Metal2 Y+z 2 | 381.0 | no route on poly and Metal1, proved in 219 conflicts, limit 500 |
