@@ -12,8 +12,9 @@ from cellsynth import devices, exact, layout, lef, netlist, order, pitches, rule
 
 
 ORDERS_TRIED = 12
-ORDERS_DECIDED = 2
+ORDERS_DECIDED = 12
 METAL2_ROUNDS = 4
+METAL2_ORDERS = 2
 EXTRA_SITES = 2
 
 
@@ -48,12 +49,8 @@ def next_metal2_net(cell, arrangement, offered, clashes):
 
 
 def clash_counts(error):
-    """Clashing moves of each net in a failed negotiation, counting both nets of every clash."""
-    counts = {}
-    for _, net, others in getattr(error, "clashing", ()):
-        for name in (net, *others):
-            counts[name] = counts.get(name, 0) + 1
-    return counts
+    """Clashing items of each net in a failed negotiation."""
+    return {net: len(items) for net, items in getattr(error, "clashing", {}).items()}
 
 
 def place_and_route(cell, candidates, geometries, rule_table, row, metal2="offered", extra=EXTRA_SITES,
@@ -62,18 +59,19 @@ def place_and_route(cell, candidates, geometries, rule_table, row, metal2="offer
 
     From the least width over all orders up to extra sites more, each width
     is tried in three steps: the negotiated router on every order whose
-    columns fit, on poly and Metal1; the exact model on the best
-    ORDERS_DECIDED of them; then, on each order the model proved to have no
-    route, Metal2 offered one more net in each of up to METAL2_ROUNDS rounds,
-    each net only after the model proved the set before it has no route.  A
-    round tries the negotiated router on every such order before the model
-    runs on any.  An undecided model ends the Metal2 rounds of that order.  finish(view) writes
-    the routed view and may refuse it with a LayoutError, which counts as a
+    columns fit, on poly and Metal1; the exact model on each of them; then,
+    on the best METAL2_ORDERS of them, Metal2 offered one more net in each
+    of up to METAL2_ROUNDS rounds.  A round tries the negotiated router on
+    every such order before the model runs on any.  Each net on Metal2
+    carries the finding that sent it there: the model's proof, or the
+    passes and conflicts spent without a route.  finish(view) writes the
+    routed view and may refuse it with a LayoutError, which counts as a
     failed try.
     """
     widths = [layout.narrowest_sites(arrangement, rule_table, row) for arrangement in candidates]
     tries = []
     clashes = {}
+    grids = {}
 
     def attempt(sites, rank, offered, method):
         record = {"sites": sites, "order": rank, "metal2": list(offered), "method": method}
@@ -81,7 +79,7 @@ def place_and_route(cell, candidates, geometries, rule_table, row, metal2="offer
         try:
             view = layout.assemble(cell, candidates[rank], geometries, rule_table, row,
                                    metal2=set(offered) if offered else False, sites=sites, method=method,
-                                   limit=limit)
+                                   limit=limit, grids=grids.setdefault(rank, {}))
             if finish is not None:
                 finish(view)
         except (layout.RouteError, layout.LayoutError) as error:
@@ -89,34 +87,47 @@ def place_and_route(cell, candidates, geometries, rule_table, row, metal2="offer
             record.update(result=decision.status if decision else "failed", reason=str(error),
                           seconds=round(time.monotonic() - started, 2))
             if decision is not None:
-                record["work"] = round(decision.work, 3)
+                record.update(work=round(decision.work, 3), conflicts=decision.conflicts, terms=decision.terms)
+            else:
+                record["passes"] = getattr(error, "passes", 0)
             tries.append(record)
             clashes[rank] = clash_counts(error) if method == "negotiate" else clashes.get(rank, {})
-            return None, decision
+            return None, decision, record.get("passes", 0)
         record.update(result="routed", reason=view.method, seconds=round(time.monotonic() - started, 2))
         tries.append(record)
-        return view, None
+        return view, None, getattr(view, "route_attempts", 0)
+
+    def why(rank, passes, decision):
+        """The finding that sends one more net to Metal2 at an order."""
+        if decision is None:
+            return f"not found in {passes} passes, and the exact model's route was refused when written"
+        if decision.status == exact.INFEASIBLE:
+            return decision.text()
+        if decision.terms > exact.TERMS:
+            return (f"not found in {passes} passes on grid {decision.grid}, with no exact decision because its "
+                    f"model would hold {decision.terms} pair terms, over the limit of {exact.TERMS}")
+        return f"not found in {passes} passes and {decision.conflicts} conflicts on grid {decision.grid}"
 
     least = min(widths) if widths else None
     for sites in range(least, least + extra + 1) if widths else ():
         fitting = [rank for rank, width in enumerate(widths) if width <= sites]
+        passes = {}
         for rank in fitting:
-            view, _ = attempt(sites, rank, (), "negotiate")
+            view, _, passes[rank] = attempt(sites, rank, (), "negotiate")
             if view is not None:
                 return rank, candidates[rank], view, tries, least
 
-        proofs = {}
+        findings = {}
         for rank in fitting[:ORDERS_DECIDED]:
-            view, decision = attempt(sites, rank, (), "model")
+            view, decision, _ = attempt(sites, rank, (), "model")
             if view is not None:
                 return rank, candidates[rank], view, tries, least
-            if decision is not None and decision.status == exact.INFEASIBLE:
-                proofs[rank] = decision.text()
+            findings[rank] = why(rank, passes[rank], decision)
         if metal2 == "none":
             continue
 
-        # Metal2 in rounds: one more net on every proved order, negotiated first on all of them
-        offers = {rank: ([], {}) for rank in proofs}
+        # Metal2 in rounds: one more net on each order, negotiated first on all of them
+        offers = {rank: ([], {}) for rank in sorted(findings)[:METAL2_ORDERS]}
         for _ in range(METAL2_ROUNDS):
             for rank in list(offers):
                 offered, sent = offers[rank]
@@ -125,23 +136,20 @@ def place_and_route(cell, candidates, geometries, rule_table, row, metal2="offer
                     del offers[rank]
                     continue
                 offered.append(net)
-                sent[net] = proofs[rank]
+                sent[net] = findings[rank]
             for rank in offers:
                 offered, sent = offers[rank]
-                view, _ = attempt(sites, rank, offered, "negotiate")
+                view, _, passes[rank] = attempt(sites, rank, offered, "negotiate")
                 if view is not None:
                     view.metal2_proofs = {net: sent[net] for net in view.metal2_nets}
                     return rank, candidates[rank], view, tries, least
             for rank in list(offers):
                 offered, sent = offers[rank]
-                view, decision = attempt(sites, rank, offered, "model")
+                view, decision, _ = attempt(sites, rank, offered, "model")
                 if view is not None:
                     view.metal2_proofs = {net: sent[net] for net in view.metal2_nets}
                     return rank, candidates[rank], view, tries, least
-                if decision is not None and decision.status == exact.INFEASIBLE:
-                    proofs[rank] = decision.text()
-                else:
-                    del offers[rank]
+                findings[rank] = why(rank, passes[rank], decision)
 
     tried = sorted({record["sites"] for record in tries})
     span = f"{tried[0]} to {tried[-1]} sites" if len(tried) > 1 else f"{tried[0]} sites" if tried else "no width"

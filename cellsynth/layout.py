@@ -8,7 +8,8 @@ from dataclasses import dataclass, field
 import klayout.db as db
 
 from cellsynth import exact, pitches
-from cellsynth.route import M1, POLY, PinRequest, Router, RouteError, Shape, ShapeStore, Spacing, Terminal
+from cellsynth.grid import M1, POLY, ContactSite, Grid, PinRequest, Shape, ShapeStore, Spacing, metal2_frame
+from cellsynth.route import Router, RouteError, Terminal, fill_contacts, routed_nets
 
 DBU = 0.001
 GRID = 5
@@ -52,6 +53,7 @@ class Cellview:
     gates: list = field(default_factory=list)
     route_attempts: int = 0
     method: str = ""
+    contacts: dict = field(default_factory=dict)
 
 
 # --- row geometry from the template -------------------------------------------
@@ -169,6 +171,10 @@ class Assembler:
         self.store = ShapeStore()
         self.terminals = {}
         self.device_frames = {}
+        self.junctions = []
+        self.sites = []
+        self.passes = 0
+        self.grids = None
         self.metal2 = True
         self.method = "negotiate"
         self.limit = exact.CONFLICTS
@@ -182,8 +188,8 @@ class Assembler:
 
     def draw_row(self, width):
         row = self.row
-        self.add("Metal1", (0, row.vss_rail[0], width, row.vss_rail[1]), "VSS", route="M1")
-        self.add("Metal1", (0, row.vdd_rail[0], width, row.vdd_rail[1]), "VDD", route="M1")
+        self.add("Metal1", (0, row.vss_rail[0], width, row.vss_rail[1]), "VSS", "rail", route="M1")
+        self.add("Metal1", (0, row.vdd_rail[0], width, row.vdd_rail[1]), "VDD", "rail", route="M1")
         self.add("Activ", (0, row.ptap_activ[0], width, row.ptap_activ[1]), route="ACTIV")
         self.add("Activ", (0, row.ntap_activ[0], width, row.ntap_activ[1]), route="ACTIV")
         overhang = row.psd_overhang
@@ -220,7 +226,6 @@ class Assembler:
     def place_devices(self, gates):
         bottom, top = self.diffusion_limits()
         order, columns = self.order, self.order.columns
-        self.straps = []
         for side, junctions in (("nmos", order.nmos), ("pmos", order.pmos)):
             for index, column in enumerate(columns):
                 device = getattr(column, side)
@@ -264,14 +269,8 @@ class Assembler:
                     self.add(layer, clipped)
         self.device_frames[(side, index)] = (geometry, gate_x, centre_y)
 
-    def column_metal(self, geometry, column_side, dx, dy):
-        contacts = [to_box(box, dx, dy) for box in geometry.contacts[column_side]]
-        span = (min(box[0] for box in contacts), max(box[2] for box in contacts))
-        metal = [to_box(shape, dx, dy) for shape in geometry.shapes.get("Metal1", [])]
-        metal = [box for box in metal if box[0] <= span[1] and box[2] >= span[0]]
-        return contacts, metal
-
     def place_junction_contacts(self, side, junctions, gates, bottom, top):
+        """Contact sites of every contacted junction; the router chooses which carry a contact."""
         frames = self.device_frames
         columns = self.order.columns
         for index, junction in enumerate(junctions):
@@ -283,6 +282,7 @@ class Assembler:
             if index < len(columns) and (side, index) in frames:
                 candidates.append((frames[(side, index)], "left", getattr(columns[index], side)))
             if junction.kind == "contact":
+                # a shared junction keeps the narrower device's column, centred between the gates
                 candidates.sort(key=lambda item: (item[2].w, item[1] != "right"))
                 kept = candidates[:1]
                 centre = self.junction_x(index, gates)
@@ -290,24 +290,15 @@ class Assembler:
                 kept = candidates
                 centre = None
             for (geometry, gate_x, centre_y), column_side, device in kept:
-                contacts, metal = self.column_metal(geometry, column_side, gate_x, centre_y)
-                shift = 0
-                if centre is not None:
-                    shift = centre - (contacts[0][0] + contacts[0][2]) // 2
+                contacts = [to_box(box, gate_x, centre_y) for box in geometry.contacts[column_side]]
+                x = (contacts[0][0] + contacts[0][2]) // 2 if centre is None else centre
                 net = junction.right_net if column_side == "left" else junction.left_net
+                number = len(self.junctions)
+                self.junctions.append((side, index, column_side, net))
                 for box in contacts:
-                    moved = (box[0] + shift, box[1], box[2] + shift, box[3])
-                    self.add("Cont", moved, net, "diff", route="CONT")
-                strap = self.strap_box(metal, shift)
-                self.add("Metal1", strap, net, "strap", route="M1")
-                self.straps.append((side, net, strap))
+                    self.sites.append(ContactSite(number, net, x, (box[1] + box[3]) // 2))
 
-    def strap_box(self, metal, shift):
-        left = min(box[0] for box in metal) + shift
-        right = max(box[2] for box in metal) + shift
-        return (left, min(box[1] for box in metal), right, max(box[3] for box in metal))
-
-    # --- gate columns and supplies --------------------------------------------
+    # --- gate columns ---------------------------------------------------------
 
     def join_columns(self, gates):
         frames = self.device_frames
@@ -322,45 +313,42 @@ class Assembler:
             self.add("GatPoly", (gates[index] - half, top_of_lower, gates[index] + half, bottom_of_upper),
                      column.gate, route="POLY")
 
-    def tie_supplies(self):
-        row = self.row
-        for side, net, strap in self.straps:
-            if side == "nmos" and net == "VSS":
-                self.add("Metal1", (strap[0], row.vss_rail[0], strap[2], strap[3]), "VSS", route="M1")
-            elif side == "pmos" and net == "VDD":
-                self.add("Metal1", (strap[0], strap[1], strap[2], row.vdd_rail[1]), "VDD", route="M1")
-
     # --- routing --------------------------------------------------------------
 
     def spacing(self, width):
-        rules = self.rules
+        rules, row = self.rules, self.row
         edge = nm(rules["M1.b"]) // 2
-        return Spacing(metal_width=nm(rules["M1.a"]), metal_space=nm(rules["M1.b"]),
-                       metal_endcap=nm(rules["M1.c1"]), poly_width=nm(rules["Gat.a"]),
-                       poly_space=nm(rules["Gat.b"]), poly_to_activ=nm(rules["Gat.d"]),
-                       contact_size=nm(rules["Cnt.a"]), contact_space=nm(rules["Cnt.b"]),
-                       poly_enclosure=nm(rules["Cnt.d"]), contact_to_activ=nm(rules["Cnt.e"]),
-                       contact_to_gate=nm(rules["Cnt.f"]), left=edge, right=width - edge,
-                       metal2_width=nm(rules["M2.a"]), metal2_space=nm(rules["M2.b"]),
-                       metal2_enclosure=nm(rules["M2.c"]), metal2_endcap=nm(rules["M2.c1"]),
-                       via1_size=nm(rules["V1.a"]), via1_space=nm(rules["V1.b"]),
-                       via1_enclosure=nm(rules["V1.c"]), via1_endcap=nm(rules["V1.c1"]))
+        spacing = Spacing(metal_width=nm(rules["M1.a"]), metal_space=nm(rules["M1.b"]),
+                          metal_endcap=nm(rules["M1.c1"]), poly_width=nm(rules["Gat.a"]),
+                          poly_space=nm(rules["Gat.b"]), poly_to_activ=nm(rules["Gat.d"]),
+                          contact_size=nm(rules["Cnt.a"]), contact_space=nm(rules["Cnt.b"]),
+                          poly_enclosure=nm(rules["Cnt.d"]), contact_to_activ=nm(rules["Cnt.e"]),
+                          contact_to_gate=nm(rules["Cnt.f"]), left=edge, right=width - edge,
+                          rail_space=nm(rules["M1.e"]),
+                          metal2_width=nm(rules["M2.a"]), metal2_space=nm(rules["M2.b"]),
+                          metal2_enclosure=nm(rules["M2.c"]), metal2_endcap=nm(rules["M2.c1"]),
+                          via1_size=nm(rules["V1.a"]), via1_space=nm(rules["V1.b"]),
+                          via1_enclosure=nm(rules["V1.c"]), via1_endcap=nm(rules["V1.c1"]))
+        spacing.metal2_frame = metal2_frame(spacing, width, row.height, row.vss_rail[1] - row.vss_rail[0])
+        return spacing
 
     def routing_grid(self, gates, width):
+        """Lines at gate and contact centres, the gate contact jogs beside them, the rails and a half-track lattice."""
         rules, row = self.rules, self.row
-        xs = set(gates)
-        for side, net, strap in self.straps:
-            xs.add((strap[0] + strap[2]) // 2)
-        step = nm(pitches.track_pitch(rules)) // 2
-        # a fine set of lines across the cell lets a wire pass beside a via or a strap
+        jog = nm(pitches.gate_contact_jog(rules))
+        centres = set(gates) | {site.x for site in self.sites}
+        xs = {x + shift for x in centres for shift in (-jog, 0, jog)}
         edge = nm(rules["M1.b"]) // 2 + nm(rules["M1.a"]) // 2
-        xs.update(range(edge, width - edge + 1, step))
-        low = row.vss_rail[1] + nm(rules["M1.b"]) + nm(rules["M1.a"]) // 2
-        high = row.vdd_rail[0] - nm(rules["M1.b"]) - nm(rules["M1.a"]) // 2
-        ys = list(range(low, high + 1, step))
-        ys += [(row.vss_rail[0] + row.vss_rail[1]) // 2, (row.vdd_rail[0] + row.vdd_rail[1]) // 2]
-        ys += self.via_windows()
-        return sorted(xs), sorted(set(ys))
+        xs |= {edge, width - edge}
+        xs = {x for x in xs if edge <= x <= width - edge}
+        step = nm(pitches.track_pitch(rules)) // 2
+        low = row.vss_rail[1] + nm(rules["M1.e"]) + nm(rules["M1.a"]) // 2
+        high = row.vdd_rail[0] - nm(rules["M1.e"]) - nm(rules["M1.a"]) // 2
+        ys = set(range(low, high + 1, step)) | {high}
+        ys |= {(row.vss_rail[0] + row.vss_rail[1]) // 2, (row.vdd_rail[0] + row.vdd_rail[1]) // 2}
+        ys |= set(self.via_windows())
+        ys |= {site.y for site in self.sites}
+        return sorted(xs), sorted(ys)
 
     def via_windows(self):
         """Lowest, middle and highest gate contact centre of every column between its diffusions."""
@@ -375,67 +363,87 @@ class Assembler:
                 lines += [snap_up(low), (low + high) // 2 // GRID * GRID, high // GRID * GRID]
         return lines
 
-    def build_terminals(self, router, gates):
+    def build_terminals(self, grid, gates):
         terminals = {}
-        for side, net, strap in self.straps:
-            if (side, net) in (("nmos", "VSS"), ("pmos", "VDD")):
-                continue
-            x = (strap[0] + strap[2]) // 2
-            nodes = {(M1, router.x_index[x], router.y_index[y]) for y in router.ys if strap[1] <= y <= strap[3]}
-            if not nodes:
-                raise LayoutError(f"strap of {net} at x={x} holds no routing node")
-            terminals.setdefault(net, []).append(Terminal(net, nodes, "strap"))
+        for number, (side, index, column_side, net) in enumerate(self.junctions):
+            terminals.setdefault(net, []).append(Terminal(net, grid.junction_nodes(number), "junction"))
         for index, column in enumerate(self.order.columns):
             boxes = [box for layer, box, net in self.shapes
                      if layer == "GatPoly" and net == column.gate and box[0] <= gates[index] <= box[2]]
             low, high = min(box[1] for box in boxes), max(box[3] for box in boxes)
-            nodes = {(POLY, router.x_index[gates[index]], router.y_index[y]) for y in router.ys if low <= y <= high}
+            nodes = {(POLY, grid.x_index[gates[index]], iy) for iy, y in enumerate(grid.ys) if low <= y <= high}
             terminals.setdefault(column.gate, []).append(Terminal(column.gate, nodes, "gate"))
-        # a net starts from its gate column, so straps on both sides reach the poly on their own
+        # a net starts from its gate column, so junctions on both sides reach the poly on their own
         for net, group in terminals.items():
             group.sort(key=lambda terminal: terminal.name != "gate")
         for net, rail in (("VSS", self.row.vss_rail), ("VDD", self.row.vdd_rail)):
             if net in terminals:
                 centre = (rail[0] + rail[1]) // 2
-                nodes = {(M1, index, router.y_index[centre]) for index in range(len(router.xs))}
+                nodes = {(M1, index, grid.y_index[centre]) for index in range(len(grid.xs))}
                 terminals[net].insert(0, Terminal(net, nodes, "rail"))
         return terminals
 
-    def route(self, gates, width):
-        """Routed nets and how they were found.
-
-        method is negotiate (the negotiated router) or model (the exact
-        model).  A failure of the model carries its decision.
-        """
+    def make_grid(self, gates, width):
         xs, ys = self.routing_grid(gates, width)
-        router = Router(xs, ys, self.spacing(width), self.store)
-        router.allow_metal2 = self.metal2
-        terminals = self.build_terminals(router, gates)
         rules = self.rules
         across = nm(rules["V1.a"]) + 2 * nm(rules["V1.c"])
         along = nm(rules["V1.a"]) + 2 * nm(rules["V1.c1"])
         pins = {net: PinRequest(net, across, along) for net in self.cell.function_ports}
-        nets = sorted(set(terminals) | set(pins), key=lambda net: (-len(terminals.get(net, [])), net))
+        nets = {site.net for site in self.sites} | {column.gate for column in self.order.columns} | set(pins)
+        nets = sorted(nets, key=lambda net: (net not in ("VSS", "VDD"), net))
+        offered = set(nets) - {"VSS", "VDD"} if self.metal2 is True else set(self.metal2 or ())
+        # pins land on gate and contact lines, where the kit's cells put them
+        lines = set(gates) | {site.x for site in self.sites}
+        return Grid(xs, ys, self.spacing(width), self.store, nets, offered, self.sites, pins, lines)
+
+    def route(self, gates, width):
+        """Routed nets, found by the negotiated router or the exact model.
+
+        A failure of the model carries its decision.  A grid is kept in
+        grids, when given, for the next try of the same order and width.
+        """
+        key = (tuple(gates), width, self.metal2 if isinstance(self.metal2, bool) else frozenset(self.metal2))
+        grid = self.grids.get(key) if self.grids is not None else None
+        if grid is None:
+            grid = self.make_grid(gates, width)
+            if self.grids is not None:
+                self.grids.clear()
+                self.grids[key] = grid
+        terminals = self.build_terminals(grid, gates)
+        nets = sorted(grid.nets, key=lambda net: (-len(terminals.get(net, [])), net))
+        area = AreaCheck(grid, self.rules, width)
         if self.method == "negotiate":
-            routed, attempts = router.route(nets, terminals, pins)
-            how = f"negotiated in {attempts} passes"
+            router = Router(grid, terminals, area=area)
+            try:
+                routed = router.route(nets)
+            finally:
+                self.passes = router.passes_run
+            use = {net: result.items for net, result in routed.items()}
+            how = f"negotiated in {router.passes_run} passes"
         elif self.method == "model":
-            offered = nets if self.metal2 is True else () if self.metal2 is False else self.metal2
-            decision = exact.decide(router, nets, terminals, pins, offered, self.limit)
+            decision = exact.decide(grid, nets, terminals, self.limit, area=area)
+            self.passes = 0
             if decision.status != exact.ROUTED:
                 error = RouteError(decision.text())
                 error.decision = decision
                 raise error
-            routed, attempts, how = decision.routed, 0, decision.text()
+            use, how = decision.use, decision.text()
         else:
             raise LayoutError(f"unknown routing method {self.method}")
         self.method_text = how
-
+        routed = routed_nets(grid, fill_contacts(grid, use))
+        self.contacts = {number: [0, 0] for number in range(len(self.junctions))}
+        for site in self.sites:
+            self.contacts[site.junction][1] += 1
+        for net, result in routed.items():
+            for number in result.items:
+                kind, first, _, _ = grid.items[number]
+                if kind == "diffusion contact":
+                    self.contacts[self.sites[first[1]].junction][0] += 1
         for net, result in routed.items():
             for shape in result.shapes:
-                layer = ROUTE_LAYERS[shape.layer]
-                self.shapes.append((layer, shape.box, net))
-        return routed, attempts
+                self.shapes.append((ROUTE_LAYERS[shape.layer], shape.box, net))
+        return routed, self.passes
 
     def build(self, sites=None):
         gates, extent = column_positions(self.order, self.rules)
@@ -450,10 +458,10 @@ class Assembler:
         self.draw_row(width)
         self.place_devices(gates)
         self.join_columns(gates)
-        self.tie_supplies()
         routed, attempts = self.route(gates, width)
         view = Cellview(self.cell.name, width, self.row.height, sites, self.shapes, route_attempts=attempts,
-                        gates=gates, method=self.method_text)
+                        gates=gates, method=self.method_text,
+                        contacts={self.junctions[number]: tuple(pair) for number, pair in self.contacts.items()})
         for net, result in routed.items():
             if result.pin is not None:
                 view.pins[net] = result.pin
@@ -463,6 +471,50 @@ class Assembler:
         view.pins["VSS"] = (0, self.row.vss_rail[0], width, self.row.vss_rail[1])
         view.pins["VDD"] = (0, self.row.vdd_rail[0], width, self.row.vdd_rail[1])
         return view
+
+
+# --- least area ---------------------------------------------------------------
+
+class AreaCheck:
+    """Items of every Metal1 or Metal2 piece that stays under its least area after growing."""
+
+    def __init__(self, grid, rules, width):
+        self.grid = grid
+        self.least = {"M1": int(round(rules["M1.d"] / DBU ** 2)), "M2": int(round(rules["M2.d"] / DBU ** 2))}
+        self.space = {"M1": nm(rules["M1.b"]), "M2": nm(rules["M2.b"])}
+        self.width = width
+
+    def __call__(self, use):
+        grid = self.grid
+        found = {}
+        for layer in ("M1", "M2"):
+            shapes = [(layer, shape.box, net) for net, items in use.items() for number in items
+                      for shape in grid.drawn_shapes(number, net) if shape.layer == layer]
+            space = self.space[layer]
+            for net, piece in small_pieces(shapes, layer, self.least[layer], space,
+                                           (space // 2, self.width - space // 2)):
+                for number in use[net]:
+                    if any(shape.layer == layer and not piece.interacting(db.Region(db.Box(*shape.box))).is_empty()
+                           for shape in grid.drawn_shapes(number, net)):
+                        found.setdefault(net, set()).add(number)
+        return found
+
+
+def small_pieces(shapes, layer, least, space, frame):
+    """(net, region) of every piece on layer under least after small pieces are grown and notches filled."""
+    if not shapes:
+        return []
+    grown = grow_small_pieces(shapes, layer, least, space, frame)
+    half = (space - 1) // 2
+    regions = {}
+    for _, box, net in grown:
+        regions.setdefault(net, db.Region()).insert(db.Box(*box))
+    found = []
+    for net, region in sorted(regions.items(), key=lambda entry: str(entry[0])):
+        for polygon in region.merged().sized(half).sized(-half).merged().each():
+            if polygon.area() < least:
+                found.append((net, db.Region(polygon)))
+    return found
 
 
 def whole_sites(extent, site):
@@ -477,12 +529,13 @@ def narrowest_sites(order, rules, template):
 
 
 def assemble(cell, order, geometries, rules, template, metal2=True, sites=None, method="negotiate",
-             limit=exact.CONFLICTS):
+             limit=exact.CONFLICTS, grids=None):
     """The cell drawn and routed at sites wide (default: the narrowest its columns allow)."""
     assembler = Assembler(cell, order, geometries, rules, template)
     assembler.metal2 = metal2
     assembler.method = method
     assembler.limit = limit
+    assembler.grids = grids
     return assembler.build(sites)
 
 

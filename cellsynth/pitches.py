@@ -48,6 +48,11 @@ def break_pitch(rules):
     return snap_up(rules["Gat.a"] + 2 * rules["Cnt.f"] + 2 * rules["Cnt.a"] + 2 * rules["Cnt.c"] + rules["Act.b"])
 
 
+def gate_contact_jog(rules):
+    """Sideways step of a gate contact off its gate line that puts its poly pad flush with one gate edge."""
+    return snap_up((rules["Cnt.a"] + 2 * rules["Cnt.d"] - rules["Gat.a"]) / 2)
+
+
 def gate_to_contact(rules):
     """Gate centre to diffusion contact centre, rounded up to the grid."""
     return snap_up(rules["Gat.a"] / 2 + rules["Cnt.f"] + rules["Cnt.a"] / 2)

@@ -144,13 +144,13 @@ def undecided_text(tries):
 
 
 def metal2_text(record):
-    """Each net on Metal2 with the proof that sent it there."""
+    """Each net on Metal2 with the finding that sent it there."""
     if record["result"] != "routed" or not record["metal2_nets"]:
         return "none"
     proofs = record.get("metal2_proofs", {})
     unproved = [net for net in record["metal2_nets"] if net not in proofs]
     if unproved:
-        raise SurveyError(f"{record['cell']}: Metal2 on {' '.join(unproved)} with no proof in its report")
+        raise SurveyError(f"{record['cell']}: Metal2 on {' '.join(unproved)} with no finding in its report")
     return "; ".join(f"{net} ({proofs[net]})" for net in record["metal2_nets"])
 
 
@@ -175,6 +175,8 @@ def reason(record):
     failed = [attempt for attempt in record["tries"]
               if attempt["result"] != "routed" and attempt["sites"] == record["narrowest_sites"]
               and not attempt["metal2"]]
+    negotiated = [attempt for attempt in failed if attempt["method"] == "negotiate"]
+    failed = negotiated or failed
     return failed[-1]["reason"] if failed else "no try on poly and Metal1 alone at the narrowest width"
 
 
@@ -211,10 +213,12 @@ def table(records, jobs, wall, described):
              "Each row gives one netlist. Tries list, in order, the width in sites, the step and the count "
              "of tries at that step. The steps are the negotiated router on poly and Metal1 (negotiated), the "
              "exact model on poly and Metal1 (model), and the Metal2 steps, named by the nets offered Metal2. "
-             "Each net on Metal2 is given with the proof that sent it there, which is the exact model's "
-             "finding that the step before had no route, with the conflicts it took and the conflict limit. "
-             "Undecided lists every try that reached the conflict limit. The reason is the last failed try "
-             "on poly and Metal1 alone at the narrowest width, or the error that stopped the cell. Times are "
+             "Each net on Metal2 is given with the finding that sent it there. That is either the exact "
+             "model's proof that the step before had no route on the named grid, or the passes of the "
+             "negotiated router that found none, with the reason the model did not decide. Undecided lists "
+             "every try that the model left undecided, at its conflict or work limit or because its model "
+             "would exceed its size limit. The reason is the last failed negotiation on poly and Metal1 alone "
+             "at the narrowest width, or the error that stopped the cell. Times are "
              "the synthesiser's own, and they are left out when the table is compared with the committed one.",
              "",
              "| " + " | ".join(HEADER) + " |",

@@ -10,7 +10,9 @@ a failing case, the change made to the plan, and the test or sign-off run that
 covers it. Rows DR-1 to DR-13 come from the first review and rows R2-1 and R2-2
 from a second review of the same plan. Rows RV-1 to RV-8 come from the review
 of the routing plan (section 4.3 of the plan, with the exact router), given in
-section 3.
+section 3. Section 4 holds the findings on the routing resources: rows G-2 to
+G-4, R3-5 and R3-7 from the plan's third review, and rows RV4-1 to RV4-5 from a
+reviewer who read only the statement of work and the changed plan.
 
 1. Severity
 -----------
@@ -291,3 +293,108 @@ this change.
        in each cell report. One worker and a fixed seed give the same answer
        on every run of that release.
      - the rebuilt check of the sign-off run
+
+4. Routing resources
+--------------------
+
+The findings on the routing resources and the synthesis time are given in the
+following table. The runs named in it are described in the Synthesis survey
+and in the Budget, section 1.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 37 8 30 17
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - test or run
+   * - G-2
+     - The survey put Y of aoi21_x1 and ten more gates on Metal2 after a
+       proof, while the kit draws the same functions on poly and Metal1 at
+       the same width. Full contact columns with fixed straps, supply straps
+       walling nets in and grid lines that missed the kit's 0.085 um gate
+       contact jog made the proof true only for those resources.
+     - blocks
+     - Contact sites are items that the router chooses, at least one per
+       junction, and columns are filled afterwards wherever no other net is
+       near. Supply junctions reach their rails through routed Metal1. Lines
+       stand at gate and contact centres and at the jog beside each. Every
+       Metal1 and Metal2 piece is checked for its least area inside the
+       negotiation, and a piece that cannot grow counts as a clash.
+     - ``tests/test_build.py`` (aoi21_x1 at 5 sites with a supply contact
+       left out), ``tests/test_grid.py`` (island at M1.d), the survey
+   * - G-3
+     - th22_x1 took 362 s on one core, the planted feedback-cut netlist was
+       never drawn and CI took 48 min on eight cores.
+     - blocks
+     - One grid module lists every item and every pair of items nearer than a
+       rule once, with NumPy, and both routers read it. A negotiated try
+       stops once its clash count has not fallen for four passes. th22_x1
+       now synthesises in 18 s and the fault cell is drawn. The exact model
+       was not made compact: it is built only below 150,000 pair terms, which
+       no library or corpus gate meets.
+     - the survey, ``tests/test_route.py`` (stall count),
+       ``tests/test_exact.py`` (size limit); the model's size is a pending row
+   * - G-4
+     - A Metal2 wire could run along the VDD rail's centre line 0.10 um past
+       the cell edge, and aoi222_x1 failed abutment on M2.b.
+     - wrong
+     - Every Metal2 shape, a Via1 pad included, stays inside a frame M2.b/2
+       from the side edges and half a rail plus M2.b from top and bottom.
+     - ``tests/test_grid.py`` (margins 1 nm either side); the abutment item
+       of the central stage run, where th22_x1 has Y on Metal2
+   * - R3-5
+     - A cell Metal2 strap 0.30 um from VDD comes within 0.155 um of the Metal2
+       pad that the block's power grid drops on the rail.
+     - wrong
+     - The frame of G-4 keeps cell Metal2 0.43 um from the top and bottom
+       edges.
+     - ``tests/test_grid.py`` (margins); the routed block is not built yet
+   * - R3-7
+     - Another net's Metal2 could cover the only Via1 landing of an input.
+     - wrong
+     - Each pin landing keeps the block's Via1 and Metal2 pad clear of other
+       nets' Metal2 and of every Via1. Only one landing a pin is kept clear,
+       not two as the plan asks, so this part is open.
+     - ``tests/test_grid.py``; the second landing has no test yet
+   * - RV4-1
+     - A 0.16 um wire 0.18 um from a 0.44 um rail with a run of 1.3 um breaks
+       M1.e (0.22 um).
+     - wrong
+     - The lines next to the rails stand at M1.e from them, and a Metal1 wire
+       along x keeps M1.e from a rail. Pads and wires along y keep M1.b.
+     - ``tests/test_grid.py`` (run along a rail)
+   * - RV4-2
+     - A jog of a third of the contacted half pitch is 0.11833 um with Cnt.f
+       raised by 0.1 um, which is off the 5 nm grid.
+     - wrong
+     - The jog is (Cnt.a + 2 Cnt.d - Gat.a)/2, 0.085 um, which puts the poly
+       pad flush with the gate edge and does not follow Cnt.f.
+     - ``tests/test_grid.py`` (jog at the kit value and with Cnt.f raised)
+   * - RV4-3
+     - At the 0.31 um uncontacted pitch a gate pad fits only when jogged, and
+       a jogged pad needs 0.48 um to the next gate on its side. In th33_x1
+       with straight poly a pad lands 0.095 um from the next gate's poly.
+     - wrong
+     - None yet. The router refuses any gate contact that breaks Gat.b, so the
+       fault shows as a route failure, not as a DRC error. Pitches that follow
+       the pad choice belong to the placement model of th23_x1 and th34w2_x1.
+     - none yet
+   * - RV4-4
+     - Magic draws full contact columns and Metal1 landings that clash at a
+       shared junction, and a Cnt.a override widens Activ but not the cuts.
+     - rework
+     - Magic draws no gate contacts, and the synthesiser keeps only its
+       contact positions; every Cont and Metal1 shape of a junction is drawn
+       from the rule table by the router. The Cnt.a override is open.
+     - the drc and lvs items of the central stage run
+   * - RV4-5
+     - The kit's DRC costs about 12 s a cell on one core to start, so a
+       survey that runs it per cell does not fit its 5-minute line.
+     - rework
+     - None in this change. The survey has no sign-off run yet. The finding
+       goes with the survey's sign-off run, which should check every cell and
+       abutment pair in one run.
+     - none yet

@@ -79,13 +79,23 @@ def test_nand2_gets_both_input_pins_at_its_narrowest_width(tmp_path):
 
 
 def test_gate_that_needs_more_than_the_extra_count_fails_naming_the_widths(tmp_path, kit_tables):
-    # aoi21_x1 has no route on poly and Metal1 at 5 sites in either decided order
-    cell, candidates, geometries = prepared("aoi21_x1", kit_tables, tmp_path)
+    # mux2_x1 does not route on poly and Metal1 at its narrowest 6 sites in any of the four orders that fit
+    cell, candidates, geometries = prepared("mux2_x1", kit_tables, tmp_path)
     rule_table, row = kit_tables
-    with pytest.raises(layout.RouteError, match=r"at 5 sites \(6 tries\)") as caught:
+    with pytest.raises(layout.RouteError, match=r"at 6 sites \(8 tries\)") as caught:
         synthesiser.place_and_route(cell, candidates, geometries, rule_table, row, metal2="none", extra=0)
-    assert {attempt["sites"] for attempt in caught.value.tries} == {5}
-    assert [attempt["result"] for attempt in caught.value.tries if attempt["method"] == "model"] == ["infeasible"] * 2
+    assert {attempt["sites"] for attempt in caught.value.tries} == {6}
+    assert [attempt["method"] for attempt in caught.value.tries] == ["negotiate"] * 4 + ["model"] * 4
+
+
+def test_aoi21_routes_at_five_sites_on_poly_and_metal1_with_a_supply_contact_left_out(tmp_path, kit_tables):
+    cell, candidates, geometries = prepared("aoi21_x1", kit_tables, tmp_path)
+    view = layout.assemble(cell, candidates[0], geometries, *kit_tables, metal2=False)
+    assert view.sites == 5 and view.metal2_nets == []
+    assert all(used >= 1 for used, sites in view.contacts.values())
+    supplies = [(used, sites) for (side, index, column, net), (used, sites) in view.contacts.items()
+                if net in ("VSS", "VDD")]
+    assert any(used < sites for used, sites in supplies)
 
 
 class Fake:
@@ -121,27 +131,27 @@ def test_gate_that_routes_one_site_wider_tries_each_router_at_the_narrowest_firs
     rank, arrangement, view, tries, least = synthesiser.place_and_route(FakeCell(), [never, late], {}, {}, {})
     assert view.name == "late" and least == 5
     steps = [(attempt["sites"], attempt["order"], attempt["method"]) for attempt in tries]
-    # a model failure that is no proof opens no Metal2 step
+    # a cell with no signal net has nothing to offer Metal2
     assert steps == [(5, 0, "negotiate"), (5, 1, "negotiate"), (5, 0, "model"), (5, 1, "model"),
                      (6, 0, "negotiate"), (6, 1, "negotiate")]
 
 
 def test_failed_build_leaves_a_report_and_no_layout(tmp_path, kit_tables):
-    # order 1 of nor4_x1 routes, writes its GDS and is refused for a piece under M1.d; the model stays undecided
     with pytest.raises(layout.RouteError):
-        synthesiser.build_cell("nor4_x1", *kit_tables, tmp_path, CORPUS, metal2="none", extra=0, limit=1)
-    report = json.loads((tmp_path / "reports" / "nor4_x1.json").read_text())
-    assert report["result"] == "failed"
-    assert any("under M1.d" in attempt["reason"] for attempt in report["tries"])
-    assert not (tmp_path / "gds" / "nor4_x1.gds").exists()
+        synthesiser.build_cell("mux2_x1", *kit_tables, tmp_path, CORPUS, metal2="none", extra=0, limit=1)
+    report = json.loads((tmp_path / "reports" / "mux2_x1.json").read_text())
+    assert report["result"] == "failed" and len(report["tries"]) == 8
+    assert not (tmp_path / "gds" / "mux2_x1.gds").exists()
 
 
-def test_model_and_negotiation_agree_where_negotiation_routes(kit_tables, tmp_path):
-    # the exact model on its own finds a route for an order and width that negotiation routes
-    cell, candidates, geometries = prepared("nand2_x1", kit_tables, tmp_path)
-    for method in ("negotiate", "model"):
-        view = layout.assemble(cell, candidates[0], geometries, *kit_tables, metal2=False, method=method)
-        assert view.sites == 4 and view.metal2_nets == []
+def test_model_of_a_library_gate_is_over_its_size_and_undecided(kit_tables, tmp_path):
+    # negotiation routes inv_x1, while the exact model of the same grid is too large to be built
+    cell, candidates, geometries = prepared("inv_x1", kit_tables, tmp_path)
+    view = layout.assemble(cell, candidates[0], geometries, *kit_tables, metal2=False)
+    assert view.sites == 3 and view.metal2_nets == []
+    with pytest.raises(layout.RouteError, match="over the model's") as caught:
+        layout.assemble(cell, candidates[0], geometries, *kit_tables, metal2=False, method="model")
+    assert caught.value.decision.status == "undecided"
 
 
 def test_unknown_cell_fails(tmp_path):
@@ -170,8 +180,8 @@ def test_metal2_goes_first_to_a_crossing_net_then_to_the_most_clashing(monkeypat
     assert synthesiser.next_metal2_net(cell, None, ["Y", "A", "B", "n1"], {}) is None
 
 
-def test_clash_counts_take_both_nets_of_each_clash():
+def test_clash_counts_are_the_clashing_items_of_each_net():
     error = layout.RouteError("failed")
-    error.clashing = [("move", "A", ("Y",)), ("move", "Y", ("A", "z"))]
-    assert synthesiser.clash_counts(error) == {"A": 2, "Y": 2, "z": 1}
+    error.clashing = {"A": {3, 4}, "Y": {5}}
+    assert synthesiser.clash_counts(error) == {"A": 2, "Y": 1}
     assert synthesiser.clash_counts(layout.RouteError("no clash list")) == {}

@@ -103,12 +103,15 @@ def test_metal2_and_failure_are_misses():
     assert survey.misses(record(result="failed")) == ["does not route"]
 
 
-def test_reason_is_the_last_failure_on_poly_and_metal1_at_the_narrowest_width():
+def test_reason_is_the_last_failed_negotiation_on_poly_and_metal1_at_the_narrowest_width():
     tries = [attempt(4, 0, "negotiate", "failed", reason="first"),
-             attempt(4, 0, "model", "infeasible", reason="second"),
-             attempt(4, 0, "negotiate", "failed", ["Y"], reason="third"),
+             attempt(4, 1, "negotiate", "failed", reason="second"),
+             attempt(4, 0, "model", "infeasible", reason="third"),
+             attempt(4, 0, "negotiate", "failed", ["Y"], reason="fourth"),
              attempt(5, 0, "negotiate", "routed")]
     assert survey.reason(record(sites=5, narrowest=4, tries=tries)) == "second"
+    # with no negotiation at that width the model's finding stands
+    assert survey.reason(record(sites=5, narrowest=4, tries=tries[2:])) == "third"
     assert survey.reason(record()) == ""
 
 
@@ -127,12 +130,12 @@ def test_undecided_tries_are_listed_and_no_other():
     assert survey.undecided_text(tries[1:2]) == "none"
 
 
-def test_each_metal2_net_carries_its_proof():
+def test_each_metal2_net_carries_its_finding():
     assert survey.metal2_text(record(metal2=["Y", "z"])) == "Y (proof of Y); z (proof of z)"
     assert survey.metal2_text(record()) == "none"
     bare = record(metal2=["Y"])
     del bare["metal2_proofs"]
-    with pytest.raises(survey.SurveyError, match="nand2_x1: Metal2 on Y with no proof"):
+    with pytest.raises(survey.SurveyError, match="nand2_x1: Metal2 on Y with no finding"):
         survey.metal2_text(bare)
 
 

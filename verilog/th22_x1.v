@@ -34,8 +34,8 @@ module th22_x1 (A, B, Y);
 
     // timing at the middle of the Liberty delay tables
     specify
-        (A => Y) = (0.372685, 0.331838);
-        (B => Y) = (0.364598, 0.322577);
+        (A => Y) = (0.372741, 0.331056);
+        (B => Y) = (0.364538, 0.322756);
     endspecify
 
 endmodule

@@ -24,13 +24,11 @@ stages are given in the following table. Whatever is not built yet stands in `si
 | 4, second ring | the other gates of the 27-gate set, x2 drives | not planned |
 
 th22_x1 is 8 sites wide, the narrowest width its columns allow. In the stage 1 sign-off run it passes drc, abutment,
-lvs, pex, lef, original, logic, liberty, arcs, spec and rebuilt, and the planted cut of its hold feedback is caught by
-its hysteresis row. Its routed block does not exist yet and stands in `signoff/pending`. Its routing uses Metal2 on
-two nets, z and Y, as it did before pins could sit on any Metal1: the synthesiser tries all twelve orders on poly and
-Metal1 alone first, none routes in 24 negotiation passes, and the second order then routes with Metal2 offered to the
-nets that join both device rows. The router cannot yet show that no route exists on poly and Metal1, so th22_x1 is a
-row of `signoff/pending` as well. Each cell's report in `build/reports/NAME.json` lists every try and the nets that use
-Metal2.
+lvs, pex, lef, original, logic, liberty, arcs, spec and rebuilt, and the planted cut of its hold feedback is drawn and
+caught by its hysteresis row. Its routed block does not exist yet and stands in `signoff/pending`. Its output Y runs on
+Metal2 for one stretch, because the negotiated router found no route on poly and Metal1 in any of its twelve orders and
+the exact model is too large to decide that grid. th22_x1 is a row of `signoff/pending` for that reason. Each cell's
+report in `build/reports/NAME.json` lists every try and the nets that use Metal2.
 
 ## 2. Building and checking
 
@@ -54,53 +52,61 @@ both commands and `make survey`, and prints the open items and the verdict last.
 ### 2.1 Synthesis
 
 `python3 -m cellsynth build CELL ...` draws each cell from `cells/CELL.spice` into `build/gds`, `build/lef` and
-`build/reports`. Two routers share one grid of lines through the gate and contact columns, a lattice at half the Metal1
-track pitch, the rails and the gate contact windows. The negotiated router (`cellsynth/route.py`, 24 passes) is the
-fast first try. The exact model (`cellsynth/exact.py`) writes the same problem for OR-Tools CP-SAT and decides it: a
-route, a proof that the grid holds none, or undecided when the solver reaches its limit of 500 conflicts or 40 of its
-deterministic work units. It runs on one worker with seed 1 and presolve off, so that a run is repeatable with the
-pinned OR-Tools release. An undecided run is never read as "no route". The conflicts given in a report include those of
-the solver's first pass before its search, which the limit does not count, so a count can exceed the limit. A route
-from the model is then shortened net by net by the negotiated router's own path search.
+`build/reports`. Devices come from Magic's generators without contacts, and every Cont and Metal1 shape of a junction
+is drawn by the router. Both routers read one grid (`cellsynth/grid.py`). Its lines stand at the gate and contact
+centres, at the gate contact jog of (Cnt.a + 2 Cnt.d - Gat.a)/2 (0.085 um) on each side of them, at M1.e from the rails,
+on the rails' centre lines and on a lattice at half the Metal1 track pitch. The items that a net may draw are given in
+the following table.
 
-The model's constraints are given in the following table. Every value comes from the rule table.
+| item | shapes | kept for a net where |
+|---|---|---|
+| wire | Metal1, poly or Metal2 between neighbouring nodes | it clears the fixed shapes; a Metal1 run along x keeps M1.e from a rail |
+| gate contact | Cont, poly pad and Metal1 pad along x | the cut keeps Cnt.e from Activ and the pad Gat.d |
+| Via1 | Via1 with Metal1 and Metal2 pads | Metal2 is offered to the net |
+| diffusion contact | Cont and Metal1 pad along y, at a site of a contacted junction | the site belongs to the net |
+| pin landing | Metal1 of V1.a with V1.c across and V1.c1 along, standing or lying, on a gate or contact line | it clears the fixed shapes |
 
-| part | constraint |
-|---|---|
-| wire, Cont, Via1 | usable by a net only where all its shapes clear the fixed shapes for that net (Gat.b, Gat.d, M1.b, Cnt.b, Cnt.e, Cnt.f, the cell edge) |
-| Metal1, GatPoly, Metal2 | shapes of different nets nearer than M1.b, Gat.b or M2.b are never both used |
-| Cont, Via1 | two cuts nearer than Cnt.b or V1.b are never both used, whatever their nets |
-| pin | one landing per input and output for a Via1 with V1.c across and V1.c1 along, standing or lying, on any Metal1 node; other nets keep M1.b from it, and the block's Via1 and its Metal2 pad on it keep V1.b and M2.b from the cell's own Via1 and other nets' Metal2 |
-| connection | one flow per net from its first terminal to every other terminal and to its landing |
+Every Metal2 shape stays M2.b/2 from the side edges and half a rail plus M2.b from the top and bottom edges, so it
+clears a neighbour's Metal2 and the pads that a block's power grid drops on the rails. A pin landing keeps the block's
+Via1 and Metal2 pad on it clear of the cell's Via1 cuts and of other nets' Metal2. The grid lists once every pair of
+items whose shapes come nearer than a space rule (M1.b, Gat.b, M2.b, Cnt.b, V1.b, and Cnt.f between poly and a
+diffusion contact). Metal and poly pairs clash between different nets, and cut pairs clash whatever their nets.
 
-The width search is given in the following table. It stops at the first try that routes and whose Metal1 and Metal2
-pieces all meet their least area; a route refused for its least area is a failed try, never a proof.
+Every junction is a terminal, reached through any of its contact sites, so each keeps at least one contact. Supply
+junctions reach their rails through Metal1 that the router places. After routing, each contact column is filled
+outward from the contacts in use wherever no other net and no cut is near, so columns are full wherever no wire must
+pass.
+
+The negotiated router (`cellsynth/route.py`) prices each item by its length, the other nets it would clash with and a
+history that grows on items that keep clashing (PathFinder). A try ends at the first pass with no clash and no Metal1
+or Metal2 piece under its least area after growing, or after 24 passes, or once the count of clashing items has not
+fallen for 4 passes. A piece under M1.d or M2.d that cannot grow counts as a clash. The exact model
+(`cellsynth/exact.py`) writes the same grid for OR-Tools CP-SAT: one Boolean per net and item, a constraint for every
+pair and net, and one flow per net. It runs on one worker with seed 1 and presolve off, and stops at 500 conflicts or
+10 deterministic work units. Because the model grows with pairs times nets, it is built only where it holds at most
+150,000 pair terms. Every corpus and library gate is over that limit (inv_x1 about 393,000, th22_x1 about 6.8
+million), so today the model decides only the hand-made cases of the unit tests and is undecided on every cell.
+
+The width search is given in the following table. It stops at the first try that routes.
 
 | step | width | router | Metal2 offered to | orders |
 |---|---|---|---|---|
 | 1 | narrowest that any order's columns allow | negotiated | no net | every order that fits, best first |
-| 2 | the same | exact | no net | the best two that fit |
-| 3 | the same | negotiated, then exact | one more net in each of up to four rounds | each order that step 2 proved to have no route |
+| 2 | the same | exact | no net | every order that fits |
+| 3 | the same | negotiated, then exact | one more net in each of up to four rounds | the best two that fit |
 | 4 | one site wider, then again up to 2 extra sites | as steps 1 to 3 | as steps 1 to 3 | as steps 1 to 3 |
 
 Step 3 offers first the crossing nets, which have a contacted junction in both rows. After them, the next net is the
-one with the most clashing moves in the order's last failed negotiation, then any other signal net, by name where they
-tie. A net is offered Metal2 only after the exact model proved that the set before it has no route at that order and
-width. Each round first tries the negotiated router on every order still in step 3, then the model on each. An
-undecided step ends step 3 for that order, and step 3 ends after four rounds. The report lists every try with its
-router, result and conflicts, and names each net on Metal2 with the proof that sent it there. `--metal2 none` leaves
-out step 3, and `--conflicts N` sets the model's limit.
-
-A pin is any Metal1 of an input or output net with room for its landing. The router may land it on a wire or contact
-pad that the net already has. The whole Metal1 piece that holds it is the LEF pin, and it must meet M1.d like every
-other piece. Gate contacts of neighbouring columns reach Metal1 on their own: the router places each contact on poly
-anywhere on its grid, so two contacts are staggered in height or jogged sideways on poly where they would clash.
+one with the most clashing items in the order's last failed negotiation, then any other signal net, by name where they
+tie. Each net on Metal2 carries the finding that sent it there. That is either "no route on grid G ... proved in K
+conflicts" from the exact model, or "not found in N passes" from the negotiated router with the reason the model did
+not decide. `--metal2 none` leaves out step 3, and `--conflicts N` sets the model's limit.
 
 ### 2.2 Synthesis survey
 
 `make survey` builds every netlist named in `tests/cases/corpus/corpus.txt` (19 ordinary gates written as test inputs,
 never library cells) and every netlist in `cells/`, one process and one folder under `build/survey/` for each, on
-`JOBS` workers. It rewrites `doc/survey.md`, whose table gives each cell's width, its Metal2 nets with the proofs that
+`JOBS` workers. It rewrites `doc/survey.md`, whose table gives each cell's width, its Metal2 nets with the findings that
 sent them there and every try the exact model left undecided. It fails when the table differs from the committed one in
 any column but time, when a cell that misses the aim of its narrowest width on poly and Metal1 alone has no
 `blueprint:survey:CELL` row in `signoff/pending`, or when such a row names a cell that meets it. A corpus list entry

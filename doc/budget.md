@@ -9,43 +9,34 @@ CI must end within 60 minutes on two cores. Every figure here is measured by `ma
 
 ## 1. Synthesis
 
-A cell must synthesise in under 20 s, order search included. There is no `make bench` target for synthesis yet, so
-the figures below come from `taskset -c 0,1 make cells`, which prints the width and the time of each cell; the width,
-the Metal2 nets and every try are also in `build/reports/NAME.json`. The measured figures for th22_x1, before and
-after the width search and the pins on any Metal1, are given in the following table.
+A cell must synthesise in under 20 s on one core, order search included. The figures below come from the synthesis
+survey (`make survey`), whose table gives the time of each cell; the width, the Metal2 nets and every try are also in
+`build/survey/NAME/reports/NAME.json`. The measured figures for th22_x1 are given in the following table.
 
-| cell | width (sites) | Metal2 nets | order search (s) | synthesis time (s) | command and run |
-|---|---|---|---|---|---|
-| th22_x1, before | 8 (3.84 um) | Y, z | 0.04 to 0.08 | 13.58, 12.18 and 12.36 | `taskset -c 0,1 make cells`, three runs on 2026-12-22 at commit d5be522 |
-| th22_x1, after | 8 (3.84 um) | Y, z | 0.05 | 104.28 | `taskset -c 0,1 make cells`, one run on 2026-12-22 at commit 9e49551 |
-| th22_x1, exact router | 8 (3.84 um) | Y, z | 0.04 | 381.01 | survey on two workers (section 1.1), one run on 2026-12-23 at commit 417d510 |
+| cell | width (sites) | Metal2 nets | synthesis time (s) | command and run |
+|---|---|---|---|---|
+| th22_x1, negotiated router alone | 8 (3.84 um) | Y, z | 13.58, 12.18 and 12.36 | `taskset -c 0,1 make cells`, three runs on 2026-12-22 at commit d5be522 |
+| th22_x1, negotiated then exact, fixed straps | 8 (3.84 um) | Y, z | 381.01 | survey on two workers, one run on 2026-12-23 at commit 417d510 |
+| th22_x1, routed contacts on the shared grid | 8 (3.84 um) | Y | 18.0 | `taskset -c 2,3 make survey JOBS=2`, one run on 2026-12-23 on the tree of this change |
 
-The goal for th22_x1 was 8 sites or fewer, and it is met. The goal for the exact router was 7 sites on poly and Metal1
-alone, and it is not met. Every one of the twelve orders of th22_x1 spans 3.455 um of columns, more than the 3.36 um
-of 7 sites, so no router can reach 7 sites without a narrower placement. At 8 sites the exact model proved that orders
-0 and 1 have no route on poly and Metal1, and none with Y alone on Metal2, so Y and z stay on Metal2.
-
-The time is over the 20 s line. The negotiated router takes 24 passes on each of the twelve orders before the model
-runs (100 s in all), and each of the four model runs takes 47 to 86 s (251 s in all). signoff/pending carries the row
-blueprint:budget:synthesis-time.
+Every cell of the survey now synthesises in under 20 s on two workers pinned to two cores. th22_x1 is the slowest at
+18.0 s. Its twelve orders are each tried by the negotiated router, about 1.3 s a try, and the exact model is not built
+for any of them because each would hold about 5 to 7 million pair terms, over its limit of 150,000. Y then routes
+on Metal2 at the first order tried. mux2_x1 takes 12.0 s. The goal of 7 sites for th22_x1 cannot be met, because
+every order spans 3.455 um of columns, more than the 3.36 um of 7 sites.
 
 ### 1.1 Survey
 
-`make survey` builds the 19 corpus gates and every library netlist. Its time on two cores, before and after the exact
-router, is given in the following table; the time of each cell is in the Synthesis survey, section 2.
+`make survey` builds the 19 corpus gates and every library netlist. Its time on two cores is given in the following
+table.
 
 | router | netlists | workers | wall time (s) | command and run |
 |---|---|---|---|---|
 | negotiated alone | 20 | 2 | 254 | `taskset -c 0,1 make survey JOBS=2`, one run on 2026-12-22 at commit 1090195 |
-| negotiated, then exact | 20 | 2 | 883 | `taskset -c 0,1 python -m cellsynth.survey ... --jobs 2`, one run on 2026-12-23 at commit 417d510 |
+| negotiated, then exact, fixed straps | 20 | 2 | 883 | `taskset -c 0,1 python -m cellsynth.survey ... --jobs 2`, one run on 2026-12-23 at commit 417d510 |
+| routed contacts on the shared grid | 20 | 2 | 40 | `taskset -c 2,3 make survey JOBS=2`, one run on 2026-12-23 on the tree of this change |
 
-The second run gave the same arguments as `make survey` except the table and build paths, which were outside the tree.
-The survey table calls the tree 417d510-dirty because the README and the design review were being edited during the
-run; no code differed from the commit. mux2_x1 (565 s) and th22_x1 (381 s) take most of the time, and the exact model
-ran 47 times. An earlier survey of an uncommitted tree on four workers, with a limit of 2000 conflicts, took about 22
-minutes, and two undecided runs of mux2_x1 in it took 260 and 448 s, so the limit was lowered to 500. The survey at
-f90b99b took 1109 s on two workers. It offered Metal2 after the crossing nets to the other signal nets in name order,
-and the cap of 40 work units came after it.
+The last run took 40 s against the survey line of 5 minutes. It has no sign-off run of its own yet.
 
 ## 2. Order search
 

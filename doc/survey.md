@@ -8,31 +8,31 @@
 
 ## 1. Run
 
-`make survey` built 20 netlists on 2 workers in 883 s, on 2026-12-23, from the tree 417d510-dirty. 20 routed, and 8 met the aim of the narrowest width on poly and Metal1 alone. Corpus gates are test inputs in tests/cases/corpus, never library cells. Every cell that misses the aim is a row of signoff/pending.
+`make survey` built 20 netlists on 2 workers in 40 s, on 2026-12-23, from the tree 9a0b5dd-dirty. 20 routed, and 18 met the aim of the narrowest width on poly and Metal1 alone. Corpus gates are test inputs in tests/cases/corpus, never library cells. Every cell that misses the aim is a row of signoff/pending.
 
 ## 2. Cells
 
-Each row gives one netlist. Tries list, in order, the width in sites, the step and the count of tries at that step. The steps are the negotiated router on poly and Metal1 (negotiated), the exact model on poly and Metal1 (model), and the Metal2 steps, named by the nets offered Metal2. Each net on Metal2 is given with the proof that sent it there, which is the exact model's finding that the step before had no route, with the conflicts it took and the conflict limit. Undecided lists every try that reached the conflict limit. The reason is the last failed try on poly and Metal1 alone at the narrowest width, or the error that stopped the cell. Times are the synthesiser's own, and they are left out when the table is compared with the committed one.
+Each row gives one netlist. Tries list, in order, the width in sites, the step and the count of tries at that step. The steps are the negotiated router on poly and Metal1 (negotiated), the exact model on poly and Metal1 (model), and the Metal2 steps, named by the nets offered Metal2. Each net on Metal2 is given with the finding that sent it there. That is either the exact model's proof that the step before had no route on the named grid, or the passes of the negotiated router that found none, with the reason the model did not decide. Undecided lists every try that the model left undecided, at its conflict or work limit or because its model would exceed its size limit. The reason is the last failed negotiation on poly and Metal1 alone at the narrowest width, or the error that stopped the cell. Times are the synthesiser's own, and they are left out when the table is compared with the committed one.
 
 | cell | source | devices | columns | width (sites) | narrowest (sites) | Metal2 nets and proofs | undecided | tries | time (s) | reason |
 |---|---|---|---|---|---|---|---|---|---|---|
-| inv_x1 | corpus | 2 | 1 | 3 | 3 | none | none | 3 negotiated 1 | 0.3 | meets the aim |
-| inv_x2 | corpus | 4 | 2 | 4 | 4 | none | none | 4 negotiated 1 | 0.4 | meets the aim |
-| nand2_x1 | corpus | 4 | 2 | 4 | 4 | none | none | 4 negotiated 1 | 0.4 | meets the aim |
-| nand3_x1 | corpus | 6 | 3 | 5 | 5 | none | none | 5 negotiated 1 | 0.5 | meets the aim |
-| nand4_x1 | corpus | 8 | 4 | 6 | 6 | none | none | 6 negotiated 1 | 0.7 | meets the aim |
-| nor2_x1 | corpus | 4 | 2 | 4 | 4 | none | none | 4 negotiated 1 | 0.4 | meets the aim |
-| nor3_x1 | corpus | 6 | 3 | 5 | 5 | none | none | 5 negotiated 1 | 1.4 | meets the aim |
-| nor4_x1 | corpus | 8 | 4 | 6 | 6 | none | none | 6 negotiated 2, 6 model 2 | 31.1 | meets the aim |
-| aoi21_x1 | corpus | 6 | 3 | 5 | 5 | Y (no route on poly and Metal1, proved in 24 conflicts, limit 500) | none | 5 negotiated 4, 5 model 2, 5 negotiated Metal2 Y 2 | 19.3 | no route on poly and Metal1, proved in 24 conflicts, limit 500 |
-| oai21_x1 | corpus | 6 | 3 | 5 | 5 | Y (no route on poly and Metal1, proved in 36 conflicts, limit 500) | none | 5 negotiated 4, 5 model 2, 5 negotiated Metal2 Y 2, 5 model Metal2 Y 1 | 32.9 | no route on poly and Metal1, proved in 36 conflicts, limit 500 |
-| aoi22_x1 | corpus | 8 | 4 | 6 | 6 | Y (no route on poly and Metal1, proved in 40 conflicts, limit 500) | none | 6 negotiated 8, 6 model 2, 6 negotiated Metal2 Y 2, 6 model Metal2 Y 1 | 63.3 | no route on poly and Metal1, proved in 19 conflicts, limit 500 |
-| oai22_x1 | corpus | 8 | 4 | 6 | 6 | Y (no route on poly and Metal1, proved in 35 conflicts, limit 500) | none | 6 negotiated 8, 6 model 2, 6 negotiated Metal2 Y 2, 6 model Metal2 Y 1 | 62.8 | no route on poly and Metal1, proved in 51 conflicts, limit 500 |
-| aoi211_x1 | corpus | 8 | 4 | 6 | 6 | Y (no route on poly and Metal1, proved in 40 conflicts, limit 500) | none | 6 negotiated 4, 6 model 2, 6 negotiated Metal2 Y 2 | 25.6 | no route on poly and Metal1, proved in 40 conflicts, limit 500 |
-| oai211_x1 | corpus | 8 | 4 | 6 | 6 | Y (no route on poly and Metal1, proved in 41 conflicts, limit 500) | none | 6 negotiated 4, 6 model 2, 6 negotiated Metal2 Y 2 | 27.6 | no route on poly and Metal1, proved in 41 conflicts, limit 500 |
-| aoi221_x1 | corpus | 10 | 5 | 8 | 8 | Y (no route on poly and Metal1, proved in 27 conflicts, limit 500); p1 (no route on poly, Metal1 and Metal2 for Y, proved in 20 conflicts, limit 500) | none | 8 negotiated 1, 8 model 1, 8 negotiated Metal2 Y 1, 8 model Metal2 Y 1, 8 negotiated Metal2 Y+p1 1 | 44.7 | no route on poly and Metal1, proved in 27 conflicts, limit 500 |
-| oai221_x1 | corpus | 10 | 5 | 8 | 8 | Y (no route on poly and Metal1, proved in 28 conflicts, limit 500); n1 (no route on poly, Metal1 and Metal2 for Y, proved in 35 conflicts, limit 500) | none | 8 negotiated 1, 8 model 1, 8 negotiated Metal2 Y 1, 8 model Metal2 Y 1, 8 negotiated Metal2 Y+n1 1 | 47.2 | no route on poly and Metal1, proved in 28 conflicts, limit 500 |
-| xor2_x1 | corpus | 10 | 5 | 8 | 8 | Y (no route on poly and Metal1, proved in 33 conflicts, limit 500); nr (no route on poly, Metal1 and Metal2 for Y, proved in 41 conflicts, limit 500) | none | 8 negotiated 12, 8 model 2, 8 negotiated Metal2 Y 2, 8 model Metal2 Y 2, 8 negotiated Metal2 Y+nr 1 | 143.7 | no route on poly and Metal1, proved in 38 conflicts, limit 500 |
-| xnor2_x1 | corpus | 10 | 5 | 8 | 8 | Y (no route on poly and Metal1, proved in 61 conflicts, limit 500); nd (no route on poly, Metal1 and Metal2 for Y, proved in 32 conflicts, limit 500) | none | 8 negotiated 12, 8 model 2, 8 negotiated Metal2 Y 2, 8 model Metal2 Y 2, 8 negotiated Metal2 Y+nd 2 | 145.8 | no route on poly and Metal1, proved in 61 conflicts, limit 500 |
-| mux2_x1 | corpus | 6 | 3 | 7 | 6 | A0 (no route on poly and Metal1, proved in 63 conflicts, limit 500); A1 (no route on poly, Metal1 and Metal2 for A0, proved in 45 conflicts, limit 500); Y (no route on poly, Metal1 and Metal2 for A0 A1, proved in 93 conflicts, limit 500) | 6 sites order 2 model Metal2 A0+A1+Y; 6 sites order 3 model Metal2 A0+A1+Y | 6 negotiated 4, 6 model 2, 6 negotiated Metal2 A0 2, 6 model Metal2 A0 2, 6 negotiated Metal2 A0+A1 2, 6 model Metal2 A0+A1 2, 6 negotiated Metal2 A0+A1+Y 2, 6 model Metal2 A0+A1+Y 2, 7 negotiated 6, 7 model 2, 7 negotiated Metal2 A0 2, 7 model Metal2 A0 2, 7 negotiated Metal2 A0+A1 2, 7 model Metal2 A0+A1 2, 7 negotiated Metal2 A0+A1+Y 1 | 565.5 | no route on poly and Metal1, proved in 32 conflicts, limit 500 |
-| th22_x1 | library | 12 | 6 | 8 | 8 | Y (no route on poly and Metal1, proved in 219 conflicts, limit 500); z (no route on poly, Metal1 and Metal2 for Y, proved in 341 conflicts, limit 500) | none | 8 negotiated 12, 8 model 2, 8 negotiated Metal2 Y 2, 8 model Metal2 Y 2, 8 negotiated Metal2 Y+z 2 | 381.0 | no route on poly and Metal1, proved in 219 conflicts, limit 500 |
+| inv_x1 | corpus | 2 | 1 | 3 | 3 | none | none | 3 negotiated 1 | 0.4 | meets the aim |
+| inv_x2 | corpus | 4 | 2 | 4 | 4 | none | none | 4 negotiated 1 | 0.7 | meets the aim |
+| nand2_x1 | corpus | 4 | 2 | 4 | 4 | none | none | 4 negotiated 1 | 0.5 | meets the aim |
+| nand3_x1 | corpus | 6 | 3 | 5 | 5 | none | none | 5 negotiated 1 | 0.7 | meets the aim |
+| nand4_x1 | corpus | 8 | 4 | 6 | 6 | none | none | 6 negotiated 1 | 0.6 | meets the aim |
+| nor2_x1 | corpus | 4 | 2 | 4 | 4 | none | none | 4 negotiated 1 | 0.5 | meets the aim |
+| nor3_x1 | corpus | 6 | 3 | 5 | 5 | none | none | 5 negotiated 1 | 0.7 | meets the aim |
+| nor4_x1 | corpus | 8 | 4 | 6 | 6 | none | none | 6 negotiated 1 | 0.7 | meets the aim |
+| aoi21_x1 | corpus | 6 | 3 | 5 | 5 | none | none | 5 negotiated 1 | 0.8 | meets the aim |
+| oai21_x1 | corpus | 6 | 3 | 5 | 5 | none | none | 5 negotiated 1 | 0.6 | meets the aim |
+| aoi22_x1 | corpus | 8 | 4 | 6 | 6 | none | none | 6 negotiated 1 | 0.9 | meets the aim |
+| oai22_x1 | corpus | 8 | 4 | 6 | 6 | none | none | 6 negotiated 3 | 1.4 | meets the aim |
+| aoi211_x1 | corpus | 8 | 4 | 6 | 6 | none | none | 6 negotiated 3 | 1.7 | meets the aim |
+| oai211_x1 | corpus | 8 | 4 | 6 | 6 | none | none | 6 negotiated 1 | 0.6 | meets the aim |
+| aoi221_x1 | corpus | 10 | 5 | 8 | 8 | none | none | 8 negotiated 1 | 1.0 | meets the aim |
+| oai221_x1 | corpus | 10 | 5 | 8 | 8 | none | none | 8 negotiated 1 | 1.1 | meets the aim |
+| xor2_x1 | corpus | 10 | 5 | 8 | 8 | none | none | 8 negotiated 5 | 5.7 | meets the aim |
+| xnor2_x1 | corpus | 10 | 5 | 8 | 8 | none | none | 8 negotiated 1 | 1.6 | meets the aim |
+| mux2_x1 | corpus | 6 | 3 | 6 | 6 | A0 (not found in 8 passes on grid 26 x 34 on poly and Metal1 with 21 contact sites, with no exact decision because its model would hold 2832302 pair terms, over the limit of 150000); A1 (not found in 11 passes on grid 26 x 34 on poly, Metal1 and Metal2 for A0 with 21 contact sites, with no exact decision because its model would hold 4931246 pair terms, over the limit of 150000); Y (not found in 12 passes on grid 26 x 34 on poly, Metal1 and Metal2 for A0 A1 with 21 contact sites, with no exact decision because its model would hold 5641230 pair terms, over the limit of 150000) | 6 sites order 2 model; 6 sites order 3 model; 6 sites order 4 model; 6 sites order 5 model; 6 sites order 2 model Metal2 A0; 6 sites order 3 model Metal2 A0; 6 sites order 2 model Metal2 A0+A1; 6 sites order 3 model Metal2 A0+A1 | 6 negotiated 4, 6 model 4, 6 negotiated Metal2 A0 2, 6 model Metal2 A0 2, 6 negotiated Metal2 A0+A1 2, 6 model Metal2 A0+A1 2, 6 negotiated Metal2 A0+A1+Y 2 | 12.7 | routing failed after 7 passes: 68 items still clash, on nets A0 A1 S Y sn |
+| th22_x1 | library | 12 | 6 | 8 | 8 | Y (not found in 15 passes on grid 38 x 40 on poly and Metal1 with 17 contact sites, with no exact decision because its model would hold 6757974 pair terms, over the limit of 150000) | 8 sites order 0 model; 8 sites order 1 model; 8 sites order 2 model; 8 sites order 3 model; 8 sites order 4 model; 8 sites order 5 model; 8 sites order 6 model; 8 sites order 7 model; 8 sites order 8 model; 8 sites order 9 model; 8 sites order 10 model; 8 sites order 11 model | 8 negotiated 12, 8 model 12, 8 negotiated Metal2 Y 1 | 18.4 | routing failed after 11 passes: 71 items still clash, on nets B VSS Y hn hp z |
