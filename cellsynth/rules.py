@@ -17,7 +17,7 @@ NEEDED = (
     "Act.a", "Act.b", "Act.c",
     "Cnt.a", "Cnt.b", "Cnt.c", "Cnt.d", "Cnt.e", "Cnt.f",
     "Gat.a", "Gat.b", "Gat.c", "Gat.d",
-    "M1.a", "M1.b", "M1.c", "M1.c1", "M1.d",
+    "M1.a", "M1.b", "M1.c", "M1.c1", "M1.d", "M1.e",
     "NW.c", "NW.d", "NW.e",
     "pSD.c", "pSD.d", "pSD.i", "pSD.j",
     "M2.a", "M2.b", "M2.c", "M2.c1", "M2.d",

@@ -2,6 +2,10 @@
 # test_grid.py                      routing grid items, rules and pairs
 # ==============================================================================
 
+import json
+import subprocess
+import sys
+
 import pytest
 
 from cellsynth import layout, pitches, rules
@@ -112,3 +116,23 @@ def test_pin_island_under_m1d_is_refused_and_one_over_is_kept(height, refused):
              ("M1", (820, 0, 1340, 820), "b"), ("M1", (820, top, 1340, 3000), "b")]
     found = layout.small_pieces([island] + walls, "M1", 90000, 180, (90, 3750))
     assert [net for net, _ in found] == (["a"] if refused else [])
+
+
+# --- rules that the grid needs --------------------------------------------------
+
+@pytest.mark.parametrize("change, message", [("drop", "needed rules missing: M1.e"),
+                                             ("garble", "rule M1.e has no numeric value ('wide')")])
+def test_missing_or_garbled_rule_of_the_grid_stops_the_build_with_its_name(tmp_path, change, message):
+    root = layout_rules().parent.parent
+    table = json.loads(layout_rules().read_text())
+    if change == "drop":
+        del table["rules"]["M1.e"]
+    else:
+        table["rules"]["M1.e"]["value"] = "wide"
+    broken = tmp_path / "rules.json"
+    broken.write_text(json.dumps(table))
+    run = subprocess.run([sys.executable, "-m", "cellsynth", "build", "--rules", str(broken), "--cells",
+                          str(root / "tests" / "cases" / "corpus"), "--out", str(tmp_path / "out"), "inv_x1"],
+                         cwd=root, capture_output=True, text=True, timeout=300)
+    assert run.returncode != 0 and message in run.stderr
+    assert not (tmp_path / "out" / "gds").exists()

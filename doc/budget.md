@@ -38,6 +38,13 @@ table.
 
 The last run took 40 s against the survey line of 5 minutes. It has no sign-off run of its own yet.
 
+### 1.2 CI
+
+The whole of `.ci/run` on a fresh clone of main, with an empty HOME and pinned to two cores
+(`taskset -c 0,1 bash .ci/run`), took 4 min 53 s at commit fd9cbcf on 2026-12-23, against 47 min 15 s on eight
+cores at commit 9a0b5dd. The unit tests took 80 s of it, and the faults check of the central stage run, which draws
+the planted th22_x1 fault, took 67 s.
+
 ## 2. Order search
 
 The fewest-break covers of th22_x1 give 144 NMOS and PMOS order pairs, counted by `ranked_orders` in the ordering
