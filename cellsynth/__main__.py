@@ -12,7 +12,6 @@ from cellsynth import devices, exact, layout, lef, netlist, order, pitches, rule
 
 
 ORDERS_TRIED = 12
-ORDERS_DECIDED = 12
 METAL2_ROUNDS = 4
 METAL2_ORDERS = 2
 EXTRA_SITES = 2
@@ -97,7 +96,7 @@ def place_and_route(cell, candidates, geometries, rule_table, row, metal2="offer
         tries.append(record)
         return view, None, getattr(view, "route_attempts", 0)
 
-    def why(rank, passes, decision):
+    def why(passes, decision):
         """The finding that sends one more net to Metal2 at an order."""
         if decision is None:
             return f"not found in {passes} passes, and the exact model's route was refused when written"
@@ -118,11 +117,11 @@ def place_and_route(cell, candidates, geometries, rule_table, row, metal2="offer
                 return rank, candidates[rank], view, tries, least
 
         findings = {}
-        for rank in fitting[:ORDERS_DECIDED]:
+        for rank in fitting:
             view, decision, _ = attempt(sites, rank, (), "model")
             if view is not None:
                 return rank, candidates[rank], view, tries, least
-            findings[rank] = why(rank, passes[rank], decision)
+            findings[rank] = why(passes[rank], decision)
         if metal2 == "none":
             continue
 
@@ -149,7 +148,7 @@ def place_and_route(cell, candidates, geometries, rule_table, row, metal2="offer
                 if view is not None:
                     view.metal2_proofs = {net: sent[net] for net in view.metal2_nets}
                     return rank, candidates[rank], view, tries, least
-                findings[rank] = why(rank, passes[rank], decision)
+                findings[rank] = why(passes[rank], decision)
 
     tried = sorted({record["sites"] for record in tries})
     span = f"{tried[0]} to {tried[-1]} sites" if len(tried) > 1 else f"{tried[0]} sites" if tried else "no width"

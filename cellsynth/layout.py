@@ -505,13 +505,10 @@ def small_pieces(shapes, layer, least, space, frame):
     if not shapes:
         return []
     grown = grow_small_pieces(shapes, layer, least, space, frame)
-    half = (space - 1) // 2
-    regions = {}
-    for _, box, net in grown:
-        regions.setdefault(net, db.Region()).insert(db.Box(*box))
     found = []
-    for net, region in sorted(regions.items(), key=lambda entry: str(entry[0])):
-        for polygon in region.merged().sized(half).sized(-half).merged().each():
+    regions = net_regions(grown, {layer: space})
+    for (_, net), region in sorted(regions.items(), key=lambda entry: str(entry[0][1])):
+        for polygon in region.merged().each():
             if polygon.area() < least:
                 found.append((net, db.Region(polygon)))
     return found
@@ -541,8 +538,8 @@ def assemble(cell, order, geometries, rules, template, metal2=True, sites=None, 
 
 # --- GDS output ---------------------------------------------------------------
 
-def close_notches(shapes, spaces):
-    """Each layer as a region, with gaps narrower than its space rule filled inside one net.
+def net_regions(shapes, spaces):
+    """Each layer and net as a region, with gaps narrower than the layer's space rule filled.
 
     The router lets the wires of one net come closer than the space rule, so
     notches between them are filled here; shapes of different nets are never
@@ -551,13 +548,19 @@ def close_notches(shapes, spaces):
     groups = {}
     for layer, box, net in shapes:
         groups.setdefault((layer, net), db.Region()).insert(db.Box(*box))
-    regions = {}
     for (layer, net), region in groups.items():
         region.merge()
         space = spaces.get(layer)
         if space and net is not None:
             half = (space - 1) // 2
-            region = region.sized(half).sized(-half)
+            groups[(layer, net)] = region.sized(half).sized(-half)
+    return groups
+
+
+def close_notches(shapes, spaces):
+    """Each layer as a region, with gaps narrower than its space rule filled inside one net."""
+    regions = {}
+    for (layer, net), region in net_regions(shapes, spaces).items():
         regions.setdefault(layer, db.Region()).insert(region)
     return regions
 
