@@ -35,11 +35,14 @@ cells:
 extract: cells
 	signoff extract signoff/gates.toml $(CELLS)
 
-# Every corpus and library netlist built, one folder each; fails when the table
-# differs from the committed doc/survey.md (time aside) or a miss has no pending row.
+# Every corpus and library netlist built, one folder each, and the corpus gates
+# through signoff drc, lvs and abutment; fails when the table or the sign-off
+# configuration differs from the committed one (time aside), or a miss or a
+# failing sign-off item has no pending row.
 survey:
 	$(PYTHON) -m cellsynth.survey --corpus tests/cases/corpus/corpus.txt --library cells --jobs $(JOBS) \
-	    --rules $(RULES) --template $(TEMPLATE) --out $(OUT)/survey --table doc/survey.md --pending signoff/pending
+	    --rules $(RULES) --template $(TEMPLATE) --out $(OUT)/survey --table doc/survey.md --pending signoff/pending \
+	    --signoff signoff/survey.toml --limits signoff/gates.limits.toml
 
 # --- models -------------------------------------------------------------------
 

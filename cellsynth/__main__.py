@@ -168,6 +168,7 @@ def build_cell(name, rule_table, row, out, cells_folder, metal2="offered", extra
     if report.exists():
         report.unlink()
     cell = netlist.read(cells_folder / f"{name}.spice")
+    layout.check_devices(cell, rule_table, row)
     candidates = order.ranked_orders(cell, ORDERS_TRIED)
     ordered = time.monotonic()
 

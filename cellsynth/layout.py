@@ -109,31 +109,98 @@ def row_from_template(template):
     )
 
 
+# --- device rows ----------------------------------------------------------------
+
+def diffusion_limits(rules, row):
+    """Lowest NMOS and highest PMOS Activ edge between the tap stripes, in nm."""
+    endcap = nm(rules["M1.c1"])
+    enclosure = nm(rules["Cnt.c"])
+    poly_end = nm(rules["Gat.d"]) + nm(rules["Gat.c"])
+    bottom = max(row.ptap_activ[1] + nm(rules["Act.b"]),
+                 row.ptap_activ[1] + poly_end,
+                 row.ptap_psd[1] + nm(rules["pSD.j"]),
+                 row.vss_rail[1] + nm(rules["M1.b"]) + endcap - enclosure)
+    top = min(row.ntap_activ[0] - nm(rules["Act.b"]),
+              row.ntap_activ[0] - poly_end,
+              row.pmos_psd[1] - nm(rules["pSD.i"]),
+              row.vdd_rail[0] - nm(rules["M1.b"]) - endcap + enclosure)
+    return snap_up(bottom), top // GRID * GRID
+
+
+def widest_devices(rules, row):
+    """Widest NMOS and PMOS, in nm, that keep NW.c, NW.d, pSD.c and pSD.d to the well and implant edges."""
+    bottom, top = diffusion_limits(rules, row)
+    nmos_top = min(row.nwell[0] - nm(rules["NW.d"]), row.pmos_psd[0] - nm(rules["pSD.d"]))
+    pmos_bottom = max(row.nwell[0] + nm(rules["NW.c"]), row.pmos_psd[0] + nm(rules["pSD.c"]))
+    return nmos_top - bottom, top - pmos_bottom
+
+
+def device_problems(cell, rules, template):
+    """Each device of a cell that the rule table cannot place, as 'NAME: reason'.
+
+    A channel length must be at least Gat.a and a width at least the
+    narrowest Activ that holds a straight contact (Cnt.a + 2 Cnt.c), because
+    Magic draws narrower devices as dogbones whose contacts leave the
+    junction pitch; both lie on the manufacturing grid, and a width fits its
+    half of the row.
+    """
+    row = row_from_template(template)
+    widest = dict(zip(("nmos", "pmos"), widest_devices(rules, row)))
+    shortest = nm(rules["Gat.a"])
+    narrowest = nm(pitches.straight_contact_width(rules))
+    found = []
+    for device in cell.devices:
+        side = "pmos" if "pmos" in device.kind else "nmos"
+        length, width = device.l / DBU, device.w / DBU
+        if abs(length - round(length / GRID) * GRID) > 1e-6:
+            found.append(f"{device.name}: length {device.l:g} um is off the {GRID} nm manufacturing grid")
+        elif round(length) < shortest:
+            found.append(f"{device.name}: length {device.l:g} um is under Gat.a ({rules['Gat.a']:g} um)")
+        if abs(width - round(width / GRID) * GRID) > 1e-6:
+            found.append(f"{device.name}: width {device.w:g} um is off the {GRID} nm manufacturing grid")
+        elif round(width) < narrowest:
+            found.append(f"{device.name}: width {device.w:g} um is under {narrowest * DBU:g} um, the narrowest "
+                         "Activ that holds a straight contact (Cnt.a + 2 Cnt.c)")
+        elif round(width) > widest[side]:
+            found.append(f"{device.name}: width {device.w:g} um is over {widest[side] * DBU:g} um, the widest "
+                         f"{side.upper()} its half of the row holds")
+    return found
+
+
+def check_devices(cell, rules, template):
+    """Refuse a cell, before anything is drawn, when any device cannot be placed."""
+    found = device_problems(cell, rules, template)
+    if found:
+        raise LayoutError(f"{cell.name}: devices the rule table cannot place: " + "; ".join(found))
+
+
 # --- column placement ---------------------------------------------------------
 
-def junction_pitch(kind, left_width, right_width, rules):
-    step = 0 if left_width == right_width else pitches.width_step_pitch(rules)
+def junction_pitch(kind, left_width, right_width, rules, length=None):
+    """Gate to gate across one junction, in nm, for the longer gate length beside it (Gat.a when None)."""
+    step = 0 if left_width == right_width else pitches.width_step_pitch(rules, length)
     if kind == "contact":
-        value = max(pitches.contacted_pitch(rules), step)
+        value = max(pitches.contacted_pitch(rules, length), step)
     elif kind == "shared":
-        value = max(pitches.uncontacted_pitch(rules), step)
+        value = max(pitches.uncontacted_pitch(rules, length), step)
     elif kind == "break":
-        value = pitches.break_pitch(rules)
+        value = pitches.break_pitch(rules, length)
     elif kind == "end":
-        value = pitches.contacted_pitch(rules)
+        value = pitches.contacted_pitch(rules, length)
     elif kind == "empty":
-        value = pitches.uncontacted_pitch(rules)
+        value = pitches.uncontacted_pitch(rules, length)
     else:
         raise LayoutError(f"unknown junction kind {kind}")
     return snap_up(nm(value))
 
 
-def edge_margin(kind, rules):
-    """Boundary to the first or last gate centre on one side."""
+def edge_margin(kind, rules, length=None):
+    """Boundary to the first or last gate centre on one side, in nm."""
     if kind in ("end", "break"):
-        value = rules["Act.b"] / 2 + rules["Cnt.c"] + rules["Cnt.a"] / 2 + pitches.gate_to_contact(rules)
+        value = rules["Act.b"] / 2 + rules["Cnt.c"] + rules["Cnt.a"] / 2 + pitches.gate_to_contact(rules, length)
     else:
-        value = rules["Gat.b"] / 2 + pitches.poly_contact_pad(rules) / 2
+        gate = pitches.gate_length(rules, length)
+        value = rules["Gat.b"] / 2 + max(pitches.poly_contact_pad(rules), gate) / 2
     return snap_up(nm(value))
 
 
@@ -141,23 +208,33 @@ def device_width(device):
     return None if device is None else device.w
 
 
+def longest(*devices):
+    """Longest channel length among devices, or None where there are none."""
+    lengths = [device.l for device in devices if device is not None]
+    return max(lengths) if lengths else None
+
+
 def column_positions(order, rules):
+    """Gate centres of an order's columns and its extent, in nm."""
     columns = order.columns
     sides = (("nmos", order.nmos), ("pmos", order.pmos))
     gates = []
     for index in range(len(columns)):
         if index == 0:
-            margin = max(edge_margin(junctions[0].kind, rules) for _, junctions in sides)
+            margin = max(edge_margin(junctions[0].kind, rules, longest(getattr(columns[0], side)))
+                         for side, junctions in sides)
             gates.append(margin)
             continue
         step = 0
         for side, junctions in sides:
             left = getattr(columns[index - 1], side)
             right = getattr(columns[index], side)
-            step = max(step, junction_pitch(junctions[index].kind, device_width(left), device_width(right), rules))
+            step = max(step, junction_pitch(junctions[index].kind, device_width(left), device_width(right), rules,
+                                            longest(left, right)))
         gates.append(gates[-1] + step)
     last = len(columns)
-    right_margin = max(edge_margin(junctions[last].kind, rules) for _, junctions in sides)
+    right_margin = max(edge_margin(junctions[last].kind, rules, longest(getattr(columns[-1], side)))
+                       for side, junctions in sides)
     return gates, gates[-1] + right_margin
 
 
@@ -209,19 +286,7 @@ class Assembler:
     # --- devices --------------------------------------------------------------
 
     def diffusion_limits(self):
-        rules, row = self.rules, self.row
-        endcap = nm(rules["M1.c1"])
-        enclosure = nm(rules["Cnt.c"])
-        poly_end = nm(rules["Gat.d"]) + nm(rules["Gat.c"])
-        bottom = max(row.ptap_activ[1] + nm(rules["Act.b"]),
-                     row.ptap_activ[1] + poly_end,
-                     row.ptap_psd[1] + nm(rules["pSD.j"]),
-                     row.vss_rail[1] + nm(rules["M1.b"]) + endcap - enclosure)
-        top = min(row.ntap_activ[0] - nm(rules["Act.b"]),
-                  row.ntap_activ[0] - poly_end,
-                  row.pmos_psd[1] - nm(rules["pSD.i"]),
-                  row.vdd_rail[0] - nm(rules["M1.b"]) - endcap + enclosure)
-        return snap_up(bottom), top // GRID * GRID
+        return diffusion_limits(self.rules, self.row)
 
     def place_devices(self, gates):
         bottom, top = self.diffusion_limits()
@@ -309,7 +374,8 @@ class Assembler:
             upper = [to_box(shape, *frames[("pmos", index)][1:]) for shape in frames[("pmos", index)][0].shapes["GatPoly"]]
             top_of_lower = max(box[3] for box in lower)
             bottom_of_upper = min(box[1] for box in upper)
-            half = nm(column.nmos.l) // 2
+            # the narrower gate sets the join, so it never reaches past either gate's edge
+            half = nm(min(column.nmos.l, column.pmos.l)) // 2
             self.add("GatPoly", (gates[index] - half, top_of_lower, gates[index] + half, bottom_of_upper),
                      column.gate, route="POLY")
 
@@ -336,8 +402,10 @@ class Assembler:
         """Lines at gate and contact centres, the gate contact jogs beside them, the rails and a half-track lattice."""
         rules, row = self.rules, self.row
         jog = nm(pitches.gate_contact_jog(rules))
-        centres = set(gates) | {site.x for site in self.sites}
-        xs = {x + shift for x in centres for shift in (-jog, 0, jog)}
+        xs = {site.x + shift for site in self.sites for shift in (-jog, 0, jog)}
+        for x, column in zip(gates, self.order.columns):
+            gate_jog = nm(pitches.gate_contact_jog(rules, longest(column.nmos, column.pmos)))
+            xs |= {x - gate_jog, x, x + gate_jog}
         edge = nm(rules["M1.b"]) // 2 + nm(rules["M1.a"]) // 2
         xs |= {edge, width - edge}
         xs = {x for x in xs if edge <= x <= width - edge}

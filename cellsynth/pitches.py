@@ -19,43 +19,53 @@ def exact(value):
 
 
 # --- gate pitches -------------------------------------------------------------
-# Pitches place gates and contacts, so they are rounded up to the grid.
+# Pitches place gates and contacts, so they are rounded up to the grid.  Each
+# takes the channel length of the longer gate beside the junction (Gat.a when
+# none is given), so a contact centred between two gates keeps its rules to
+# both.
 
-def contacted_pitch(rules):
+def gate_length(rules, length=None):
+    """Channel length a pitch is worked for: the one given, or Gat.a."""
+    return rules["Gat.a"] if length is None else length
+
+
+def contacted_pitch(rules, length=None):
     """Gate to gate with one diffusion contact between."""
-    return snap_up(rules["Gat.a"] + 2 * rules["Cnt.f"] + rules["Cnt.a"])
+    return snap_up(gate_length(rules, length) + 2 * rules["Cnt.f"] + rules["Cnt.a"])
 
 
-def width_step_pitch(rules):
+def width_step_pitch(rules, length=None):
     """Least gate to gate where the device width changes.
 
     The wider diffusion ends Act.c past its own gate, and the narrower gate's
     poly end keeps Gat.d from that wider diffusion.  A contacted junction takes
     the greater of this and the contacted pitch.
     """
-    return snap_up(rules["Gat.a"] + rules["Gat.d"] + rules["Act.c"])
+    return snap_up(gate_length(rules, length) + rules["Gat.d"] + rules["Act.c"])
 
 
-def uncontacted_pitch(rules):
+def uncontacted_pitch(rules, length=None):
     """Gate to gate without a diffusion contact, limited by a neighbour's poly contact."""
-    poly_space_limited   = rules["Gat.a"] + rules["Gat.b"]
-    poly_contact_limited = rules["Gat.a"] / 2 + rules["Gat.b"] + rules["Cnt.a"] / 2 + rules["Cnt.d"]
+    length = gate_length(rules, length)
+    poly_space_limited   = length + rules["Gat.b"]
+    poly_contact_limited = length / 2 + rules["Gat.b"] + rules["Cnt.a"] / 2 + rules["Cnt.d"]
     return snap_up(max(poly_space_limited, poly_contact_limited))
 
 
-def break_pitch(rules):
+def break_pitch(rules, length=None):
     """Gate to gate across a diffusion break with a contact on each side."""
-    return snap_up(rules["Gat.a"] + 2 * rules["Cnt.f"] + 2 * rules["Cnt.a"] + 2 * rules["Cnt.c"] + rules["Act.b"])
+    return snap_up(gate_length(rules, length) + 2 * rules["Cnt.f"] + 2 * rules["Cnt.a"] + 2 * rules["Cnt.c"]
+                   + rules["Act.b"])
 
 
-def gate_contact_jog(rules):
+def gate_contact_jog(rules, length=None):
     """Sideways step of a gate contact off its gate line that puts its poly pad flush with one gate edge."""
-    return snap_up((rules["Cnt.a"] + 2 * rules["Cnt.d"] - rules["Gat.a"]) / 2)
+    return snap_up((rules["Cnt.a"] + 2 * rules["Cnt.d"] - gate_length(rules, length)) / 2)
 
 
-def gate_to_contact(rules):
+def gate_to_contact(rules, length=None):
     """Gate centre to diffusion contact centre, rounded up to the grid."""
-    return snap_up(rules["Gat.a"] / 2 + rules["Cnt.f"] + rules["Cnt.a"] / 2)
+    return snap_up(gate_length(rules, length) / 2 + rules["Cnt.f"] + rules["Cnt.a"] / 2)
 
 
 # --- widths and tracks --------------------------------------------------------

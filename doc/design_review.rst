@@ -12,7 +12,9 @@ from a second review of the same plan. Rows RV-1 to RV-8 come from the review
 of the routing plan (section 4.3 of the plan, with the exact router), given in
 section 3. Section 4 holds the findings on the routing resources: rows G-2 to
 G-4, R3-5 and R3-7 from the plan's third review, and rows RV4-1 to RV4-5 from a
-reviewer who read only the statement of work and the changed plan.
+reviewer who read only the statement of work and the changed plan. Section 5
+holds row G-5 of the third review, on channel lengths and the survey's
+sign-off.
 
 1. Severity
 -----------
@@ -394,7 +396,41 @@ and in the Budget, section 1.
      - The kit's DRC costs about 12 s a cell on one core to start, so a
        survey that runs it per cell does not fit its 5-minute line.
      - rework
-     - None in this change. The survey has no sign-off run yet. The finding
-       goes with the survey's sign-off run, which should check every cell and
-       abutment pair in one run.
-     - none yet
+     - The survey signs off all corpus gates in one run of signoff, so the
+       deck starts once: drc took 11 s for 22 gates, and the whole survey
+       64 s on two cores.
+     - the survey's sign-off run; the Budget, section 1.1
+
+5. Survey sign-off and channel length
+-------------------------------------
+
+The finding on pitches for longer channels and on the survey's sign-off is
+given in the following table. The runs named in it are described in the
+Synthesis survey.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 37 8 30 17
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - test or run
+   * - G-5
+     - An OAI21 netlist at 0.15 um channel length was drawn at the pitch of
+       0.13 um gates, and the kit's DRC found Cnt.f errors in it, while the
+       survey's cells never passed through DRC. Before this change the
+       synthesiser drew oai21_l150_x1 with 12 Cnt.f errors and aoi21_lmix_x1
+       with 5, in one signoff drc run on the tree before the change.
+     - wrong
+     - Every pitch and edge margin is worked for the longer gate beside its
+       junction, and the gate contact jog for each gate's own length. A device
+       under Gat.a or a straight contact's width, over its half of the row,
+       or off the 5 nm grid is refused by name before anything is drawn. The
+       survey runs signoff drc, lvs and abutment on every corpus gate from a
+       configuration of its own, and its table has a column for each.
+     - ``tests/test_pitches.py`` (0.53 um at 0.15 um),
+       ``tests/test_devices_placed.py``, ``tests/test_survey.py`` (report
+       reading); the survey, where oai21_l150_x1, aoi21_lmix_x1 and
+       nand3_taper_x1 are clean in drc, lvs and abutment

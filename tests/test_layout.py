@@ -3,6 +3,7 @@
 # ==============================================================================
 
 from pathlib import Path
+from types import SimpleNamespace
 
 import klayout.db as db
 import pytest
@@ -162,3 +163,12 @@ def test_touching_and_overlapping_shapes_are_not_clear():
     others = db.Region(db.Box(0, 0, 100, 100))
     assert not layout.clear_of(db.Box(100, 0, 200, 100), others, 180)
     assert not layout.clear_of(db.Box(50, 50, 200, 200), others, 180)
+
+
+def test_junction_pitch_takes_the_longer_gate(table):
+    # contacted 0.15 + 0.22 + 0.16; shared at a width step 0.15 + 0.07 + 0.23
+    assert layout.junction_pitch("contact", 0.74, 0.74, table, 0.15) == 530
+    assert layout.junction_pitch("shared", 0.52, 0.74, table, 0.15) == 450
+    assert layout.longest(None, None) is None
+    assert layout.longest(SimpleNamespace(l=0.13), SimpleNamespace(l=0.15)) == 0.15
+    assert layout.longest(SimpleNamespace(l=0.15), SimpleNamespace(l=0.13)) == 0.15

@@ -83,3 +83,24 @@ def test_width_step_moves_with_act_c(table):
     # Act.c 0.23 plus Gat.a 0.13 and Gat.d 0.07; raising Act.c by 0.1 raises the pitch by 0.1
     assert pitches.width_step_pitch(raised(table, Act_c=0.1)) == pytest.approx(0.53)
     assert pitches.width_step_pitch(raised(table, Gat_d=0.05)) == pytest.approx(0.48)
+
+
+# --- channel length -----------------------------------------------------------
+
+def test_contacted_pitch_at_0_15_is_0_02_over_the_pitch_at_gat_a(table):
+    # 0.15 + 2 x Cnt.f 0.11 + Cnt.a 0.16 = 0.53, against 0.13 + 0.22 + 0.16 = 0.51
+    assert pitches.contacted_pitch(table, 0.15) == pytest.approx(0.53)
+    assert pitches.contacted_pitch(table, 0.15) == pytest.approx(pitches.contacted_pitch(table) + 0.02)
+    assert pitches.contacted_pitch(table, 0.13) == pitches.contacted_pitch(table)
+
+
+def test_every_pitch_grows_with_the_gate_it_is_worked_for(table):
+    # break 0.15 + 0.22 + 0.32 + 0.14 + 0.21; width step 0.15 + 0.07 + 0.23; gate to contact 0.075 + 0.11 + 0.08
+    assert pitches.break_pitch(table, 0.15) == pytest.approx(1.04)
+    assert pitches.width_step_pitch(table, 0.15) == pytest.approx(0.45)
+    assert pitches.gate_to_contact(table, 0.15) == pytest.approx(0.265)
+    # the pad limit 0.075 + 0.18 + 0.15 = 0.405 holds until the poly space limit passes it above 0.30 um
+    assert pitches.uncontacted_pitch(table, 0.15) == pytest.approx(0.405)
+    assert pitches.uncontacted_pitch(table, 0.32) == pytest.approx(0.50)
+    # a pad flush with one edge of a 0.15 um gate steps (0.30 - 0.15) / 2 sideways
+    assert pitches.gate_contact_jog(table, 0.15) == pytest.approx(0.075)

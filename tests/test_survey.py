@@ -2,6 +2,7 @@
 # test_survey.py                    survey inputs, table comparison and misses
 # ==============================================================================
 
+import json
 import shutil
 from pathlib import Path
 
@@ -43,7 +44,7 @@ def corpus_copy(tmp_path, names):
 
 def test_corpus_list_reads_every_netlist():
     paths = survey.read_corpus(CORPUS / "corpus.txt")
-    assert len(paths) == 19 and all(path.is_file() for path in paths)
+    assert len(paths) == 22 and all(path.is_file() for path in paths)
 
 
 def test_missing_corpus_netlist_fails_with_file_and_line(tmp_path):
@@ -86,7 +87,8 @@ def test_survey_command_fails_on_a_missing_netlist(tmp_path, capsys):
     (folder / "inv_x1.spice").unlink()
     status = survey.main(["--corpus", str(folder / "corpus.txt"), "--library", str(ROOT / "cells"),
                           "--out", str(tmp_path / "out"), "--table", str(tmp_path / "survey.md"),
-                          "--pending", str(ROOT / "signoff" / "pending")])
+                          "--pending", str(ROOT / "signoff" / "pending"), "--signoff", str(tmp_path / "survey.toml"),
+                          "--limits", "signoff/gates.limits.toml"])
     assert status == 1
     assert "corpus.txt:2: no netlist" in capsys.readouterr().err
 
@@ -191,3 +193,87 @@ def test_committed_table_and_pending_list_agree():
     names = {row[0] for row in rows}
     assert {path.stem for path in CORPUS.glob("*.spice")} | {path.stem for path in (ROOT / "cells").glob("*.spice")} \
         == names
+
+
+# --- sign-off of the corpus gates ---------------------------------------------
+
+def report(tmp_path, drc=None, lvs=None, abutment=None):
+    """A sign-off report with one item a cell, passing unless told otherwise."""
+    cells = ["inv_x1", "nand2_x1"]
+    drc = drc if drc is not None else [{"name": cell, "status": "pass", "text": "no violation"} for cell in cells]
+    lvs = lvs if lvs is not None else [{"name": cell, "status": "pass", "text": "match"} for cell in cells]
+    abutment = abutment if abutment is not None else [{"name": "rows_3.78um", "status": "pass", "text": "none"}]
+    checks = [["drc", {"status": "pass", "items": drc}], ["lvs", {"status": "pass", "items": lvs}],
+              ["abutment", {"status": "pass", "items": abutment, "notes": ["500 of 969 junctions laid"]}]]
+    path = tmp_path / "report.json"
+    path.write_text(json.dumps({"verdict": "partial", "checks": checks}))
+    return path, cells
+
+
+def test_signoff_report_gives_each_cells_failing_items(tmp_path):
+    drc = [{"name": "inv_x1", "status": "pass", "text": "no violation"},
+           {"name": "nand2_x1/Cnt.f", "status": "fail", "text": "KLayout: 12 of 'Cnt.f'"}]
+    path, cells = report(tmp_path, drc=drc)
+    found, notes = survey.read_signoff(path, cells)
+    assert found["inv_x1"] == {"drc": [], "lvs": [], "abutment": []}
+    assert found["nand2_x1"]["drc"] == [("nand2_x1/Cnt.f", "KLayout: 12 of 'Cnt.f'")]
+    assert notes == ["500 of 969 junctions laid"]
+    assert survey.signoff_text(found["nand2_x1"]["drc"]) == "fail: nand2_x1/Cnt.f (KLayout: 12 of 'Cnt.f')"
+    assert survey.signoff_text([]) == "pass"
+
+
+def test_failing_abutment_goes_to_the_cells_its_text_names(tmp_path):
+    abutment = [{"name": "rows_3.78um", "status": "fail", "text": "M1.b between nand2_x1 and nand2_x1"}]
+    path, cells = report(tmp_path, abutment=abutment)
+    found, _ = survey.read_signoff(path, cells)
+    assert found["inv_x1"]["abutment"] == [] and len(found["nand2_x1"]["abutment"]) == 1
+    abutment[0]["text"] = "M1.b in row 3"
+    path, cells = report(tmp_path, abutment=abutment)
+    found, _ = survey.read_signoff(path, cells)
+    assert all(len(found[cell]["abutment"]) == 1 for cell in cells)
+
+
+def test_cell_without_its_drc_item_fails_the_survey(tmp_path):
+    path, cells = report(tmp_path, drc=[{"name": "inv_x1", "status": "pass", "text": "no violation"}])
+    with pytest.raises(survey.SurveyError, match="no drc item for nand2_x1"):
+        survey.read_signoff(path, cells)
+
+
+def test_missing_garbled_or_partial_report_fails_the_survey(tmp_path):
+    with pytest.raises(survey.SurveyError, match="cannot read the sign-off report"):
+        survey.read_signoff(tmp_path / "none.json", ["inv_x1"])
+    (tmp_path / "bad.json").write_text('{"checks": [["drc", ')
+    with pytest.raises(survey.SurveyError, match="not a sign-off report"):
+        survey.read_signoff(tmp_path / "bad.json", ["inv_x1"])
+    path, cells = report(tmp_path)
+    data = json.loads(path.read_text())
+    data["checks"] = data["checks"][:2]
+    path.write_text(json.dumps(data))
+    with pytest.raises(survey.SurveyError, match="no abutment section"):
+        survey.read_signoff(path, cells)
+    path, cells = report(tmp_path, lvs=[{"name": "inv_x1"}])
+    with pytest.raises(survey.SurveyError, match="garbled lvs item"):
+        survey.read_signoff(path, cells)
+
+
+def test_failing_items_and_their_pending_rows_must_match_both_ways():
+    failing = record()
+    failing["signoff"] = {"drc": [("nand2_x1/Cnt.f", "x")], "lvs": [], "abutment": []}
+    clean = record(cell="inv_x1")
+    clean["signoff"] = {"drc": [], "lvs": [], "abutment": []}
+    records = [failing, clean]
+    assert survey.signoff_mismatch(records, set()) == (["survey:drc:nand2_x1/Cnt.f"], [])
+    assert survey.signoff_mismatch(records, {"survey:drc:nand2_x1/*"}) == ([], [])
+    assert survey.signoff_mismatch(records, {"survey:drc:nand2_x1/Cnt.f", "survey:lvs:inv_x1"}) == \
+        ([], ["survey:lvs:inv_x1"])
+
+
+def test_configuration_lists_every_corpus_gate_with_its_ports_and_no_library_cell(monkeypatch):
+    monkeypatch.chdir(ROOT)
+    entries = survey.collect(Path("tests/cases/corpus/corpus.txt"), Path("cells"))
+    text = survey.signoff_config(entries, "signoff/gates.limits.toml")
+    assert 'include = "signoff/gates.limits.toml"' in text
+    assert text.count("[[cell]]") == len(survey.read_corpus(CORPUS / "corpus.txt"))
+    assert 'name  = "oai21_l150_x1"\nports = "A1 A2 B1 Y VDD VSS"' in text
+    assert "th22_x1" not in text
+    assert (ROOT / "signoff" / "survey.toml").read_text() == text

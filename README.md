@@ -104,13 +104,34 @@ not decide. `--metal2 none` leaves out step 3, and `--conflicts N` sets the mode
 
 ### 2.2 Synthesis survey
 
-`make survey` builds every netlist named in `tests/cases/corpus/corpus.txt` (19 ordinary gates written as test inputs,
-never library cells) and every netlist in `cells/`, one process and one folder under `build/survey/` for each, on
-`JOBS` workers. It rewrites `doc/survey.md`, whose table gives each cell's width, its Metal2 nets with the findings that
-sent them there and every try the exact model left undecided. It fails when the table differs from the committed one in
-any column but time, when a cell that misses the aim of its narrowest width on poly and Metal1 alone has no
-`blueprint:survey:CELL` row in `signoff/pending`, or when such a row names a cell that meets it. A corpus list entry
-without its netlist, a netlist not in the list and a garbled netlist each stop the survey with the file and line.
+`make survey` builds every netlist named in `tests/cases/corpus/corpus.txt` (22 ordinary gates written as test inputs,
+never library cells, among them gates at 0.15 and 0.18 um channel length and a tapered NMOS stack) and every netlist
+in `cells/`, one process and one folder under `build/survey/` for each, on `JOBS` workers. It then runs `signoff run
+signoff/survey.toml --only drc,lvs,abutment` on the corpus gates. That configuration is the survey's own: it includes
+the locked limits and lists every corpus gate with its ports, and the survey writes it from the corpus list. Library
+cells are signed off in their stage runs.
+
+The survey rewrites `doc/survey.md`, whose table gives each cell's width, its drc, lvs and abutment results, its
+Metal2 nets with the findings that sent them there, and every try the exact model left undecided. It fails in any of
+the following cases:
+
+- the table differs from the committed one in any column but time;
+- the configuration differs from the committed one;
+- signoff ends with a verdict other than PARTIAL, or its report is missing or unreadable;
+- the report lacks a section, or it lacks a drc or lvs item for a corpus gate;
+- a cell that misses the aim of its narrowest width on poly and Metal1 alone has no `blueprint:survey:CELL` row in
+  `signoff/pending`, or such a row names a cell that meets the aim;
+- a failing sign-off item has no `survey:CHECK:ITEM` row (signoff's own key, `*` allowed in ITEM), or such a row names
+  no failing item.
+
+A corpus list entry without its netlist, a netlist not in the list and a garbled netlist each stop the survey with
+the file and line.
+
+Before anything is drawn, the synthesiser refuses every device that the rule table cannot place, and names the device
+and the reason. A length must be at least Gat.a and lie on the 5 nm grid. A width must be at least Cnt.a + 2 Cnt.c
+(0.30 um) and lie on the grid. An NMOS must be at most 0.96 um wide and a PMOS at most 1.24 um, so that each keeps
+NW.c, NW.d, pSD.c and pSD.d in its half of the row. Each pitch is worked for the longer of the two gates beside its
+junction, so a contacted junction between two 0.15 um gates takes 0.53 um.
 
 ### 2.3 Characterisation
 

@@ -27,16 +27,19 @@ every order spans 3.455 um of columns, more than the 3.36 um of 7 sites.
 
 ### 1.1 Survey
 
-`make survey` builds the 19 corpus gates and every library netlist. Its time on two cores is given in the following
-table.
+`make survey` builds the corpus gates and every library netlist, and since this change runs signoff drc, lvs and
+abutment on the corpus gates. Its time on two cores is given in the following table.
 
 | router | netlists | workers | wall time (s) | command and run |
 |---|---|---|---|---|
 | negotiated alone | 20 | 2 | 254 | `taskset -c 0,1 make survey JOBS=2`, one run on 2026-12-22 at commit 1090195 |
 | negotiated, then exact, fixed straps | 20 | 2 | 883 | `taskset -c 0,1 python -m cellsynth.survey ... --jobs 2`, one run on 2026-12-23 at commit 417d510 |
-| routed contacts on the shared grid | 20 | 2 | 40 | `taskset -c 2,3 make survey JOBS=2`, one run on 2026-12-23 on the tree of this change |
+| routed contacts on the shared grid | 20 | 2 | 40 | `taskset -c 2,3 make survey JOBS=2`, one run on 2026-12-23 on the tree of the routing-grid change |
+| the same, with signoff drc, lvs and abutment on 22 corpus gates | 23 | 2 | 64 | `time taskset -c 0,1 make survey JOBS=2`, one run on 2026-12-23 on the tree of the survey sign-off change |
 
-The last run took 40 s against the survey line of 5 minutes. It has no sign-off run of its own yet.
+The last run took 64 s of wall time against the survey line of 5 minutes: 39 s to build the 23 netlists and 24 s for
+the sign-off run, in which drc took 11 s, lvs 7 s and abutment 24 s, partly side by side. Abutment laid 500 of the
+1,254 side-by-side junctions, the most that signoff lays outside a release.
 
 ### 1.2 CI
 

@@ -8,31 +8,34 @@
 
 ## 1. Run
 
-`make survey` built 20 netlists on 2 workers in 40 s, on 2026-12-23, from the tree 9a0b5dd-dirty. 20 routed, and 18 met the aim of the narrowest width on poly and Metal1 alone. Corpus gates are test inputs in tests/cases/corpus, never library cells. Every cell that misses the aim is a row of signoff/pending.
+`make survey` built 23 netlists on 2 workers in 39 s, on 2026-12-23, from the tree 2b075e0-dirty. 23 routed, and 21 met the aim of the narrowest width on poly and Metal1 alone. Corpus gates are test inputs in tests/cases/corpus, never library cells. Every cell that misses the aim is a row of signoff/pending. `signoff run` of the survey's own configuration checked drc, lvs and abutment on the 22 corpus gates in 24 s and ended 'SIGNOFF PARTIAL survey (not signed off): 3 passed; not run: lock, pex, lef, original, routed, logic, liberty, arcs, spec, rebuilt, goals, faults'; 22 are clean in all three. Abutment: rows_3.78um: 500 of 1254 side-by-side junctions were laid; a release lays up to 5000; above and below, a cell meets itself and a sample of the others; the array is abutment/placed.gds.
 
 ## 2. Cells
 
-Each row gives one netlist. Tries list, in order, the width in sites, the step and the count of tries at that step. The steps are the negotiated router on poly and Metal1 (negotiated), the exact model on poly and Metal1 (model), and the Metal2 steps, named by the nets offered Metal2. Each net on Metal2 is given with the finding that sent it there. That is either the exact model's proof that the step before had no route on the named grid, or the passes of the negotiated router that found none, with the reason the model did not decide. Undecided lists every try that the model left undecided, at its conflict or work limit or because its model would exceed its size limit. The reason is the last failed negotiation on poly and Metal1 alone at the narrowest width, or the error that stopped the cell. Times are the synthesiser's own, and they are left out when the table is compared with the committed one.
+Each row gives one netlist. Tries list, in order, the width in sites, the step and the count of tries at that step. The steps are the negotiated router on poly and Metal1 (negotiated), the exact model on poly and Metal1 (model), and the Metal2 steps, named by the nets offered Metal2. Each net on Metal2 is given with the finding that sent it there. That is either the exact model's proof that the step before had no route on the named grid, or the passes of the negotiated router that found none, with the reason the model did not decide. Undecided lists every try that the model left undecided, at its conflict or work limit or because its model would exceed its size limit. The reason is the last failed negotiation on poly and Metal1 alone at the narrowest width, or the error that stopped the cell. The drc, lvs and abutment columns give signoff's result for each corpus gate, each failing item with its text; library cells are signed off in their own stage runs. Times are the synthesiser's own, and they are left out when the table is compared with the committed one.
 
-| cell | source | devices | columns | width (sites) | narrowest (sites) | Metal2 nets and proofs | undecided | tries | time (s) | reason |
-|---|---|---|---|---|---|---|---|---|---|---|
-| inv_x1 | corpus | 2 | 1 | 3 | 3 | none | none | 3 negotiated 1 | 0.4 | meets the aim |
-| inv_x2 | corpus | 4 | 2 | 4 | 4 | none | none | 4 negotiated 1 | 0.7 | meets the aim |
-| nand2_x1 | corpus | 4 | 2 | 4 | 4 | none | none | 4 negotiated 1 | 0.5 | meets the aim |
-| nand3_x1 | corpus | 6 | 3 | 5 | 5 | none | none | 5 negotiated 1 | 0.7 | meets the aim |
-| nand4_x1 | corpus | 8 | 4 | 6 | 6 | none | none | 6 negotiated 1 | 0.6 | meets the aim |
-| nor2_x1 | corpus | 4 | 2 | 4 | 4 | none | none | 4 negotiated 1 | 0.5 | meets the aim |
-| nor3_x1 | corpus | 6 | 3 | 5 | 5 | none | none | 5 negotiated 1 | 0.7 | meets the aim |
-| nor4_x1 | corpus | 8 | 4 | 6 | 6 | none | none | 6 negotiated 1 | 0.7 | meets the aim |
-| aoi21_x1 | corpus | 6 | 3 | 5 | 5 | none | none | 5 negotiated 1 | 0.8 | meets the aim |
-| oai21_x1 | corpus | 6 | 3 | 5 | 5 | none | none | 5 negotiated 1 | 0.6 | meets the aim |
-| aoi22_x1 | corpus | 8 | 4 | 6 | 6 | none | none | 6 negotiated 1 | 0.9 | meets the aim |
-| oai22_x1 | corpus | 8 | 4 | 6 | 6 | none | none | 6 negotiated 3 | 1.4 | meets the aim |
-| aoi211_x1 | corpus | 8 | 4 | 6 | 6 | none | none | 6 negotiated 3 | 1.7 | meets the aim |
-| oai211_x1 | corpus | 8 | 4 | 6 | 6 | none | none | 6 negotiated 1 | 0.6 | meets the aim |
-| aoi221_x1 | corpus | 10 | 5 | 8 | 8 | none | none | 8 negotiated 1 | 1.0 | meets the aim |
-| oai221_x1 | corpus | 10 | 5 | 8 | 8 | none | none | 8 negotiated 1 | 1.1 | meets the aim |
-| xor2_x1 | corpus | 10 | 5 | 8 | 8 | none | none | 8 negotiated 5 | 5.7 | meets the aim |
-| xnor2_x1 | corpus | 10 | 5 | 8 | 8 | none | none | 8 negotiated 1 | 1.6 | meets the aim |
-| mux2_x1 | corpus | 6 | 3 | 6 | 6 | A0 (not found in 8 passes on grid 26 x 34 on poly and Metal1 with 21 contact sites, with no exact decision because its model would hold 2832302 pair terms, over the limit of 150000); A1 (not found in 11 passes on grid 26 x 34 on poly, Metal1 and Metal2 for A0 with 21 contact sites, with no exact decision because its model would hold 4931246 pair terms, over the limit of 150000); Y (not found in 12 passes on grid 26 x 34 on poly, Metal1 and Metal2 for A0 A1 with 21 contact sites, with no exact decision because its model would hold 5641230 pair terms, over the limit of 150000) | 6 sites order 2 model; 6 sites order 3 model; 6 sites order 4 model; 6 sites order 5 model; 6 sites order 2 model Metal2 A0; 6 sites order 3 model Metal2 A0; 6 sites order 2 model Metal2 A0+A1; 6 sites order 3 model Metal2 A0+A1 | 6 negotiated 4, 6 model 4, 6 negotiated Metal2 A0 2, 6 model Metal2 A0 2, 6 negotiated Metal2 A0+A1 2, 6 model Metal2 A0+A1 2, 6 negotiated Metal2 A0+A1+Y 2 | 12.7 | routing failed after 7 passes: 68 items still clash, on nets A0 A1 S Y sn |
-| th22_x1 | library | 12 | 6 | 8 | 8 | Y (not found in 15 passes on grid 38 x 40 on poly and Metal1 with 17 contact sites, with no exact decision because its model would hold 6757974 pair terms, over the limit of 150000) | 8 sites order 0 model; 8 sites order 1 model; 8 sites order 2 model; 8 sites order 3 model; 8 sites order 4 model; 8 sites order 5 model; 8 sites order 6 model; 8 sites order 7 model; 8 sites order 8 model; 8 sites order 9 model; 8 sites order 10 model; 8 sites order 11 model | 8 negotiated 12, 8 model 12, 8 negotiated Metal2 Y 1 | 18.4 | routing failed after 11 passes: 71 items still clash, on nets B VSS Y hn hp z |
+| cell | source | devices | columns | width (sites) | narrowest (sites) | drc | lvs | abutment | Metal2 nets and proofs | undecided | tries | time (s) | reason |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| inv_x1 | corpus | 2 | 1 | 3 | 3 | pass | pass | pass | none | none | 3 negotiated 1 | 0.3 | meets the aim |
+| inv_x2 | corpus | 4 | 2 | 4 | 4 | pass | pass | pass | none | none | 4 negotiated 1 | 0.5 | meets the aim |
+| nand2_x1 | corpus | 4 | 2 | 4 | 4 | pass | pass | pass | none | none | 4 negotiated 1 | 0.4 | meets the aim |
+| nand3_x1 | corpus | 6 | 3 | 5 | 5 | pass | pass | pass | none | none | 5 negotiated 1 | 0.5 | meets the aim |
+| nand4_x1 | corpus | 8 | 4 | 6 | 6 | pass | pass | pass | none | none | 6 negotiated 1 | 0.6 | meets the aim |
+| nor2_x1 | corpus | 4 | 2 | 4 | 4 | pass | pass | pass | none | none | 4 negotiated 1 | 0.4 | meets the aim |
+| nor3_x1 | corpus | 6 | 3 | 5 | 5 | pass | pass | pass | none | none | 5 negotiated 1 | 0.5 | meets the aim |
+| nor4_x1 | corpus | 8 | 4 | 6 | 6 | pass | pass | pass | none | none | 6 negotiated 1 | 0.6 | meets the aim |
+| aoi21_x1 | corpus | 6 | 3 | 5 | 5 | pass | pass | pass | none | none | 5 negotiated 1 | 0.5 | meets the aim |
+| oai21_x1 | corpus | 6 | 3 | 5 | 5 | pass | pass | pass | none | none | 5 negotiated 1 | 0.5 | meets the aim |
+| aoi22_x1 | corpus | 8 | 4 | 6 | 6 | pass | pass | pass | none | none | 6 negotiated 1 | 0.6 | meets the aim |
+| oai22_x1 | corpus | 8 | 4 | 6 | 6 | pass | pass | pass | none | none | 6 negotiated 3 | 1.3 | meets the aim |
+| aoi211_x1 | corpus | 8 | 4 | 6 | 6 | pass | pass | pass | none | none | 6 negotiated 3 | 1.2 | meets the aim |
+| oai211_x1 | corpus | 8 | 4 | 6 | 6 | pass | pass | pass | none | none | 6 negotiated 1 | 0.6 | meets the aim |
+| aoi221_x1 | corpus | 10 | 5 | 8 | 8 | pass | pass | pass | none | none | 8 negotiated 1 | 0.9 | meets the aim |
+| oai221_x1 | corpus | 10 | 5 | 8 | 8 | pass | pass | pass | none | none | 8 negotiated 1 | 0.9 | meets the aim |
+| xor2_x1 | corpus | 10 | 5 | 8 | 8 | pass | pass | pass | none | none | 8 negotiated 5 | 5.9 | meets the aim |
+| xnor2_x1 | corpus | 10 | 5 | 8 | 8 | pass | pass | pass | none | none | 8 negotiated 1 | 1.2 | meets the aim |
+| mux2_x1 | corpus | 6 | 3 | 6 | 6 | pass | pass | pass | A0 (not found in 8 passes on grid 26 x 34 on poly and Metal1 with 21 contact sites, with no exact decision because its model would hold 2832302 pair terms, over the limit of 150000); A1 (not found in 11 passes on grid 26 x 34 on poly, Metal1 and Metal2 for A0 with 21 contact sites, with no exact decision because its model would hold 4931246 pair terms, over the limit of 150000); Y (not found in 12 passes on grid 26 x 34 on poly, Metal1 and Metal2 for A0 A1 with 21 contact sites, with no exact decision because its model would hold 5641230 pair terms, over the limit of 150000) | 6 sites order 2 model; 6 sites order 3 model; 6 sites order 4 model; 6 sites order 5 model; 6 sites order 2 model Metal2 A0; 6 sites order 3 model Metal2 A0; 6 sites order 2 model Metal2 A0+A1; 6 sites order 3 model Metal2 A0+A1 | 6 negotiated 4, 6 model 4, 6 negotiated Metal2 A0 2, 6 model Metal2 A0 2, 6 negotiated Metal2 A0+A1 2, 6 model Metal2 A0+A1 2, 6 negotiated Metal2 A0+A1+Y 2 | 10.3 | routing failed after 7 passes: 68 items still clash, on nets A0 A1 S Y sn |
+| oai21_l150_x1 | corpus | 6 | 3 | 5 | 5 | pass | pass | pass | none | none | 5 negotiated 1 | 0.5 | meets the aim |
+| aoi21_lmix_x1 | corpus | 6 | 3 | 5 | 5 | pass | pass | pass | none | none | 5 negotiated 1 | 0.6 | meets the aim |
+| nand3_taper_x1 | corpus | 6 | 3 | 5 | 5 | pass | pass | pass | none | none | 5 negotiated 1 | 0.6 | meets the aim |
+| th22_x1 | library | 12 | 6 | 8 | 8 | stage run | stage run | stage run | Y (not found in 15 passes on grid 38 x 40 on poly and Metal1 with 17 contact sites, with no exact decision because its model would hold 6757974 pair terms, over the limit of 150000) | 8 sites order 0 model; 8 sites order 1 model; 8 sites order 2 model; 8 sites order 3 model; 8 sites order 4 model; 8 sites order 5 model; 8 sites order 6 model; 8 sites order 7 model; 8 sites order 8 model; 8 sites order 9 model; 8 sites order 10 model; 8 sites order 11 model | 8 negotiated 12, 8 model 12, 8 negotiated Metal2 Y 1 | 16.7 | routing failed after 11 passes: 71 items still clash, on nets B VSS Y hn hp z |
