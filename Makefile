@@ -15,7 +15,7 @@ CORNERS  := typ_1p20V_25C slow_1p08V_125C
 LIBRARY  := blueprint_gates
 TYPICAL  := $(OUT)/lib/$(LIBRARY)_typ_1p20V_25C.lib
 
-.PHONY: all rules template cells extract liberty verilog views benches bench survey check test signoff clean
+.PHONY: all rules template cells extract liberty verilog views benches bench block survey check test signoff clean
 
 all: verilog
 
@@ -68,10 +68,28 @@ views:
 benches:
 	$(PYTHON) -m cellchar.hysteresis --out benches/hysteresis.sp
 
-# Characterisation time on two cores, written into doc/budget.md.
+# Characterisation and routed-block time on two cores, written into doc/budget.md.
 bench: extract
 	taskset -c 0,1 $(PYTHON) -m cellchar.budget --cells "$(CELLS)" --jobs 2 --out $(OUT)/bench \
-	    --command "make bench"
+	    --command "make bench" --block "$(MAKE) --no-print-directory block PYTHON=$(PYTHON) STAGE=$(STAGE)"
+
+# --- routed block -------------------------------------------------------------
+
+# The stage's block, generated from its cell list and run through ORFS on the
+# ihp-sg13g2 platform; its final database and GDS are copied to where the
+# stage configuration's [routed] table looks.  The flow is a make of its own,
+# so this make's command-line variables are kept out of it.
+BLOCK_DIR := build/block/$(STAGE)
+BLOCK_RUN := $(BLOCK_DIR)/orfs/results/ihp-sg13g2/block_$(STAGE)/base
+
+block:
+	rm -rf $(BLOCK_DIR)
+	$(PYTHON) block/generate.py --stage $(STAGE) --views $(OUT) --out $(BLOCK_DIR)
+	env -u MAKEFLAGS -u MAKELEVEL -u MFLAGS make -C $(FLOW_HOME) DESIGN_CONFIG=$(abspath $(BLOCK_DIR))/config.mk \
+	    WORK_HOME=$(abspath $(BLOCK_DIR))/orfs > $(BLOCK_DIR)/flow.log 2>&1 \
+	    || { tail -n 40 $(BLOCK_DIR)/flow.log; echo "block: the flow failed, log in $(BLOCK_DIR)/flow.log"; exit 1; }
+	cp $(BLOCK_RUN)/6_final.odb $(BLOCK_RUN)/6_final.gds $(BLOCK_DIR)/
+	@echo "block: $(BLOCK_DIR)/6_final.odb and 6_final.gds"
 
 # --- checks -------------------------------------------------------------------
 
@@ -81,7 +99,8 @@ test:
 signoff:
 	signoff run signoff/gates.toml -D stage=$(STAGE)
 
-check: test signoff
+check: test block signoff
 
 clean:
-	rm -rf $(OUT)/gds $(OUT)/lef $(OUT)/devices $(OUT)/reports $(OUT)/extracted $(OUT)/char $(OUT)/lib $(OUT)/verilog
+	rm -rf $(OUT)/gds $(OUT)/lef $(OUT)/devices $(OUT)/reports $(OUT)/extracted $(OUT)/char $(OUT)/lib $(OUT)/verilog \
+	    build/block

@@ -17,6 +17,15 @@ LIBRARY_ARCS = 86             # stages 1 to 3, each at both corners
 BUDGET_SECONDS = 15 * 60
 BEGIN = "<!-- make bench: characterisation -->"
 END = "<!-- end of make bench -->"
+BLOCK_BEGIN = "<!-- make bench: routed block -->"
+BLOCK_END = "<!-- end of make bench: routed block -->"
+# plan's budget lines in minutes, and how many routed blocks stages 1 to 3 run
+CI_MINUTES = 60
+BLOCK_MINUTES = 8
+BLOCKS = 3
+OTHER_LINES = {"install and unit tests": 3, "synthesise and extract every cell": 3, "synthesis survey": 5,
+               "characterise every cell at two corners": 15, "studies": 3,
+               "three sign-off runs with faults": 20, "raised-spacing run": 2}
 
 
 class BudgetError(RuntimeError):
@@ -60,11 +69,45 @@ def section(rows, arcs, projected, command, commit, cores):
     return "\n".join(lines)
 
 
-def replace_section(text, new):
-    pattern = re.compile(re.escape(BEGIN) + r".*?" + re.escape(END), re.DOTALL)
+def block_projection(seconds):
+    """Minutes of the three blocks at the measured time, and the CI total with every other line at its budget."""
+    if seconds <= 0:
+        raise BudgetError(f"a measured time of {seconds} s is not a time")
+    blocks = BLOCKS * seconds / 60
+    return blocks, blocks + sum(OTHER_LINES.values())
+
+
+def block_section(seconds, command, commit, cores):
+    blocks, total = block_projection(seconds)
+    lines = [BLOCK_BEGIN,
+             f"The routed block of the central stage was timed by `{command}` on {cores} cores, at commit {commit}, "
+             f"on {datetime.date.today().isoformat()}: {seconds:.0f} s from the generator to the copied final "
+             "database and GDS.",
+             "",
+             f"Three blocks at that time take {blocks:.1f} min, {verdict(blocks * 60, BLOCK_MINUTES * 60)} the "
+             f"{BLOCK_MINUTES}-minute line. With every other line of the plan's budget at its full value "
+             f"({sum(OTHER_LINES.values())} min), CI for stages 1 to 3 projects to {total:.1f} min, "
+             f"{verdict(total, CI_MINUTES)} the {CI_MINUTES}-minute limit. The later blocks hold more cells than "
+             "this one, so they may take longer.",
+             BLOCK_END]
+    return "\n".join(lines)
+
+
+def replace_section(text, new, begin=BEGIN, end=END):
+    pattern = re.compile(re.escape(begin) + r".*?" + re.escape(end), re.DOTALL)
     if len(pattern.findall(text)) != 1:
-        raise BudgetError("the budget document must hold exactly one make bench section")
+        raise BudgetError(f"the budget document must hold exactly one section from {begin}")
     return pattern.sub(lambda _: new, text)
+
+
+def measure_block(command):
+    """Seconds that one shell command takes; a failure stops the bench."""
+    started = time.monotonic()
+    completed = subprocess.run(command, shell=True, capture_output=True, text=True)
+    seconds = time.monotonic() - started
+    if completed.returncode != 0:
+        raise BudgetError(f"'{command}' failed: {(completed.stdout + completed.stderr).strip()[-800:]}")
+    return seconds
 
 
 def measure_corner(corner, cells, jobs, out):
@@ -86,6 +129,7 @@ def main(argv=None):
     parser.add_argument("--out", default="build/bench")
     parser.add_argument("--document", default="doc/budget.md")
     parser.add_argument("--command", default="make bench")
+    parser.add_argument("--block", help="command that builds the routed block, timed as well")
     arguments = parser.parse_args(argv)
 
     try:
@@ -97,13 +141,17 @@ def main(argv=None):
             seconds = measure_corner(corner, cells, arguments.jobs, Path(arguments.out))
             rows.append((corner, cells, arcs, seconds))
         projected = projection(sum(row[3] for row in rows), arcs)
-        commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True,
+        commit = subprocess.run(["git", "describe", "--always", "--dirty"], capture_output=True,
                                 text=True).stdout.strip() or "unknown"
         document = Path(arguments.document)
         if not document.is_file():
             raise BudgetError(f"no budget document {document}")
         text = replace_section(document.read_text(),
                                section(rows, arcs, projected, arguments.command, commit, cores))
+        if arguments.block:
+            block_seconds = measure_block(arguments.block)
+            text = replace_section(text, block_section(block_seconds, arguments.block, commit, cores),
+                                   BLOCK_BEGIN, BLOCK_END)
         document.write_text(text)
     except (BudgetError, function.FunctionError) as error:
         print(f"budget: {error}", file=sys.stderr)

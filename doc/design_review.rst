@@ -14,7 +14,8 @@ section 3. Section 4 holds the findings on the routing resources: rows G-2 to
 G-4, R3-5 and R3-7 from the plan's third review, and rows RV4-1 to RV4-5 from a
 reviewer who read only the statement of work and the changed plan. Section 5
 holds row G-5 of the third review, on channel lengths and the survey's
-sign-off.
+sign-off, and section 6 rows G-9 and R3-6, on the routed block and the
+abstract.
 
 1. Severity
 -----------
@@ -353,7 +354,8 @@ and in the Budget, section 1.
      - wrong
      - The frame of G-4 keeps cell Metal2 0.43 um from the top and bottom
        edges.
-     - ``tests/test_grid.py`` (margins); the routed block is not built yet
+     - ``tests/test_grid.py`` (margins); the routed check of the central
+       stage run, whose block has 11 th22_x1 with Y on Metal2
    * - R3-7
      - Another net's Metal2 could cover the only Via1 landing of an input.
      - wrong
@@ -434,3 +436,45 @@ Synthesis survey.
        ``tests/test_devices_placed.py``, ``tests/test_survey.py`` (report
        reading); the survey, where oai21_l150_x1, aoi21_lmix_x1 and
        nand3_taper_x1 are clean in drc, lvs and abutment
+
+6. Routed block and abstract
+----------------------------
+
+The findings on the routed block and on the LEF abstract are given in the
+following table. The run named in it is the routed check of the central stage
+run, on the block that ``make block STAGE=central`` builds.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 37 8 30 17
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - test or run
+   * - G-9
+     - A probe block of 28 instances with 13 th22_x1 stopped in global
+       routing with DRT-0073 (no access point for Y) on all 13, because the
+       LEF wrote the Y strap on Metal2 and the drain bar on Metal1 under OBS.
+       The run also needed the per-corner Liberty lists, a fixed die area
+       (PDN-0185 on the TopMetal1 straps) and loop breaking for NCL loops.
+     - blocks
+     - Each PIN holds every Metal1, Via1 and Metal2 shape joined to its
+       label through Via1, and only internal nets go under OBS; pins carry
+       their antenna gate and diffusion areas. ``block/generate.py`` writes
+       the stage's block from its cell list with the Liberty in
+       ADDITIONAL_TYP_LIBS and ADDITIONAL_SLOW_LIBS, a core of at least
+       60 um a side, and set_disable_timing on the B-to-Y arc of each
+       pipeline stage. ``make check`` builds the block before the stage
+       run. A first try at a 30 um core failed PDN-0185 on TopMetal1 and
+       one at 56 um on TopMetal2.
+     - the routed check of the central stage run (th22_x1 used as now
+       drawn, LVS of 186 devices, KLayout DRC clean);
+       ``tests/test_lef.py``, ``tests/test_block.py``
+   * - R3-6
+     - The abstract wrote Metal1 and Metal2 but no Via1, so a block router
+       could place its own Via1 0.11 um from a cell Via1.
+     - wrong
+     - Via1 cuts go into PIN and OBS with the metal of their nets.
+     - ``tests/test_lef.py`` (net through two Via1)

@@ -1,0 +1,298 @@
+# ==============================================================================
+# generate.py                       routed block of a stage, for ORFS
+# ==============================================================================
+#
+# Writes the Verilog, SDC and ORFS config.mk of one stage's block from the
+# stage's cell list.  Stage 1 is a Muller pipeline of th22_x1 C-elements
+# with a completion tree, beside the kit's nand2, inverter and buffer.  Every
+# other cell of the list is used twice on pipeline signals, with its output
+# buffered to a port.  Each pipeline loop passes through the B input of a
+# stage's C-element, and the SDC breaks it there.
+#
+#   python3 block/generate.py --stage central --out build/block/central
+
+import argparse
+import math
+import re
+import sys
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from cellsynth import netlist  # noqa: E402
+
+PIPELINE_CELL = "th22_x1"
+STAGES = 6
+KIT_CELLS = {"nand2": "sg13g2_nand2_1", "inv": "sg13g2_inv_1", "buf": "sg13g2_buf_1"}
+KIT_LEF = "$(PLATFORM_DIR)/lef/sg13g2_stdcell.lef"
+# core side: utilisation over the summed cell area, never under the least side
+UTILISATION = 0.25
+# The platform's pdn.tcl puts its first TopMetal1 and TopMetal2 straps 13.6 um
+# into the core, and PDN-0185 asked for 40 um of strap width past that offset
+# (53.6 um) on a 52.92 um core; the row snapping of the core's corner takes up
+# to one row more, so the least side is 60 um.
+LEAST_CORE_SIDE = 60.0
+CORE_MARGIN = 17.5
+ROW_HEIGHT = 3.78
+SITE_WIDTH = 0.48
+LIBRARY = "blueprint_gates"
+CORNERS = {"TYP": "typ_1p20V_25C", "SLOW": "slow_1p08V_125C"}
+FILL_CELLS = "sg13g2_fill_1 sg13g2_fill_2"
+
+
+class BlockError(Exception):
+    pass
+
+
+# --- inputs -------------------------------------------------------------------
+
+def stage_cells(stage_file):
+    """Cell list of a stage configuration."""
+    try:
+        data = tomllib.loads(Path(stage_file).read_text())
+    except OSError as error:
+        raise BlockError(f"{stage_file}: cannot read ({error.strerror})") from error
+    except tomllib.TOMLDecodeError as error:
+        raise BlockError(f"{stage_file}: not TOML ({error})") from error
+    cells = data.get("library", {}).get("cells")
+    if not isinstance(cells, list) or not cells:
+        raise BlockError(f"{stage_file}: [library] cells lists no cell")
+    return cells
+
+
+def read_cells(names, folder):
+    """Netlist of every listed cell; an unknown cell stops the generator with its name."""
+    cells = {}
+    for name in names:
+        path = Path(folder) / f"{name}.spice"
+        if not path.is_file():
+            raise BlockError(f"unknown cell {name}: no netlist {path}")
+        cells[name] = netlist.read(path)
+    if PIPELINE_CELL not in cells:
+        raise BlockError(f"the stage lists no {PIPELINE_CELL}, which the pipeline is made of")
+    return cells
+
+
+def lef_area(path):
+    """Area in um2 from the SIZE line of a one-macro LEF."""
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise BlockError(f"missing LEF {path} ({error.strerror})") from error
+    found = re.search(r"^\s*SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)\s*;", text, re.M)
+    if not found:
+        raise BlockError(f"{path}: no SIZE line")
+    return float(found.group(1)) * float(found.group(2))
+
+
+# --- netlist ------------------------------------------------------------------
+
+class Netlist:
+    """Instances of the block, by name, with their pin connections."""
+
+    def __init__(self, name):
+        self.name = name
+        self.inputs, self.outputs, self.wires = [], [], []
+        self.instances = []
+
+    def add(self, cell, name, pins):
+        self.instances.append((cell, name, pins))
+
+    def wire(self, name):
+        self.wires.append(name)
+        return name
+
+    def verilog(self, header):
+        ports = self.inputs + self.outputs
+        lines = header + [f"module {self.name} ({', '.join(ports)});"]
+        lines += [f"  input {name};" for name in self.inputs]
+        lines += [f"  output {name};" for name in self.outputs]
+        lines += [f"  wire {name};" for name in self.wires]
+        lines.append("")
+        for cell, name, pins in self.instances:
+            joined = ", ".join(f".{pin}({net})" for pin, net in pins.items())
+            lines.append(f"  {cell} {name} ({joined});")
+        lines += ["", "endmodule", ""]
+        return "\n".join(lines)
+
+
+def pipeline(block, cells):
+    """Muller pipeline of STAGES C-elements and its completion tree; returns the stage outputs."""
+    cell = cells[PIPELINE_CELL]
+    first, second = cell.inputs[:2]
+    output = cell.outputs[0]
+    block.inputs += ["req", "en", "ack"]
+    block.outputs += ["out", "done", "req_ack"]
+    gated = block.wire("req_gated_n")
+    block.add(KIT_CELLS["nand2"], "u_gate", {"A": "req", "B": "en", "Y": gated})
+    start = block.wire("req_gated")
+    block.add(KIT_CELLS["inv"], "u_gate_inv", {"A": gated, "Y": start})
+    stage = [block.wire(f"c{index}") for index in range(STAGES)]
+    back = [block.wire(f"c{index}_n") for index in range(1, STAGES)] + [block.wire("ack_n")]
+    for index in range(1, STAGES):
+        block.add(KIT_CELLS["inv"], f"u_back{index}", {"A": stage[index], "Y": back[index - 1]})
+    block.add(KIT_CELLS["inv"], "u_back_ack", {"A": "ack", "Y": back[-1]})
+    broken = []
+    for index in range(STAGES):
+        ahead = start if index == 0 else stage[index - 1]
+        name = f"u_c{index}"
+        block.add(PIPELINE_CELL, name, {first: ahead, second: back[index], output: stage[index]})
+        broken.append((name, second, output))
+    # completion tree over the stage outputs
+    level, number = list(stage), 0
+    while len(level) > 1:
+        joined = []
+        for index in range(0, len(level) - 1, 2):
+            net = block.wire(f"t{number}")
+            block.add(PIPELINE_CELL, f"u_t{number}", {first: level[index], second: level[index + 1], output: net})
+            joined.append(net)
+            number += 1
+        if len(level) % 2:
+            joined.append(level[-1])
+        level = joined
+    block.add(KIT_CELLS["buf"], "u_done", {"A": level[0], "X": "done"})
+    block.add(KIT_CELLS["buf"], "u_out", {"A": stage[-1], "X": "out"})
+    block.add(KIT_CELLS["buf"], "u_req_ack", {"A": back[0], "X": "req_ack"})
+    return stage, broken
+
+
+def hang(block, cells, stage):
+    """Every cell but the pipeline's, used twice on stage outputs, each output buffered to a port."""
+    turn = 0
+    for name in sorted(cells):
+        if name == PIPELINE_CELL:
+            continue
+        cell = cells[name]
+        for copy in range(2):
+            pins = {}
+            for port in cell.inputs:
+                pins[port] = stage[turn % len(stage)]
+                turn += 1
+            for port in cell.outputs:
+                net = block.wire(f"{name}_{copy}_{port}")
+                pins[port] = net
+                block.outputs.append(f"{name}_{copy}_{port}_q")
+                block.add(KIT_CELLS["buf"], f"u_{name}_{copy}_{port}_q", {"A": net, "X": f"{name}_{copy}_{port}_q"})
+            block.add(name, f"u_{name}_{copy}", pins)
+
+
+def build_netlist(stage_name, cells):
+    block = Netlist(f"block_{stage_name}")
+    stage, broken = pipeline(block, cells)
+    hang(block, cells, stage)
+    return block, broken
+
+
+# --- constraints and configuration --------------------------------------------
+
+def sdc(block, broken, header):
+    lines = header + [f"current_design {block.name}", "",
+                      "# no clock: a virtual one times the ports",
+                      "create_clock -name vclk -period 20",
+                      "set_input_delay 0 -clock vclk [all_inputs]",
+                      "set_output_delay 0 -clock vclk [all_outputs]", "",
+                      "# each pipeline loop passes through the acknowledge input of a stage"]
+    for name, pin, output in broken:
+        lines.append(f"set_disable_timing -from {pin} -to {output} [get_cells {name}]")
+    return "\n".join(lines) + "\n"
+
+
+def core_side(area):
+    """Core side in um: area over the utilisation, never under the least side, in whole rows."""
+    side = max(math.sqrt(area / UTILISATION), LEAST_CORE_SIDE)
+    return math.ceil(side / ROW_HEIGHT) * ROW_HEIGHT
+
+
+def config(block, names, paths, side, header):
+    """ORFS config.mk of the block; every path is absolute."""
+    die = 2 * CORE_MARGIN + side
+    lines = header + [
+        f"export DESIGN_NAME     = {block.name}",
+        f"export DESIGN_NICKNAME = {block.name}",
+        "export PLATFORM        = ihp-sg13g2",
+        "",
+        "# --- sources " + "-" * 66,
+        "",
+        f"export VERILOG_FILES = {paths['verilog']}",
+        f"export SDC_FILE      = {paths['sdc']}",
+        "",
+        "# --- library cells " + "-" * 60,
+        "",
+        "export ADDITIONAL_LEFS = " + " ".join(str(paths['lef'] / f"{name}.lef") for name in names),
+        "export ADDITIONAL_GDS  = " + " ".join(str(paths['gds'] / f"{name}.gds") for name in names),
+    ]
+    for key, corner in CORNERS.items():
+        lines.append(f"export ADDITIONAL_{key}_LIBS = {paths['lib'] / f'{LIBRARY}_{corner}.lib'}")
+    lines += [
+        "",
+        "# --- floorplan and placement " + "-" * 50,
+        "",
+        f"export DIE_AREA  = 0 0 {die:.2f} {die:.2f}",
+        f"export CORE_AREA = {CORE_MARGIN} {CORE_MARGIN} {CORE_MARGIN + side:.2f} {CORE_MARGIN + side:.2f}",
+        "export PLACE_DENSITY     = 0.45",
+        "export GPL_TIMING_DRIVEN = 0",
+        f"export FILL_CELLS        = {FILL_CELLS}",
+        "",
+        "# --- runs " + "-" * 69,
+        "",
+        "export OR_SEED   = 1",
+        "export NUM_CORES = $(shell nproc)",
+        "",
+    ]
+    return "\n".join(lines)
+
+
+def generate(stage_name, stage_file, cells_folder, views, out):
+    """Write the block's Verilog, SDC and config.mk into out; returns the config path."""
+    names = stage_cells(stage_file)
+    cells = read_cells(names, cells_folder)
+    views = Path(views).resolve()
+    paths = {"lef": views / "lef", "gds": views / "gds", "lib": views / "lib"}
+    for name in names:
+        for kind in ("lef", "gds"):
+            if not (paths[kind] / f"{name}.{kind}").is_file():
+                raise BlockError(f"missing {kind.upper()} of {name}: {paths[kind] / (name + '.' + kind)}")
+    for corner in CORNERS.values():
+        if not (paths["lib"] / f"{LIBRARY}_{corner}.lib").is_file():
+            raise BlockError(f"missing Liberty {paths['lib'] / (LIBRARY + '_' + corner + '.lib')}")
+    block, broken = build_netlist(stage_name, cells)
+    area = sum(lef_area(paths["lef"] / f"{cell}.lef") for cell, _, _ in block.instances if cell in cells)
+    # kit cells taken at the size of the kit's buffer, 1.92 x 3.78 um, the largest of the three
+    area += sum(1.92 * ROW_HEIGHT for cell, _, _ in block.instances if cell not in cells)
+    out = Path(out).resolve()
+    out.mkdir(parents=True, exist_ok=True)
+    paths.update(verilog=out / f"{block.name}.v", sdc=out / "constraint.sdc")
+    banner = "=" * 78
+    generated = f"generated by block/generate.py from the stage's cell list ({stage_file})"
+    paths["verilog"].write_text(block.verilog([f"// {banner}", f"// {block.name}.v", f"// {generated}",
+                                               f"// {banner}", ""]))
+    paths["sdc"].write_text(sdc(block, broken, [f"# {banner}", "# constraint.sdc", f"# {generated}", f"# {banner}",
+                                                ""]))
+    path = out / "config.mk"
+    path.write_text(config(block, names, paths, core_side(area),
+                           [f"# {banner}", "# config.mk", f"# {generated}", f"# {banner}", ""]))
+    return path, block
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="block/generate.py")
+    parser.add_argument("--stage", required=True)
+    parser.add_argument("--stage-file", help="default signoff/stage-STAGE.toml")
+    parser.add_argument("--cells", default="cells")
+    parser.add_argument("--views", default="build", help="folder with lef/, gds/ and lib/ of the cells")
+    parser.add_argument("--out", required=True)
+    arguments = parser.parse_args(argv)
+    stage_file = arguments.stage_file or f"signoff/stage-{arguments.stage}.toml"
+    try:
+        path, block = generate(arguments.stage, stage_file, arguments.cells, arguments.views, arguments.out)
+    except (BlockError, netlist.NetlistError) as error:
+        print(f"block: FAILED: {error}", file=sys.stderr)
+        return 1
+    print(f"block: {path} ({len(block.instances)} instances)")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,89 @@
+# ==============================================================================
+# test_block.py                     routed-block generator of a stage
+# ==============================================================================
+
+import re
+import shutil
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "block"))
+
+import generate  # noqa: E402
+
+CORPUS = ROOT / "tests" / "cases" / "corpus"
+
+
+def stage(tmp_path, cells, extra=()):
+    """A stage file, a cells folder and views folder with a LEF, GDS and Liberty stand-in for each cell."""
+    folder = tmp_path / "cells"
+    folder.mkdir()
+    shutil.copy(ROOT / "cells" / "th22_x1.spice", folder)
+    for name in extra:
+        shutil.copy(CORPUS / f"{name}.spice", folder)
+    views = tmp_path / "views"
+    for kind in ("lef", "gds", "lib"):
+        (views / kind).mkdir(parents=True)
+    for name in ["th22_x1", *extra]:
+        (views / "lef" / f"{name}.lef").write_text(f"MACRO {name}\n  SIZE 3.84 BY 3.78 ;\nEND {name}\n")
+        (views / "gds" / f"{name}.gds").write_text("stand-in")
+    for corner in generate.CORNERS.values():
+        (views / "lib" / f"{generate.LIBRARY}_{corner}.lib").write_text("library (x) { }\n")
+    listed = ", ".join(f'"{name}"' for name in cells)
+    path = tmp_path / "stage.toml"
+    path.write_text(f"[library]\ncells = [{listed}]\n")
+    return path, folder, views
+
+
+def test_every_listed_cell_is_used_at_least_twice(tmp_path):
+    path, folder, views = stage(tmp_path, ["th22_x1", "aoi21_x1"], extra=["aoi21_x1"])
+    config, block = generate.generate("central", path, folder, views, tmp_path / "out")
+    used = [cell for cell, _, _ in block.instances]
+    assert used.count("th22_x1") >= 2 and used.count("aoi21_x1") == 2
+    for kit in generate.KIT_CELLS.values():
+        assert kit in used
+    verilog = (tmp_path / "out" / "block_central.v").read_text()
+    # every output of a hung cell reaches a port through a buffer
+    assert "output aoi21_x1_0_Y_q;" in verilog and "output aoi21_x1_1_Y_q;" in verilog
+
+
+def test_pipeline_loops_are_broken_at_each_stage(tmp_path):
+    path, folder, views = stage(tmp_path, ["th22_x1"])
+    generate.generate("central", path, folder, views, tmp_path / "out")
+    sdc = (tmp_path / "out" / "constraint.sdc").read_text()
+    broken = re.findall(r"set_disable_timing -from B -to Y \[get_cells (u_c\d+)\]", sdc)
+    assert broken == [f"u_c{index}" for index in range(generate.STAGES)]
+
+
+def test_unknown_cell_and_empty_list_fail(tmp_path):
+    path, folder, views = stage(tmp_path, ["th22_x1", "nokit_th99_x1"])
+    with pytest.raises(generate.BlockError, match="unknown cell nokit_th99_x1"):
+        generate.generate("central", path, folder, views, tmp_path / "out")
+    path.write_text("[library]\ncells = []\n")
+    with pytest.raises(generate.BlockError, match="lists no cell"):
+        generate.generate("central", path, folder, views, tmp_path / "out")
+
+
+def test_configuration_names_only_files_that_exist(tmp_path):
+    path, folder, views = stage(tmp_path, ["th22_x1"])
+    config, _ = generate.generate("central", path, folder, views, tmp_path / "out")
+    text = config.read_text()
+    named = re.findall(r"(/\S+\.(?:v|sdc|lef|gds|lib))\b", text)
+    assert len(named) == 6
+    assert all(Path(name).is_file() for name in named)
+
+
+def test_missing_lef_stops_the_generator_with_its_name(tmp_path):
+    path, folder, views = stage(tmp_path, ["th22_x1"])
+    (views / "lef" / "th22_x1.lef").unlink()
+    with pytest.raises(generate.BlockError, match=r"missing LEF of th22_x1: .*th22_x1\.lef"):
+        generate.generate("central", path, folder, views, tmp_path / "out")
+
+
+def test_core_side_is_never_under_its_least_and_grows_with_area():
+    assert generate.core_side(1.0) == pytest.approx(16 * generate.ROW_HEIGHT)
+    large = generate.LEAST_CORE_SIDE ** 2 * generate.UTILISATION * 4
+    assert generate.core_side(large) >= 2 * generate.LEAST_CORE_SIDE

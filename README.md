@@ -25,7 +25,8 @@ stages are given in the following table. Whatever is not built yet stands in `si
 
 th22_x1 is 8 sites wide, the narrowest width its columns allow. In the stage 1 sign-off run it passes drc, abutment,
 lvs, pex, lef, original, logic, liberty, arcs, spec and rebuilt, and the planted cut of its hold feedback is drawn and
-caught by its hysteresis row. Its routed block does not exist yet and stands in `signoff/pending`. Its output Y runs on
+caught by its hysteresis row. The stage's routed block, with 11 th22_x1 among kit cells, passes the routed check
+(section 2.5). Its output Y runs on
 Metal2 for one stretch, because the negotiated router found no route on poly and Metal1 in any of its twelve orders and
 the exact model is too large to decide that grid. th22_x1 is a row of `signoff/pending` for that reason. Each cell's
 report in `build/reports/NAME.json` lists every try and the nets that use Metal2.
@@ -35,12 +36,13 @@ report in `build/reports/NAME.json` lists every try and the nets that use Metal2
 Two commands are run from the repository root on a fresh machine:
 
     make          # builds, extracts and characterises the library into build/
-    make check    # unit tests, then signoff run signoff/gates.toml -D stage=central
+    make check    # unit tests, the stage's routed block, then signoff run signoff/gates.toml -D stage=central
 
 `make` draws each cell, extracts it with `signoff extract`, characterises the extracted netlist at both corners into
 `build/lib/blueprint_gates_CORNER.lib` and writes the Verilog models into `build/verilog/`. `make views` copies the
 LEF, Liberty and Verilog views into the committed folders `lef/`, `lib/` and `verilog/`, which sign-off compares with
-a fresh build. `make bench` times the characterisation on two cores and writes the figure into `doc/budget.md`,
+a fresh build. `make bench` times the characterisation and the routed block on two cores and writes the figures into
+`doc/budget.md`,
 `make benches` writes the hysteresis bench from the cell function table, and `make survey` builds every corpus and
 library netlist (section 2.2).
 
@@ -159,6 +161,28 @@ reset inputs and holds otherwise. An ordinary gate is built from Verilog gate pr
 the output with the delays of the middle grid point of its `cell_rise` and `cell_fall` tables (row and column 3 of a
 7x7 table). Icarus applies these delays only when it is run with `-gspecify`.
 
+### 2.5 Routed block
+
+`make block STAGE=central` runs `block/generate.py`, which writes the Verilog, SDC and ORFS `config.mk` of the
+stage's block from the cell list of `signoff/stage-central.toml` into `build/block/central/`. It then runs
+OpenROAD-flow-scripts on the ihp-sg13g2 platform and copies `6_final.odb` and `6_final.gds` to the place that the
+stage's `[routed]` table names. The routed check of the stage run judges that block. Stage 1's block is a Muller
+pipeline of six th22_x1 with a completion tree of five more, gated by a kit sg13g2_nand2_1 and fed back through
+sg13g2_inv_1, with sg13g2_buf_1 on its outputs. Every other cell of the list is used twice on pipeline signals, and
+each output goes through a buffer to a port. The features of the block are given in the following list.
+
+- The cells' LEF and GDS go in through ADDITIONAL_LEFS and ADDITIONAL_GDS. Their Liberty goes in through
+  ADDITIONAL_TYP_LIBS and ADDITIONAL_SLOW_LIBS, because the platform builds its Liberty lists from those.
+- The core side is the larger of two values. The first is the square root of the cell area over a utilisation of 0.25.
+  The second is 60 um, the least side at which the platform's TopMetal1 and TopMetal2 straps fit (PDN-0185).
+- Only sg13g2_fill_1 and sg13g2_fill_2 fill the rows.
+- GPL_TIMING_DRIVEN is off, OR_SEED is 1, and NUM_CORES is `nproc`.
+- The SDC times the ports on a virtual clock. It breaks each pipeline loop at the B-to-Y arc of a stage's C-element.
+
+The LEF writer puts every Metal1, Via1 and Metal2 shape joined to a pin's label into that PIN, and only internal
+nets under OBS. A pin whose nets reach a gate carries ANTENNAGATEAREA, and one whose nets reach diffusion carries
+ANTENNADIFFAREA, both measured in the layout.
+
 ## 3. Machine
 
 The machine must provide the tools in the following table on its PATH, and the kit under `$PDK_ROOT/ihp-sg13g2`. The
@@ -173,9 +197,9 @@ Python packages come from `requirements.txt`; networkx and the klayout module, w
 | KLayout | 0.30.8 | the kit's DRC decks inside sign-off |
 | Netgen | 1.5.321 | LVS inside sign-off |
 | ngspice | 45 | characterisation and benches |
-| OpenROAD, with its flow scripts at `$FLOW_HOME` | 26Q2 | routed blocks, once they exist |
+| OpenROAD, with its flow scripts at `$FLOW_HOME` | 26Q2 | the routed block of `make block` |
 | Icarus Verilog | 13.0 | unit tests of the Verilog models, and testbenches once they exist |
-| Yosys, OpenSTA | 0.69, 3.1.0 | synthesis study, once it exists |
+| Yosys, OpenSTA | 0.69, 3.1.0 | the routed block's synthesis and timing inside ORFS, and the synthesis study once it exists |
 
 ## 4. Repository
 
@@ -190,7 +214,7 @@ The folders are given in the following table.
 | `lef/`, `lib/`, `verilog/` | committed views, compared with a fresh build at sign-off |
 | `benches/` | ngspice benches and their `.spiceinit` (one thread, kit models) |
 | `circuits/`, `studies/` | NCL circuits, testbenches and the synthesis study |
-| `block/` | routed block configuration |
+| `block/` | generator of each stage's routed block (Verilog, SDC and ORFS configuration) |
 | `signoff/` | sign-off configuration, stage files and the pending list |
 | `tests/` | unit tests, with own inputs in `cases/` (the survey corpus in `cases/corpus/`), outside files in `fixtures/` and planted faults in `faults/` |
 | `doc/` | design review, budget, synthesis survey and datasheets |

@@ -35,7 +35,7 @@ abutment on the corpus gates. Its time on two cores is given in the following ta
 | negotiated alone | 20 | 2 | 254 | `taskset -c 0,1 make survey JOBS=2`, one run on 2026-12-22 at commit 1090195 |
 | negotiated, then exact, fixed straps | 20 | 2 | 883 | `taskset -c 0,1 python -m cellsynth.survey ... --jobs 2`, one run on 2026-12-23 at commit 417d510 |
 | routed contacts on the shared grid | 20 | 2 | 40 | `taskset -c 2,3 make survey JOBS=2`, one run on 2026-12-23 on the tree of the routing-grid change |
-| the same, with signoff drc, lvs and abutment on 22 corpus gates | 23 | 2 | 64 | `time taskset -c 0,1 make survey JOBS=2`, one run on 2026-12-23 on the tree of the survey sign-off change |
+| the same, with signoff drc, lvs and abutment on 22 corpus gates | 23 | 2 | 64 | `time taskset -c 0,1 make survey JOBS=2`, one run on 2026-12-23 on the tree of commit 778948d |
 
 The last run took 64 s of wall time against the survey line of 5 minutes: 39 s to build the 23 netlists and 24 s for
 the sign-off run, in which drc took 11 s, lvs 7 s and abutment 24 s, partly side by side. Abutment laid 500 of the
@@ -44,9 +44,13 @@ the sign-off run, in which drc took 11 s, lvs 7 s and abutment 24 s, partly side
 ### 1.2 CI
 
 The whole of `.ci/run` on a fresh clone of main, with an empty HOME and pinned to two cores
-(`taskset -c 0,1 bash .ci/run`), took 4 min 53 s at commit fd9cbcf on 2026-12-23, against 47 min 15 s on eight
-cores at commit 9a0b5dd. The unit tests took 80 s of it, and the faults check of the central stage run, which draws
-the planted th22_x1 fault, took 67 s.
+(`taskset -c 0,1 bash .ci/run`), took the times given in the following table.
+
+| commit | date | wall time | unit tests | what the run held |
+|---|---|---|---|---|
+| 9a0b5dd | 2026-12-23 | 47 min 15 s, on eight cores | 470 s | the exact model on every th22_x1 try |
+| fd9cbcf | 2026-12-23 | 4 min 53 s | 80 s | the shared routing grid; faults check 67 s |
+| 277d3c4 | 2026-12-23 | 5 min 0 s | 72 s | the survey's own sign-off run; faults check 61 s |
 
 ## 2. Order search
 
@@ -62,12 +66,22 @@ corners. `make bench` times it with the characteriser pinned to two cores (`task
 section below.
 
 <!-- make bench: characterisation -->
-The characterisation of the cells below was timed by `make bench` on 2 cores, at commit 8afc9b0, on 2026-12-22. The times are given in the following table.
+The characterisation of the cells below was timed by `make bench` on 2 cores, at commit 277d3c4, on 2026-12-23. The times are given in the following table.
 
 | corner | cells | arcs | wall time (s) |
 |---|---|---|---|
-| typ_1p20V_25C | th22_x1 | 4 | 16.4 |
-| slow_1p08V_125C | th22_x1 | 4 | 19.2 |
+| typ_1p20V_25C | th22_x1 | 4 | 15.2 |
+| slow_1p08V_125C | th22_x1 | 4 | 15.7 |
 
-At 8.90 s an arc over both corners, the 86 arcs of stages 1 to 3 project to 12.8 min, within the 15-minute line. The projection scales the measured cells by their arc count alone, so cells with more side states or partial input sets than these may take longer an arc.
+At 7.73 s an arc over both corners, the 86 arcs of stages 1 to 3 project to 11.1 min, within the 15-minute line. The projection scales the measured cells by their arc count alone, so cells with more side states or partial input sets than these may take longer an arc.
 <!-- end of make bench -->
+
+## 4. Routed block
+
+The routed block of each stage is timed by `make bench`, which rewrites the section below.
+
+<!-- make bench: routed block -->
+The routed block of the central stage was timed by `make --no-print-directory block PYTHON=build/venv/bin/python STAGE=central` on 2 cores, at commit 277d3c4, on 2026-12-23: 124 s from the generator to the copied final database and GDS.
+
+Three blocks at that time take 6.2 min, within the 8-minute line. With every other line of the plan's budget at its full value (51 min), CI for stages 1 to 3 projects to 57.2 min, within the 60-minute limit. The later blocks hold more cells than this one, so they may take longer.
+<!-- end of make bench: routed block -->
