@@ -13,7 +13,10 @@ from pathlib import Path
 
 from cellchar import function
 
-LIBRARY_ARCS = 86             # stages 1 to 3, each at both corners
+# Arcs of stages 1 to 3, each at both corners, as the plan's budget counts them
+# for its 15-minute characterisation line.  The function table holds only the
+# cells drawn so far, so the figure is the plan's and is not derived here.
+PLAN_ARCS = 86
 BUDGET_SECONDS = 15 * 60
 BEGIN = "<!-- make bench: characterisation -->"
 END = "<!-- end of make bench -->"
@@ -32,7 +35,7 @@ class BudgetError(RuntimeError):
     pass
 
 
-def projection(seconds, arcs, library_arcs=LIBRARY_ARCS):
+def projection(seconds, arcs, library_arcs=PLAN_ARCS):
     """Seconds for the library's arcs at the measured time per arc, both corners included."""
     if arcs <= 0:
         raise BudgetError("no arc was measured")
@@ -57,7 +60,7 @@ def section(rows, arcs, projected, command, commit, cores):
     total = sum(row[3] for row in rows)
     state = verdict(projected)
     lines += ["",
-              f"At {total / arcs:.2f} s an arc over both corners, the {LIBRARY_ARCS} arcs of stages 1 to 3 project "
+              f"At {total / arcs:.2f} s an arc over both corners, the plan's {PLAN_ARCS} arcs of stages 1 to 3 project "
               f"to {projected / 60:.1f} min, {state} the 15-minute line. The projection scales the measured cells "
               "by their arc count alone, so cells with more side states or partial input sets than these may "
               "take longer an arc.",
@@ -156,7 +159,7 @@ def main(argv=None):
     except (BudgetError, function.FunctionError) as error:
         print(f"budget: {error}", file=sys.stderr)
         return 1
-    print(f"{arcs} arcs in {sum(row[3] for row in rows):.1f} s; {LIBRARY_ARCS} arcs project to "
+    print(f"{arcs} arcs in {sum(row[3] for row in rows):.1f} s; {PLAN_ARCS} arcs project to "
           f"{projected / 60:.1f} min, {verdict(projected)} the 15-minute line")
     return 0
 

@@ -237,7 +237,7 @@ def leakage_deck(cell, corner, netlist, ports, vector, state):
 
 
 def step_seconds(ramp, load_pf):
-    """Largest time step, at least 1 ps.
+    """Largest time step, at least MIN_STEP (5 ps).
 
     The output can switch in a few tens of picoseconds while a slow input
     ramp is still moving, so the step follows the load as well as the ramp.
@@ -403,6 +403,14 @@ def run_all(jobs, corner, netlist, grid, work, workers):
     return results
 
 
+def capacitance(charges, vdd):
+    """Mean pin capacitance in pF of the charges of its edges, with the least and the greatest."""
+    if not charges:
+        raise CharacterisationError("no charge to take a capacitance from")
+    return {"capacitance": sum(charges) / len(charges) / vdd * 1e12,
+            "range": [min(charges) / vdd * 1e12, max(charges) / vdd * 1e12]}
+
+
 def characterise_cell(cell, corner, netlist, grid, work, workers):
     """Every arc, passive edge and leakage state of one cell at one corner."""
     middle_slew, middle_load = grid.middle()
@@ -484,9 +492,9 @@ def characterise_cell(cell, corner, netlist, grid, work, workers):
                         charges.append(point[middle_slew * columns]["charge"])
             if not charges:
                 raise CharacterisationError(f"{cell.name}: no {input_edge} edge of {pin} was simulated")
-            entry[f"{input_edge}_capacitance"] = sum(charges) / len(charges) / corner.vdd * 1e12
-            entry[f"{input_edge}_capacitance_range"] = [min(charges) / corner.vdd * 1e12,
-                                                        max(charges) / corner.vdd * 1e12]
+            found = capacitance(charges, corner.vdd)
+            entry[f"{input_edge}_capacitance"] = found["capacitance"]
+            entry[f"{input_edge}_capacitance_range"] = found["range"]
             entry[f"{input_edge}_energy"] = ([sum(column) / len(column) for column in zip(*energies)]
                                              if energies else None)
         record["pins"][pin] = entry

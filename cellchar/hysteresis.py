@@ -23,6 +23,12 @@ STEP   = 1_000_000
 NULL, DATA = 0, 1
 LEVEL_NAMES = {NULL: "NULL", DATA: "DATA"}
 
+# Disturbance of each held state, in nA: about ten times the worst leakage of
+# th22_x1, whose slow Liberty gives 810.8 pW at 1.08 V (0.75 nA) in its worst
+# state.  A hold network holds the internal node against it by far; the
+# reset PMOS off current alone (0.40 nA at the slow corner) cannot.
+DISTURB_NA = 8
+
 
 class BenchError(ValueError):
     pass
@@ -112,18 +118,46 @@ def instance(cell, cells):
     return f"X{cell.name} {' '.join(nets.get(port) or node(cell.name, port) for port in drawn.ports)} {cell.name}"
 
 
+def internal_node(cell, cells):
+    """The net that drives the gates of the output devices: the node a hold network keeps."""
+    drawn = netlist.read(Path(cells) / f"{cell.name}.spice")
+    supplies = {netlist.POWER, netlist.GROUND}
+    gates = {device.gate for device in drawn.devices
+             if cell.output in (device.drain, device.source) and not {device.drain, device.source} <= supplies}
+    if len(gates) != 1:
+        raise BenchError(f"{cell.name}: the devices on {cell.output} have gates {' '.join(sorted(gates)) or 'none'}, "
+                         "not one internal node")
+    return gates.pop()
+
+
+def disturbance(timed):
+    """Current out of the internal node: pulled down while it is held high (NULL), pushed up while held low."""
+    points = ["0 0"]
+    for state in timed:
+        if state.holds is None:
+            continue
+        value = f"{DISTURB_NA}n" if state.holds == NULL else f"-{DISTURB_NA}n"
+        points += [f"{microseconds(state.start + EDGE)} 0", f"{microseconds(state.start + 2 * EDGE)} {value}",
+                   f"{microseconds(state.end)} {value}", f"{microseconds(state.end + EDGE)} 0"]
+    return f"pwl({' '.join(points)})"
+
+
 def section(cell, timed, cells):
     rule = f"* --- {cell.name} " + "-" * (73 - len(cell.name))
-    lines = [rule, "", f"* {'held state':<16} {'from (us)':>10} {'to (us)':>11}   must hold"]
+    inner = internal_node(cell, cells)
+    lines = [rule, "", f"* {'held state':<16} {'from (us)':>10} {'to (us)':>11}   must hold   out of {inner}"]
     for state in timed:
         if state.holds is not None:
             start, end = state.window
+            pulled = f"{DISTURB_NA} nA" if state.holds == NULL else f"-{DISTURB_NA} nA"
             lines.append(f"* {describe(state.vector):<16} {microseconds(start)[:-1]:>10} {microseconds(end)[:-1]:>11}"
-                         f"   {LEVEL_NAMES[state.holds]}")
+                         f"   {LEVEL_NAMES[state.holds]:<9}   {pulled}")
     lines.append("")
     lines.append(instance(cell, cells))
     for name in cell.inputs:
         lines.append(f"V{cell.name}_{name.lower()} {node(cell.name, name)} 0 {pwl(timed, name)}")
+    # the source reaches into the instance by its flattened node name
+    lines.append(f"I{cell.name}_{inner.lower()} x{cell.name.lower()}.{inner.lower()} 0 {disturbance(timed)}")
     return lines
 
 
@@ -176,6 +210,11 @@ def deck(schedules, cells=CELLS):
         "* every partial NULL set, with NULL or DATA again between sets. The figure",
         "* CELL_hold_error is the worst drift of Y from the level it must hold, as a",
         "* fraction of VDD, after the settling time that follows each input edge.",
+        "*",
+        f"* In each held state a current of {DISTURB_NA} nA is drawn from the internal node",
+        "* while it is held high, and driven into it while it is held low: about ten",
+        "* times th22_x1's worst leakage at the slow corner (0.75 nA), so a cell whose",
+        "* node is held only by leakage loses its state.",
         "",
         "* Gear integration is used because the trapezoidal rule rings by about 0.1 mV",
         "* from point to point at the 1 us step, far above the drift being measured.",

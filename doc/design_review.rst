@@ -14,8 +14,8 @@ section 3. Section 4 holds the findings on the routing resources: rows G-2 to
 G-4, R3-5 and R3-7 from the plan's third review, and rows RV4-1 to RV4-5 from a
 reviewer who read only the statement of work and the changed plan. Section 5
 holds row G-5 of the third review, on channel lengths and the survey's
-sign-off, and section 6 rows G-9 and R3-6, on the routed block and the
-abstract.
+sign-off, section 6 rows G-9 and R3-6, on the routed block and the
+abstract, and section 7 rows G-7 and G-8, on the hold bench and the energies.
 
 1. Severity
 -----------
@@ -130,8 +130,9 @@ not exist yet says so.
        corners plus the side states), about 19 min on two cores against a
        12 min budget line.
      - blocks
-     - Transients end shortly after the last threshold, the line is set to
-       15 min from the measurement, and a 5 by 5 subset of the kit grid is the
+     - Each transient stops once the output is within 1 % of VDD of its
+       rail and the supply current is under 1 uA, the line is set to 15 min
+       from the measurement, and a 5 by 5 subset of the kit grid is the
        stated fallback.
      - ``make bench`` figure in the budget document, section 3, which projects
        th22_x1's cost per arc on the 7 by 7 grid to the 86 arcs
@@ -478,3 +479,47 @@ run, on the block that ``make block STAGE=central`` builds.
      - wrong
      - Via1 cuts go into PIN and OBS with the metal of their nets.
      - ``tests/test_lef.py`` (net through two Via1)
+
+7. Hold bench and energies
+--------------------------
+
+The findings on the hysteresis bench and on the per-edge energies are given
+in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 37 8 30 17
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - test or run
+   * - G-7
+     - With only th22_x1's hold-NULL PMOS cut, z stayed high on leakage for
+       1 ms and the hold error was 4e-5, so a cell missing that network
+       passed its row.
+     - wrong
+     - In each held state the bench draws 8 nA from z while it is held high
+       and drives 8 nA into it while it is held low, about ten times
+       th22_x1's worst leakage at the slow corner (810.8 pW at 1.08 V in its
+       slow Liberty, 0.75 nA). The source reaches z by the instance's
+       flattened node name. On the schematic at both corners the intact
+       cell's hold error was 6.1e-7 or less, and each single cut gave 1.0.
+     - the faults check of the central stage run, with the feedback cut and
+       the cuts of the hold-NULL and the hold-DATA network alone, each a
+       ``[[fault]]`` judged by the hysteresis row; ``tests/test_hysteresis.py``
+   * - G-8
+     - A Liberty with rise and fall internal energy swapped passed sign-off,
+       which sums them, and the project's cycle test; an input's passive
+       energy with its sign reversed passed too.
+     - wrong
+     - A second simulation of its own, with ngspice's .meas and the load's
+       charge taken from a 0 V source, gives Y's rise and fall energy on an
+       A edge at the middle grid point and A's passive energy on both edges,
+       typical corner, extracted netlist. Each must agree in sign and within
+       10 % (arcs) or 25 % (passive). It gave 6.09 and 11.27 fJ against the
+       Liberty's 5.92 and 11.42 fJ, and -1.738 and 1.860 fJ against -1.740
+       and 1.919 fJ.
+     - ``tests/test_energy.py``, with a swapped Liberty and a reversed sign
+       on either edge, both caught

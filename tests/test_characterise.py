@@ -233,3 +233,107 @@ def test_kit_liberty_without_the_delay_template_fails(tmp_path):
     path.write_text(source.replace("TIMING_DELAY_7x7ds1", "TIMING_DELAY_other"))
     with pytest.raises(characterise.CharacterisationError, match="no lu_table_template"):
         characterise.kit_grid(tmp_path, "typ_1p20V_25C")
+
+
+# --- one measured point -----------------------------------------------------------
+
+def waveform(tmp_path, pin_edge, output_final, driver_pulse, output_edge="rise"):
+    """A wrdata file: the pin ramps at 2 ns, the output follows to output_final, the driver carries a pulse."""
+    vdd = 1.2
+    rows = []
+    for index in range(401):
+        time = index * 0.025e-9
+        share = min(max((time - characterise.EDGE_TIME) / 0.2e-9, 0.0), 1.0)
+        pin = vdd * share if pin_edge == "rise" else vdd * (1 - share)
+        late = min(max((time - characterise.EDGE_TIME - 0.1e-9) / 0.2e-9, 0.0), 1.0)
+        start = 0.0 if output_edge == "rise" else vdd
+        output = start + (output_final - start) * late
+        driver = driver_pulse if characterise.EDGE_TIME <= time < characterise.EDGE_TIME + 0.2e-9 else 0.0
+        rows.append(f" {time:.6e} {pin:.6e} {output:.6e} -1.000000e-09 {driver:.6e}")
+    path = tmp_path / "point0.txt"
+    path.write_text(" time v(a) v(y) i(vdd) i(va)\n" + "\n".join(rows) + "\n")
+    return path
+
+
+def test_edge_that_does_not_settle_at_its_rail_fails(setting, tmp_path):
+    corner, grid, _ = setting
+    path = waveform(tmp_path, "rise", 0.98 * corner.vdd, -1e-5)
+    with pytest.raises(characterise.CharacterisationError, match="did not settle"):
+        characterise.measure_point(path, "A", "Y", corner.vdd, grid, "rise", "rise", 0.001, True)
+    path = waveform(tmp_path, "rise", 0.995 * corner.vdd, -1e-5)
+    assert characterise.measure_point(path, "A", "Y", corner.vdd, grid, "rise", "rise", 0.001, True)["delay"] > 0
+
+
+def test_held_output_just_past_a_tenth_of_vdd_fails_and_just_inside_passes(setting, tmp_path):
+    corner, grid, _ = setting
+    share = characterise.HOLD_SHARE
+    held = waveform(tmp_path, "rise", corner.vdd * (1 - share * 1.01), -1e-5)
+    with pytest.raises(characterise.CharacterisationError, match="must not move it"):
+        characterise.measure_point(held, "A", "Y", corner.vdd, grid, "rise", "rise", 0.001, False)
+    held = waveform(tmp_path, "rise", corner.vdd * (1 - share * 0.99), -1e-5)
+    characterise.measure_point(held, "A", "Y", corner.vdd, grid, "rise", "rise", 0.001, False)
+
+
+def test_input_charge_is_positive_on_both_edges_and_a_reversed_driver_shows(setting, tmp_path):
+    corner, grid, _ = setting
+    # a rising input draws current from its source (negative in ngspice), a falling one returns it
+    rising = waveform(tmp_path, "rise", corner.vdd, -1e-5)
+    rise = characterise.measure_point(rising, "A", "Y", corner.vdd, grid, "rise", "rise", 0.001, False)["charge"]
+    falling = waveform(tmp_path, "fall", corner.vdd, 1e-5)
+    fall = characterise.measure_point(falling, "A", "Y", corner.vdd, grid, "fall", "rise", 0.001, False)["charge"]
+    assert rise == pytest.approx(2e-15, rel=0.05) and fall == pytest.approx(2e-15, rel=0.05)
+    reversed_driver = waveform(tmp_path, "fall", corner.vdd, -1e-5)
+    assert characterise.measure_point(reversed_driver, "A", "Y", corner.vdd, grid, "fall", "rise", 0.001,
+                                      False)["charge"] < 0
+
+
+# --- capacitance of a pin ---------------------------------------------------------
+
+def test_capacitance_range_takes_least_and_greatest_in_both_orders():
+    low, high = 1.0e-15, 3.0e-15
+    for charges in ([low, high], [high, low]):
+        entry = characterise.capacitance(charges, 1.0)
+        assert entry["capacitance"] == pytest.approx(2e-3)
+        assert entry["range"] == pytest.approx([1e-3, 3e-3])
+
+
+# --- kit grid ---------------------------------------------------------------------
+
+def kit_copy(tmp_path, old, new):
+    source = (KIT / characterise.KIT_LIBERTY.format(corner="typ_1p20V_25C")).read_text()
+    assert old in source
+    path = tmp_path / characterise.KIT_LIBERTY.format(corner="typ_1p20V_25C")
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(source.replace(old, new, 1))
+    return tmp_path
+
+
+@pytest.mark.parametrize("old, new, phrase", [
+    ("input_threshold_pct_fall : 50", "input_threshold_pct_fall : 40", "differs between rise and fall"),
+    ("slew_derate_from_library : 1", "slew_derate_from_library : 0.5", "slew_derate_from_library is not 1"),
+    ("TIMING_DELAY_7x7ds1) {\n    variable_1 : input_net_transition;",
+     "TIMING_DELAY_7x7ds1) {\n    variable_1 : related_pin_transition;", "unexpected variables"),
+    ("nom_voltage : 1.2", "nom_voltage : high", "not a number"),
+])
+def test_kit_grid_refuses_a_liberty_it_cannot_follow(tmp_path, old, new, phrase):
+    kit = kit_copy(tmp_path, old, new)
+    with pytest.raises(characterise.CharacterisationError, match=phrase):
+        characterise.kit_grid(kit, "typ_1p20V_25C")
+
+
+def test_extracted_netlist_without_its_subckt_line_fails(tmp_path):
+    path = tmp_path / "th22_x1.spice"
+    path.write_text("* no subcircuit here\nX0 a b c d sg13_lv_nmos w=1u l=0.13u\n")
+    with pytest.raises(characterise.CharacterisationError, match="no .subckt th22_x1"):
+        characterise.subckt_ports(path, "th22_x1")
+
+
+# --- time step --------------------------------------------------------------------
+
+def test_step_is_never_under_its_least_and_follows_the_ramp_and_the_load():
+    assert characterise.step_seconds(1e-12, 0.001) == characterise.MIN_STEP
+    assert characterise.step_seconds(4e-9, 0.0) == characterise.MIN_STEP
+    # a slow ramp and a light load: the load term wins
+    assert characterise.step_seconds(4e-9, 0.1) == pytest.approx(characterise.MIN_STEP + 0.1e-12 * characterise.STEP_OHMS)
+    # a heavy load and a quick ramp: the ramp term wins
+    assert characterise.step_seconds(1e-9, 10.0) == pytest.approx(1e-9 / 40)

@@ -244,3 +244,46 @@ echo "drift = $&drift"
     expected = figure(ngspice(tmp_path / "point", point), "drift")
     assert 0 < expected < 1e-3
     assert value == pytest.approx(expected, rel=0.01)
+
+
+# --- states and disturbance ---------------------------------------------------
+
+def test_gate_without_a_partial_input_set_fails():
+    cell = function.cell("th22_x1")
+    with pytest.raises(hysteresis.BenchError, match="no partial input set"):
+        hysteresis.states(cell, data_sets=[], null_sets=[])
+
+
+def test_internal_node_is_the_gate_net_of_the_output_devices(tmp_path):
+    cell = function.cell("th22_x1")
+    assert hysteresis.internal_node(cell, ROOT / "cells") == "z"
+    text = (ROOT / "cells" / "th22_x1.spice").read_text()
+    (tmp_path / "th22_x1.spice").write_text(text.replace("XMP6 Y z VDD", "XMP6 Y hp VDD"))
+    with pytest.raises(hysteresis.BenchError, match="not one internal node"):
+        hysteresis.internal_node(cell, tmp_path)
+
+
+def pwl_value(text, time_ps):
+    """Value of a pwl(...) current at a time, from its corner points."""
+    values = re.fullmatch(r"pwl\((.*)\)", text).group(1).split()
+    points = [(0 if time == "0" else picoseconds(time), value) for time, value in zip(values[::2], values[1::2])]
+    return [value for corner, value in points if corner <= time_ps][-1]
+
+
+def test_disturbance_pulls_a_high_node_down_and_pushes_a_low_node_up():
+    cell = function.cell("th22_x1")
+    timed = hysteresis.states(cell, hold=HOLD, rest=REST)
+    text = hysteresis.disturbance(timed)
+    held = [state for state in timed if state.holds is not None]
+    assert {state.holds for state in held} == {hysteresis.NULL, hysteresis.DATA}
+    for state in held:
+        middle = (state.window[0] + state.window[1]) // 2
+        expected = f"{hysteresis.DISTURB_NA}n" if state.holds == hysteresis.NULL else f"-{hysteresis.DISTURB_NA}n"
+        assert pwl_value(text, middle) == expected
+    for state in timed:
+        if state.holds is None:
+            assert pwl_value(text, (state.start + 2 * hysteresis.EDGE + state.end) // 2) == "0"
+
+
+def test_deck_reaches_the_internal_node_of_its_instance():
+    assert re.search(r"^Ith22_x1_z xth22_x1\.z 0 pwl\(", DECK.read_text(), re.MULTILINE)

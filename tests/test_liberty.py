@@ -94,3 +94,52 @@ def test_missing_lef_fails(made_up, tmp_path):
     cell, grid, corner, record = made_up
     with pytest.raises(liberty.LibertyError, match="no LEF"):
         liberty.write([record], corner, grid, [cell], tmp_path / "nokit")
+
+
+# --- every table on its own edge ----------------------------------------------------
+
+def numbers_of(group, kind):
+    entry = group.only(kind)
+    return liberty_parser.numbers(entry, entry.find("values")[0])
+
+
+def test_every_edge_of_transition_power_and_capacitance_lands_on_its_own_name(made_up, tmp_path):
+    cell, grid, corner, record = made_up
+    record = copy.deepcopy(record)
+    # each pin, edge and kind gets its own offset, so a swap of any two shows
+    for arc in record["arcs"]:
+        base = {"A": 0, "B": 1000}[arc["pin"]] + {"rise": 10, "fall": 20}[arc["output_edge"]]
+        arc["delay"], arc["transition"], arc["energy"] = table(base), table(base + 100), table(base + 200)
+    library = write(made_up, tmp_path, record)
+    output = library.only("cell", "th22_x1").only("pin", "Y")
+    for pin, offset in (("A", 0), ("B", 1000)):
+        timing = [group for group in output.subgroups("timing") if group.value("related_pin") == pin][0]
+        power = [group for group in output.subgroups("internal_power") if group.value("related_pin") == pin][0]
+        assert numbers_of(timing, "cell_rise")[2][5] == pytest.approx(offset + 10 + 2.5)
+        assert numbers_of(timing, "cell_fall")[2][5] == pytest.approx(offset + 20 + 2.5)
+        assert numbers_of(timing, "rise_transition")[2][5] == pytest.approx(offset + 110 + 2.5)
+        assert numbers_of(timing, "fall_transition")[2][5] == pytest.approx(offset + 120 + 2.5)
+        assert numbers_of(power, "rise_power")[2][5] == pytest.approx(offset + 210 + 2.5)
+        assert numbers_of(power, "fall_power")[2][5] == pytest.approx(offset + 220 + 2.5)
+
+
+def test_input_capacitance_and_passive_energy_keep_their_edges(made_up, tmp_path):
+    library = write(made_up, tmp_path)
+    pin = library.only("cell", "th22_x1").only("pin", "A")
+    assert float(pin.value("rise_capacitance")) == pytest.approx(0.003)
+    assert float(pin.value("fall_capacitance")) == pytest.approx(0.004)
+    passive = pin.only("internal_power")
+    assert numbers_of(passive, "rise_power")[0][3] == pytest.approx(-0.001)
+    assert numbers_of(passive, "fall_power")[0][3] == pytest.approx(0.002)
+
+
+def test_each_leakage_value_stands_under_its_own_condition(made_up, tmp_path):
+    cell, grid, corner, record = made_up
+    record = copy.deepcopy(record)
+    for entry in record["leakage"]:
+        entry["power"] = 100.0 + 10 * entry["vector"]["A"] + 20 * entry["vector"]["B"] + 40 * entry["state"]
+    library = write(made_up, tmp_path, record)
+    found = {group.value("when"): float(group.value("value"))
+             for group in library.only("cell", "th22_x1").subgroups("leakage_power")}
+    assert found == {"!A&!B": 100.0, "!A&B&!Y": 120.0, "!A&B&Y": 160.0, "A&!B&!Y": 110.0, "A&!B&Y": 150.0,
+                     "A&B": 170.0}

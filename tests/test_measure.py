@@ -160,3 +160,62 @@ def test_garbled_waveform_file_fails(tmp_path, text):
 def test_missing_waveform_file_fails(tmp_path):
     with pytest.raises(measure.MeasureError):
         measure.read_waveforms(tmp_path / "absent.txt")
+
+
+# --- limits of each measurement ---------------------------------------------------
+
+def test_value_at_interpolates_and_fails_outside_the_waveform():
+    times, values = [0.0, 1.0, 2.0], [0.0, 1.0, 0.0]
+    assert measure.value_at(times, values, 0.5) == pytest.approx(0.5)
+    assert measure.value_at(times, values, 1.5) == pytest.approx(0.5)
+    assert measure.value_at(times, values, 2.0) == pytest.approx(0.0)
+    with pytest.raises(measure.MeasureError, match="outside"):
+        measure.value_at(times, values, 2.0 + 1e-12)
+    with pytest.raises(measure.MeasureError, match="outside"):
+        measure.value_at(times, values, -1e-12)
+
+
+def test_crossing_of_an_unknown_edge_fails():
+    times, values = ramp(1e-9, 1e-9)
+    with pytest.raises(measure.MeasureError, match="unknown edge"):
+        measure.crossing(times, values, VDD / 2, "up")
+
+
+def test_crossing_just_after_after_is_found_and_one_just_before_is_not():
+    times, values = ramp(1e-9, 1e-9)
+    crossing = measure.crossing(times, values, VDD / 2, "rise")
+    # the sample that ends the crossing segment lies after the crossing itself
+    later = [time for time in times if time >= crossing][0]
+    assert measure.crossing(times, values, VDD / 2, "rise", after=later) == pytest.approx(crossing)
+    with pytest.raises(measure.MeasureError, match="never rises"):
+        measure.crossing(times, values, VDD / 2, "rise", after=later + 1e-15)
+
+
+@pytest.mark.parametrize("lower, upper", [(0.0, 0.8), (0.2, 1.0), (0.8, 0.2), (0.5, 0.5)])
+def test_transition_thresholds_at_zero_or_one_or_out_of_order_fail(lower, upper):
+    times, values = ramp(1e-9, 1e-9)
+    with pytest.raises(measure.MeasureError, match="not in order"):
+        measure.transition(times, values, VDD, "rise", lower=lower, upper=upper)
+
+
+def test_falling_edge_that_stalls_above_twenty_percent_fails():
+    times, values = ramp(1e-9, 1e-9, rising=False)
+    stalled = [max(value, 0.3 * VDD) for value in values]
+    with pytest.raises(measure.MeasureError, match="never falls"):
+        measure.transition(times, stalled, VDD, "fall")
+    # the same edge that falls through 20 % gives 60 % of its length
+    assert measure.transition(times, values, VDD, "fall") == pytest.approx(0.6e-9, rel=1e-3)
+
+
+def test_integral_from_before_the_first_sample_or_over_no_time_fails():
+    times, values = [0.0, 1.0, 2.0], [0.0, 2.0, 0.0]
+    with pytest.raises(measure.MeasureError, match="outside"):
+        measure.integral(times, values, -1e-12, 1.0)
+    with pytest.raises(measure.MeasureError, match="outside"):
+        measure.integral(times, values, 1.0, 1.0)
+    assert measure.integral(times, values, 0.0, 2.0) == pytest.approx(2.0)
+
+
+def test_slowest_with_a_nan_delay_fails():
+    with pytest.raises(measure.MeasureError, match="no delay"):
+        measure.slowest([({"B": 1}, 1e-10), ({"B": 0}, float("nan"))])

@@ -24,8 +24,8 @@ stages are given in the following table. Whatever is not built yet stands in `si
 | 4, second ring | the other gates of the 27-gate set, x2 drives | not planned |
 
 th22_x1 is 8 sites wide, the narrowest width its columns allow. In the stage 1 sign-off run it passes drc, abutment,
-lvs, pex, lef, original, logic, liberty, arcs, spec and rebuilt, and the planted cut of its hold feedback is drawn and
-caught by its hysteresis row. The stage's routed block, with 11 th22_x1 among kit cells, passes the routed check
+lvs, pex, lef, original, logic, liberty, arcs, spec and rebuilt. The planted cut of its hold feedback, and the cuts of
+its hold-NULL and hold-DATA networks alone, are each drawn and caught by its hysteresis row. The stage's routed block, with 11 th22_x1 among kit cells, passes the routed check
 (section 2.5). Its output Y runs on
 Metal2 for one stretch, because the negotiated router found no route on poly and Metal1 in any of its twelve orders and
 the exact model is too large to decide that grid. th22_x1 is a row of `signoff/pending` for that reason. Each cell's
@@ -46,10 +46,12 @@ a fresh build. `make bench` times the characterisation and the routed block on t
 `make benches` writes the hysteresis bench from the cell function table, and `make survey` builds every corpus and
 library netlist (section 2.2).
 
-Sign-off needs the command `signoff` on the machine. Only a last line of `SIGNOFF PASS` means that the library is signed
-off. `SIGNOFF OPEN` means that every failure is an open item of `signoff/pending`, so the check passes while the
-library is not signed off. CI runs `.ci/run`, which creates `build/venv`, installs `requirements.txt` into it, runs
-both commands and `make survey`, and prints the open items and the verdict last.
+Sign-off needs the command `signoff` on the machine. Only a last line of `SIGNOFF PASS` means that a stage run is
+signed off. `SIGNOFF OPEN` means that every failure is an open item of `signoff/pending`, so the check passes while the
+stage is not signed off. The library is released only when every stage run ends in `SIGNOFF PASS` and
+`signoff/pending` holds no row; today it still lists the cells, circuits, views and faults not built yet. CI runs
+`.ci/run`, which creates `build/venv`, installs `requirements.txt` into it, runs both commands and `make survey`, and
+prints the open items, the stage run's verdict and the count of open items last.
 
 ### 2.1 Synthesis
 
@@ -147,6 +149,17 @@ over, the output is within 1 % of its rail and the supply current is under 1 uA.
 less leakage and less C VDD times the output's rise. Leakage is the static power of every source, input drivers
 included, at each input vector and each output level that the vector can hold. Pin capacitance is the input charge
 over the swing on edges that leave the output alone.
+
+`tests/test_energy.py` checks the energies edge by edge with a second simulation of its own. It runs one grid point
+of th22_x1 at the typical corner on the extracted netlist and measures with ngspice's `.meas`. The load's charge comes
+from a 0 V source in series with the load. It covers Y's rise and fall energy on an A edge and A's passive energy on
+both edges. Each must agree with the Liberty in sign and within 10 % for the arcs or 25 % for the passive energies.
+The test needs `build/extracted/th22_x1.spice`, so it runs after `make`.
+
+The hysteresis bench (`make benches`) holds each threshold gate in every partial input set for 1 ms. In each held
+state it draws 8 nA from the internal node while the node is held high, and drives 8 nA into it while it is held low.
+That is about ten times th22_x1's worst leakage at the slow corner (0.75 nA). A cell whose node is held only by
+leakage therefore loses its state.
 
 ### 2.4 Verilog models
 

@@ -1,11 +1,13 @@
 <!-- ==========================================================================
-     budget.md                     measured synthesis and CI figures
+     budget.md                     measured times of synthesis, survey, blocks and CI
      ========================================================================== -->
 
 # Budget
 
-CI must end within 60 minutes on two cores. Every figure here is measured by `make bench` pinned to two cores
-(`taskset -c 0,1`) and given with the command that produced it.
+CI must end within 60 minutes on two cores. Each figure here is given with the command and run that produced it.
+The characterisation and routed-block sections are written by `make bench`, pinned to two cores
+(`taskset -c 0,1`). The synthesis, survey and CI figures come from the runs named in their tables, each pinned to two
+cores, and are not written by `make bench`.
 
 ## 1. Synthesis
 
@@ -51,6 +53,7 @@ The whole of `.ci/run` on a fresh clone of main, with an empty HOME and pinned t
 | 9a0b5dd | 2026-12-23 | 47 min 15 s, on eight cores | 470 s | the exact model on every th22_x1 try |
 | fd9cbcf | 2026-12-23 | 4 min 53 s | 80 s | the shared routing grid; faults check 67 s |
 | 277d3c4 | 2026-12-23 | 5 min 0 s | 72 s | the survey's own sign-off run; faults check 61 s |
+| f3dde63 | 2026-12-23 | 7 min 17 s | 75 s | the routed block of the central stage; faults check 63 s |
 
 ## 2. Order search
 
