@@ -5,7 +5,9 @@
 PYTHON   ?= $(if $(wildcard build/venv/bin/python),build/venv/bin/python,python3)
 KIT      ?= $(PDK_ROOT)/ihp-sg13g2
 STAGE    ?= central
-CELLS    ?= th22_x1
+CELLS    ?= th22_x1 th23_x1 th34w2_x1 aoi222_x1
+# cells with Liberty and Verilog views; the other cells' models are not made yet
+MODELLED ?= th22_x1
 OUT      ?= build
 JOBS     ?= $(shell nproc)
 
@@ -29,11 +31,13 @@ template:
 
 # --- cells --------------------------------------------------------------------
 
+# One synthesiser process a cell, JOBS at a time; any failure fails the target.
 cells:
-	$(PYTHON) -m cellsynth build --rules $(RULES) --template $(TEMPLATE) --out $(OUT) $(CELLS)
+	printf '%s\n' $(CELLS) | xargs -P $(JOBS) -I{} \
+	    $(PYTHON) -m cellsynth build --rules $(RULES) --template $(TEMPLATE) --out $(OUT) {}
 
 extract: cells
-	signoff extract signoff/gates.toml $(CELLS)
+	signoff extract signoff/gates.toml $(MODELLED)
 
 # Every corpus and library netlist built, one folder each, and the corpus gates
 # through signoff drc, lvs and abutment; fails when the table or the sign-off
@@ -49,11 +53,11 @@ survey:
 liberty: extract
 	for corner in $(CORNERS); do \
 	    $(PYTHON) -m cellchar.characterise --corner $$corner --jobs $(JOBS) \
-	        --netlists $(OUT)/extracted --lef $(OUT)/lef --out $(OUT)/lib --work $(OUT)/char $(CELLS) || exit 1; \
+	        --netlists $(OUT)/extracted --lef $(OUT)/lef --out $(OUT)/lib --work $(OUT)/char $(MODELLED) || exit 1; \
 	done
 
 verilog: liberty
-	$(PYTHON) -m cellchar.verilog --lib $(TYPICAL) --out $(OUT)/verilog $(CELLS)
+	$(PYTHON) -m cellchar.verilog --lib $(TYPICAL) --out $(OUT)/verilog $(MODELLED)
 
 # Views are always built into build/ and only copied here, so that sign-off
 # compares the committed files with a fresh build.
@@ -61,7 +65,7 @@ views:
 	mkdir -p lef lib verilog
 	cp $(foreach cell,$(CELLS),$(OUT)/lef/$(cell).lef) lef/
 	cp $(foreach corner,$(CORNERS),$(OUT)/lib/$(LIBRARY)_$(corner).lib) lib/
-	cp $(foreach cell,$(CELLS),$(OUT)/verilog/$(cell).v) verilog/
+	cp $(foreach cell,$(MODELLED),$(OUT)/verilog/$(cell).v) verilog/
 
 # --- benches ------------------------------------------------------------------
 
@@ -70,7 +74,7 @@ benches:
 
 # Characterisation and routed-block time on two cores, written into doc/budget.md.
 bench: extract
-	taskset -c 0,1 $(PYTHON) -m cellchar.budget --cells "$(CELLS)" --jobs 2 --out $(OUT)/bench \
+	taskset -c 0,1 $(PYTHON) -m cellchar.budget --cells "$(MODELLED)" --jobs 2 --out $(OUT)/bench \
 	    --command "make bench" --block "$(MAKE) --no-print-directory block PYTHON=$(PYTHON) STAGE=$(STAGE)"
 
 # --- routed block -------------------------------------------------------------

@@ -199,6 +199,36 @@ def sdc(block, broken, header):
     return "\n".join(lines) + "\n"
 
 
+def modelled(path):
+    """Cell names of a Liberty file."""
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise BlockError(f"missing Liberty {path} ({error.strerror})") from error
+    return set(re.findall(r"^\s*cell\s*\(\s*\"?(\w+)\"?\s*\)", text, re.MULTILINE))
+
+
+def stub_library(cells, areas, header):
+    """Liberty with the area and pins of cells that have no characterised model yet, and nothing else.
+
+    The flow needs every instance in a Liberty file; a stub cell carries no
+    timing, power or function, so the block's timing through it is not
+    analysed.
+    """
+    lines = header + ["library (blueprint_gates_stubs) {", "  delay_model : table_lookup;",
+                      "  capacitive_load_unit (1,pf);", '  time_unit : "1ns";', '  voltage_unit : "1V";',
+                      '  current_unit : "1uA";', '  leakage_power_unit : "1pW";', "  nom_process : 1;",
+                      "  nom_temperature : 25;", "  nom_voltage : 1.2;"]
+    for name, cell in sorted(cells.items()):
+        lines += [f"  cell ({name}) {{", f"    area : {areas[name]:.4f};"]
+        for port in cell.function_ports:
+            direction = "input" if port in cell.inputs else "output"
+            lines += [f"    pin ({port}) {{", f"      direction : {direction};", "    }"]
+        lines.append("  }")
+    lines += ["}", ""]
+    return "\n".join(lines)
+
+
 def core_side(area):
     """Core side in um: area over the utilisation, never under the least side, in whole rows."""
     side = max(math.sqrt(area / UTILISATION), LEAST_CORE_SIDE)
@@ -224,7 +254,8 @@ def config(block, names, paths, side, header):
         "export ADDITIONAL_GDS  = " + " ".join(str(paths['gds'] / f"{name}.gds") for name in names),
     ]
     for key, corner in CORNERS.items():
-        lines.append(f"export ADDITIONAL_{key}_LIBS = {paths['lib'] / f'{LIBRARY}_{corner}.lib'}")
+        libraries = [paths["lib"] / f"{LIBRARY}_{corner}.lib"] + ([paths["stubs"]] if paths.get("stubs") else [])
+        lines.append(f"export ADDITIONAL_{key}_LIBS = {' '.join(str(path) for path in libraries)}")
     lines += [
         "",
         "# --- floorplan and placement " + "-" * 50,
@@ -258,7 +289,8 @@ def generate(stage_name, stage_file, cells_folder, views, out):
         if not (paths["lib"] / f"{LIBRARY}_{corner}.lib").is_file():
             raise BlockError(f"missing Liberty {paths['lib'] / (LIBRARY + '_' + corner + '.lib')}")
     block, broken = build_netlist(stage_name, cells)
-    area = sum(lef_area(paths["lef"] / f"{cell}.lef") for cell, _, _ in block.instances if cell in cells)
+    areas = {name: lef_area(paths["lef"] / f"{name}.lef") for name in names}
+    area = sum(areas[cell] for cell, _, _ in block.instances if cell in cells)
     # kit cells taken at the size of the kit's buffer, 1.92 x 3.78 um, the largest of the three
     area += sum(1.92 * ROW_HEIGHT for cell, _, _ in block.instances if cell not in cells)
     out = Path(out).resolve()
@@ -270,6 +302,13 @@ def generate(stage_name, stage_file, cells_folder, views, out):
                                                f"// {banner}", ""]))
     paths["sdc"].write_text(sdc(block, broken, [f"# {banner}", "# constraint.sdc", f"# {generated}", f"# {banner}",
                                                 ""]))
+    known = set.intersection(*(modelled(paths["lib"] / f"{LIBRARY}_{corner}.lib") for corner in CORNERS.values()))
+    stubs = {name: cells[name] for name in names if name not in known}
+    if stubs:
+        paths["stubs"] = out / "stubs.lib"
+        paths["stubs"].write_text(stub_library(stubs, areas, [f"/* {banner}", "   stubs.lib", f"   {generated};",
+                                                              "   area and pins only, for cells with no model yet",
+                                                              f"   {banner} */", ""]))
     path = out / "config.mk"
     path.write_text(config(block, names, paths, core_side(area),
                            [f"# {banner}", "# config.mk", f"# {generated}", f"# {banner}", ""]))

@@ -15,6 +15,8 @@ ORDERS_TRIED = 12
 METAL2_ROUNDS = 4
 METAL2_ORDERS = 2
 EXTRA_SITES = 2
+# the Metal2 offer of the last step at a width, as a try's report names it
+EVERY_NET = ("every signal net",)
 
 
 def crossing_nets(arrangement):
@@ -57,10 +59,11 @@ def place_and_route(cell, candidates, geometries, rule_table, row, metal2="offer
     """The first try that routes, its rank and width, and every try before it.
 
     From the least width over all orders up to extra sites more, each width
-    is tried in three steps: the negotiated router on every order whose
+    is tried in four steps: the negotiated router on every order whose
     columns fit, on poly and Metal1; the exact model on each of them; then,
     on the best METAL2_ORDERS of them, Metal2 offered one more net in each
-    of up to METAL2_ROUNDS rounds.  A round tries the negotiated router on
+    of up to METAL2_ROUNDS rounds; last, the negotiated router on every
+    order that fits with Metal2 offered to every signal net at once.  A round tries the negotiated router on
     every such order before the model runs on any.  Each net on Metal2
     carries the finding that sent it there: the model's proof, or the
     passes and conflicts spent without a route.  finish(view) writes the
@@ -75,9 +78,10 @@ def place_and_route(cell, candidates, geometries, rule_table, row, metal2="offer
     def attempt(sites, rank, offered, method):
         record = {"sites": sites, "order": rank, "metal2": list(offered), "method": method}
         started = time.monotonic()
+        metal2 = True if offered == EVERY_NET else set(offered) if offered else False
         try:
             view = layout.assemble(cell, candidates[rank], geometries, rule_table, row,
-                                   metal2=set(offered) if offered else False, sites=sites, method=method,
+                                   metal2=metal2, sites=sites, method=method,
                                    limit=limit, grids=grids.setdefault(rank, {}))
             if finish is not None:
                 finish(view)
@@ -149,6 +153,14 @@ def place_and_route(cell, candidates, geometries, rule_table, row, metal2="offer
                     view.metal2_proofs = {net: sent[net] for net in view.metal2_nets}
                     return rank, candidates[rank], view, tries, least
                 findings[rank] = why(passes[rank], decision)
+
+        # last step at this width: every signal net offered Metal2 at once, on every order that fits
+        for rank in fitting:
+            view, _, _ = attempt(sites, rank, EVERY_NET, "negotiate")
+            if view is not None:
+                view.metal2_proofs = {net: f"offered with every signal net once {METAL2_ROUNDS} rounds of one more "
+                                           "net each found no route" for net in view.metal2_nets}
+                return rank, candidates[rank], view, tries, least
 
     tried = sorted({record["sites"] for record in tries})
     span = f"{tried[0]} to {tried[-1]} sites" if len(tried) > 1 else f"{tried[0]} sites" if tried else "no width"

@@ -29,6 +29,8 @@ GATE_CONTACT_COST = 400
 VIA1_COST = 8000
 DIFF_CONTACT_COST = 100
 CHUNK = 128
+# Metal2 kept clear along y on each side of a pin's landing, in database units
+ESCAPE = 480
 
 
 class GridError(Exception):
@@ -248,7 +250,14 @@ class Grid:
                              x + half + rules.metal2_endcap, y + upper_half), kind="pad")]
 
     def pin_shapes(self, request, x, y, upright):
-        """A Metal1 landing and, not drawn, the block's Via1 and Metal2 pad upon it."""
+        """A Metal1 landing and, not drawn, the block's Via1 and Metal2 pad upon it.
+
+        Around the pad a strip of one Metal2 width is kept clear along y for
+        ESCAPE on each side, inside the frame, so that the block router can
+        lengthen the pad to M2.d (0.72 um at 0.2 um wide) and drop a Via2 on
+        it, or leave along the kit's vertical Metal2 tracks, whatever the
+        cell's own Metal2 does.
+        """
         rules = self.rules
         across, along = (request.width, request.length) if upright else (request.length, request.width)
         shapes = [Shape("M1", (x - across // 2, y - along // 2, x + across // 2, y + along // 2), kind="landing")]
@@ -258,6 +267,12 @@ class Grid:
             wide, long = (wide, long) if upright else (long, wide)
             shapes += [Shape("VIA1", (x - half, y - half, x + half, y + half), kind="reserve"),
                        Shape("M2", (x - wide, y - long, x + wide, y + long), kind="reserve")]
+            frame = rules.metal2_frame
+            if frame is not None:
+                strip = rules.metal2_width // 2
+                low, high = max(frame[1], y - ESCAPE), min(frame[3], y + ESCAPE)
+                if low < high:
+                    shapes.append(Shape("M2", (x - strip, low, x + strip, high), kind="reserve"))
         return shapes
 
     # --- items ----------------------------------------------------------------

@@ -650,6 +650,10 @@ def grow_small_pieces(shapes, layer, least, space, frame):
         for other, other_region in nets.items():
             if other != net:
                 others.insert(other_region)
+        # growth already given to other nets counts as their metal
+        for _, box, other in added:
+            if other != net:
+                others.insert(db.Box(*box))
         for polygon in region.merged().each():
             if polygon.area() >= least:
                 continue

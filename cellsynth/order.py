@@ -529,6 +529,34 @@ def order_cell(cell):
 
 
 RANKED_PAIRS = 20_000
+# pairs drawn for the ranking where the fewest-break covers are too many to pair up
+RANKED_TRIES = 400
+
+
+def signature(order):
+    """Gate and device names of each column: orders that differ in any column stay apart.
+
+    Mirror images and permutations of the inputs of parallel devices are kept
+    as orders of their own, because the router is not symmetric: aoi22_x1
+    routes on poly and Metal1 in the mirror image of an order that does not.
+    """
+    return tuple((column.gate, column.nmos and column.nmos.name, column.pmos and column.pmos.name)
+                 for column in order.columns)
+
+
+def seeded_pairs(nmos, pmos, tries, seed=SEED):
+    """Distinct fewest-break sequence pairs drawn with a fixed seed, each row following the other's gates in turn."""
+    rng = random.Random(seed)
+    found = {}
+    for attempt in range(tries):
+        if attempt % 2 == 0:
+            sequence_n = nmos.random_sequence(rng, nmos.trails)
+            sequence_p = pmos.random_sequence(rng, pmos.trails, [step.device.gate for step in sequence_n])
+        else:
+            sequence_p = pmos.random_sequence(rng, pmos.trails)
+            sequence_n = nmos.random_sequence(rng, nmos.trails, [step.device.gate for step in sequence_p])
+        found.setdefault((sequence_key(sequence_n), sequence_key(sequence_p)), (sequence_n, sequence_p))
+    return [found[key] for key in sorted(found)]
 
 
 def net_span(order):
@@ -545,30 +573,35 @@ def net_span(order):
 
 
 def ranked_orders(cell, count):
-    """Up to count orders of least cost, the shortest net span first among equals."""
+    """Up to count orders of least cost, the shortest net span first among equals.
+
+    Where the fewest-break covers of the two rows pair up to more than
+    RANKED_PAIRS, RANKED_TRIES pairs are drawn with the fixed seed instead,
+    so a large gate still has count orders to try, never one.
+    """
     best = order_cell(cell)
     contacted = contacted_nets(cell)
     nmos, pmos = Side(cell, "nmos"), Side(cell, "pmos")
     fewest_n, fewest_p, complete = _collect(
         _exact(nmos, nmos.trails), _exact(pmos, pmos.trails),
         lambda count_n, count_p: count_n * count_p <= RANKED_PAIRS)
-    if not complete:
-        return [best]
+    if complete:
+        pairs = [(sequence_n, sequence_p) for sequence_n in fewest_n for sequence_p in fewest_p]
+    else:
+        pairs = seeded_pairs(nmos, pmos, RANKED_TRIES)
 
     ranked = {}
     least = measure(best)
-    for sequence_n in fewest_n:
-        for sequence_p in fewest_p:
-            aligned, plan = align(sequence_n, sequence_p, contacted)
-            if _unpack(aligned)[0] > least[0]:
-                continue
-            order = build_order(sequence_n, sequence_p, plan, contacted)
-            key = (measure(order)[0], net_span(order), measure(order)[1:],
-                   sequence_key(sequence_n), sequence_key(sequence_p))
-            signature = tuple((column.gate, column.nmos and column.nmos.name, column.pmos and column.pmos.name)
-                              for column in order.columns)
-            if signature not in ranked or key < ranked[signature][0]:
-                ranked[signature] = (key, order)
+    for sequence_n, sequence_p in pairs:
+        aligned, plan = align(sequence_n, sequence_p, contacted)
+        if _unpack(aligned)[0] > least[0]:
+            continue
+        order = build_order(sequence_n, sequence_p, plan, contacted)
+        key = (measure(order)[0], net_span(order), measure(order)[1:],
+               sequence_key(sequence_n), sequence_key(sequence_p))
+        columns = signature(order)
+        if columns not in ranked or key < ranked[columns][0]:
+            ranked[columns] = (key, order)
     orders = [order for key, order in sorted(ranked.values(), key=lambda item: item[0])][:count]
     for order in orders:
         order.stats = best.stats

@@ -15,7 +15,9 @@ G-4, R3-5 and R3-7 from the plan's third review, and rows RV4-1 to RV4-5 from a
 reviewer who read only the statement of work and the changed plan. Section 5
 holds row G-5 of the third review, on channel lengths and the survey's
 sign-off, section 6 rows G-9 and R3-6, on the routed block and the
-abstract, and section 7 rows G-7 and G-8, on the hold bench and the energies.
+abstract, section 7 rows G-7 and G-8, on the hold bench and the energies,
+and section 8 rows G-6, R3-2 and R3-3, on the placement of the larger
+central cells.
 
 1. Severity
 -----------
@@ -523,3 +525,63 @@ in the following table.
        and 1.919 fJ.
      - ``tests/test_energy.py``, with a swapped Liberty and a reversed sign
        on either edge, both caught
+
+8. Placement of the larger central cells
+----------------------------------------
+
+The findings on the placement of th23_x1, th34w2_x1 and aoi222_x1 are given
+in the following table. The runs named in it are the central stage run and
+the synthesis survey, both on the tree of the change that drew the three
+cells.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 37 8 30 17
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - test or run
+   * - G-6
+     - th23_x1 and th34w2_x1 failed after 826 s and 1,111 s, because their
+       fewest-break covers exceed the 20,000-pair ranking limit and the order
+       search fell back to one seeded order; aoi222_x1's best order was
+       dropped for one extra break; a shared order cannot join gates across
+       the channel as the kit's a22oi_1 does.
+     - blocks
+     - In part. Where the covers are too many, 400 pairs are drawn with the
+       fixed seed and the twelve best distinct orders are tried, never one.
+       After the Metal2 rounds, a last step at each width offers Metal2 to
+       every signal net. A pin landing keeps a Metal2 strip clear 0.48 um
+       along y on each side; without it the block stopped on DRT-0073 at
+       th23_x1's C. All three cells are drawn: th23_x1 at 13 sites,
+       th34w2_x1 at 16 and aoi222_x1 at 9, each with Metal2. Rows ordered
+       separately, jogged poly joins and the CP-SAT placement model are not
+       built; they are rows of ``signoff/pending``.
+     - the central stage run (drc, abutment, lvs, pex, lef, original and
+       the routed block, all four cells); ``tests/test_order.py`` (a fixed
+       count of distinct orders for th34w2_x1)
+   * - R3-2
+     - The routing-demand estimate is unchanged under mirroring or under
+       permuting the inputs of parallel devices, so a fixed list of best
+       placements could hold one structure many times.
+     - rework
+     - Not made, with a measured reason. Counting a mirror image or a
+       permutation of parallel inputs once cost aoi22_x1 its route on poly
+       and Metal1 in a survey run: its orders 0 and 1 are mirror images,
+       and only order 1 routes, because the negotiated router breaks ties
+       by item order and is not symmetric. Orders therefore stay apart by
+       each column's gate and devices. Gate contacts are not ranked ahead of
+       crossings. Both are open in ``signoff/pending``.
+     - ``tests/test_order.py`` (th22_x1's list starts with the aligned
+       order and holds no order twice)
+   * - R3-3
+     - A diffusion break with contacts on both sides needs 1.02 um gate to
+       gate with rectangular Activ; the 0.77 um of the changed plan would
+       short.
+     - wrong
+     - The break pitch comes from the rule table, 1.02 um with contacts on
+       both sides, and follows Cnt.f.
+     - ``tests/test_pitches.py`` (1.02 um, and 1.22 um with Cnt.f raised by
+       0.1 um)

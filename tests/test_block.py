@@ -31,7 +31,7 @@ def stage(tmp_path, cells, extra=()):
         (views / "lef" / f"{name}.lef").write_text(f"MACRO {name}\n  SIZE 3.84 BY 3.78 ;\nEND {name}\n")
         (views / "gds" / f"{name}.gds").write_text("stand-in")
     for corner in generate.CORNERS.values():
-        (views / "lib" / f"{generate.LIBRARY}_{corner}.lib").write_text("library (x) { }\n")
+        (views / "lib" / f"{generate.LIBRARY}_{corner}.lib").write_text("library (x) {\n  cell (th22_x1) {\n  }\n}\n")
     listed = ", ".join(f'"{name}"' for name in cells)
     path = tmp_path / "stage.toml"
     path.write_text(f"[library]\ncells = [{listed}]\n")
@@ -87,3 +87,13 @@ def test_core_side_is_never_under_its_least_and_grows_with_area():
     assert generate.core_side(1.0) == pytest.approx(16 * generate.ROW_HEIGHT)
     large = generate.LEAST_CORE_SIDE ** 2 * generate.UTILISATION * 4
     assert generate.core_side(large) >= 2 * generate.LEAST_CORE_SIDE
+
+
+def test_cell_without_a_model_gets_a_stub_with_its_area_and_pins_only(tmp_path):
+    path, folder, views = stage(tmp_path, ["th22_x1", "aoi21_x1"], extra=["aoi21_x1"])
+    config, _ = generate.generate("central", path, folder, views, tmp_path / "out")
+    stubs = (tmp_path / "out" / "stubs.lib").read_text()
+    assert "cell (aoi21_x1)" in stubs and "cell (th22_x1)" not in stubs
+    assert "area : 14.5152;" in stubs and "pin (Y)" in stubs and "direction : output;" in stubs
+    assert "timing" not in stubs and "function" not in stubs
+    assert str(tmp_path / "out" / "stubs.lib") in config.read_text()

@@ -79,13 +79,15 @@ def test_nand2_gets_both_input_pins_at_its_narrowest_width(tmp_path):
 
 
 def test_gate_that_needs_more_than_the_extra_count_fails_naming_the_widths(tmp_path, kit_tables):
-    # mux2_x1 does not route on poly and Metal1 at its narrowest 6 sites in any of the four orders that fit
+    # mux2_x1 does not route on poly and Metal1 at its narrowest 6 sites in any of the orders that fit
     cell, candidates, geometries = prepared("mux2_x1", kit_tables, tmp_path)
     rule_table, row = kit_tables
-    with pytest.raises(layout.RouteError, match=r"at 6 sites \(8 tries\)") as caught:
+    fitting = sum(layout.narrowest_sites(candidate, rule_table, row) <= 6 for candidate in candidates)
+    assert fitting >= 2
+    with pytest.raises(layout.RouteError, match=rf"at 6 sites \({2 * fitting} tries\)") as caught:
         synthesiser.place_and_route(cell, candidates, geometries, rule_table, row, metal2="none", extra=0)
     assert {attempt["sites"] for attempt in caught.value.tries} == {6}
-    assert [attempt["method"] for attempt in caught.value.tries] == ["negotiate"] * 4 + ["model"] * 4
+    assert [attempt["method"] for attempt in caught.value.tries] == ["negotiate"] * fitting + ["model"] * fitting
 
 
 def test_aoi21_routes_at_five_sites_on_poly_and_metal1_with_a_supply_contact_left_out(tmp_path, kit_tables):
@@ -131,9 +133,10 @@ def test_gate_that_routes_one_site_wider_tries_each_router_at_the_narrowest_firs
     rank, arrangement, view, tries, least = synthesiser.place_and_route(FakeCell(), [never, late], {}, {}, {})
     assert view.name == "late" and least == 5
     steps = [(attempt["sites"], attempt["order"], attempt["method"]) for attempt in tries]
-    # a cell with no signal net has nothing to offer Metal2
+    # a cell with no signal net has nothing to offer Metal2 one net at a time; the last step offers it every net
     assert steps == [(5, 0, "negotiate"), (5, 1, "negotiate"), (5, 0, "model"), (5, 1, "model"),
-                     (6, 0, "negotiate"), (6, 1, "negotiate")]
+                     (5, 0, "negotiate"), (5, 1, "negotiate"), (6, 0, "negotiate"), (6, 1, "negotiate")]
+    assert [attempt["metal2"] for attempt in tries[4:6]] == [list(synthesiser.EVERY_NET)] * 2
 
 
 def test_failed_build_leaves_a_report_and_no_layout(tmp_path, kit_tables):

@@ -107,6 +107,19 @@ def test_small_pad_hemmed_in_is_left_for_the_area_check():
     assert grown == [pad] + walls
 
 
+def test_two_small_pads_of_different_nets_never_grow_into_each_other_in_either_order():
+    # 0.26 x 0.16 um pads 0.50 um apart: each grows to 0.565 um along x, so both cannot grow toward the gap
+    first = ("Metal1", (1000, 1000, 1260, 1160), "a")
+    second = ("Metal1", (1760, 1000, 2020, 1160), "b")
+    for shapes in ([first, second], [second, first]):
+        grown = layout.grow_small_pieces(shapes, "Metal1", 90000, 180, (0, 1000 + 1020 + 100))
+        by_net = {}
+        for _, box, net in grown:
+            by_net.setdefault(net, db.Region()).insert(db.Box(*box))
+        assert by_net["a"].merged().separation_check(by_net["b"].merged(), 180, False,
+                                                     db.Metrics.Euclidian).is_empty()
+
+
 def test_least_area_in_both_orders():
     small, large = db.Box(0, 0, 100, 100), db.Box(1000, 0, 1400, 400)
     for first, second in ((small, large), (large, small)):

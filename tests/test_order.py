@@ -195,3 +195,24 @@ def test_one_row_only_stops():
     nmos_only = Cell(cell.name, cell.ports, [device for device in cell.devices if device.kind == "nmos"])
     with pytest.raises(OrderError, match="both nmos and pmos"):
         order_cell(nmos_only)
+
+
+# --- ranked placements --------------------------------------------------------
+
+def test_th22_list_starts_with_the_aligned_order_and_holds_no_order_twice():
+    orders = ordering.ranked_orders(read(ROOT / "cells" / "th22_x1.spice"), 12)
+    assert [column.gate for column in orders[0].columns] == ["A", "B", "Y", "A", "B", "z"]
+    assert all(column.nmos is not None and column.pmos is not None for column in orders[0].columns)
+    signatures = [ordering.signature(order) for order in orders]
+    assert len(signatures) == len(set(signatures))
+
+
+def test_large_gate_gets_a_fixed_count_of_distinct_orders_and_the_same_list_twice():
+    cell = read(ROOT / "cells" / "th34w2_x1.spice")
+    first = ordering.ranked_orders(cell, 12)
+    second = ordering.ranked_orders(cell, 12)
+    assert len(first) == 12
+    assert [summary(order) for order in first] == [summary(order) for order in second]
+    assert len({ordering.signature(order) for order in first}) == 12
+    for order in first:
+        check_order(cell, order)

@@ -136,7 +136,7 @@ def test_garbled_liberty_stops(tmp_path):
 
 @pytest.mark.parametrize("names, table, phrase", [
     (["nocell_x1"], function.TABLE,            "nocell_x1: not in the function table"),
-    (["aoi222_x1"], function.TABLE,            "aoi222_x1: not in the function table"),
+    (["aoi222_x1"], CASES / "th22_only.toml",  "aoi222_x1: not in the function table"),
     (["th22_x1"],   CASES / "functions.toml",  "th22_x1: not in the function table"),
 ])
 def test_named_cell_outside_the_table_stops(cases, tmp_path, names, table, phrase):
@@ -166,7 +166,8 @@ def test_command_line(cases, tmp_path):
     command = [sys.executable, "-m", "cellchar.verilog", "--lib", str(cases / "distinct.lib"), "--out", str(tmp_path)]
     run = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=60)
     assert run.returncode == 0, run.stderr
-    assert sorted(path.name for path in tmp_path.glob("*.v")) == ["th22_x1.v"]
+    # every cell of the function table that the Liberty file holds: aoi222_x1 and th22_x1
+    assert sorted(path.name for path in tmp_path.glob("*.v")) == ["aoi222_x1.v", "th22_x1.v"]
     run = subprocess.run(command + ["nocell_x1"], cwd=ROOT, capture_output=True, text=True, timeout=60)
     assert run.returncode == 1
     assert "nocell_x1" in run.stderr

@@ -18,18 +18,22 @@ stages are given in the following table. Whatever is not built yet stands in `si
 
 | stage | cells | state |
 |---|---|---|
-| 1, central | th22_x1, th23_x1, th34w2_x1, aoi222_x1 | th22_x1 drawn, characterised and modelled, the others not drawn |
+| 1, central | th22_x1, th23_x1, th34w2_x1, aoi222_x1 | all drawn; th22_x1 characterised and modelled, the others not yet |
 | 2, sequential | th22r_x1, th22s_x1, th33_x1, th24comp_x1 | not drawn |
 | 3, library | oai222_x1, nand5_x1, nor5_x1, th22_x2 | not drawn |
 | 4, second ring | the other gates of the 27-gate set, x2 drives | not planned |
 
 th22_x1 is 8 sites wide, the narrowest width its columns allow. In the stage 1 sign-off run it passes drc, abutment,
 lvs, pex, lef, original, logic, liberty, arcs, spec and rebuilt. The planted cut of its hold feedback, and the cuts of
-its hold-NULL and hold-DATA networks alone, are each drawn and caught by its hysteresis row. The stage's routed block, with 11 th22_x1 among kit cells, passes the routed check
-(section 2.5). Its output Y runs on
-Metal2 for one stretch, because the negotiated router found no route on poly and Metal1 in any of its twelve orders and
-the exact model is too large to decide that grid. th22_x1 is a row of `signoff/pending` for that reason. Each cell's
-report in `build/reports/NAME.json` lists every try and the nets that use Metal2.
+its hold-NULL and hold-DATA networks alone, are each drawn and caught by its hysteresis row. Its output Y runs on
+Metal2 for one stretch. The negotiated router found no route on poly and Metal1 in any of its twelve orders,
+and the exact model is too large to decide that grid.
+
+th23_x1 (13 sites), th34w2_x1 (16 sites) and aoi222_x1 (9 sites) pass drc, abutment, lvs, pex, lef and original in
+the same run. The hold rows of th23_x1 and th34w2_x1 pass too. They have no Liberty or Verilog model yet, so their
+logic, liberty and arcs items are rows of `signoff/pending`. The stage's routed block uses all four cells and passes
+the routed check (section 2.5). Each cell that uses Metal2 or misses its aim is a row of `signoff/pending`. Each
+cell's report in `build/reports/NAME.json` lists every try and the nets that use Metal2.
 
 ## 2. Building and checking
 
@@ -38,7 +42,8 @@ Two commands are run from the repository root on a fresh machine:
     make          # builds, extracts and characterises the library into build/
     make check    # unit tests, the stage's routed block, then signoff run signoff/gates.toml -D stage=central
 
-`make` draws each cell, extracts it with `signoff extract`, characterises the extracted netlist at both corners into
+`make` draws each cell of `CELLS`, one process a cell and `JOBS` at a time. It then extracts the cells of `MODELLED`
+(today th22_x1) with `signoff extract`, characterises the extracted netlist at both corners into
 `build/lib/blueprint_gates_CORNER.lib` and writes the Verilog models into `build/verilog/`. `make views` copies the
 LEF, Liberty and Verilog views into the committed folders `lef/`, `lib/` and `verilog/`, which sign-off compares with
 a fresh build. `make bench` times the characterisation and the routed block on two cores and writes the figures into
@@ -98,13 +103,23 @@ The width search is given in the following table. It stops at the first try that
 | 1 | narrowest that any order's columns allow | negotiated | no net | every order that fits, best first |
 | 2 | the same | exact | no net | every order that fits |
 | 3 | the same | negotiated, then exact | one more net in each of up to four rounds | the best two that fit |
-| 4 | one site wider, then again up to 2 extra sites | as steps 1 to 3 | as steps 1 to 3 | as steps 1 to 3 |
+| 4 | the same | negotiated | every signal net at once | every order that fits |
+| 5 | one site wider, then again up to 2 extra sites | as steps 1 to 4 | as steps 1 to 4 | as steps 1 to 4 |
 
 Step 3 offers first the crossing nets, which have a contacted junction in both rows. After them, the next net is the
 one with the most clashing items in the order's last failed negotiation, then any other signal net, by name where they
 tie. Each net on Metal2 carries the finding that sent it there. That is either "no route on grid G ... proved in K
 conflicts" from the exact model, or "not found in N passes" from the negotiated router with the reason the model did
-not decide. `--metal2 none` leaves out step 3, and `--conflicts N` sets the model's limit.
+not decide. A net that step 4 puts on Metal2 says so, and the tries of the report give the findings of step 3.
+`--metal2 none` leaves out steps 3 and 4, and `--conflicts N` sets the model's limit.
+
+The orders come from the Euler trail covers of the two rows. Where the fewest-break covers pair up to at most 20,000
+pairs, every pair is aligned. Otherwise 400 pairs are drawn with seed 1, each row following the other's gates in turn.
+Either way the twelve best orders that differ in some column's gate or devices are tried. Mirror images and
+permutations of the inputs of parallel devices stay apart, because the router is not symmetric: aoi22_x1 routes on
+poly and Metal1 in the mirror image of an order that does not. Every pin landing keeps the block's Via1 and Metal2 pad clear of other nets. It also keeps a
+strip of Metal2 one wire wide clear for 0.48 um along y on each side, so a block router can lengthen the pad to M2.d
+or drop a Via2 on it.
 
 ### 2.2 Synthesis survey
 
@@ -186,6 +201,9 @@ each output goes through a buffer to a port. The features of the block are given
 
 - The cells' LEF and GDS go in through ADDITIONAL_LEFS and ADDITIONAL_GDS. Their Liberty goes in through
   ADDITIONAL_TYP_LIBS and ADDITIONAL_SLOW_LIBS, because the platform builds its Liberty lists from those.
+- A listed cell that the library's Liberty does not hold yet goes into `stubs.lib` in the block's folder. That file
+  gives area and pins only, with no timing, power or function, so the block's timing through such a cell is not
+  analysed.
 - The core side is the larger of two values. The first is the square root of the cell area over a utilisation of 0.25.
   The second is 60 um, the least side at which the platform's TopMetal1 and TopMetal2 straps fit (PDN-0185).
 - Only sg13g2_fill_1 and sg13g2_fill_2 fill the rows.

@@ -27,6 +27,21 @@ for any of them because each would hold about 5 to 7 million pair terms, over it
 on Metal2 at the first order tried. mux2_x1 takes 12.0 s. The goal of 7 sites for th22_x1 cannot be met, because
 every order spans 3.455 um of columns, more than the 3.36 um of 7 sites.
 
+The four central cells, drawn by `taskset -c 4,5 make JOBS=2` in one run on 2026-12-23 on the tree of the change
+that drew th23_x1, th34w2_x1 and aoi222_x1, are given in the following table. The kit emulation is the width of
+the same function made of kit cells (for aoi222_x1, sg13g2_a221oi_1 with sg13g2_and2_1; the kit has no a222oi). It
+was measured before these cells were drawn and was not run again here.
+
+| cell | devices | width (sites) | Metal2 nets | synthesis time (s) | kit emulation (sites) |
+|---|---|---|---|---|---|
+| th22_x1 | 12 | 8 | Y | 17.4 | none |
+| th23_x1 | 20 | 13 | B, hn, hp, n2 | 90.3 | 19 |
+| th34w2_x1 | 26 | 16 | B, Y, hn, hp, n1, z | 93.4 | 26 |
+| aoi222_x1 | 12 | 9 | Y | 3.3 | 13 |
+
+th23_x1 and th34w2_x1 take about five times the 20 s line, because every width tries twelve orders on poly and Metal1
+and four Metal2 rounds before every signal net is offered Metal2. This miss is a row of `signoff/pending`.
+
 ### 1.1 Survey
 
 `make survey` builds the corpus gates and every library netlist, and since this change runs signoff drc, lvs and
@@ -38,10 +53,12 @@ abutment on the corpus gates. Its time on two cores is given in the following ta
 | negotiated, then exact, fixed straps | 20 | 2 | 883 | `taskset -c 0,1 python -m cellsynth.survey ... --jobs 2`, one run on 2026-12-23 at commit 417d510 |
 | routed contacts on the shared grid | 20 | 2 | 40 | `taskset -c 2,3 make survey JOBS=2`, one run on 2026-12-23 on the tree of the routing-grid change |
 | the same, with signoff drc, lvs and abutment on 22 corpus gates | 23 | 2 | 64 | `time taskset -c 0,1 make survey JOBS=2`, one run on 2026-12-23 on the tree of commit 778948d |
+| the same, with th23_x1, th34w2_x1 and aoi222_x1 in the library | 26 | 2 | 159 | `taskset -c 4,5 make survey JOBS=2`, one run on 2026-12-23 on the tree of the change that drew them: 135 s to build, 24 s to sign off |
 
-The last run took 64 s of wall time against the survey line of 5 minutes: 39 s to build the 23 netlists and 24 s for
+The run before the last took 64 s of wall time against the survey line of 5 minutes: 39 s to build the 23 netlists and 24 s for
 the sign-off run, in which drc took 11 s, lvs 7 s and abutment 24 s, partly side by side. Abutment laid 500 of the
-1,254 side-by-side junctions, the most that signoff lays outside a release.
+1,254 side-by-side junctions, the most that signoff lays outside a release. The last run took 159 s, within the
+same line; th23_x1 and th34w2_x1 take most of it.
 
 ### 1.2 CI
 
