@@ -6,8 +6,8 @@ PYTHON   ?= $(if $(wildcard build/venv/bin/python),build/venv/bin/python,python3
 KIT      ?= $(PDK_ROOT)/ihp-sg13g2
 STAGE    ?= central
 CELLS    ?= th22_x1 th23_x1 th34w2_x1 aoi222_x1
-# cells with Liberty and Verilog views; the other cells' models are not made yet
-MODELLED ?= th22_x1
+# cells with Liberty and Verilog views
+MODELLED ?= $(CELLS)
 OUT      ?= build
 JOBS     ?= $(shell nproc)
 

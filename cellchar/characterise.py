@@ -43,6 +43,9 @@ PASSIVE_CURRENT = 0.1e-6
 MIN_STEP = 5e-12
 STEP_OHMS = 40              # added step per farad of load, in s/F
 HOLD_SHARE = 0.1            # a held output may move this share of VDD
+# Passive states simulated for each pin and edge, the first in enumeration
+# order: a six-input gate has up to 26, which would take thousands of runs.
+PASSIVE_STATES = 4
 
 ERROR_LINE = re.compile(r"^\s*(error|fatal)\b|\berror:|timestep too small|singular matrix", re.IGNORECASE)
 LEAKAGE_LINE = re.compile(r"^leakage\s+(\S+)\s+(\S+)\s*$")
@@ -353,13 +356,22 @@ def run_job(job, corner, netlist, grid, work):
     results = []
     for index, (slew, load) in enumerate(job.points):
         path = folder / f"point{index}.txt"
-        results.append(measure_point(path, job.pin, job.cell.output, corner.vdd, grid, job.input_edge,
-                                     job.output_edge, load, switching))
+        try:
+            results.append(measure_point(path, job.pin, job.cell.output, corner.vdd, grid, job.input_edge,
+                                         job.output_edge, load, switching))
+        except measure.MeasureError as error:
+            raise CharacterisationError(f"{path}: {error}") from None
     return {"points": results}
 
 
 def origin_of(cell, state):
     return dict.fromkeys(cell.inputs, state)
+
+
+def entry_origin(cell, state, vector):
+    """Inputs at the start of a run: all low or all high for a threshold gate, whose held level depends on how the
+    side state is entered, and the side state itself for an ordinary gate, whose output then starts settled."""
+    return origin_of(cell, state) if cell.holds else dict(vector)
 
 
 def passive_states(cell, pin, input_edge):
@@ -377,7 +389,7 @@ def passive_states(cell, pin, input_edge):
                 continue
             after = cell.next_state(dict(vector, **{pin: 1 - before}), held)
             if after == held:
-                entry = (origin, vector, held)
+                entry = (entry_origin(cell, start, vector), vector, held)
                 if all(existing[1] != vector or existing[2] != held for existing in found):
                     found.append(entry)
     return found
@@ -425,7 +437,7 @@ def characterise_cell(cell, corner, netlist, grid, work, workers):
             for index, side in enumerate(arc.side_states):
                 vector = dict(side, **{arc.pin: 0 if arc.input_edge == "rise" else 1})
                 probes.append(Job(f"probe_{arc.pin}_{arc.output_edge}_{index}", "probe", cell,
-                                  origin_of(cell, arc.start_state), vector, arc.pin, arc.input_edge,
+                                  entry_origin(cell, arc.start_state, vector), vector, arc.pin, arc.input_edge,
                                   arc.output_edge, middle))
     probe_results = run_all(probes, corner, netlist, grid, work, workers)
     chosen = {}
@@ -444,13 +456,14 @@ def characterise_cell(cell, corner, netlist, grid, work, workers):
     for arc in arcs:
         side, _ = chosen[(arc.pin, arc.output_edge)]
         vector = dict(side, **{arc.pin: 0 if arc.input_edge == "rise" else 1})
-        jobs.append(Job(f"table_{arc.pin}_{arc.output_edge}", "table", cell, origin_of(cell, arc.start_state),
-                        vector, arc.pin, arc.input_edge, arc.output_edge, full))
+        origin = entry_origin(cell, arc.start_state, vector)
+        jobs.append(Job(f"table_{arc.pin}_{arc.output_edge}", "table", cell, origin, vector, arc.pin,
+                        arc.input_edge, arc.output_edge, full))
     slews_only = [(slew, grid.loads[0]) for slew in grid.slews]
     passive = {}
     for pin in cell.inputs:
         for input_edge in ("rise", "fall"):
-            states = passive_states(cell, pin, input_edge)
+            states = passive_states(cell, pin, input_edge)[:PASSIVE_STATES]
             passive[(pin, input_edge)] = len(states)
             for index, (origin, vector, held) in enumerate(states):
                 jobs.append(Job(f"passive_{pin}_{input_edge}_{index}", "passive", cell, origin, vector, pin,

@@ -337,3 +337,17 @@ def test_step_is_never_under_its_least_and_follows_the_ramp_and_the_load():
     assert characterise.step_seconds(4e-9, 0.1) == pytest.approx(characterise.MIN_STEP + 0.1e-12 * characterise.STEP_OHMS)
     # a heavy load and a quick ramp: the ramp term wins
     assert characterise.step_seconds(1e-9, 10.0) == pytest.approx(1e-9 / 40)
+
+
+# --- where a run starts -----------------------------------------------------------
+
+def test_ordinary_gate_starts_settled_in_its_side_state_and_a_threshold_gate_from_null_or_data():
+    aoi = function.cell("aoi222_x1")
+    vector = {"A1": 0, "A2": 1, "B1": 0, "B2": 0, "C1": 0, "C2": 0}
+    assert characterise.entry_origin(aoi, 1, vector) == vector
+    th22 = function.cell("th22_x1")
+    assert characterise.entry_origin(th22, 1, {"A": 1, "B": 0}) == {"A": 1, "B": 1}
+    assert characterise.entry_origin(th22, 0, {"A": 1, "B": 0}) == {"A": 0, "B": 0}
+    # every passive state of an ordinary gate starts in its own vector
+    for origin, side, _ in characterise.passive_states(aoi, "A1", "rise"):
+        assert origin == side

@@ -18,7 +18,7 @@ stages are given in the following table. Whatever is not built yet stands in `si
 
 | stage | cells | state |
 |---|---|---|
-| 1, central | th22_x1, th23_x1, th34w2_x1, aoi222_x1 | all drawn; th22_x1 characterised and modelled, the others not yet |
+| 1, central | th22_x1, th23_x1, th34w2_x1, aoi222_x1 | drawn, characterised and modelled |
 | 2, sequential | th22r_x1, th22s_x1, th33_x1, th24comp_x1 | not drawn |
 | 3, library | oai222_x1, nand5_x1, nor5_x1, th22_x2 | not drawn |
 | 4, second ring | the other gates of the 27-gate set, x2 drives | not planned |
@@ -29,10 +29,10 @@ its hold-NULL and hold-DATA networks alone, are each drawn and caught by its hys
 Metal2 for one stretch. The negotiated router found no route on poly and Metal1 in any of its twelve orders,
 and the exact model is too large to decide that grid.
 
-th23_x1 (13 sites), th34w2_x1 (16 sites) and aoi222_x1 (9 sites) pass drc, abutment, lvs, pex, lef and original in
-the same run. The hold rows of th23_x1 and th34w2_x1 pass too. They have no Liberty or Verilog model yet, so their
-logic, liberty and arcs items are rows of `signoff/pending`. The stage's routed block uses all four cells and passes
-the routed check (section 2.5). Each cell that uses Metal2 or misses its aim is a row of `signoff/pending`. Each
+th23_x1 (13 sites), th34w2_x1 (16 sites) and aoi222_x1 (9 sites) pass drc, abutment, lvs, pex, lef, original, logic,
+liberty, arcs and rebuilt in the same run, and the hold rows of th23_x1 and th34w2_x1 pass. A swap of th34w2_x1's
+weighted input A with B, and of aoi222_x1's A1 with B1, are planted faults that the logic check catches. The stage's
+routed block uses all four cells and passes the routed check (section 2.5). Each cell that uses Metal2 or misses its aim is a row of `signoff/pending`. Each
 cell's report in `build/reports/NAME.json` lists every try and the nets that use Metal2.
 
 ## 2. Building and checking
@@ -43,7 +43,7 @@ Two commands are run from the repository root on a fresh machine:
     make check    # unit tests, the stage's routed block, then signoff run signoff/gates.toml -D stage=central
 
 `make` draws each cell of `CELLS`, one process a cell and `JOBS` at a time. It then extracts the cells of `MODELLED`
-(today th22_x1) with `signoff extract`, characterises the extracted netlist at both corners into
+(by default every cell of `CELLS`) with `signoff extract`, characterises the extracted netlist at both corners into
 `build/lib/blueprint_gates_CORNER.lib` and writes the Verilog models into `build/verilog/`. `make views` copies the
 LEF, Liberty and Verilog views into the committed folders `lef/`, `lib/` and `verilog/`, which sign-off compares with
 a fresh build. `make bench` times the characterisation and the routed block on two cores and writes the figures into
@@ -159,7 +159,10 @@ The characteriser (`python3 -m cellchar.characterise --corner CORNER CELL ...`) 
 corners come from `signoff/gates.limits.toml`, and the index grid and thresholds from the kit's Liberty file of the same
 corner (7 by 7, 50 % delay, 20 to 80 % slew). The input is a straight ramp. Each arc starts from NULL for a rising
 output and from DATA for a falling one, and where several side states let the input move the output, all are
-simulated at the middle grid point and the slowest is taken for the table. A transient ends once the input ramp is
+simulated at the middle grid point and the slowest is taken for the table (`tests/test_side_states.py` checks that
+choice for th23_x1 with a second simulation). An ordinary gate starts each run in its side state, so its output is
+settled before the edge. Passive energy is the mean over the first four side states of each pin and edge in which the
+edge moves no output; aoi222_x1 has 23 such states for each, which would take thousands of runs. A transient ends once the input ramp is
 over, the output is within 1 % of its rail and the supply current is under 1 uA. Internal energy is the supply energy
 less leakage and less C VDD times the output's rise. Leakage is the static power of every source, input drivers
 included, at each input vector and each output level that the vector can hold. Pin capacitance is the input charge
@@ -187,7 +190,9 @@ the options. The ports are those of the cell's `.subckt` line without VDD and VS
 pins, as in the kit's own models. A threshold gate is a sequential UDP that goes to 1 on its set inputs, to 0 on its
 reset inputs and holds otherwise. An ordinary gate is built from Verilog gate primitives. Each input has one path to
 the output with the delays of the middle grid point of its `cell_rise` and `cell_fall` tables (row and column 3 of a
-7x7 table). Icarus applies these delays only when it is run with `-gspecify`.
+7x7 table). Icarus applies these delays only when it is run with `-gspecify`. The UDP tables and the hysteresis
+bench's held input sets are both written from `cells/functions.toml`, and `tests/test_function_table.py` checks that
+they hold the same sets for every threshold gate.
 
 ### 2.5 Routed block
 
