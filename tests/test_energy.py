@@ -15,7 +15,7 @@ from pathlib import Path
 
 import pytest
 
-from cellchar import liberty_parser
+from cellchar import characterise, liberty_parser
 
 ROOT = Path(__file__).resolve().parent.parent
 LIBERTY = ROOT / "lib" / "blueprint_gates_typ_1p20V_25C.lib"
@@ -58,11 +58,7 @@ def liberty_energies(path=LIBERTY):
 # --- second simulation --------------------------------------------------------
 
 def ports():
-    for line in EXTRACTED.read_text().splitlines():
-        fields = line.split()
-        if fields[:2] == [".subckt", "th22_x1"]:
-            return fields[2:]
-    raise AssertionError(f"{EXTRACTED}: no .subckt th22_x1")
+    return characterise.subckt_ports(EXTRACTED, "th22_x1")
 
 
 def deck(a_points, b_points, load_pf, end):

@@ -17,6 +17,8 @@ from pathlib import Path
 
 import pytest
 
+from cellchar import characterise
+
 ROOT = Path(__file__).resolve().parent.parent
 EXTRACTED = ROOT / "build" / "extracted" / "th23_x1.spice"
 RECORD = ROOT / "build" / "char" / "typ_1p20V_25C.json"
@@ -27,11 +29,7 @@ EDGE = 2e-9
 
 
 def ports():
-    for line in EXTRACTED.read_text().splitlines():
-        fields = line.split()
-        if fields[:2] == [".subckt", "th23_x1"]:
-            return fields[2:]
-    raise AssertionError(f"{EXTRACTED}: no .subckt th23_x1")
+    return characterise.subckt_ports(EXTRACTED, "th23_x1")
 
 
 def delay(folder, side):
