@@ -17,7 +17,7 @@ CORNERS  := typ_1p20V_25C slow_1p08V_125C
 LIBRARY  := blueprint_gates
 TYPICAL  := $(OUT)/lib/$(LIBRARY)_typ_1p20V_25C.lib
 
-.PHONY: all rules template cells extract liberty verilog views benches bench block survey check test signoff clean
+.PHONY: all rules template cells extract liberty verilog views benches bench block raised survey check test signoff clean
 
 all: verilog
 
@@ -94,6 +94,21 @@ block:
 	    || { tail -n 40 $(BLOCK_DIR)/flow.log; echo "block: the flow failed, log in $(BLOCK_DIR)/flow.log"; exit 1; }
 	cp $(BLOCK_RUN)/6_final.odb $(BLOCK_RUN)/6_final.gds $(BLOCK_DIR)/
 	@echo "block: $(BLOCK_DIR)/6_final.odb and 6_final.gds"
+
+# --- raised spacing -----------------------------------------------------------
+
+# The stage's cells built from a rule table with Cnt.f raised by 0.1 um, signed
+# off for drc, abutment and lvs, and judged against the normal build: every cell
+# clean, none narrower and at least one wider.
+RAISED := build/raised
+
+raised:
+	$(PYTHON) -m cellsynth.raised table --rules $(RULES) --rule Cnt.f --step 0.1 --out $(RAISED)/sg13g2_rules.json
+	printf '%s\n' $(CELLS) | xargs -P $(JOBS) -I{} \
+	    $(PYTHON) -m cellsynth build --rules $(RAISED)/sg13g2_rules.json --template $(TEMPLATE) --out $(RAISED) {}
+	signoff run signoff/raised.toml -D stage=$(STAGE) --only drc,abutment,lvs
+	$(PYTHON) -m cellsynth.raised judge --report build/signoff/raised-$(STAGE)/report.json --normal $(OUT)/gds \
+	    --raised $(RAISED)/gds $(CELLS)
 
 # --- checks -------------------------------------------------------------------
 

@@ -194,10 +194,16 @@ def junction_pitch(kind, left_width, right_width, rules, length=None):
     return snap_up(nm(value))
 
 
-def edge_margin(kind, rules, length=None):
-    """Boundary to the first or last gate centre on one side, in nm."""
+def edge_margin(kind, rules, length=None, psd_overhang=0):
+    """Boundary to the first or last gate centre on one side, in nm.
+
+    Activ at the end of a row keeps Act.b/2 from the boundary, for the
+    neighbour's Activ, and pSD.c inside the pSD stripe, which reaches
+    psd_overhang (nm) past the boundary.
+    """
     if kind in ("end", "break"):
-        value = rules["Act.b"] / 2 + rules["Cnt.c"] + rules["Cnt.a"] / 2 + pitches.gate_to_contact(rules, length)
+        activ = max(rules["Act.b"] / 2, rules["pSD.c"] - psd_overhang * DBU)
+        value = activ + rules["Cnt.c"] + rules["Cnt.a"] / 2 + pitches.gate_to_contact(rules, length)
     else:
         gate = pitches.gate_length(rules, length)
         value = rules["Gat.b"] / 2 + max(pitches.poly_contact_pad(rules), gate) / 2
@@ -214,14 +220,14 @@ def longest(*devices):
     return max(lengths) if lengths else None
 
 
-def column_positions(order, rules):
-    """Gate centres of an order's columns and its extent, in nm."""
+def column_positions(order, rules, psd_overhang=0):
+    """Gate centres of an order's columns and its extent, in nm; psd_overhang is the row's pSD past the boundary."""
     columns = order.columns
     sides = (("nmos", order.nmos), ("pmos", order.pmos))
     gates = []
     for index in range(len(columns)):
         if index == 0:
-            margin = max(edge_margin(junctions[0].kind, rules, longest(getattr(columns[0], side)))
+            margin = max(edge_margin(junctions[0].kind, rules, longest(getattr(columns[0], side)), psd_overhang)
                          for side, junctions in sides)
             gates.append(margin)
             continue
@@ -233,7 +239,7 @@ def column_positions(order, rules):
                                             longest(left, right)))
         gates.append(gates[-1] + step)
     last = len(columns)
-    right_margin = max(edge_margin(junctions[last].kind, rules, longest(getattr(columns[-1], side)))
+    right_margin = max(edge_margin(junctions[last].kind, rules, longest(getattr(columns[-1], side)), psd_overhang)
                        for side, junctions in sides)
     return gates, gates[-1] + right_margin
 
@@ -514,7 +520,7 @@ class Assembler:
         return routed, self.passes
 
     def build(self, sites=None):
-        gates, extent = column_positions(self.order, self.rules)
+        gates, extent = column_positions(self.order, self.rules, self.row.psd_overhang)
         site = self.row.site
         narrowest = whole_sites(extent, site)
         sites = narrowest if sites is None else sites
@@ -589,7 +595,7 @@ def whole_sites(extent, site):
 
 def narrowest_sites(order, rules, template):
     """Fewest sites that hold an order's columns."""
-    _, extent = column_positions(order, rules)
+    _, extent = column_positions(order, rules, row_from_template(template).psd_overhang)
     return whole_sites(extent, row_from_template(template).site)
 
 

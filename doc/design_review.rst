@@ -70,8 +70,11 @@ not exist yet says so.
      - blocks
      - Every device draw call passes the rule table's spacing values, which
        replace Magic's own.
-     - device unit tests (``tests/test_devices.py``), raised-spacing run and
-       rule-spacing fault (both not built yet)
+     - device unit tests (``tests/test_devices.py``); the raised-spacing
+       run of ``make raised`` (Cnt.f raised by 0.1 um, the four central cells
+       clean in drc, abutment and lvs, every one wider); the rule-spacing
+       fault of the central stage run (Cnt.f lowered to 0.10 um, caught by
+       drc)
    * - DR-3
      - In th22_x1 a wide set device shares a junction with a narrow hold device.
        Below 0.30 um Magic draws a dogbone whose contact lies further out, and
@@ -86,7 +89,8 @@ not exist yet says so.
        past its gate, and the step pitch is Gat.a + Gat.d + Act.c (0.43 um),
        or the contacted pitch where the junction has a contact.
      - pitch unit tests (``tests/test_pitches.py``), junction pitch tests
-       (``tests/test_layout.py``), drc of th22_x1 in the stage 1 sign-off run
+       (``tests/test_layout.py``), drc of the four central cells in the
+       stage 1 sign-off run and in the raised-spacing run
    * - DR-4
      - Views written straight into the committed folders make the committed and
        the built file the same file, and the ``rebuilt`` check stops.

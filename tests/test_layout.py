@@ -185,3 +185,11 @@ def test_junction_pitch_takes_the_longer_gate(table):
     assert layout.longest(None, None) is None
     assert layout.longest(SimpleNamespace(l=0.13), SimpleNamespace(l=0.15)) == 0.15
     assert layout.longest(SimpleNamespace(l=0.15), SimpleNamespace(l=0.13)) == 0.15
+
+
+def test_end_margin_keeps_p_activ_inside_the_psd_stripe(table):
+    # pSD.c 0.18 less the stripe's 0.07 um past the boundary leaves 0.11 um, over Act.b/2 = 0.105 um:
+    # 0.11 + Cnt.c 0.07 + Cnt.a/2 0.08 + gate to contact 0.255 = 0.515 um
+    assert layout.edge_margin("end", table, None, 70) == 515
+    # a stripe reaching 0.3 um out leaves Act.b/2 in charge: 0.105 + 0.405 = 0.51 um
+    assert layout.edge_margin("end", table, None, 300) == 510

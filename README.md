@@ -32,8 +32,9 @@ and the exact model is too large to decide that grid.
 th23_x1 (13 sites), th34w2_x1 (16 sites) and aoi222_x1 (9 sites) pass drc, abutment, lvs, pex, lef, original, logic,
 liberty, arcs and rebuilt in the same run, and the hold rows of th23_x1 and th34w2_x1 pass. A swap of th34w2_x1's
 weighted input A with B, and of aoi222_x1's A1 with B1, are planted faults that the logic check catches. The stage's
-routed block uses all four cells and passes the routed check (section 2.5). Each cell that uses Metal2 or misses its aim is a row of `signoff/pending`. Each
-cell's report in `build/reports/NAME.json` lists every try and the nets that use Metal2.
+routed block uses all four cells and passes the routed check (section 2.6). Each cell that uses Metal2 or misses its
+aim is a row of `signoff/pending`. Each cell's report in `build/reports/NAME.json` lists every try and the nets that
+use Metal2.
 
 ## 2. Building and checking
 
@@ -55,8 +56,8 @@ Sign-off needs the command `signoff` on the machine. Only a last line of `SIGNOF
 signed off. `SIGNOFF OPEN` means that every failure is an open item of `signoff/pending`, so the check passes while the
 stage is not signed off. The library is released only when every stage run ends in `SIGNOFF PASS` and
 `signoff/pending` holds no row; today it still lists the cells, circuits, views and faults not built yet. CI runs
-`.ci/run`, which creates `build/venv`, installs `requirements.txt` into it, runs both commands and `make survey`, and
-prints the open items, the stage run's verdict and the count of open items last.
+`.ci/run`, which creates `build/venv`, installs `requirements.txt` into it, runs both commands, `make raised` and
+`make survey`, and prints the open items, the stage run's verdict and the count of open items last.
 
 ### 2.1 Synthesis
 
@@ -194,7 +195,17 @@ the output with the delays of the middle grid point of its `cell_rise` and `cell
 bench's held input sets are both written from `cells/functions.toml`, and `tests/test_function_table.py` checks that
 they hold the same sets for every threshold gate.
 
-### 2.5 Routed block
+### 2.5 Rule spacing, lowered and raised
+
+Rule values reach the layout only through `tech/sg13g2_rules.json`. Two runs check that path. The first is a planted
+fault of the central stage run, which lowers Cnt.f from 0.11 to 0.10 um and rebuilds the four central cells; the drc
+check must fail on them. The second is `make raised`, which CI runs after `make check`. It builds the stage's cells
+into `build/raised/` from a copy of the table with Cnt.f raised by 0.1 um. It then runs `signoff run
+signoff/raised.toml --only drc,abutment,lvs` and judges the result with `python3 -m cellsynth.raised judge`. Every
+cell must be clean in all three checks and no narrower than its normal build, and at least one cell must be wider. A
+missing report section or GDS fails the run.
+
+### 2.6 Routed block
 
 `make block STAGE=central` runs `block/generate.py`, which writes the Verilog, SDC and ORFS `config.mk` of the
 stage's block from the cell list of `signoff/stage-central.toml` into `build/block/central/`. It then runs

@@ -86,14 +86,16 @@ corners. `make bench` times it with the characteriser pinned to two cores (`task
 section below.
 
 <!-- make bench: characterisation -->
-The characterisation of the cells below was timed by `make bench` on 2 cores, at commit f3dde63-dirty, on 2026-12-23. The times are given in the following table.
+The characterisation of the cells below was timed by `make bench` on 2 cores, at commit a990a76-dirty, on 2026-12-23. The times are given in the following table.
 
 | corner | cells | arcs | wall time (s) |
 |---|---|---|---|
-| typ_1p20V_25C | th22_x1 | 4 | 18.0 |
-| slow_1p08V_125C | th22_x1 | 4 | 18.5 |
+| typ_1p20V_25C | th22_x1, th23_x1, th34w2_x1, aoi222_x1 | 30 | 207.4 |
+| slow_1p08V_125C | th22_x1, th23_x1, th34w2_x1, aoi222_x1 | 30 | 231.5 |
 
-At 9.14 s an arc over both corners, the 86 arcs of stages 1 to 3 project to 13.1 min, within the 15-minute line. The projection scales the measured cells by their arc count alone, so cells with more side states or partial input sets than these may take longer an arc.
+At 14.63 s an arc over both corners, the plan's 86 arcs of stages 1 to 3 project to 21.0 min, over the 15-minute line. The projection scales the measured cells by their arc count alone, so cells with more side states or partial input sets than these may take longer an arc.
+
+The projection is over its line, and signoff/pending carries the row blueprint:budget:characterisation.
 <!-- end of make bench -->
 
 ## 4. Routed block
@@ -101,7 +103,7 @@ At 9.14 s an arc over both corners, the 86 arcs of stages 1 to 3 project to 13.1
 The routed block of each stage is timed by `make bench`, which rewrites the section below.
 
 <!-- make bench: routed block -->
-The routed block of the central stage was timed by `make --no-print-directory block PYTHON=build/venv/bin/python STAGE=central` on 2 cores, at commit f3dde63-dirty, on 2026-12-23: 128 s from the generator to the copied final database and GDS.
+The routed block of the central stage was timed by `make --no-print-directory block PYTHON=build/venv/bin/python STAGE=central` on 2 cores, at commit a990a76-dirty, on 2026-12-23: 113 s from the generator to the copied final database and GDS.
 
-Three blocks at that time take 6.4 min, within the 8-minute line. With every other line of the plan's budget at its full value (51 min), CI for stages 1 to 3 projects to 57.4 min, within the 60-minute limit. The later blocks hold more cells than this one, so they may take longer.
+Three blocks at that time take 5.7 min, within the 8-minute line. With every other line of the plan's budget at its full value (51 min), CI for stages 1 to 3 projects to 56.7 min, within the 60-minute limit. The later blocks hold more cells than this one, so they may take longer.
 <!-- end of make bench: routed block -->
