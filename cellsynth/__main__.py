@@ -63,8 +63,9 @@ def place_and_route(cell, candidates, geometries, rule_table, row, metal2="offer
     columns fit, on poly and Metal1; the exact model on each of them; then,
     on the best METAL2_ORDERS of them, Metal2 offered one more net in each
     of up to METAL2_ROUNDS rounds; last, the negotiated router on every
-    order that fits with Metal2 offered to every signal net at once.  A round tries the negotiated router on
-    every such order before the model runs on any.  Each net on Metal2
+    order that fits with Metal2 offered to every signal net at once.  A
+    round tries the negotiated router on every such order before the model
+    runs on any.  Each net on Metal2
     carries the finding that sent it there: the model's proof, or the
     passes and conflicts spent without a route.  finish(view) writes the
     routed view and may refuse it with a LayoutError, which counts as a

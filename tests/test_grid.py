@@ -9,8 +9,8 @@ import sys
 import pytest
 
 from cellsynth import layout, pitches, rules
-from cellsynth.grid import Grid, GridError, Shape, ShapeStore, metal2_frame
-from gridcase import spacing
+from cellsynth.grid import ESCAPE, Grid, GridError, PinRequest, Shape, ShapeStore, metal2_frame
+from gridcase import PIN, load, spacing
 
 LINES = list(range(200, 1201, 170))
 
@@ -136,3 +136,16 @@ def test_missing_or_garbled_rule_of_the_grid_stops_the_build_with_its_name(tmp_p
                          cwd=root, capture_output=True, text=True, timeout=300)
     assert run.returncode != 0 and message in run.stderr
     assert not (tmp_path / "out" / "gds").exists()
+
+
+# --- Metal2 escape of a pin landing ---------------------------------------------
+
+def test_pin_landing_keeps_a_metal2_strip_clear_along_y_clipped_at_the_frame():
+    grid, _, _ = load("crossing", pins=["a"], metal2_frame=(105, 430, 3900, 3350))
+    request = PinRequest("a", *PIN)
+    strips = [shape.box for shape in grid.pin_shapes(request, 1000, 1500, True)
+              if shape.layer == "M2" and shape.kind == "reserve" and shape.box[3] - shape.box[1] > 2 * 145]
+    assert strips == [(900, 1500 - ESCAPE, 1100, 1500 + ESCAPE)]
+    near_edge = [shape.box for shape in grid.pin_shapes(request, 1000, 600, True)
+                 if shape.layer == "M2" and shape.kind == "reserve" and shape.box[1] == 430]
+    assert near_edge == [(900, 430, 1100, 600 + ESCAPE)]

@@ -71,6 +71,13 @@ The whole of `.ci/run` on a fresh clone of main, with an empty HOME and pinned t
 | fd9cbcf | 2026-12-23 | 4 min 53 s | 80 s | the shared routing grid; faults check 67 s |
 | 277d3c4 | 2026-12-23 | 5 min 0 s | 72 s | the survey's own sign-off run; faults check 61 s |
 | f3dde63 | 2026-12-23 | 7 min 17 s | 75 s | the routed block of the central stage; faults check 63 s |
+| d6bd450 | 2026-12-23 | 7 min 47 s | 84 s | the disturbed hold bench and three th22_x1 faults; faults check 118 s |
+| d219883 | 2026-12-23 | 11 min 15 s | 91 s | th23_x1, th34w2_x1 and aoi222_x1 drawn, in the block and the survey; faults check 129 s |
+| 66e652d | 2026-12-23 | 28 min 42 s | 93 s | all four cells characterised, six faults, the raised-spacing run; faults check 636 s |
+
+The last run took 28 min 42 s of the 60-minute limit. Its faults check took 636 s, most of it rebuilding th34w2_x1
+and all four cells for the weight-swap and rule-spacing faults. Characterising four cells at two corners took about
+7.5 min.
 
 ## 2. Order search
 
