@@ -39,14 +39,15 @@ cells:
 extract: cells
 	signoff extract signoff/gates.toml $(MODELLED)
 
-# Every corpus and library netlist built, one folder each, and the corpus gates
+# Every corpus netlist built, one folder each, the library cells' reports read
+# from the library build (make cells, run first by make), and the corpus gates
 # through signoff drc, lvs and abutment; fails when the table or the sign-off
 # configuration differs from the committed one (time aside), or a miss or a
 # failing sign-off item has no pending row.
 survey:
 	$(PYTHON) -m cellsynth.survey --corpus tests/cases/corpus/corpus.txt --library cells --jobs $(JOBS) \
 	    --rules $(RULES) --template $(TEMPLATE) --out $(OUT)/survey --table doc/survey.md --pending signoff/pending \
-	    --signoff signoff/survey.toml --limits signoff/gates.limits.toml
+	    --signoff signoff/survey.toml --limits signoff/gates.limits.toml --built $(OUT)
 
 # --- models -------------------------------------------------------------------
 

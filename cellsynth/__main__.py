@@ -15,6 +15,8 @@ ORDERS_TRIED = 12
 METAL2_ROUNDS = 4
 METAL2_ORDERS = 2
 EXTRA_SITES = 2
+# tries that take one Metal2 net back onto poly and Metal1 after a route with two or more
+RELEASE_TRIES = 8
 # the Metal2 offer of the last step at a width, as a try's report names it
 EVERY_NET = ("every signal net",)
 
@@ -54,6 +56,42 @@ def clash_counts(error):
     return {net: len(items) for net, items in getattr(error, "clashing", {}).items()}
 
 
+def release_metal2(view, attempt, tries=RELEASE_TRIES):
+    """Metal2 nets taken back onto poly and Metal1 one at a time, by name, while a try routes.
+
+    attempt(offered) routes the same order and width with Metal2 offered to
+    the nets named, and returns (view, decision, passes).  Each net that
+    stays on Metal2 carries the try that failed without it.  A route with
+    one Metal2 net is kept as it is: poly and Metal1 alone failed before
+    Metal2 was offered.  A net that failed once is not tried again after
+    another net is released.  Returns the view kept and the tries left.
+    """
+    current = view
+    if len(current.metal2_nets) < 2:
+        return current, tries
+    failed = {}
+    progress = True
+    while progress and tries > 0:
+        progress = False
+        for net in sorted(current.metal2_nets):
+            if net in failed or tries <= 0 or len(current.metal2_nets) < 2:
+                continue
+            others = [other for other in sorted(current.metal2_nets) if other != net]
+            tries -= 1
+            routed, _, passes = attempt(others)
+            if routed is None:
+                failed[net] = (f"not found in {passes} passes on poly and Metal1 with Metal2 kept for "
+                               f"{' '.join(others)}")
+                continue
+            proofs = dict(current.metal2_proofs)
+            routed.metal2_proofs = {kept: failed.get(kept, proofs.get(kept, "")) for kept in routed.metal2_nets}
+            current, progress = routed, True
+            break
+    current.metal2_proofs = {net: failed.get(net, current.metal2_proofs.get(net, ""))
+                             for net in current.metal2_nets}
+    return current, tries
+
+
 def place_and_route(cell, candidates, geometries, rule_table, row, metal2="offered", extra=EXTRA_SITES,
                     finish=None, limit=exact.CONFLICTS):
     """The first try that routes, its rank and width, and every try before it.
@@ -69,7 +107,8 @@ def place_and_route(cell, candidates, geometries, rule_table, row, metal2="offer
     carries the finding that sent it there: the model's proof, or the
     passes and conflicts spent without a route.  finish(view) writes the
     routed view and may refuse it with a LayoutError, which counts as a
-    failed try.
+    failed try.  A route with two or more Metal2 nets is then released net
+    by net (release_metal2), so each net left on Metal2 failed alone.
     """
     widths = [layout.narrowest_sites(arrangement, rule_table, row) for arrangement in candidates]
     tries = []
@@ -112,6 +151,14 @@ def place_and_route(cell, candidates, geometries, rule_table, row, metal2="offer
                     f"model would hold {decision.terms} pair terms, over the limit of {exact.TERMS}")
         return f"not found in {passes} passes and {decision.conflicts} conflicts on grid {decision.grid}"
 
+    def release(view, sites, rank):
+        """The view with its Metal2 nets taken back onto poly and Metal1 one at a time where that routes."""
+        kept, left = release_metal2(view, lambda offered: attempt(sites, rank, offered, "negotiate"), RELEASE_TRIES)
+        # a refused try may have written over the layout kept
+        if left < RELEASE_TRIES and finish is not None:
+            finish(kept)
+        return kept
+
     least = min(widths) if widths else None
     for sites in range(least, least + extra + 1) if widths else ():
         fitting = [rank for rank, width in enumerate(widths) if width <= sites]
@@ -146,13 +193,13 @@ def place_and_route(cell, candidates, geometries, rule_table, row, metal2="offer
                 view, _, passes[rank] = attempt(sites, rank, offered, "negotiate")
                 if view is not None:
                     view.metal2_proofs = {net: sent[net] for net in view.metal2_nets}
-                    return rank, candidates[rank], view, tries, least
+                    return rank, candidates[rank], release(view, sites, rank), tries, least
             for rank in list(offers):
                 offered, sent = offers[rank]
                 view, decision, _ = attempt(sites, rank, offered, "model")
                 if view is not None:
                     view.metal2_proofs = {net: sent[net] for net in view.metal2_nets}
-                    return rank, candidates[rank], view, tries, least
+                    return rank, candidates[rank], release(view, sites, rank), tries, least
                 findings[rank] = why(passes[rank], decision)
 
         # last step at this width: every signal net offered Metal2 at once, on every order that fits
@@ -161,7 +208,7 @@ def place_and_route(cell, candidates, geometries, rule_table, row, metal2="offer
             if view is not None:
                 view.metal2_proofs = {net: f"offered with every signal net once {METAL2_ROUNDS} rounds of one more "
                                            "net each found no route" for net in view.metal2_nets}
-                return rank, candidates[rank], view, tries, least
+                return rank, candidates[rank], release(view, sites, rank), tries, least
 
     tried = sorted({record["sites"] for record in tries})
     span = f"{tried[0]} to {tried[-1]} sites" if len(tried) > 1 else f"{tried[0]} sites" if tried else "no width"

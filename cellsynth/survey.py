@@ -2,8 +2,9 @@
 # survey.py                         every corpus and library netlist built
 # ==============================================================================
 #
-# Builds each netlist of the corpus list and of the library folder with the
-# synthesiser, one process and one folder per cell, and runs signoff's drc,
+# Builds each netlist of the corpus list with the synthesiser, one process
+# and one folder per cell, reads the report of each library netlist from the
+# library build (make cells), and runs signoff's drc,
 # lvs and abutment on the corpus gates from a sign-off configuration of the
 # survey's own.  The table gives width, sign-off results, Metal2 nets with
 # their proofs, undecided tries, tries, time and failure reason.  The fresh
@@ -117,9 +118,32 @@ def build_one(entry, out, rules, template):
     return record
 
 
-def build_all(entries, out, rules, template, jobs):
+def read_built(entry, built):
+    """Report of one library netlist from the library build; a missing or unknown one stops the survey."""
+    name, source, path = entry
+    report = Path(built) / "reports" / f"{name}.json"
+    if not report.is_file():
+        raise SurveyError(f"{report}:0: no report of library cell {name}; build the library first (make cells)")
+    try:
+        record = json.loads(report.read_text())
+    except json.JSONDecodeError as error:
+        raise SurveyError(f"{report}:{error.lineno}: not a synthesis report: {error.msg}") from None
+    if record.get("cell") != name or record.get("result") not in ("routed", "failed"):
+        raise SurveyError(f"{report}:0: not a synthesis report of {name} with a known result")
+    record["source"] = source
+    record["wall_seconds"] = record.get("synthesis_seconds")
+    return record
+
+
+def build_all(entries, out, rules, template, jobs, built=None):
+    """Records of every entry in entry order: corpus gates built here, library cells read from built when given."""
+    def one(entry):
+        if built is not None and entry[1] == "library":
+            return read_built(entry, built)
+        return build_one(entry, out, rules, template)
+
     with ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
-        return list(pool.map(lambda entry: build_one(entry, out, rules, template), entries))
+        return list(pool.map(one, entries))
 
 
 # --- sign-off -----------------------------------------------------------------
@@ -307,8 +331,9 @@ def row(record):
             reason(record).replace("|", "/") or "meets the aim"]
 
 
-def table(records, jobs, wall, described, signed=None):
-    """The survey table; signed is (verdict line, seconds, abutment notes) of the sign-off run, or None."""
+def table(records, jobs, wall, described, signed=None, read=None):
+    """The survey table; signed is (verdict line, seconds, abutment notes) of the sign-off run, or None;
+    read names the library build whose reports stand for the library netlists, or None."""
     routed = sum(record["result"] == "routed" for record in records)
     aim = sum(not misses(record) for record in records)
     corpus = [record for record in records if record.get("signoff") is not None]
@@ -330,7 +355,7 @@ def table(records, jobs, wall, described, signed=None):
              "",
              "## 1. Run",
              "",
-             f"`make survey` built {len(records)} netlists on {jobs} workers in {wall:.0f} s, on "
+             f"`make survey` {built_text(records, read)} on {jobs} workers in {wall:.0f} s, on "
              f"{datetime.date.today().isoformat()}, from the tree {described}. {routed} routed, and {aim} met the "
              "aim of the narrowest width on poly and Metal1 alone. Corpus gates are test inputs in "
              "tests/cases/corpus, never library cells. Every cell that misses the aim is a row of "
@@ -355,6 +380,15 @@ def table(records, jobs, wall, described, signed=None):
              "|" + "---|" * len(HEADER)]
     lines += ["| " + " | ".join(row(record)) + " |" for record in records]
     return "\n".join(lines) + "\n"
+
+
+def built_text(records, read):
+    """What the survey built and what it read from the library build."""
+    if read is None:
+        return f"built {len(records)} netlists"
+    library = sum(record["source"] == "library" for record in records)
+    return (f"built {len(records) - library} corpus netlists and read the reports of {library} library netlists "
+            f"from the library build in {read}")
 
 
 def table_rows(text, where):
@@ -463,6 +497,8 @@ def main(argv=None):
     parser.add_argument("--report", default=f"build/signoff/{SIGNOFF_NAME}/report.json",
                         help="report that signoff writes for the configuration")
     parser.add_argument("--jobs", type=int, default=os.cpu_count() or 1)
+    parser.add_argument("--built", help="library build folder whose reports stand for the library netlists, "
+                                        "which are then not built again")
     arguments = parser.parse_args(argv)
 
     failed = False
@@ -476,7 +512,8 @@ def main(argv=None):
                   file=sys.stderr)
             failed = True
         started = time.monotonic()
-        records = build_all(entries, arguments.out, arguments.rules, arguments.template, arguments.jobs)
+        records = build_all(entries, arguments.out, arguments.rules, arguments.template, arguments.jobs,
+                            arguments.built)
         wall = time.monotonic() - started
         started = time.monotonic()
         verdict = run_signoff(config_path, arguments.out)
@@ -485,7 +522,8 @@ def main(argv=None):
         results, notes = read_signoff(arguments.report, corpus)
         for record in records:
             record["signoff"] = results.get(record["cell"])
-        new = table(records, arguments.jobs, wall, describe(), (verdict, signoff_seconds, notes))
+        new = table(records, arguments.jobs, wall, describe(), (verdict, signoff_seconds, notes),
+                    read=arguments.built)
         table_path = Path(arguments.table)
         old = table_path.read_text() if table_path.is_file() else None
         try:

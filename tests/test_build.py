@@ -188,3 +188,61 @@ def test_clash_counts_are_the_clashing_items_of_each_net():
     error.clashing = {"A": {3, 4}, "Y": {5}}
     assert synthesiser.clash_counts(error) == {"A": 2, "Y": 1}
     assert synthesiser.clash_counts(layout.RouteError("no clash list")) == {}
+
+
+# --- Metal2 release -------------------------------------------------------------
+
+def routed_view(nets, proofs=None):
+    return SimpleNamespace(metal2_nets=sorted(nets), metal2_proofs=dict(proofs or {}))
+
+
+def release_attempts(routes):
+    """Fake tries: a route where the nets offered are in routes, each offer logged."""
+    offers = []
+
+    def attempt(offered):
+        offers.append(list(offered))
+        if tuple(offered) in routes:
+            return routed_view(routes[tuple(offered)]), None, 3
+        return None, None, 7
+    return attempt, offers
+
+
+def test_release_takes_a_net_back_and_keeps_the_failures_of_the_rest():
+    attempt, offers = release_attempts({("hn", "hp", "n2"): ["hn", "hp", "n2"]})
+    view = routed_view(["B", "hn", "hp", "n2"], {net: "round" for net in ("B", "hn", "hp", "n2")})
+    kept, left = synthesiser.release_metal2(view, attempt, tries=8)
+    assert kept.metal2_nets == ["hn", "hp", "n2"] and left == 4
+    assert offers == [["hn", "hp", "n2"], ["hp", "n2"], ["hn", "n2"], ["hn", "hp"]]
+    assert kept.metal2_proofs["hn"] == "not found in 7 passes on poly and Metal1 with Metal2 kept for hp n2"
+
+
+def test_release_of_nothing_keeps_every_net_with_its_failed_try():
+    attempt, offers = release_attempts({})
+    kept, left = synthesiser.release_metal2(routed_view(["A", "Y"], {"A": "round", "Y": "round"}), attempt, tries=8)
+    assert kept.metal2_nets == ["A", "Y"] and left == 6
+    assert kept.metal2_proofs == {"A": "not found in 7 passes on poly and Metal1 with Metal2 kept for Y",
+                                  "Y": "not found in 7 passes on poly and Metal1 with Metal2 kept for A"}
+
+
+def test_one_metal2_net_is_never_tried_again_on_poly_and_metal1():
+    attempt, offers = release_attempts({})
+    view = routed_view(["Y"], {"Y": "round finding"})
+    kept, left = synthesiser.release_metal2(view, attempt, tries=8)
+    assert kept is view and offers == [] and kept.metal2_proofs == {"Y": "round finding"}
+    # released down to one net, that net keeps the finding it came with
+    attempt, offers = release_attempts({("Y",): ["Y"]})
+    kept, _ = synthesiser.release_metal2(routed_view(["A", "Y"], {"A": "a", "Y": "round finding"}), attempt, tries=8)
+    assert kept.metal2_nets == ["Y"] and kept.metal2_proofs == {"Y": "round finding"} and offers == [["Y"]]
+
+
+def test_release_stops_at_its_count_of_tries():
+    attempt, offers = release_attempts({})
+    view = routed_view(["A", "B", "C"])
+    kept, left = synthesiser.release_metal2(view, attempt, tries=2)
+    assert left == 0 and offers == [["B", "C"], ["A", "C"]]
+    assert kept.metal2_proofs["C"] == ""
+    # one try more reaches the third net
+    attempt, offers = release_attempts({})
+    _, left = synthesiser.release_metal2(routed_view(["A", "B", "C"]), attempt, tries=3)
+    assert left == 0 and len(offers) == 3

@@ -277,3 +277,39 @@ def test_configuration_lists_every_corpus_gate_with_its_ports_and_no_library_cel
     assert 'name  = "oai21_l150_x1"\nports = "A1 A2 B1 Y VDD VSS"' in text
     assert "th22_x1" not in text
     assert (ROOT / "signoff" / "survey.toml").read_text() == text
+
+
+# --- library reports read from the library build ------------------------------
+
+def library_entry(name="th22_x1"):
+    return (name, "library", ROOT / "cells" / f"{name}.spice")
+
+
+def test_library_report_is_read_from_the_library_build_and_no_corpus_gate_is(tmp_path, monkeypatch):
+    (tmp_path / "reports").mkdir()
+    (tmp_path / "reports" / "th22_x1.json").write_text(json.dumps(
+        {**record(cell="th22_x1"), "source": "none", "synthesis_seconds": 17.1}))
+    built = []
+    monkeypatch.setattr(survey, "build_one", lambda entry, *args: built.append(entry[0]) or record(cell=entry[0]))
+    records = survey.build_all([("nand2_x1", "corpus", CORPUS / "nand2_x1.spice"), library_entry()],
+                               tmp_path / "out", "rules", "template", 2, built=tmp_path)
+    assert built == ["nand2_x1"]
+    assert [(entry["cell"], entry["source"]) for entry in records] == [("nand2_x1", "corpus"), ("th22_x1", "library")]
+    assert records[1]["wall_seconds"] == 17.1
+    text = survey.table(records, 2, 1.0, "abc", read="build")
+    assert "built 1 corpus netlists and read the reports of 1 library netlists from the library build in build" in text
+
+
+@pytest.mark.parametrize("content, message", [
+    (None, "no report of library cell th22_x1"),
+    ("{garbled", "not a synthesis report: Expecting"),
+    (json.dumps({"cell": "th23_x1", "result": "routed"}), "not a synthesis report of th22_x1"),
+    (json.dumps({"cell": "th22_x1", "result": "maybe"}), "not a synthesis report of th22_x1"),
+])
+def test_missing_garbled_or_foreign_library_report_stops_the_survey_with_its_file(tmp_path, content, message):
+    (tmp_path / "reports").mkdir()
+    if content is not None:
+        (tmp_path / "reports" / "th22_x1.json").write_text(content)
+    with pytest.raises(survey.SurveyError, match=message) as caught:
+        survey.read_built(library_entry(), tmp_path)
+    assert str(tmp_path / "reports" / "th22_x1.json") in str(caught.value)

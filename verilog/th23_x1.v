@@ -38,9 +38,9 @@ module th23_x1 (A, B, C, Y);
 
     // timing at the middle of the Liberty delay tables
     specify
-        (A => Y) = (0.40966, 0.384928);
-        (B => Y) = (0.421625, 0.379635);
-        (C => Y) = (0.412075, 0.378712);
+        (A => Y) = (0.409642, 0.384973);
+        (B => Y) = (0.419028, 0.381449);
+        (C => Y) = (0.412863, 0.379789);
     endspecify
 
 endmodule

@@ -49,8 +49,8 @@ Two commands are run from the repository root on a fresh machine:
 LEF, Liberty and Verilog views into the committed folders `lef/`, `lib/` and `verilog/`, which sign-off compares with
 a fresh build. `make bench` times the characterisation and the routed block on two cores and writes the figures into
 `doc/budget.md`,
-`make benches` writes the hysteresis bench from the cell function table, and `make survey` builds every corpus and
-library netlist (section 2.2).
+`make benches` writes the hysteresis bench from the cell function table, and `make survey` builds every corpus
+netlist and reads the library build's report of every library netlist (section 2.2).
 
 Sign-off needs the command `signoff` on the machine. Only a last line of `SIGNOFF PASS` means that a stage run is
 signed off. `SIGNOFF OPEN` means that every failure is an open item of `signoff/pending`, so the check passes while the
@@ -114,6 +114,12 @@ conflicts" from the exact model, or "not found in N passes" from the negotiated 
 not decide. A net that step 4 puts on Metal2 says so, and the tries of the report give the findings of step 3.
 `--metal2 none` leaves out steps 3 and 4, and `--conflicts N` sets the model's limit.
 
+A route of steps 3 and 4 with two or more Metal2 nets is then released: by name, each Metal2 net is offered poly
+and Metal1 alone while the others keep Metal2, and the first such try that routes is kept. This goes on, up to eight
+tries in all, until no net can be taken back or one is left. Each net left on Metal2 then carries "not found in N
+passes on poly and Metal1 with Metal2 kept for ..." from its own failed try. In the run of the current tree, th23_x1
+went from four Metal2 nets to three this way (B came back), while th34w2_x1 and mux2_x1 kept all of theirs.
+
 The orders come from the Euler trail covers of the two rows. Where the fewest-break covers pair up to at most 20,000
 pairs, every pair is aligned. Otherwise 400 pairs are drawn with seed 1, each row following the other's gates in turn.
 Either way the twelve best orders that differ in some column's gate or devices are tried. Mirror images and
@@ -125,8 +131,10 @@ or drop a Via2 on it.
 ### 2.2 Synthesis survey
 
 `make survey` builds every netlist named in `tests/cases/corpus/corpus.txt` (22 ordinary gates written as test inputs,
-never library cells, among them gates at 0.15 and 0.18 um channel length and a tapered NMOS stack) and every netlist
-in `cells/`, one process and one folder under `build/survey/` for each, on `JOBS` workers. It then runs `signoff run
+never library cells, among them gates at 0.15 and 0.18 um channel length and a tapered NMOS stack), one process and one
+folder under `build/survey/` for each, on `JOBS` workers. For every netlist in `cells/` it reads the report that the
+library build wrote (`--built build`), so `make` must have built the library first; a missing, garbled or foreign
+report stops the survey with its file. It then runs `signoff run
 signoff/survey.toml --only drc,lvs,abutment` on the corpus gates. That configuration is the survey's own: it includes
 the locked limits and lists every corpus gate with its ports, and the survey writes it from the corpus list. Library
 cells are signed off in their stage runs.

@@ -8,7 +8,7 @@
 
 ## 1. Run
 
-`make survey` built 26 netlists on 4 workers in 120 s, on 2026-12-23, from the tree a990a76-dirty. 26 routed, and 21 met the aim of the narrowest width on poly and Metal1 alone. Corpus gates are test inputs in tests/cases/corpus, never library cells. Every cell that misses the aim is a row of signoff/pending. `signoff run` of the survey's own configuration checked drc, lvs and abutment on the 22 corpus gates in 18 s and ended 'SIGNOFF PARTIAL survey (not signed off): 3 passed; not run: lock, pex, lef, original, routed, logic, liberty, arcs, spec, rebuilt, goals, faults'; 22 are clean in all three. Abutment: rows_3.78um: 500 of 1254 side-by-side junctions were laid; a release lays up to 5000; above and below, a cell meets itself and a sample of the others; the array is abutment/placed.gds.
+`make survey` built 22 corpus netlists and read the reports of 4 library netlists from the library build in build on 4 workers in 24 s, on 2026-12-23, from the tree 1006403-dirty. 26 routed, and 21 met the aim of the narrowest width on poly and Metal1 alone. Corpus gates are test inputs in tests/cases/corpus, never library cells. Every cell that misses the aim is a row of signoff/pending. `signoff run` of the survey's own configuration checked drc, lvs and abutment on the 22 corpus gates in 20 s and ended 'SIGNOFF PARTIAL survey (not signed off): 3 passed; not run: lock, pex, lef, original, routed, logic, liberty, arcs, spec, rebuilt, goals, faults'; 22 are clean in all three. Abutment: rows_3.78um: 500 of 1254 side-by-side junctions were laid; a release lays up to 5000; above and below, a cell meets itself and a sample of the others; the array is abutment/placed.gds.
 
 ## 2. Cells
 
@@ -22,23 +22,23 @@ Each row gives one netlist. Tries list, in order, the width in sites, the step a
 | nand3_x1 | corpus | 6 | 3 | 5 | 5 | pass | pass | pass | none | none | 5 negotiated 1 | 0.6 | meets the aim |
 | nand4_x1 | corpus | 8 | 4 | 6 | 6 | pass | pass | pass | none | none | 6 negotiated 1 | 0.6 | meets the aim |
 | nor2_x1 | corpus | 4 | 2 | 4 | 4 | pass | pass | pass | none | none | 4 negotiated 1 | 0.5 | meets the aim |
-| nor3_x1 | corpus | 6 | 3 | 5 | 5 | pass | pass | pass | none | none | 5 negotiated 1 | 0.7 | meets the aim |
+| nor3_x1 | corpus | 6 | 3 | 5 | 5 | pass | pass | pass | none | none | 5 negotiated 1 | 0.6 | meets the aim |
 | nor4_x1 | corpus | 8 | 4 | 6 | 6 | pass | pass | pass | none | none | 6 negotiated 1 | 0.9 | meets the aim |
 | aoi21_x1 | corpus | 6 | 3 | 5 | 5 | pass | pass | pass | none | none | 5 negotiated 1 | 0.6 | meets the aim |
-| oai21_x1 | corpus | 6 | 3 | 5 | 5 | pass | pass | pass | none | none | 5 negotiated 1 | 0.5 | meets the aim |
+| oai21_x1 | corpus | 6 | 3 | 5 | 5 | pass | pass | pass | none | none | 5 negotiated 1 | 0.6 | meets the aim |
 | aoi22_x1 | corpus | 8 | 4 | 6 | 6 | pass | pass | pass | none | none | 6 negotiated 2 | 1.3 | meets the aim |
 | oai22_x1 | corpus | 8 | 4 | 6 | 6 | pass | pass | pass | none | none | 6 negotiated 5 | 2.6 | meets the aim |
-| aoi211_x1 | corpus | 8 | 4 | 6 | 6 | pass | pass | pass | none | none | 6 negotiated 3 | 1.5 | meets the aim |
+| aoi211_x1 | corpus | 8 | 4 | 6 | 6 | pass | pass | pass | none | none | 6 negotiated 3 | 1.6 | meets the aim |
 | oai211_x1 | corpus | 8 | 4 | 6 | 6 | pass | pass | pass | none | none | 6 negotiated 1 | 0.7 | meets the aim |
-| aoi221_x1 | corpus | 10 | 5 | 8 | 8 | pass | pass | pass | none | none | 8 negotiated 1 | 1.1 | meets the aim |
-| oai221_x1 | corpus | 10 | 5 | 8 | 8 | pass | pass | pass | none | none | 8 negotiated 1 | 1.1 | meets the aim |
-| xor2_x1 | corpus | 10 | 5 | 8 | 8 | pass | pass | pass | none | none | 8 negotiated 5 | 6.5 | meets the aim |
-| xnor2_x1 | corpus | 10 | 5 | 8 | 8 | pass | pass | pass | none | none | 8 negotiated 1 | 1.4 | meets the aim |
-| mux2_x1 | corpus | 6 | 3 | 6 | 6 | pass | pass | pass | A0 (not found in 7 passes on grid 26 x 34 on poly and Metal1 with 21 contact sites, with no exact decision because its model would hold 3293886 pair terms, over the limit of 150000); A1 (not found in 10 passes on grid 26 x 34 on poly, Metal1 and Metal2 for A0 with 21 contact sites, with no exact decision because its model would hold 5562172 pair terms, over the limit of 150000); Y (not found in 10 passes on grid 26 x 34 on poly, Metal1 and Metal2 for A0 A1 with 21 contact sites, with no exact decision because its model would hold 6441498 pair terms, over the limit of 150000) | 6 sites order 2 model; 6 sites order 3 model; 6 sites order 4 model; 6 sites order 5 model; 6 sites order 2 model Metal2 A0; 6 sites order 3 model Metal2 A0; 6 sites order 2 model Metal2 A0+A1; 6 sites order 3 model Metal2 A0+A1 | 6 negotiated 4, 6 model 4, 6 negotiated Metal2 A0 2, 6 model Metal2 A0 2, 6 negotiated Metal2 A0+A1 2, 6 model Metal2 A0+A1 2, 6 negotiated Metal2 A0+A1+Y 2 | 12.0 | routing failed after 10 passes: 87 items still clash, on nets A0 A1 S Y sn |
+| aoi221_x1 | corpus | 10 | 5 | 8 | 8 | pass | pass | pass | none | none | 8 negotiated 1 | 0.9 | meets the aim |
+| oai221_x1 | corpus | 10 | 5 | 8 | 8 | pass | pass | pass | none | none | 8 negotiated 1 | 1.0 | meets the aim |
+| xor2_x1 | corpus | 10 | 5 | 8 | 8 | pass | pass | pass | none | none | 8 negotiated 5 | 6.2 | meets the aim |
+| xnor2_x1 | corpus | 10 | 5 | 8 | 8 | pass | pass | pass | none | none | 8 negotiated 1 | 1.3 | meets the aim |
+| mux2_x1 | corpus | 6 | 3 | 6 | 6 | pass | pass | pass | A0 (not found in 13 passes on poly and Metal1 with Metal2 kept for A1 Y); A1 (not found in 16 passes on poly and Metal1 with Metal2 kept for A0 Y); Y (not found in 10 passes on poly and Metal1 with Metal2 kept for A0 A1) | 6 sites order 2 model; 6 sites order 3 model; 6 sites order 4 model; 6 sites order 5 model; 6 sites order 2 model Metal2 A0; 6 sites order 3 model Metal2 A0; 6 sites order 2 model Metal2 A0+A1; 6 sites order 3 model Metal2 A0+A1 | 6 negotiated 4, 6 model 4, 6 negotiated Metal2 A0 2, 6 model Metal2 A0 2, 6 negotiated Metal2 A0+A1 2, 6 model Metal2 A0+A1 2, 6 negotiated Metal2 A0+A1+Y 2, 6 negotiated Metal2 A1+Y 1, 6 negotiated Metal2 A0+Y 1, 6 negotiated Metal2 A0+A1 1 | 15.3 | routing failed after 10 passes: 87 items still clash, on nets A0 A1 S Y sn |
 | oai21_l150_x1 | corpus | 6 | 3 | 5 | 5 | pass | pass | pass | none | none | 5 negotiated 1 | 0.6 | meets the aim |
 | aoi21_lmix_x1 | corpus | 6 | 3 | 5 | 5 | pass | pass | pass | none | none | 5 negotiated 1 | 0.6 | meets the aim |
-| nand3_taper_x1 | corpus | 6 | 3 | 5 | 5 | pass | pass | pass | none | none | 5 negotiated 1 | 0.7 | meets the aim |
-| aoi222_x1 | library | 12 | 6 | 9 | 9 | stage run | stage run | stage run | Y (not found in 6 passes on grid 47 x 28 on poly and Metal1 with 33 contact sites, with no exact decision because its model would hold 7247678 pair terms, over the limit of 150000) | 9 sites order 0 model | 9 negotiated 1, 9 model 1, 9 negotiated Metal2 Y 1 | 3.7 | routing failed after 6 passes: 36 items still clash, on nets C2 VSS Y nb p1 |
-| th22_x1 | library | 12 | 6 | 8 | 8 | stage run | stage run | stage run | Y (not found in 15 passes on grid 38 x 40 on poly and Metal1 with 17 contact sites, with no exact decision because its model would hold 7581516 pair terms, over the limit of 150000) | 8 sites order 0 model; 8 sites order 1 model; 8 sites order 2 model; 8 sites order 3 model; 8 sites order 4 model; 8 sites order 5 model; 8 sites order 6 model; 8 sites order 7 model; 8 sites order 8 model; 8 sites order 9 model; 8 sites order 10 model; 8 sites order 11 model | 8 negotiated 12, 8 model 12, 8 negotiated Metal2 Y 1 | 20.1 | routing failed after 11 passes: 104 items still clash, on nets A VSS Y hn hp z |
-| th23_x1 | library | 20 | 10 | 13 | 13 | stage run | stage run | stage run | B (offered with every signal net once 4 rounds of one more net each found no route); hn (offered with every signal net once 4 rounds of one more net each found no route); hp (offered with every signal net once 4 rounds of one more net each found no route); n2 (offered with every signal net once 4 rounds of one more net each found no route) | 13 sites order 0 model; 13 sites order 1 model; 13 sites order 2 model; 13 sites order 3 model; 13 sites order 4 model; 13 sites order 5 model; 13 sites order 6 model; 13 sites order 7 model; 13 sites order 8 model; 13 sites order 9 model; 13 sites order 10 model; 13 sites order 11 model; 13 sites order 0 model Metal2 Y; 13 sites order 1 model Metal2 Y; 13 sites order 0 model Metal2 Y+z; 13 sites order 1 model Metal2 Y+z; 13 sites order 0 model Metal2 Y+z+C; 13 sites order 1 model Metal2 Y+z+n2; 13 sites order 0 model Metal2 Y+z+C+A; 13 sites order 1 model Metal2 Y+z+n2+A | 13 negotiated 12, 13 model 12, 13 negotiated Metal2 Y 2, 13 model Metal2 Y 2, 13 negotiated Metal2 Y+z 2, 13 model Metal2 Y+z 2, 13 negotiated Metal2 Y+z+C 1, 13 negotiated Metal2 Y+z+n2 1, 13 model Metal2 Y+z+C 1, 13 model Metal2 Y+z+n2 1, 13 negotiated Metal2 Y+z+C+A 1, 13 negotiated Metal2 Y+z+n2+A 1, 13 model Metal2 Y+z+C+A 1, 13 model Metal2 Y+z+n2+A 1, 13 negotiated Metal2 every signal net 1 | 98.9 | routing failed after 8 passes: 124 items still clash, on nets A C VDD VSS hn hp hq n2 z |
-| th34w2_x1 | library | 26 | 13 | 16 | 16 | stage run | stage run | stage run | B (offered with every signal net once 4 rounds of one more net each found no route); Y (offered with every signal net once 4 rounds of one more net each found no route); hn (offered with every signal net once 4 rounds of one more net each found no route); hp (offered with every signal net once 4 rounds of one more net each found no route); n1 (offered with every signal net once 4 rounds of one more net each found no route); z (offered with every signal net once 4 rounds of one more net each found no route) | 16 sites order 0 model; 16 sites order 2 model; 16 sites order 10 model; 16 sites order 11 model; 16 sites order 0 model Metal2 Y; 16 sites order 2 model Metal2 Y; 16 sites order 0 model Metal2 Y+z; 16 sites order 2 model Metal2 Y+z; 16 sites order 0 model Metal2 Y+z+hq; 16 sites order 2 model Metal2 Y+z+hn; 16 sites order 0 model Metal2 Y+z+hq+C; 16 sites order 2 model Metal2 Y+z+hn+A | 16 negotiated 4, 16 model 4, 16 negotiated Metal2 Y 2, 16 model Metal2 Y 2, 16 negotiated Metal2 Y+z 2, 16 model Metal2 Y+z 2, 16 negotiated Metal2 Y+z+hq 1, 16 negotiated Metal2 Y+z+hn 1, 16 model Metal2 Y+z+hq 1, 16 model Metal2 Y+z+hn 1, 16 negotiated Metal2 Y+z+hq+C 1, 16 negotiated Metal2 Y+z+hn+A 1, 16 model Metal2 Y+z+hq+C 1, 16 model Metal2 Y+z+hn+A 1, 16 negotiated Metal2 every signal net 2 | 103.4 | routing failed after 6 passes: 368 items still clash, on nets A B C D VDD VSS Y hn hp hq n1 z |
+| nand3_taper_x1 | corpus | 6 | 3 | 5 | 5 | pass | pass | pass | none | none | 5 negotiated 1 | 0.6 | meets the aim |
+| aoi222_x1 | library | 12 | 6 | 9 | 9 | stage run | stage run | stage run | Y (not found in 6 passes on grid 47 x 28 on poly and Metal1 with 33 contact sites, with no exact decision because its model would hold 7247678 pair terms, over the limit of 150000) | 9 sites order 0 model | 9 negotiated 1, 9 model 1, 9 negotiated Metal2 Y 1 | 4.0 | routing failed after 6 passes: 36 items still clash, on nets C2 VSS Y nb p1 |
+| th22_x1 | library | 12 | 6 | 8 | 8 | stage run | stage run | stage run | Y (not found in 15 passes on grid 38 x 40 on poly and Metal1 with 17 contact sites, with no exact decision because its model would hold 7581516 pair terms, over the limit of 150000) | 8 sites order 0 model; 8 sites order 1 model; 8 sites order 2 model; 8 sites order 3 model; 8 sites order 4 model; 8 sites order 5 model; 8 sites order 6 model; 8 sites order 7 model; 8 sites order 8 model; 8 sites order 9 model; 8 sites order 10 model; 8 sites order 11 model | 8 negotiated 12, 8 model 12, 8 negotiated Metal2 Y 1 | 19.0 | routing failed after 11 passes: 104 items still clash, on nets A VSS Y hn hp z |
+| th23_x1 | library | 20 | 10 | 13 | 13 | stage run | stage run | stage run | hn (not found in 12 passes on poly and Metal1 with Metal2 kept for hp n2); hp (not found in 10 passes on poly and Metal1 with Metal2 kept for hn n2); n2 (not found in 12 passes on poly and Metal1 with Metal2 kept for hn hp) | 13 sites order 0 model; 13 sites order 1 model; 13 sites order 2 model; 13 sites order 3 model; 13 sites order 4 model; 13 sites order 5 model; 13 sites order 6 model; 13 sites order 7 model; 13 sites order 8 model; 13 sites order 9 model; 13 sites order 10 model; 13 sites order 11 model; 13 sites order 0 model Metal2 Y; 13 sites order 1 model Metal2 Y; 13 sites order 0 model Metal2 Y+z; 13 sites order 1 model Metal2 Y+z; 13 sites order 0 model Metal2 Y+z+C; 13 sites order 1 model Metal2 Y+z+n2; 13 sites order 0 model Metal2 Y+z+C+A; 13 sites order 1 model Metal2 Y+z+n2+A | 13 negotiated 12, 13 model 12, 13 negotiated Metal2 Y 2, 13 model Metal2 Y 2, 13 negotiated Metal2 Y+z 2, 13 model Metal2 Y+z 2, 13 negotiated Metal2 Y+z+C 1, 13 negotiated Metal2 Y+z+n2 1, 13 model Metal2 Y+z+C 1, 13 model Metal2 Y+z+n2 1, 13 negotiated Metal2 Y+z+C+A 1, 13 negotiated Metal2 Y+z+n2+A 1, 13 model Metal2 Y+z+C+A 1, 13 model Metal2 Y+z+n2+A 1, 13 negotiated Metal2 every signal net 1, 13 negotiated Metal2 hn+hp+n2 1, 13 negotiated Metal2 hp+n2 1, 13 negotiated Metal2 hn+n2 1, 13 negotiated Metal2 hn+hp 1 | 113.6 | routing failed after 8 passes: 124 items still clash, on nets A C VDD VSS hn hp hq n2 z |
+| th34w2_x1 | library | 26 | 13 | 16 | 16 | stage run | stage run | stage run | B (not found in 11 passes on poly and Metal1 with Metal2 kept for Y hn hp n1 z); Y (not found in 17 passes on poly and Metal1 with Metal2 kept for B hn hp n1 z); hn (not found in 18 passes on poly and Metal1 with Metal2 kept for B Y hp n1 z); hp (not found in 15 passes on poly and Metal1 with Metal2 kept for B Y hn n1 z); n1 (not found in 17 passes on poly and Metal1 with Metal2 kept for B Y hn hp z); z (not found in 8 passes on poly and Metal1 with Metal2 kept for B Y hn hp n1) | 16 sites order 0 model; 16 sites order 2 model; 16 sites order 10 model; 16 sites order 11 model; 16 sites order 0 model Metal2 Y; 16 sites order 2 model Metal2 Y; 16 sites order 0 model Metal2 Y+z; 16 sites order 2 model Metal2 Y+z; 16 sites order 0 model Metal2 Y+z+hq; 16 sites order 2 model Metal2 Y+z+hn; 16 sites order 0 model Metal2 Y+z+hq+C; 16 sites order 2 model Metal2 Y+z+hn+A | 16 negotiated 4, 16 model 4, 16 negotiated Metal2 Y 2, 16 model Metal2 Y 2, 16 negotiated Metal2 Y+z 2, 16 model Metal2 Y+z 2, 16 negotiated Metal2 Y+z+hq 1, 16 negotiated Metal2 Y+z+hn 1, 16 model Metal2 Y+z+hq 1, 16 model Metal2 Y+z+hn 1, 16 negotiated Metal2 Y+z+hq+C 1, 16 negotiated Metal2 Y+z+hn+A 1, 16 model Metal2 Y+z+hq+C 1, 16 model Metal2 Y+z+hn+A 1, 16 negotiated Metal2 every signal net 2, 16 negotiated Metal2 Y+hn+hp+n1+z 1, 16 negotiated Metal2 B+hn+hp+n1+z 1, 16 negotiated Metal2 B+Y+hp+n1+z 1, 16 negotiated Metal2 B+Y+hn+n1+z 1, 16 negotiated Metal2 B+Y+hn+hp+z 1, 16 negotiated Metal2 B+Y+hn+hp+n1 1 | 151.7 | routing failed after 6 passes: 368 items still clash, on nets A B C D VDD VSS Y hn hp hq n1 z |
