@@ -3,11 +3,12 @@
 # ==============================================================================
 
 import argparse
+import math
 import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from cellchar import function
+from cellchar import function, liberty_parser
 from cellsynth import netlist
 
 ROOT  = Path(__file__).resolve().parent.parent
@@ -23,11 +24,12 @@ STEP   = 1_000_000
 NULL, DATA = 0, 1
 LEVEL_NAMES = {NULL: "NULL", DATA: "DATA"}
 
-# Disturbance of each held state, in nA: about ten times the worst leakage of
-# th22_x1, whose slow Liberty gives 810.8 pW at 1.08 V (0.75 nA) in its worst
-# state.  A hold network holds the internal node against it by far; the
+# Disturbance of each held state: ten times the cell's worst state leakage in
+# the slow Liberty, rounded up to 0.1 nA (th22_x1: 810.8 pW at 1.08 V, 0.75 nA,
+# so 7.6 nA).  A hold network holds the internal node against it by far; the
 # reset PMOS off current alone (0.40 nA at the slow corner) cannot.
-DISTURB_NA = 8
+SLOW_LIBERTY = ROOT / "lib" / "blueprint_gates_slow_1p08V_125C.lib"
+DISTURB_TIMES = 10
 
 
 class BenchError(ValueError):
@@ -130,26 +132,71 @@ def internal_node(cell, cells):
     return gates.pop()
 
 
-def disturbance(timed):
+# --- disturbance --------------------------------------------------------------
+
+def worst_leakage_na(library, name):
+    """Worst state leakage current of one cell in nA: the largest leakage_power value over nom_voltage."""
+    cell = library.only("cell", name)
+    if cell is None:
+        raise BenchError(f"{library.where}: no cell {name}, so its hold disturbance is unknown")
+    unit = library.value("leakage_power_unit")
+    if unit != "1pW":
+        raise BenchError(f"{library.where}:{library.line}: leakage_power_unit is {unit!r}, not \"1pW\"")
+    try:
+        voltage = float(library.value("nom_voltage"))
+    except (TypeError, ValueError):
+        raise BenchError(f"{library.where}:{library.line}: no nom_voltage that is a number") from None
+    values = []
+    for group in cell.subgroups("leakage_power"):
+        try:
+            values.append(float(group.value("value")))
+        except (TypeError, ValueError):
+            raise BenchError(f"{library.where}:{group.line}: leakage_power of {name} has no value that is a "
+                             "number") from None
+    if not values:
+        raise BenchError(f"{library.where}:{cell.line}: cell {name} has no leakage_power state")
+    # pW over V is pA
+    return max(values) / voltage / 1000
+
+
+def disturbance_na(worst_na):
+    """DISTURB_TIMES the worst leakage, rounded up to 0.1 nA."""
+    return math.ceil(round(DISTURB_TIMES * worst_na * 10, 6)) / 10
+
+
+def disturbances(names, liberty=SLOW_LIBERTY):
+    """Disturbance of each cell in nA, read from the slow Liberty."""
+    try:
+        library = liberty_parser.read(liberty)
+    except liberty_parser.LibertyError as error:
+        raise BenchError(str(error)) from None
+    return {name: disturbance_na(worst_leakage_na(library, name)) for name in names}
+
+
+def current(nano):
+    return f"{nano:g}n"
+
+
+def disturbance(timed, nano):
     """Current out of the internal node: pulled down while it is held high (NULL), pushed up while held low."""
     points = ["0 0"]
     for state in timed:
         if state.holds is None:
             continue
-        value = f"{DISTURB_NA}n" if state.holds == NULL else f"-{DISTURB_NA}n"
+        value = current(nano) if state.holds == NULL else current(-nano)
         points += [f"{microseconds(state.start + EDGE)} 0", f"{microseconds(state.start + 2 * EDGE)} {value}",
                    f"{microseconds(state.end)} {value}", f"{microseconds(state.end + EDGE)} 0"]
     return f"pwl({' '.join(points)})"
 
 
-def section(cell, timed, cells):
+def section(cell, timed, cells, nano):
     rule = f"* --- {cell.name} " + "-" * (73 - len(cell.name))
     inner = internal_node(cell, cells)
     lines = [rule, "", f"* {'held state':<16} {'from (us)':>10} {'to (us)':>11}   must hold   out of {inner}"]
     for state in timed:
         if state.holds is not None:
             start, end = state.window
-            pulled = f"{DISTURB_NA} nA" if state.holds == NULL else f"-{DISTURB_NA} nA"
+            pulled = f"{nano:g} nA" if state.holds == NULL else f"{-nano:g} nA"
             lines.append(f"* {describe(state.vector):<16} {microseconds(start)[:-1]:>10} {microseconds(end)[:-1]:>11}"
                          f"   {LEVEL_NAMES[state.holds]:<9}   {pulled}")
     lines.append("")
@@ -157,7 +204,7 @@ def section(cell, timed, cells):
     for name in cell.inputs:
         lines.append(f"V{cell.name}_{name.lower()} {node(cell.name, name)} 0 {pwl(timed, name)}")
     # the source reaches into the instance by its flattened node name
-    lines.append(f"I{cell.name}_{inner.lower()} x{cell.name.lower()}.{inner.lower()} 0 {disturbance(timed)}")
+    lines.append(f"I{cell.name}_{inner.lower()} x{cell.name.lower()}.{inner.lower()} 0 {disturbance(timed, nano)}")
     return lines
 
 
@@ -193,10 +240,14 @@ def measures(cell, timed):
 
 # --- deck ---------------------------------------------------------------------
 
-def deck(schedules, cells=CELLS):
+def deck(schedules, cells=CELLS, liberty=SLOW_LIBERTY):
     """Deck text for a list of (cell, timed states), all in one transient."""
     if not schedules:
         raise BenchError("no threshold gate in the function table")
+    # every netlist is read before the Liberty, so a missing netlist is named first
+    for cell, _ in schedules:
+        internal_node(cell, cells)
+    pulls = disturbances([cell.name for cell, _ in schedules], liberty)
     stop = max(timed[-1].end for _, timed in schedules)
     lines = [
         "hysteresis bench of the threshold gates",
@@ -211,10 +262,10 @@ def deck(schedules, cells=CELLS):
         "* CELL_hold_error is the worst drift of Y from the level it must hold, as a",
         "* fraction of VDD, after the settling time that follows each input edge.",
         "*",
-        f"* In each held state a current of {DISTURB_NA} nA is drawn from the internal node",
-        "* while it is held high, and driven into it while it is held low: about ten",
-        "* times th22_x1's worst leakage at the slow corner (0.75 nA), so a cell whose",
-        "* node is held only by leakage loses its state.",
+        "* In each held state a current is drawn from the internal node while it is",
+        "* held high, and driven into it while it is held low: ten times the cell's",
+        "* worst state leakage in the slow Liberty, rounded up to 0.1 nA, so a cell",
+        "* whose node is held only by leakage loses its state. Each section gives it.",
         "",
         "* Gear integration is used because the trapezoidal rule rings by about 0.1 mV",
         "* from point to point at the 1 us step, far above the drift being measured.",
@@ -224,7 +275,7 @@ def deck(schedules, cells=CELLS):
         "",
     ]
     for cell, timed in schedules:
-        lines += section(cell, timed, cells)
+        lines += section(cell, timed, cells, pulls[cell.name])
         lines.append("")
     lines += [
         "* " + "-" * 78,
@@ -246,8 +297,8 @@ def threshold_gates(table=function.TABLE):
     return gates
 
 
-def bench(table=function.TABLE, cells=CELLS):
-    return deck([(cell, states(cell)) for cell in threshold_gates(table)], cells)
+def bench(table=function.TABLE, cells=CELLS, liberty=SLOW_LIBERTY):
+    return deck([(cell, states(cell)) for cell in threshold_gates(table)], cells, liberty)
 
 
 # --- command line -------------------------------------------------------------
@@ -257,10 +308,11 @@ def main(argv=None):
     parser.add_argument("--out", required=True, help="deck to write")
     parser.add_argument("--table", default=str(function.TABLE), help="cell function table")
     parser.add_argument("--cells", default=str(CELLS), help="folder of the cell netlists")
+    parser.add_argument("--liberty", default=str(SLOW_LIBERTY), help="slow Liberty that gives each cell's leakage")
     arguments = parser.parse_args(argv)
     try:
-        text = bench(Path(arguments.table), Path(arguments.cells))
-    except (function.FunctionError, netlist.NetlistError, BenchError) as error:
+        text = bench(Path(arguments.table), Path(arguments.cells), Path(arguments.liberty))
+    except (function.FunctionError, netlist.NetlistError, liberty_parser.LibertyError, BenchError) as error:
         print(f"cellchar.hysteresis: {error}", file=sys.stderr)
         return 1
     Path(arguments.out).write_text(text)

@@ -512,6 +512,11 @@ in the following table.
        slow Liberty, 0.75 nA). The source reaches z by the instance's
        flattened node name. On the schematic at both corners the intact
        cell's hold error was 6.1e-7 or less, and each single cut gave 1.0.
+       The current is now set for each cell from the committed slow
+       Liberty, ten times its worst state leakage rounded up to 0.1 nA:
+       7.6 nA for th22_x1, 10.3 nA for th23_x1 and 12.5 nA for th34w2_x1,
+       where the one 8 nA current had been under eight times the leakage of
+       the larger two.
      - the faults check of the central stage run, with the feedback cut and
        the cuts of the hold-NULL and the hold-DATA network alone, each a
        ``[[fault]]`` judged by the hysteresis row; ``tests/test_hysteresis.py``

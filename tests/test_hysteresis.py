@@ -10,7 +10,7 @@ from pathlib import Path
 
 import pytest
 
-from cellchar import function, hysteresis
+from cellchar import function, hysteresis, liberty_parser
 
 ROOT  = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "hysteresis"
@@ -273,12 +273,12 @@ def pwl_value(text, time_ps):
 def test_disturbance_pulls_a_high_node_down_and_pushes_a_low_node_up():
     cell = function.cell("th22_x1")
     timed = hysteresis.states(cell, hold=HOLD, rest=REST)
-    text = hysteresis.disturbance(timed)
+    text = hysteresis.disturbance(timed, 7.6)
     held = [state for state in timed if state.holds is not None]
     assert {state.holds for state in held} == {hysteresis.NULL, hysteresis.DATA}
     for state in held:
         middle = (state.window[0] + state.window[1]) // 2
-        expected = f"{hysteresis.DISTURB_NA}n" if state.holds == hysteresis.NULL else f"-{hysteresis.DISTURB_NA}n"
+        expected = "7.6n" if state.holds == hysteresis.NULL else "-7.6n"
         assert pwl_value(text, middle) == expected
     for state in timed:
         if state.holds is None:
@@ -287,3 +287,59 @@ def test_disturbance_pulls_a_high_node_down_and_pushes_a_low_node_up():
 
 def test_deck_reaches_the_internal_node_of_its_instance():
     assert re.search(r"^Ith22_x1_z xth22_x1\.z 0 pwl\(", DECK.read_text(), re.MULTILINE)
+
+
+# --- disturbance from the slow Liberty ----------------------------------------
+
+def leakage_library(values, unit='"1pW"', voltage="1.08", name="th22_x1"):
+    states = "".join(f"    leakage_power () {{ value : {value}; when : \"S{index}\"; }}\n"
+                     for index, value in enumerate(values))
+    return liberty_parser.parse(f"library (probe) {{\n  leakage_power_unit : {unit};\n  nom_voltage : {voltage};\n"
+                                f"  cell ({name}) {{\n{states}  }}\n}}\n", "probe.lib")
+
+
+def test_th22_disturbance_hand_value():
+    # 810.772 pW / 1.08 V = 750.7 pA; ten times is 7.507 nA, rounded up to 7.6 nA
+    worst = hysteresis.worst_leakage_na(leakage_library([524.126, 810.772, 429.256]), "th22_x1")
+    assert worst == pytest.approx(0.7507, abs=1e-4)
+    assert hysteresis.disturbance_na(worst) == 7.6
+    assert hysteresis.disturbances(["th22_x1"])["th22_x1"] == 7.6
+
+
+def test_disturbance_rounds_up_only_past_a_tenth():
+    assert hysteresis.disturbance_na(0.75) == 7.5
+    assert hysteresis.disturbance_na(0.7501) == 7.6
+
+
+@pytest.mark.parametrize("values", [[100.0, 540.0], [540.0, 100.0]])
+def test_worst_state_is_taken_in_either_order(values):
+    assert hysteresis.worst_leakage_na(leakage_library(values), "th22_x1") == pytest.approx(0.5)
+
+
+def test_every_threshold_gate_gets_its_own_disturbance_in_the_deck():
+    text = DECK.read_text()
+    pulls = hysteresis.disturbances(["th22_x1", "th23_x1", "th34w2_x1"])
+    assert len(set(pulls.values())) == 3
+    for name, nano in pulls.items():
+        line = re.search(rf"^I{name}_\S+ x{name}\.\S+ 0 pwl\((.*)\)$", text, re.MULTILINE).group(1)
+        assert {value for value in line.split()[1::2] if value != "0"} == {f"{nano:g}n", f"{-nano:g}n"}
+
+
+@pytest.mark.parametrize("library, message", [
+    (lambda: leakage_library([500.0], name="th23_x1"), "no cell th22_x1"),
+    (lambda: leakage_library([500.0], unit='"1nW"'), "leakage_power_unit is '1nW'"),
+    (lambda: leakage_library([500.0], voltage="high"), "no nom_voltage that is a number"),
+    (lambda: leakage_library(["5x0"]), "probe.lib:5: leakage_power of th22_x1 has no value"),
+    (lambda: leakage_library([]), "cell th22_x1 has no leakage_power state"),
+])
+def test_missing_or_garbled_leakage_stops_the_bench(library, message):
+    with pytest.raises(hysteresis.BenchError, match=message):
+        hysteresis.worst_leakage_na(library(), "th22_x1")
+
+
+def test_missing_liberty_stops_the_generator(tmp_path):
+    run = subprocess.run([sys.executable, "-m", "cellchar.hysteresis", "--liberty", str(tmp_path / "none.lib"),
+                          "--out", str(tmp_path / "hysteresis.sp")], cwd=ROOT, capture_output=True, text=True,
+                         timeout=60)
+    assert run.returncode != 0 and "cannot read Liberty file" in run.stderr
+    assert not (tmp_path / "hysteresis.sp").exists()

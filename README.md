@@ -184,9 +184,11 @@ both edges. Each must agree with the Liberty in sign and within 10 % for the arc
 The test needs `build/extracted/th22_x1.spice`, so it runs after `make`.
 
 The hysteresis bench (`make benches`) holds each threshold gate in every partial input set for 1 ms. In each held
-state it draws 8 nA from the internal node while the node is held high, and drives 8 nA into it while it is held low.
-That is about ten times th22_x1's worst leakage at the slow corner (0.75 nA). A cell whose node is held only by
-leakage therefore loses its state.
+state it draws a current from the internal node while the node is held high, and drives it into the node while it is
+held low. The current is set for each cell: ten times the cell's worst state leakage in the committed slow Liberty,
+rounded up to 0.1 nA. That gives th22_x1 7.6 nA (810.8 pW at 1.08 V, 0.75 nA), th23_x1 10.3 nA and th34w2_x1 12.5
+nA. A cell whose node is held only by leakage therefore loses its state. A missing slow Liberty, a cell missing from
+it, a leakage unit other than 1pW and a garbled leakage value each stop the generator.
 
 ### 2.4 Verilog models
 
