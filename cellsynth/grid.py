@@ -494,7 +494,8 @@ class Grid:
     def clashing_items(self, use):
         """Items of each net that clash with another net's items or with a near cut.
 
-        use maps a net to the set of its items.
+        use maps a net to the set of its items.  Only the pairs of items in
+        use are looked at, through the rows of each item's partners.
         """
         count = len(self.items)
         owner = numpy.full(count, -1, dtype=numpy.int64)
@@ -504,13 +505,22 @@ class Grid:
             many[chosen[owner[chosen] >= 0]] = True
             owner[chosen] = self.net_index[net]
         found = {}
-        first, second = self.other_pairs
-        bad = (owner[first] >= 0) & (owner[second] >= 0) & ((owner[first] != owner[second]) | many[first])
-        used = owner >= 0
-        cut_first, cut_second = self.cut_pairs
-        cut_bad = used[cut_first] & used[cut_second]
-        for item in numpy.concatenate([first[bad], cut_first[cut_bad]]).tolist():
-            found.setdefault(self.nets[owner[item]], set()).add(item)
+        used = numpy.nonzero(owner >= 0)[0]
+        if not len(used):
+            return found
+        other_rows = self.other_rows()
+        for partners_of, cut in ((other_rows, False), (self.cut_rows, True)):
+            partners = [partners_of[item] for item in used.tolist()]
+            sizes = numpy.array([len(row) for row in partners], dtype=numpy.int64)
+            if not sizes.sum():
+                continue
+            source = numpy.repeat(used, sizes)
+            partner = numpy.concatenate(partners)
+            taken = owner[partner] >= 0
+            if not cut:
+                taken &= (owner[partner] != owner[source]) | many[source]
+            for item in numpy.unique(source[taken]).tolist():
+                found.setdefault(self.nets[owner[item]], set()).add(item)
         return found
 
 

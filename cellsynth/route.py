@@ -15,7 +15,7 @@ from dataclasses import dataclass, field
 
 import numpy
 
-from cellsynth.grid import DIFF, DIFF_CONTACT, M1, M2, PIN, WIRE
+from cellsynth.grid import DIFF, DIFF_CONTACT, M1, M2, PIN, POLY, WIRE
 
 CLASH_COST = 2000
 HISTORY_COST = 1000
@@ -54,6 +54,24 @@ def heading(grid, number):
     return 1 if first[2] == second[2] else 2
 
 
+def search_graph(grid):
+    """Nodes of a grid numbered in sorted order, and the items leaving each as (item, far node, heading).
+
+    Worked out once a grid.  Numbers keep the order of the nodes, so the
+    search breaks ties as it would on the nodes themselves.
+    """
+    if not hasattr(grid, "_search"):
+        planes = (M1, POLY, M2)
+        nodes = {(layer, ix, iy) for layer in planes for ix in range(len(grid.xs)) for iy in range(len(grid.ys))}
+        nodes = sorted(nodes | set(grid.site_node.values()) | set(grid.adjacent))
+        index = {node: number for number, node in enumerate(nodes)}
+        leaving = [()] * len(nodes)
+        for node, items in grid.adjacent.items():
+            leaving[index[node]] = tuple((number, index[other], heading(grid, number)) for number, other in items)
+        grid._search = (nodes, index, leaving)
+    return grid._search
+
+
 class NetSearch:
     """Cheapest paths of one net over item prices; a price of inf bars an item."""
 
@@ -61,53 +79,51 @@ class NetSearch:
         self.grid = grid
         self.net = net
         self.price = price
-        self.turns = {}
-
-    def turn(self, number):
-        if number not in self.turns:
-            self.turns[number] = heading(self.grid, number)
-        return self.turns[number]
 
     def path(self, sources, targets):
         """Items of the cheapest path from a source node to a target node, or None.
 
-        targets maps a node to the extra cost of ending there.
+        targets maps a node to the extra cost of ending there.  A search
+        state is a node number times four plus the heading it was entered by.
         """
-        adjacent, price = self.grid.adjacent, self.price
+        nodes, index, leaving = search_graph(self.grid)
+        price = self.price
+        barred = float("inf")
+        ends = {index[node]: cost for node, cost in targets.items()}
         distance = {}
         previous = {}
         queue = []
-        for node in sorted(sources):
-            distance[(node, 0)] = 0
-            queue.append((0, 0, node, 0))
+        for number in sorted(index[node] for node in sources):
+            distance[number * 4] = 0
+            queue.append((0, 0, number, 0))
         heapq.heapify(queue)
         while queue:
             cost, final, node, entered = heapq.heappop(queue)
+            state = node * 4 + entered
             if final:
                 items = []
-                state = (node, entered)
                 while state in previous:
                     state, number = previous[state]
                     items.append(number)
-                return items[::-1], node
-            if cost > distance.get((node, entered), float("inf")):
+                return items[::-1], nodes[node]
+            if cost > distance.get(state, barred):
                 continue
-            if node in targets:
-                heapq.heappush(queue, (cost + targets[node], 1, node, entered))
-            for number, other in adjacent.get(node, ()):
+            if node in ends:
+                heapq.heappush(queue, (cost + ends[node], 1, node, entered))
+            for number, other, direction in leaving[node]:
                 step = price[number]
-                if step == float("inf"):
+                if step == barred:
                     continue
-                direction = self.turn(number)
                 # a via straight onto another via would leave a bare pad between them
                 if direction == 3 and entered == 3:
                     continue
                 if entered in (1, 2) and direction in (1, 2) and direction != entered:
                     step += BEND_COST
                 total = cost + step
-                if total < distance.get((other, direction), float("inf")):
-                    distance[(other, direction)] = total
-                    previous[(other, direction)] = ((node, entered), number)
+                after = other * 4 + direction
+                if total < distance.get(after, barred):
+                    distance[after] = total
+                    previous[after] = (state, number)
                     heapq.heappush(queue, (total, 0, other, direction))
         return None
 

@@ -81,6 +81,39 @@ def test_clash_is_found_in_either_net_order():
     assert grid.clashing_items({"a": [low, high]}) == {}
 
 
+def every_pair_clash(grid, use):
+    """Clashing items found by scanning every pair of the grid, as a second method."""
+    owner, many = {}, set()
+    for net, items in use.items():
+        for item in items:
+            if item in owner:
+                many.add(item)
+            owner[item] = net
+    found = {}
+    first, second = grid.other_pairs
+    for a, b in zip(first.tolist(), second.tolist()):
+        if a in owner and b in owner and (owner[a] != owner[b] or a in many):
+            found.setdefault(owner[a], set()).add(a)
+    first, second = grid.cut_pairs
+    for a, b in zip(first.tolist(), second.tolist()):
+        if a in owner and b in owner:
+            found.setdefault(owner[a], set()).add(a)
+    return found
+
+
+def test_clashes_from_the_rows_of_items_in_use_match_a_scan_of_every_pair():
+    grid = grid_with()
+    wires = wire_items(grid, 200) + wire_items(grid, 370) + wire_items(grid, 540)
+    contacts = [number for number, item in enumerate(grid.items) if item[0] == "gate contact"]
+    uses = [{"a": wires[:3], "b": wires[3:6]},
+            {"a": wires[:4] + contacts[:2], "b": contacts[2:5] + wires[-2:]},
+            {"a": wires[:2], "b": wires[1:3]},
+            {"a": [], "b": wires[:1]}]
+    for use in uses:
+        assert grid.clashing_items(use) == every_pair_clash(grid, use)
+    assert any(grid.clashing_items(use) for use in uses)
+
+
 def test_metal2_for_an_unknown_net_fails():
     with pytest.raises(GridError, match="unknown nets q"):
         Grid(LINES, LINES, spacing(), ShapeStore(), ["a"], {"q"})

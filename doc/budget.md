@@ -40,12 +40,30 @@ was measured before these cells were drawn and was not run again here.
 | aoi222_x1 | 12 | 9 | Y | 3.3 | 13 |
 
 th23_x1 and th34w2_x1 take about five times the 20 s line, because every width tries twelve orders on poly and Metal1
-and four Metal2 rounds before every signal net is offered Metal2. This miss is a row of `signoff/pending`.
+and four Metal2 rounds before every signal net is offered Metal2.
+
+The change that releases Metal2 nets one at a time after a route also made the search faster without changing any try:
+the router's search numbers the grid's nodes once a grid, and the clash check looks only at the partners of items in
+use. Every try of the four reports, and the XOR of th23_x1's layout, came out the same as before. Each cell was built
+alone on one core (`taskset -c 5` or `taskset -c 6 python -m cellsynth build`), in one run each on 2026-12-23 on the
+tree of that change. The figures are given in the following table.
+
+| cell | width (sites) | Metal2 nets | synthesis time (s) | before the change (s) |
+|---|---|---|---|---|
+| th22_x1 | 8 | Y | 12.5 | 19.0, in `make cells JOBS=6` on six cores |
+| th23_x1 | 13 | hn, hp, n2 | 76.9 | 103.5, alone on one core, with the release tries |
+| th34w2_x1 | 16 | B, Y, hn, hp, n1, z | 90.2 | 141.0, alone on one core, with the release tries |
+| aoi222_x1 | 9 | Y | 2.5 | 4.0, in `make cells JOBS=6` on six cores |
+
+The release tries took 20.8 s of th23_x1's time in a profiled run; th34w2_x1 spends six tries on them without
+releasing a net. th23_x1 and th34w2_x1 stay about four times over the 20 s line, and this miss is a row of
+`signoff/pending`. In the profiled th23_x1 run, building the 25 grids of its tries took 53 s of 121 s and the
+negotiated router 63 s.
 
 ### 1.1 Survey
 
-`make survey` builds the corpus gates and every library netlist, and since this change runs signoff drc, lvs and
-abutment on the corpus gates. Its time on two cores is given in the following table.
+`make survey` builds the corpus gates, reads the library build's report of every library netlist, and runs signoff
+drc, lvs and abutment on the corpus gates. Its time on two cores is given in the following table.
 
 | router | netlists | workers | wall time (s) | command and run |
 |---|---|---|---|---|
@@ -54,11 +72,13 @@ abutment on the corpus gates. Its time on two cores is given in the following ta
 | routed contacts on the shared grid | 20 | 2 | 40 | `taskset -c 2,3 make survey JOBS=2`, one run on 2026-12-23 on the tree of the routing-grid change |
 | the same, with signoff drc, lvs and abutment on 22 corpus gates | 23 | 2 | 64 | `time taskset -c 0,1 make survey JOBS=2`, one run on 2026-12-23 on the tree of commit 778948d |
 | the same, with th23_x1, th34w2_x1 and aoi222_x1 in the library | 26 | 2 | 159 | `taskset -c 4,5 make survey JOBS=2`, one run on 2026-12-23 on the tree of the change that drew them: 135 s to build, 24 s to sign off |
+| the library's reports read from the library build, not built again | 26 | 2 | 47 | `time taskset -c 4,5 make survey JOBS=2`, one run on 2026-12-23 on the tree of the Metal2 release change: 25 s for the corpus, 22 s to sign off |
 
-The run before the last took 64 s of wall time against the survey line of 5 minutes: 39 s to build the 23 netlists and 24 s for
+The fourth run took 64 s of wall time against the survey line of 5 minutes: 39 s to build the 23 netlists and 24 s for
 the sign-off run, in which drc took 11 s, lvs 7 s and abutment 24 s, partly side by side. Abutment laid 500 of the
-1,254 side-by-side junctions, the most that signoff lays outside a release. The last run took 159 s, within the
-same line; th23_x1 and th34w2_x1 take most of it.
+1,254 side-by-side junctions, the most that signoff lays outside a release. The run before the last took 159 s, within
+the same line, and th23_x1 and th34w2_x1 took most of it. The last run reads their reports from the library build
+instead, which `make` has just written, and took 47 s.
 
 ### 1.2 CI
 

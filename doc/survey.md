@@ -8,7 +8,7 @@
 
 ## 1. Run
 
-`make survey` built 22 corpus netlists and read the reports of 4 library netlists from the library build in build on 4 workers in 24 s, on 2026-12-23, from the tree 1006403-dirty. 26 routed, and 21 met the aim of the narrowest width on poly and Metal1 alone. Corpus gates are test inputs in tests/cases/corpus, never library cells. Every cell that misses the aim is a row of signoff/pending. `signoff run` of the survey's own configuration checked drc, lvs and abutment on the 22 corpus gates in 20 s and ended 'SIGNOFF PARTIAL survey (not signed off): 3 passed; not run: lock, pex, lef, original, routed, logic, liberty, arcs, spec, rebuilt, goals, faults'; 22 are clean in all three. Abutment: rows_3.78um: 500 of 1254 side-by-side junctions were laid; a release lays up to 5000; above and below, a cell meets itself and a sample of the others; the array is abutment/placed.gds.
+`make survey` built 22 corpus netlists and read the reports of 4 library netlists from the library build in build on 2 workers in 25 s, on 2026-12-23, from the tree fd0c8c6-dirty. 26 routed, and 21 met the aim of the narrowest width on poly and Metal1 alone. Corpus gates are test inputs in tests/cases/corpus, never library cells. Every cell that misses the aim is a row of signoff/pending. `signoff run` of the survey's own configuration checked drc, lvs and abutment on the 22 corpus gates in 22 s and ended 'SIGNOFF PARTIAL survey (not signed off): 3 passed; not run: lock, pex, lef, original, routed, logic, liberty, arcs, spec, rebuilt, goals, faults'; 22 are clean in all three. Abutment: rows_3.78um: 500 of 1254 side-by-side junctions were laid; a release lays up to 5000; above and below, a cell meets itself and a sample of the others; the array is abutment/placed.gds.
 
 ## 2. Cells
 
@@ -16,26 +16,26 @@ Each row gives one netlist. Tries list, in order, the width in sites, the step a
 
 | cell | source | devices | columns | width (sites) | narrowest (sites) | drc | lvs | abutment | Metal2 nets and proofs | undecided | tries | time (s) | reason |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| inv_x1 | corpus | 2 | 1 | 3 | 3 | pass | pass | pass | none | none | 3 negotiated 1 | 0.4 | meets the aim |
+| inv_x1 | corpus | 2 | 1 | 3 | 3 | pass | pass | pass | none | none | 3 negotiated 1 | 0.5 | meets the aim |
 | inv_x2 | corpus | 4 | 2 | 4 | 4 | pass | pass | pass | none | none | 4 negotiated 1 | 0.6 | meets the aim |
 | nand2_x1 | corpus | 4 | 2 | 4 | 4 | pass | pass | pass | none | none | 4 negotiated 1 | 0.6 | meets the aim |
-| nand3_x1 | corpus | 6 | 3 | 5 | 5 | pass | pass | pass | none | none | 5 negotiated 1 | 0.6 | meets the aim |
+| nand3_x1 | corpus | 6 | 3 | 5 | 5 | pass | pass | pass | none | none | 5 negotiated 1 | 0.7 | meets the aim |
 | nand4_x1 | corpus | 8 | 4 | 6 | 6 | pass | pass | pass | none | none | 6 negotiated 1 | 0.6 | meets the aim |
 | nor2_x1 | corpus | 4 | 2 | 4 | 4 | pass | pass | pass | none | none | 4 negotiated 1 | 0.5 | meets the aim |
 | nor3_x1 | corpus | 6 | 3 | 5 | 5 | pass | pass | pass | none | none | 5 negotiated 1 | 0.6 | meets the aim |
-| nor4_x1 | corpus | 8 | 4 | 6 | 6 | pass | pass | pass | none | none | 6 negotiated 1 | 0.9 | meets the aim |
-| aoi21_x1 | corpus | 6 | 3 | 5 | 5 | pass | pass | pass | none | none | 5 negotiated 1 | 0.6 | meets the aim |
-| oai21_x1 | corpus | 6 | 3 | 5 | 5 | pass | pass | pass | none | none | 5 negotiated 1 | 0.6 | meets the aim |
-| aoi22_x1 | corpus | 8 | 4 | 6 | 6 | pass | pass | pass | none | none | 6 negotiated 2 | 1.3 | meets the aim |
-| oai22_x1 | corpus | 8 | 4 | 6 | 6 | pass | pass | pass | none | none | 6 negotiated 5 | 2.6 | meets the aim |
-| aoi211_x1 | corpus | 8 | 4 | 6 | 6 | pass | pass | pass | none | none | 6 negotiated 3 | 1.6 | meets the aim |
-| oai211_x1 | corpus | 8 | 4 | 6 | 6 | pass | pass | pass | none | none | 6 negotiated 1 | 0.7 | meets the aim |
-| aoi221_x1 | corpus | 10 | 5 | 8 | 8 | pass | pass | pass | none | none | 8 negotiated 1 | 0.9 | meets the aim |
-| oai221_x1 | corpus | 10 | 5 | 8 | 8 | pass | pass | pass | none | none | 8 negotiated 1 | 1.0 | meets the aim |
-| xor2_x1 | corpus | 10 | 5 | 8 | 8 | pass | pass | pass | none | none | 8 negotiated 5 | 6.2 | meets the aim |
-| xnor2_x1 | corpus | 10 | 5 | 8 | 8 | pass | pass | pass | none | none | 8 negotiated 1 | 1.3 | meets the aim |
-| mux2_x1 | corpus | 6 | 3 | 6 | 6 | pass | pass | pass | A0 (not found in 13 passes on poly and Metal1 with Metal2 kept for A1 Y); A1 (not found in 16 passes on poly and Metal1 with Metal2 kept for A0 Y); Y (not found in 10 passes on poly and Metal1 with Metal2 kept for A0 A1) | 6 sites order 2 model; 6 sites order 3 model; 6 sites order 4 model; 6 sites order 5 model; 6 sites order 2 model Metal2 A0; 6 sites order 3 model Metal2 A0; 6 sites order 2 model Metal2 A0+A1; 6 sites order 3 model Metal2 A0+A1 | 6 negotiated 4, 6 model 4, 6 negotiated Metal2 A0 2, 6 model Metal2 A0 2, 6 negotiated Metal2 A0+A1 2, 6 model Metal2 A0+A1 2, 6 negotiated Metal2 A0+A1+Y 2, 6 negotiated Metal2 A1+Y 1, 6 negotiated Metal2 A0+Y 1, 6 negotiated Metal2 A0+A1 1 | 15.3 | routing failed after 10 passes: 87 items still clash, on nets A0 A1 S Y sn |
-| oai21_l150_x1 | corpus | 6 | 3 | 5 | 5 | pass | pass | pass | none | none | 5 negotiated 1 | 0.6 | meets the aim |
+| nor4_x1 | corpus | 8 | 4 | 6 | 6 | pass | pass | pass | none | none | 6 negotiated 1 | 0.8 | meets the aim |
+| aoi21_x1 | corpus | 6 | 3 | 5 | 5 | pass | pass | pass | none | none | 5 negotiated 1 | 0.5 | meets the aim |
+| oai21_x1 | corpus | 6 | 3 | 5 | 5 | pass | pass | pass | none | none | 5 negotiated 1 | 0.5 | meets the aim |
+| aoi22_x1 | corpus | 8 | 4 | 6 | 6 | pass | pass | pass | none | none | 6 negotiated 2 | 1.0 | meets the aim |
+| oai22_x1 | corpus | 8 | 4 | 6 | 6 | pass | pass | pass | none | none | 6 negotiated 5 | 1.8 | meets the aim |
+| aoi211_x1 | corpus | 8 | 4 | 6 | 6 | pass | pass | pass | none | none | 6 negotiated 3 | 1.1 | meets the aim |
+| oai211_x1 | corpus | 8 | 4 | 6 | 6 | pass | pass | pass | none | none | 6 negotiated 1 | 0.6 | meets the aim |
+| aoi221_x1 | corpus | 10 | 5 | 8 | 8 | pass | pass | pass | none | none | 8 negotiated 1 | 0.8 | meets the aim |
+| oai221_x1 | corpus | 10 | 5 | 8 | 8 | pass | pass | pass | none | none | 8 negotiated 1 | 0.9 | meets the aim |
+| xor2_x1 | corpus | 10 | 5 | 8 | 8 | pass | pass | pass | none | none | 8 negotiated 5 | 4.0 | meets the aim |
+| xnor2_x1 | corpus | 10 | 5 | 8 | 8 | pass | pass | pass | none | none | 8 negotiated 1 | 1.2 | meets the aim |
+| mux2_x1 | corpus | 6 | 3 | 6 | 6 | pass | pass | pass | A0 (not found in 13 passes on poly and Metal1 with Metal2 kept for A1 Y); A1 (not found in 16 passes on poly and Metal1 with Metal2 kept for A0 Y); Y (not found in 10 passes on poly and Metal1 with Metal2 kept for A0 A1) | 6 sites order 2 model; 6 sites order 3 model; 6 sites order 4 model; 6 sites order 5 model; 6 sites order 2 model Metal2 A0; 6 sites order 3 model Metal2 A0; 6 sites order 2 model Metal2 A0+A1; 6 sites order 3 model Metal2 A0+A1 | 6 negotiated 4, 6 model 4, 6 negotiated Metal2 A0 2, 6 model Metal2 A0 2, 6 negotiated Metal2 A0+A1 2, 6 model Metal2 A0+A1 2, 6 negotiated Metal2 A0+A1+Y 2, 6 negotiated Metal2 A1+Y 1, 6 negotiated Metal2 A0+Y 1, 6 negotiated Metal2 A0+A1 1 | 9.7 | routing failed after 10 passes: 87 items still clash, on nets A0 A1 S Y sn |
+| oai21_l150_x1 | corpus | 6 | 3 | 5 | 5 | pass | pass | pass | none | none | 5 negotiated 1 | 0.5 | meets the aim |
 | aoi21_lmix_x1 | corpus | 6 | 3 | 5 | 5 | pass | pass | pass | none | none | 5 negotiated 1 | 0.6 | meets the aim |
 | nand3_taper_x1 | corpus | 6 | 3 | 5 | 5 | pass | pass | pass | none | none | 5 negotiated 1 | 0.6 | meets the aim |
 | aoi222_x1 | library | 12 | 6 | 9 | 9 | stage run | stage run | stage run | Y (not found in 6 passes on grid 47 x 28 on poly and Metal1 with 33 contact sites, with no exact decision because its model would hold 7247678 pair terms, over the limit of 150000) | 9 sites order 0 model | 9 negotiated 1, 9 model 1, 9 negotiated Metal2 Y 1 | 4.0 | routing failed after 6 passes: 36 items still clash, on nets C2 VSS Y nb p1 |
