@@ -29,6 +29,8 @@ GATE_CONTACT_COST = 400
 VIA1_COST = 8000
 DIFF_CONTACT_COST = 100
 CHUNK = 128
+# width of the strips along x that close_pairs takes its chunks from, in database units
+STRIP = 400
 # Metal2 kept clear along y on each side of a pin's landing, in database units
 ESCAPE = 480
 
@@ -525,7 +527,7 @@ class Grid:
 
 
 def close_pairs(first, second, space, count):
-    """Keys a * count + b of the items a in first and b in second whose boxes come nearer than space."""
+    """Keys a * count + b of the items a in first and b in second whose boxes come nearer than space, sorted."""
     if not first or not second:
         return numpy.zeros(0, dtype=numpy.int64)
     left_items = numpy.array([item for item, _ in first], dtype=numpy.int64)
@@ -534,7 +536,8 @@ def close_pairs(first, second, space, count):
     right = numpy.array([box for _, box in second], dtype=numpy.int64)
     order = numpy.argsort(right[:, 0], kind="stable")
     right, right_items = right[order], right_items[order]
-    order = numpy.argsort(left[:, 0], kind="stable")
+    # chunks of boxes in one strip along x, taken upward, so each meets a short band
+    order = numpy.lexsort((left[:, 1], left[:, 0] // STRIP))
     left, left_items = left[order], left_items[order]
     widest = int((right[:, 2] - right[:, 0]).max())
     keys = []
@@ -544,6 +547,9 @@ def close_pairs(first, second, space, count):
         low = numpy.searchsorted(right[:, 0], chunk[:, 0].min() - space - widest, side="left")
         high = numpy.searchsorted(right[:, 0], chunk[:, 2].max() + space, side="right")
         band = right[low:high]
+        near_y = (band[:, 1] < chunk[:, 3].max() + space) & (band[:, 3] > chunk[:, 1].min() - space)
+        places = low + numpy.nonzero(near_y)[0]
+        band = right[places]
         if not len(band):
             continue
         gap_low = numpy.maximum(chunk[:, None, :2], band[None, :, :2])
@@ -552,11 +558,11 @@ def close_pairs(first, second, space, count):
         close = gap[..., 0] ** 2 + gap[..., 1] ** 2 < space * space
         rows_found, columns = numpy.nonzero(close)
         a = left_items[start + rows_found]
-        b = right_items[low + columns]
+        b = right_items[places[columns]]
         keys += [a * count + b, b * count + a]
     if not keys:
         return numpy.zeros(0, dtype=numpy.int64)
-    keys = numpy.concatenate(keys)
+    keys = numpy.sort(numpy.concatenate(keys))
     a, b = unpack(keys, count)
     return keys[a != b]
 

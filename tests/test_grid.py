@@ -3,13 +3,14 @@
 # ==============================================================================
 
 import json
+import random
 import subprocess
 import sys
 
 import pytest
 
 from cellsynth import layout, pitches, rules
-from cellsynth.grid import ESCAPE, Grid, GridError, PinRequest, Shape, ShapeStore, metal2_frame
+from cellsynth.grid import ESCAPE, Grid, GridError, PinRequest, Shape, ShapeStore, close_pairs, metal2_frame, near
 from gridcase import PIN, load, spacing
 
 LINES = list(range(200, 1201, 170))
@@ -112,6 +113,30 @@ def test_clashes_from_the_rows_of_items_in_use_match_a_scan_of_every_pair():
     for use in uses:
         assert grid.clashing_items(use) == every_pair_clash(grid, use)
     assert any(grid.clashing_items(use) for use in uses)
+
+
+def spread_boxes(count, seed):
+    """Boxes of a few sizes spread over several strips along x, from a fixed seed."""
+    rng = random.Random(seed)
+    boxes = []
+    for item in range(count):
+        x, y = rng.randrange(0, 3000, 5), rng.randrange(0, 3000, 5)
+        w, h = rng.choice([(160, 160), (160, 500), (700, 160), (210, 960)])
+        boxes.append((item, (x, y, x + w, y + h)))
+    return boxes
+
+
+@pytest.mark.parametrize("seed", [1, 2])
+def test_close_pairs_match_a_scan_of_every_pair_in_either_order(seed):
+    boxes = spread_boxes(300, seed)
+    left, right = boxes[:170], boxes[170:]
+    count = len(boxes)
+    expected = {a * count + b for a, box_a in left for b, box_b in right if near(box_a, box_b, 180)}
+    expected |= {b * count + a for a, box_a in left for b, box_b in right if near(box_a, box_b, 180)}
+    for first, second in ((left, right), (right, left)):
+        keys = close_pairs(first, second, 180, count)
+        assert set(keys.tolist()) == expected and list(keys) == sorted(keys)
+    assert expected
 
 
 def test_metal2_for_an_unknown_net_fails():
