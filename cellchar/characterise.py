@@ -43,8 +43,9 @@ PASSIVE_CURRENT = 0.1e-6
 MIN_STEP = 5e-12
 STEP_OHMS = 40              # added step per farad of load, in s/F
 HOLD_SHARE = 0.1            # a held output may move this share of VDD
-# Passive states simulated for each pin and edge, the first in enumeration
-# order: a six-input gate has up to 26, which would take thousands of runs.
+# Passive states simulated for each pin and edge, spread evenly over the
+# enumeration from its first to its last: a six-input gate has up to 26,
+# which would take thousands of runs.
 PASSIVE_STATES = 4
 
 ERROR_LINE = re.compile(r"^\s*(error|fatal)\b|\berror:|timestep too small|singular matrix", re.IGNORECASE)
@@ -395,6 +396,18 @@ def passive_states(cell, pin, input_edge):
     return found
 
 
+def spread(states, count):
+    """count of the states, evenly spaced from the first to the last, in their order; all where there are fewer."""
+    if count < 1:
+        raise CharacterisationError(f"a count of {count} states leaves nothing to simulate")
+    if len(states) <= count:
+        return list(states)
+    if count == 1:
+        return [states[0]]
+    last = len(states) - 1
+    return [states[(index * last + (count - 1) // 2) // (count - 1)] for index in range(count)]
+
+
 def leakage_states(cell):
     """Every input vector with every output level it can hold there."""
     states = []
@@ -463,7 +476,7 @@ def characterise_cell(cell, corner, netlist, grid, work, workers):
     passive = {}
     for pin in cell.inputs:
         for input_edge in ("rise", "fall"):
-            states = passive_states(cell, pin, input_edge)[:PASSIVE_STATES]
+            states = spread(passive_states(cell, pin, input_edge), PASSIVE_STATES)
             passive[(pin, input_edge)] = len(states)
             for index, (origin, vector, held) in enumerate(states):
                 jobs.append(Job(f"passive_{pin}_{input_edge}_{index}", "passive", cell, origin, vector, pin,

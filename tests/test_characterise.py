@@ -351,3 +351,26 @@ def test_ordinary_gate_starts_settled_in_its_side_state_and_a_threshold_gate_fro
     # every passive state of an ordinary gate starts in its own vector
     for origin, side, _ in characterise.passive_states(aoi, "A1", "rise"):
         assert origin == side
+
+
+# --- passive states taken ---------------------------------------------------------
+
+def test_passive_states_are_spread_from_the_first_to_the_last():
+    assert characterise.spread(list(range(23)), 4) == [0, 7, 15, 22]
+    assert characterise.spread(list(range(5)), 4) == [0, 1, 3, 4]
+    # at the count and under it every state is taken, in order
+    assert characterise.spread(list(range(4)), 4) == [0, 1, 2, 3]
+    assert characterise.spread(["b", "a"], 4) == ["b", "a"]
+    assert characterise.spread(list(range(6)), 1) == [0]
+
+
+def test_aoi222_passive_states_reach_past_the_first_four():
+    states = characterise.passive_states(function.cell("aoi222_x1"), "A1", "rise")
+    taken = characterise.spread(states, characterise.PASSIVE_STATES)
+    assert len(states) > characterise.PASSIVE_STATES and taken[-1] == states[-1] and taken[0] == states[0]
+
+
+@pytest.mark.parametrize("count", [0, -1])
+def test_count_of_no_state_fails(count):
+    with pytest.raises(characterise.CharacterisationError, match="leaves nothing"):
+        characterise.spread([1, 2], count)

@@ -170,8 +170,10 @@ corner (7 by 7, 50 % delay, 20 to 80 % slew). The input is a straight ramp. Each
 output and from DATA for a falling one, and where several side states let the input move the output, all are
 simulated at the middle grid point and the slowest is taken for the table (`tests/test_side_states.py` checks that
 choice for th23_x1 with a second simulation). An ordinary gate starts each run in its side state, so its output is
-settled before the edge. Passive energy is the mean over the first four side states of each pin and edge in which the
-edge moves no output; aoi222_x1 has 23 such states for each, which would take thousands of runs. A transient ends once the input ramp is
+settled before the edge. Passive energy is the mean over four side states of each pin and edge in which the edge
+moves no output, spread evenly from the first to the last in enumeration order; aoi222_x1 has 23 such states for each,
+which would take thousands of runs. Taking the spread in place of the first four moved the pin capacitances of th34w2_x1
+and aoi222_x1 by up to 10 % at the typical corner (`make`, one run on 2026-12-23). A transient ends once the input ramp is
 over, the output is within 1 % of its rail and the supply current is under 1 uA. Internal energy is the supply energy
 less leakage and less C VDD times the output's rise. Leakage is the static power of every source, input drivers
 included, at each input vector and each output level that the vector can hold. Pin capacitance is the input charge
