@@ -9,6 +9,7 @@ import time
 from pathlib import Path
 
 from cellsynth import devices, exact, layout, lef, netlist, order, pitches, rules, template
+from cellsynth.survey import digest
 
 
 ORDERS_TRIED = 12
@@ -220,8 +221,13 @@ def place_and_route(cell, candidates, geometries, rule_table, row, metal2="offer
     raise error
 
 
-def build_cell(name, rule_table, row, out, cells_folder, metal2="offered", extra=EXTRA_SITES, limit=exact.CONFLICTS):
-    """Synthesise one cell into out; its report is written whether it routes or not."""
+def build_cell(name, rule_table, row, out, cells_folder, metal2="offered", extra=EXTRA_SITES, limit=exact.CONFLICTS,
+               sources=None):
+    """Synthesise one cell into out; its report is written whether it routes or not.
+
+    sources maps "rules" and "template" to the files the tables were read
+    from; the report keeps their digests and the netlist's.
+    """
     started = time.monotonic()
     report = out / "reports" / f"{name}.json"
     report.parent.mkdir(parents=True, exist_ok=True)
@@ -242,7 +248,9 @@ def build_cell(name, rule_table, row, out, cells_folder, metal2="offered", extra
     if gds_path.exists():
         gds_path.unlink()
 
-    record = {"cell": name, "devices": len(cell.devices), "columns": len(candidates[0].columns),
+    inputs = {"netlist": digest(cells_folder / f"{name}.spice")}
+    inputs.update({role: digest(path) for role, path in sorted((sources or {}).items())})
+    record = {"cell": name, "inputs": inputs, "devices": len(cell.devices), "columns": len(candidates[0].columns),
               "orders": len(candidates), "order_seconds": round(ordered - started, 2)}
     try:
         rank, arrangement, view, tries, narrowest = place_and_route(
@@ -307,7 +315,8 @@ def main(argv=None):
     for name in arguments.names:
         try:
             record = build_cell(name, rule_table, row, Path(arguments.out), Path(arguments.cells), arguments.metal2,
-                                limit=arguments.conflicts)
+                                limit=arguments.conflicts,
+                                sources={"rules": arguments.rules, "template": arguments.template})
         except (layout.LayoutError, netlist.NetlistError, devices.DeviceError, lef.AbstractError,
                 layout.RouteError) as error:
             print(f"{name}: FAILED: {error}", file=sys.stderr)

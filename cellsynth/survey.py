@@ -16,6 +16,7 @@
 import argparse
 import datetime
 import fnmatch
+import hashlib
 import json
 import os
 import subprocess
@@ -118,8 +119,13 @@ def build_one(entry, out, rules, template):
     return record
 
 
-def read_built(entry, built):
-    """Report of one library netlist from the library build; a missing or unknown one stops the survey."""
+def read_built(entry, built, rules, template):
+    """Report of one library netlist from the library build.
+
+    A missing or unknown report stops the survey, and so does one whose
+    netlist, rule table or row template digest differs from the files the
+    survey is given, because it was built from other inputs.
+    """
     name, source, path = entry
     report = Path(built) / "reports" / f"{name}.json"
     if not report.is_file():
@@ -130,16 +136,31 @@ def read_built(entry, built):
         raise SurveyError(f"{report}:{error.lineno}: not a synthesis report: {error.msg}") from None
     if record.get("cell") != name or record.get("result") not in ("routed", "failed"):
         raise SurveyError(f"{report}:0: not a synthesis report of {name} with a known result")
+    inputs = record.get("inputs")
+    if not isinstance(inputs, dict):
+        raise SurveyError(f"{report}:0: no digests of the inputs {name} was built from")
+    for role, file in (("netlist", path), ("rules", rules), ("template", template)):
+        if inputs.get(role) != digest(file):
+            raise SurveyError(f"{report}:0: stale report of {name}: it was built from another {role} than {file}; "
+                              "build the library again (make cells)")
     record["source"] = source
     record["wall_seconds"] = record.get("synthesis_seconds")
     return record
+
+
+def digest(path):
+    """SHA-256 of a file's bytes, which ties a report to the inputs it was built from."""
+    try:
+        return hashlib.sha256(Path(path).read_bytes()).hexdigest()
+    except OSError as error:
+        raise SurveyError(f"{path}:0: cannot read ({error.strerror})") from None
 
 
 def build_all(entries, out, rules, template, jobs, built=None):
     """Records of every entry in entry order: corpus gates built here, library cells read from built when given."""
     def one(entry):
         if built is not None and entry[1] == "library":
-            return read_built(entry, built)
+            return read_built(entry, built, rules, template)
         return build_one(entry, out, rules, template)
 
     with ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:

@@ -594,3 +594,76 @@ cells.
        both sides, and follows Cnt.f.
      - ``tests/test_pitches.py`` (1.02 um, and 1.22 um with Cnt.f raised by
        0.1 um)
+
+9. Metal2 release and the survey's library reports
+--------------------------------------------------
+
+Section 4.3 of the plan was changed twice: a route with two or more Metal2
+nets is released net by net, and the survey reads the library build's report
+of each library cell instead of building it again. One reviewer, given only
+the statement of work and the changed section, worked cases through it. Its
+findings are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 37 8 30 17
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - test or run
+   * - R5-1
+     - Nets a, b and c on Metal2, where releasing a routes but then neither
+       b nor c comes back, while releasing b and then c would leave a
+       alone. Releasing by name keeps two nets where one would do.
+     - wrong
+     - Not mended. The release is greedy by name within eight tries. Each
+       finding names the nets that kept Metal2 in the failed try, and each
+       try routes every net again. The case is a listed miss and a row of
+       ``signoff/pending``.
+     - ``tests/test_build.py`` (the release tests, and the greedy case as
+       an expected failure)
+   * - R5-2
+     - With the tries spent, nets that were never offered poly and Metal1
+       again would carry a finding as if they had been.
+     - misleading
+     - None needed. A net that is not tried keeps the finding that sent it
+       to Metal2, which names the round or step that did.
+     - ``tests/test_build.py`` (release stops at its count of tries)
+   * - R5-3
+     - A finding reads as a fact about the cell, while it holds for one
+       width and one order.
+     - misleading
+     - None needed. Each try in the report and the survey table gives its
+       width in sites and its order. Poly and Metal1 alone were tried one
+       site wider on part of the orders: th34w2_x1 at 17 sites (orders 0 to
+       3) and th23_x1 at 14 sites (orders 0 to 4) found no route either.
+     - the survey table; the tries of each report
+   * - R5-4
+     - A report left by an earlier ``make cells`` passes the survey after
+       a netlist, rule table or template is edited.
+     - wrong
+     - Each report keeps the SHA-256 of the netlist, the rule table and the
+       row template it was built from. The survey compares them with its
+       own inputs and stops with the file's name on a mismatch. A build
+       deletes the old report first, so a crash leaves none. The
+       synthesiser's own source is not in the digest; CI builds every
+       report afresh.
+     - ``tests/test_survey.py`` (stale netlist, rules and template, and a
+       report with no digests)
+   * - R5-5
+     - A library cell whose build crashed before writing a report would
+       have no survey row.
+     - wrong
+     - None needed. The list comes from the library's netlists, and a
+       missing report stops the survey.
+     - ``tests/test_survey.py`` (missing report)
+   * - R5-6
+     - The survey's drc, lvs and abutment columns could show library
+       results that the survey never checked.
+     - misleading
+     - None needed. Library rows read "stage run" in those columns, and
+       the table says that library cells are signed off in their stage
+       runs.
+     - the central stage run; the survey table

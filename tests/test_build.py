@@ -11,7 +11,7 @@ from types import SimpleNamespace
 import pytest
 
 from cellsynth import __main__ as synthesiser
-from cellsynth import devices, layout, netlist, order, pitches, rules, template
+from cellsynth import devices, layout, netlist, order, pitches, rules, survey, template
 
 ROOT = Path(__file__).resolve().parent.parent
 CORPUS = ROOT / "tests" / "cases" / "corpus"
@@ -144,6 +144,7 @@ def test_failed_build_leaves_a_report_and_no_layout(tmp_path, kit_tables):
         synthesiser.build_cell("mux2_x1", *kit_tables, tmp_path, CORPUS, metal2="none", extra=0, limit=1)
     report = json.loads((tmp_path / "reports" / "mux2_x1.json").read_text())
     assert report["result"] == "failed" and len(report["tries"]) == 8
+    assert report["inputs"] == {"netlist": survey.digest(CORPUS / "mux2_x1.spice")}
     assert not (tmp_path / "gds" / "mux2_x1.gds").exists()
 
 
@@ -246,3 +247,11 @@ def test_release_stops_at_its_count_of_tries():
     attempt, offers = release_attempts({})
     _, left = synthesiser.release_metal2(routed_view(["A", "B", "C"]), attempt, tries=3)
     assert left == 0 and len(offers) == 3
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss: nets are released greedily by name, so releasing a first "
+                                       "keeps b and c where releasing b and c would keep a alone")
+def test_release_keeps_the_fewest_metal2_nets_whatever_their_names():
+    attempt, offers = release_attempts({("b", "c"): ["b", "c"], ("a", "c"): ["a", "c"], ("a",): ["a"]})
+    kept, _ = synthesiser.release_metal2(routed_view(["a", "b", "c"]), attempt, tries=8)
+    assert kept.metal2_nets == ["a"]

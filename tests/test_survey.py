@@ -281,18 +281,30 @@ def test_configuration_lists_every_corpus_gate_with_its_ports_and_no_library_cel
 
 # --- library reports read from the library build ------------------------------
 
+RULES = ROOT / "tech" / "sg13g2_rules.json"
+TEMPLATE = ROOT / "tech" / "row_template.json"
+
+
 def library_entry(name="th22_x1"):
     return (name, "library", ROOT / "cells" / f"{name}.spice")
 
 
+def built_report(folder, **changes):
+    """A library report with the digests of the committed netlist, rule table and template."""
+    inputs = {"netlist": survey.digest(ROOT / "cells" / "th22_x1.spice"), "rules": survey.digest(RULES),
+              "template": survey.digest(TEMPLATE)}
+    inputs.update(changes)
+    (folder / "reports").mkdir(exist_ok=True)
+    (folder / "reports" / "th22_x1.json").write_text(json.dumps(
+        {**record(cell="th22_x1"), "source": "none", "synthesis_seconds": 17.1, "inputs": inputs}))
+
+
 def test_library_report_is_read_from_the_library_build_and_no_corpus_gate_is(tmp_path, monkeypatch):
-    (tmp_path / "reports").mkdir()
-    (tmp_path / "reports" / "th22_x1.json").write_text(json.dumps(
-        {**record(cell="th22_x1"), "source": "none", "synthesis_seconds": 17.1}))
+    built_report(tmp_path)
     built = []
     monkeypatch.setattr(survey, "build_one", lambda entry, *args: built.append(entry[0]) or record(cell=entry[0]))
     records = survey.build_all([("nand2_x1", "corpus", CORPUS / "nand2_x1.spice"), library_entry()],
-                               tmp_path / "out", "rules", "template", 2, built=tmp_path)
+                               tmp_path / "out", RULES, TEMPLATE, 2, built=tmp_path)
     assert built == ["nand2_x1"]
     assert [(entry["cell"], entry["source"]) for entry in records] == [("nand2_x1", "corpus"), ("th22_x1", "library")]
     assert records[1]["wall_seconds"] == 17.1
@@ -311,5 +323,24 @@ def test_missing_garbled_or_foreign_library_report_stops_the_survey_with_its_fil
     if content is not None:
         (tmp_path / "reports" / "th22_x1.json").write_text(content)
     with pytest.raises(survey.SurveyError, match=message) as caught:
-        survey.read_built(library_entry(), tmp_path)
+        survey.read_built(library_entry(), tmp_path, RULES, TEMPLATE)
     assert str(tmp_path / "reports" / "th22_x1.json") in str(caught.value)
+
+
+@pytest.mark.parametrize("role", ["netlist", "rules", "template"])
+def test_report_built_from_other_inputs_is_stale_and_stops_the_survey(tmp_path, role):
+    built_report(tmp_path, **{role: "0" * 64})
+    with pytest.raises(survey.SurveyError, match=f"stale report of th22_x1: it was built from another {role}"):
+        survey.read_built(library_entry(), tmp_path, RULES, TEMPLATE)
+
+
+def test_report_without_digests_stops_the_survey(tmp_path):
+    built_report(tmp_path)
+    path = tmp_path / "reports" / "th22_x1.json"
+    report = json.loads(path.read_text())
+    del report["inputs"]
+    path.write_text(json.dumps(report))
+    with pytest.raises(survey.SurveyError, match="no digests"):
+        survey.read_built(library_entry(), tmp_path, RULES, TEMPLATE)
+    built_report(tmp_path)
+    assert survey.read_built(library_entry(), tmp_path, RULES, TEMPLATE)["source"] == "library"
