@@ -70,6 +70,7 @@ def release_metal2(view, attempt, tries=RELEASE_TRIES):
     current = view
     if len(current.metal2_nets) < 2:
         return current, tries
+    sent = dict(view.metal2_proofs)
     failed = {}
     progress = True
     while progress and tries > 0:
@@ -84,12 +85,9 @@ def release_metal2(view, attempt, tries=RELEASE_TRIES):
                 failed[net] = (f"not found in {passes} passes on poly and Metal1 with Metal2 kept for "
                                f"{' '.join(others)}")
                 continue
-            proofs = dict(current.metal2_proofs)
-            routed.metal2_proofs = {kept: failed.get(kept, proofs.get(kept, "")) for kept in routed.metal2_nets}
             current, progress = routed, True
             break
-    current.metal2_proofs = {net: failed.get(net, current.metal2_proofs.get(net, ""))
-                             for net in current.metal2_nets}
+    current.metal2_proofs = {net: failed.get(net, sent.get(net, "")) for net in current.metal2_nets}
     return current, tries
 
 
@@ -109,7 +107,7 @@ def place_and_route(cell, candidates, geometries, rule_table, row, metal2="offer
     passes and conflicts spent without a route.  finish(view) writes the
     routed view and may refuse it with a LayoutError, which counts as a
     failed try.  A route with two or more Metal2 nets is then released net
-    by net (release_metal2), so each net left on Metal2 failed alone.
+    by net (release_metal2).
     """
     widths = [layout.narrowest_sites(arrangement, rule_table, row) for arrangement in candidates]
     tries = []
