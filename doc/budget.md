@@ -55,8 +55,12 @@ tree of that change. The figures are given in the following table.
 | th34w2_x1 | 16 | B, Y, hn, hp, n1, z | 90.2 | 141.0, alone on one core, with the release tries |
 | aoi222_x1 | 9 | Y | 2.5 | 4.0, in `make cells JOBS=6` on six cores |
 
+A later change found the close pairs of each grid in strips along x with a band cut in y, again with the same tries.
+At commit 99cea3f each cell, built alone on one core (`taskset -c 4` or `taskset -c 5 python -m cellsynth build`,
+one run each on 2026-12-23), took 10.1 s (th22_x1), 65.6 s (th23_x1), 85.3 s (th34w2_x1) and 2.3 s (aoi222_x1).
+
 The release tries took 20.8 s of th23_x1's time in a profiled run; th34w2_x1 spends six tries on them without
-releasing a net. th23_x1 and th34w2_x1 stay about four times over the 20 s line, and this miss is a row of
+releasing a net. th23_x1 and th34w2_x1 stay three to four and a half times over the 20 s line, and this miss is a row of
 `signoff/pending`. In the profiled th23_x1 run, building the 25 grids of its tries took 53 s of 121 s and the
 negotiated router 63 s.
 
