@@ -99,11 +99,12 @@ The whole of `.ci/run` on a fresh clone of main, with an empty HOME and pinned t
 | d219883 | 2026-12-23 | 11 min 15 s | 91 s | th23_x1, th34w2_x1 and aoi222_x1 drawn, in the block and the survey; faults check 129 s |
 | 66e652d | 2026-12-23 | 28 min 42 s | 93 s | all four cells characterised, six faults, the raised-spacing run; faults check 636 s |
 | fc5615d | 2026-12-23 | 23 min 20 s | 86 s | Metal2 release, faster router search, survey reading the library's reports; faults check 447 s |
+| 99cea3f | 2026-12-23 | 22 min 19 s | 89 s | close pairs found in strips, spread passive states, report digests; faults check 415 s |
 
-The last run took 23 min 20 s of the 60-minute limit: 9 min for `make` (synthesis, extraction and characterisation),
+The run at fc5615d took 23 min 20 s of the 60-minute limit: 9 min for `make` (synthesis, extraction and characterisation),
 12 min for `make check` (unit tests, block and sign-off), and about 1 min each for the raised-spacing run and the
 survey. Its faults check took 447 s, most of it rebuilding th34w2_x1 and all four cells for the weight-swap and
-rule-spacing faults.
+rule-spacing faults. The run at 99cea3f took 22 min 19 s, with the same split within a minute.
 
 ## 2. Order search
 
