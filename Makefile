@@ -5,9 +5,12 @@
 PYTHON   ?= $(if $(wildcard build/venv/bin/python),build/venv/bin/python,python3)
 KIT      ?= $(PDK_ROOT)/ihp-sg13g2
 STAGE    ?= central
-CELLS    ?= th22_x1 th23_x1 th34w2_x1 aoi222_x1
-# cells with Liberty and Verilog views
-MODELLED ?= $(CELLS)
+STAGES   := central sequential
+CENTRAL  := th22_x1 th23_x1 th34w2_x1 aoi222_x1
+SEQUENCE := th22r_x1 th22s_x1 th33_x1 th24comp_x1
+CELLS    ?= $(CENTRAL) $(SEQUENCE)
+# cells with Liberty and Verilog views; the stage 2 cells are not characterised yet
+MODELLED ?= $(CENTRAL)
 OUT      ?= build
 JOBS     ?= $(shell nproc)
 
@@ -17,7 +20,7 @@ CORNERS  := typ_1p20V_25C slow_1p08V_125C
 LIBRARY  := blueprint_gates
 TYPICAL  := $(OUT)/lib/$(LIBRARY)_typ_1p20V_25C.lib
 
-.PHONY: all rules template cells extract liberty verilog views benches bench block raised survey check test signoff clean
+.PHONY: all rules template cells cells-central extract liberty verilog views benches bench block raised survey check test signoff clean
 
 all: verilog
 
@@ -35,6 +38,11 @@ template:
 cells:
 	printf '%s\n' $(CELLS) | xargs -P $(JOBS) -I{} \
 	    $(PYTHON) -m cellsynth build --rules $(RULES) --template $(TEMPLATE) --out $(OUT) {}
+
+# The rule-spacing fault and the raised run rebuild the central cells only, so
+# their cost does not grow with the library.
+cells-central:
+	$(MAKE) --no-print-directory cells CELLS="$(CENTRAL)"
 
 extract: cells
 	signoff extract signoff/gates.toml $(MODELLED)
@@ -71,7 +79,7 @@ views:
 # --- benches ------------------------------------------------------------------
 
 benches:
-	$(PYTHON) -m cellchar.hysteresis --out benches/hysteresis.sp
+	$(PYTHON) -m cellchar.hysteresis --out benches/hysteresis.sp $(MODELLED)
 
 # Characterisation and routed-block time on two cores, written into doc/budget.md.
 bench: extract
@@ -98,18 +106,18 @@ block:
 
 # --- raised spacing -----------------------------------------------------------
 
-# The stage's cells built from a rule table with Cnt.f raised by 0.1 um, signed
+# The central cells built from a rule table with Cnt.f raised by 0.1 um, signed
 # off for drc, abutment and lvs, and judged against the normal build: every cell
 # clean, none narrower and at least one wider.
 RAISED := build/raised
 
 raised:
 	$(PYTHON) -m cellsynth.raised table --rules $(RULES) --rule Cnt.f --step 0.1 --out $(RAISED)/sg13g2_rules.json
-	printf '%s\n' $(CELLS) | xargs -P $(JOBS) -I{} \
+	printf '%s\n' $(CENTRAL) | xargs -P $(JOBS) -I{} \
 	    $(PYTHON) -m cellsynth build --rules $(RAISED)/sg13g2_rules.json --template $(TEMPLATE) --out $(RAISED) {}
-	signoff run signoff/raised.toml -D stage=$(STAGE) --only drc,abutment,lvs
-	$(PYTHON) -m cellsynth.raised judge --report build/signoff/raised-$(STAGE)/report.json --normal $(OUT)/gds \
-	    --raised $(RAISED)/gds $(CELLS)
+	signoff run signoff/raised.toml -D stage=central --only drc,abutment,lvs
+	$(PYTHON) -m cellsynth.raised judge --report build/signoff/raised-central/report.json --normal $(OUT)/gds \
+	    --raised $(RAISED)/gds $(CENTRAL)
 
 # --- checks -------------------------------------------------------------------
 
@@ -119,7 +127,12 @@ test:
 signoff:
 	signoff run signoff/gates.toml -D stage=$(STAGE)
 
-check: test block signoff
+# Stages in order, each with its own block; the first that fails stops the check.
+check: test
+	for stage in $(STAGES); do \
+	    $(MAKE) --no-print-directory block PYTHON=$(PYTHON) STAGE=$$stage && \
+	    $(MAKE) --no-print-directory signoff STAGE=$$stage || exit 1; \
+	done
 
 clean:
 	rm -rf $(OUT)/gds $(OUT)/lef $(OUT)/devices $(OUT)/reports $(OUT)/extracted $(OUT)/char $(OUT)/lib $(OUT)/verilog \

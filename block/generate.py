@@ -6,8 +6,9 @@
 # stage's cell list.  Stage 1 is a Muller pipeline of th22_x1 C-elements
 # with a completion tree, beside the kit's nand2, inverter and buffer.  Every
 # other cell of the list is used twice on pipeline signals, with its output
-# buffered to a port.  Each pipeline loop passes through the B input of a
-# stage's C-element, and the SDC breaks it there.
+# buffered to a port; an override pin (RST, SET) comes from a port of its own
+# name.  Each pipeline loop passes through the B input of a stage's
+# C-element, and the SDC breaks it there.
 #
 #   python3 block/generate.py --stage central --out build/block/central
 
@@ -21,6 +22,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
+from cellchar import function  # noqa: E402
 from cellsynth import netlist  # noqa: E402
 
 PIPELINE_CELL = "th22_x1"
@@ -158,8 +160,18 @@ def pipeline(block, cells):
     return stage, broken
 
 
-def hang(block, cells, stage):
-    """Every cell but the pipeline's, used twice on stage outputs, each output buffered to a port."""
+def override_pins(names, table=function.TABLE):
+    """Override pin of each listed cell that the function table gives one."""
+    cells = function.load(table)
+    return {name: cells[name].override for name in names if name in cells and cells[name].override}
+
+
+def hang(block, cells, stage, overrides):
+    """Every cell but the pipeline's, used twice on stage outputs, each output buffered to a port.
+
+    An override pin is driven from a block input of its own name, so that the
+    block can be reset and the pin is never tied to a data signal.
+    """
     turn = 0
     for name in sorted(cells):
         if name == PIPELINE_CELL:
@@ -168,6 +180,11 @@ def hang(block, cells, stage):
         for copy in range(2):
             pins = {}
             for port in cell.inputs:
+                if port == overrides.get(name):
+                    pins[port] = port.lower()
+                    if port.lower() not in block.inputs:
+                        block.inputs.append(port.lower())
+                    continue
                 pins[port] = stage[turn % len(stage)]
                 turn += 1
             for port in cell.outputs:
@@ -178,10 +195,10 @@ def hang(block, cells, stage):
             block.add(name, f"u_{name}_{copy}", pins)
 
 
-def build_netlist(stage_name, cells):
+def build_netlist(stage_name, cells, overrides=None):
     block = Netlist(f"block_{stage_name}")
     stage, broken = pipeline(block, cells)
-    hang(block, cells, stage)
+    hang(block, cells, stage, overrides or {})
     return block, broken
 
 
@@ -288,7 +305,7 @@ def generate(stage_name, stage_file, cells_folder, views, out):
     for corner in CORNERS.values():
         if not (paths["lib"] / f"{LIBRARY}_{corner}.lib").is_file():
             raise BlockError(f"missing Liberty {paths['lib'] / (LIBRARY + '_' + corner + '.lib')}")
-    block, broken = build_netlist(stage_name, cells)
+    block, broken = build_netlist(stage_name, cells, override_pins(names))
     areas = {name: lef_area(paths["lef"] / f"{name}.lef") for name in names}
     area = sum(areas[cell] for cell, _, _ in block.instances if cell in cells)
     # kit cells taken at the size of the kit's buffer, 1.92 x 3.78 um, the largest of the three
@@ -326,7 +343,7 @@ def main(argv=None):
     stage_file = arguments.stage_file or f"signoff/stage-{arguments.stage}.toml"
     try:
         path, block = generate(arguments.stage, stage_file, arguments.cells, arguments.views, arguments.out)
-    except (BlockError, netlist.NetlistError) as error:
+    except (BlockError, netlist.NetlistError, function.FunctionError) as error:
         print(f"block: FAILED: {error}", file=sys.stderr)
         return 1
     print(f"block: {path} ({len(block.instances)} instances)")

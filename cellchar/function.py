@@ -125,32 +125,59 @@ class Arc:
 
 
 class Cell:
-    def __init__(self, name, entry):
+    def __init__(self, name, entry, where=None):
         self.name = name
+        where = where or (lambda key: name)
         try:
             self.inputs = entry["inputs"].split()
             self.output = entry["output"]
         except KeyError as missing:
-            raise FunctionError(f"{name}: no '{missing.args[0]}' in the function table") from None
+            raise FunctionError(f"{where(None)}: {name}: no '{missing.args[0]}' in the function table") from None
         self.holds = "set" in entry or "reset" in entry
         if self.holds:
             if "set" not in entry or "reset" not in entry or "function" in entry:
-                raise FunctionError(f"{name}: a threshold gate needs 'set' and 'reset' and no 'function'")
-            self.set = Expression(entry["set"])
-            self.reset = Expression(entry["reset"])
+                raise FunctionError(f"{where(None)}: {name}: a threshold gate needs 'set' and 'reset' and no 'function'")
+            self.set = self._expression(entry, "set", where)
+            self.reset = self._expression(entry, "reset", where)
             used = self.set.names() | self.reset.names()
         else:
             if "function" not in entry:
-                raise FunctionError(f"{name}: neither 'function' nor 'set' and 'reset'")
-            self.function = Expression(entry["function"])
+                raise FunctionError(f"{where(None)}: {name}: neither 'function' nor 'set' and 'reset'")
+            self.function = self._expression(entry, "function", where)
             used = self.function.names()
         unknown = used - set(self.inputs)
         if unknown:
-            raise FunctionError(f"{name}: unknown input {', '.join(sorted(unknown))}")
+            raise FunctionError(f"{where('inputs')}: {name}: unknown input {', '.join(sorted(unknown))}")
         if self.holds:
             for vector in self.vectors():
                 if self.set.value(vector) and self.reset.value(vector):
-                    raise FunctionError(f"{name}: set and reset both true at {self.describe(vector)}")
+                    raise FunctionError(f"{where('set')}: {name}: set and reset both true at {self.describe(vector)}")
+        self.override, self.inactive, self.forced = self._override(entry, where)
+
+    def _expression(self, entry, key, where):
+        try:
+            return Expression(entry[key])
+        except FunctionError as error:
+            raise FunctionError(f"{where(key)}: {self.name}: {error}") from None
+
+    def _override(self, entry, where):
+        """Pin that forces the output from any state, its inactive level and the level it forces."""
+        if "override" not in entry and "inactive" not in entry:
+            return None, None, None
+        pin, inactive = entry.get("override"), entry.get("inactive")
+        if not self.holds:
+            raise FunctionError(f"{where('override')}: {self.name}: only a threshold gate takes an override pin")
+        if pin not in self.inputs:
+            raise FunctionError(f"{where('override')}: {self.name}: override '{pin}' is not an input")
+        if inactive not in (0, 1) or isinstance(inactive, bool):
+            raise FunctionError(f"{where('inactive')}: {self.name}: inactive level must be 0 or 1")
+        forced = set()
+        for vector in self.vectors():
+            if vector[pin] != inactive:
+                forced |= {self.next_state(vector, state) for state in (0, 1)}
+        if len(forced) != 1:
+            raise FunctionError(f"{where('override')}: {self.name}: {pin} at {1 - inactive} does not force one level")
+        return pin, inactive, forced.pop()
 
     @property
     def ports(self):
@@ -159,6 +186,13 @@ class Cell:
     def vectors(self):
         for values in itertools.product((0, 1), repeat=len(self.inputs)):
             yield dict(zip(self.inputs, values))
+
+    def origin(self, level):
+        """Every input at level, the override pin at its inactive level: NULL for 0, DATA for 1."""
+        vector = dict.fromkeys(self.inputs, level)
+        if self.override:
+            vector[self.override] = self.inactive
+        return vector
 
     @staticmethod
     def describe(vector):
@@ -243,15 +277,64 @@ class Cell:
         return "non_unate"
 
 
-def load(path=TABLE):
+def locations(text):
+    """Line of every key of the table, by (cell, key); (cell, None) is the cell's header."""
+    lines, section = {}, None
+    for number, line in enumerate(text.splitlines(), start=1):
+        header = re.match(r"\s*\[\s*([^\]\s]+)\s*\]", line)
+        if header:
+            section = header.group(1)
+            lines[section, None] = number
+            continue
+        key = re.match(r"\s*([A-Za-z_][A-Za-z0-9_]*)\s*=", line)
+        if key and section is not None:
+            lines[section, key.group(1)] = number
+    return lines
+
+
+def check_ports(cell, netlists, where):
+    """Every port of the table's cell stands on the .subckt line of its netlist."""
+    path = Path(netlists) / f"{cell.name}.spice"
+    try:
+        text = path.read_text()
+    except OSError:
+        raise FunctionError(f"{where(None)}: {cell.name}: no netlist {path}") from None
+    found = re.search(rf"^\.subckt\s+{re.escape(cell.name)}\s+(.*)$", text, re.MULTILINE | re.IGNORECASE)
+    if not found:
+        raise FunctionError(f"{where(None)}: {cell.name}: {path} has no .subckt line for it")
+    ports = found.group(1).split()
+    for key, names in (("inputs", cell.inputs), ("output", [cell.output])):
+        missing = [name for name in names if name not in ports]
+        if missing:
+            raise FunctionError(f"{where(key)}: {cell.name}: {', '.join(missing)} not a port of {path}")
+
+
+def load(path=TABLE, netlists=None):
+    """Every cell of the table; with netlists, each cell's ports are checked against its .subckt line.
+
+    The project's own table is always checked against cells/, where it lives.
+    """
     path = Path(path)
     if not path.is_file():
         raise FunctionError(f"no function table at {path}")
+    if netlists is None and path.resolve() == TABLE:
+        netlists = TABLE.parent
+    text = path.read_text()
     try:
-        entries = tomllib.loads(path.read_text())
+        entries = tomllib.loads(text)
     except tomllib.TOMLDecodeError as error:
         raise FunctionError(f"{path}: {error}") from None
-    return {name: Cell(name, entry) for name, entry in entries.items()}
+    lines = locations(text)
+    cells = {}
+    for name, entry in entries.items():
+        def where(key, name=name):
+            return f"{path}:{lines.get((name, key), lines.get((name, None), 1))}"
+        if not isinstance(entry, dict):
+            raise FunctionError(f"{where(None)}: {name} is not a table")
+        cells[name] = Cell(name, entry, where)
+        if netlists is not None:
+            check_ports(cells[name], netlists, where)
+    return cells
 
 
 def cell(name, path=TABLE):

@@ -58,10 +58,10 @@ def states(cell, data_sets=None, null_sets=None, hold=HOLD, rest=REST):
     """
     data_sets = cell.partial_data() if data_sets is None else data_sets
     null_sets = cell.partial_null() if null_sets is None else null_sets
-    null = dict.fromkeys(cell.inputs, 0)
-    data = dict.fromkeys(cell.inputs, 1)
+    null, data = cell.origin(NULL), cell.origin(DATA)
     if cell.next_state(null, DATA) != NULL or cell.next_state(data, NULL) != DATA:
-        raise BenchError(f"{cell.name}: all inputs low must reset and all inputs high must set")
+        raise BenchError(f"{cell.name}: all inputs low must reset and all inputs high must set, "
+                         "with any override pin inactive")
     if not data_sets and not null_sets:
         raise BenchError(f"{cell.name}: no partial input set, so the gate has no state to hold")
 
@@ -290,15 +290,22 @@ def deck(schedules, cells=CELLS, liberty=SLOW_LIBERTY):
     return "\n".join(lines) + "\n"
 
 
-def threshold_gates(table=function.TABLE):
-    gates = [cell for cell in function.load(table).values() if cell.holds]
+def threshold_gates(table=function.TABLE, names=None):
+    """Threshold gates of the table, or of the named cells; a name the table lacks stops the bench."""
+    table_cells = function.load(table)
+    if names:
+        unknown = [name for name in names if name not in table_cells]
+        if unknown:
+            raise BenchError(f"{table}: no cell {', '.join(unknown)} in the function table")
+        table_cells = {name: table_cells[name] for name in names}
+    gates = [cell for cell in table_cells.values() if cell.holds]
     if not gates:
         raise BenchError(f"{table}: no threshold gate in the function table")
     return gates
 
 
-def bench(table=function.TABLE, cells=CELLS, liberty=SLOW_LIBERTY):
-    return deck([(cell, states(cell)) for cell in threshold_gates(table)], cells, liberty)
+def bench(table=function.TABLE, cells=CELLS, liberty=SLOW_LIBERTY, names=None):
+    return deck([(cell, states(cell)) for cell in threshold_gates(table, names)], cells, liberty)
 
 
 # --- command line -------------------------------------------------------------
@@ -309,9 +316,10 @@ def main(argv=None):
     parser.add_argument("--table", default=str(function.TABLE), help="cell function table")
     parser.add_argument("--cells", default=str(CELLS), help="folder of the cell netlists")
     parser.add_argument("--liberty", default=str(SLOW_LIBERTY), help="slow Liberty that gives each cell's leakage")
+    parser.add_argument("names", nargs="*", help="cells whose threshold gates the bench holds (default: every one)")
     arguments = parser.parse_args(argv)
     try:
-        text = bench(Path(arguments.table), Path(arguments.cells), Path(arguments.liberty))
+        text = bench(Path(arguments.table), Path(arguments.cells), Path(arguments.liberty), arguments.names)
     except (function.FunctionError, netlist.NetlistError, liberty_parser.LibertyError, BenchError) as error:
         print(f"cellchar.hysteresis: {error}", file=sys.stderr)
         return 1

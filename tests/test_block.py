@@ -17,13 +17,16 @@ import generate  # noqa: E402
 CORPUS = ROOT / "tests" / "cases" / "corpus"
 
 
-def stage(tmp_path, cells, extra=()):
+def stage(tmp_path, cells, extra=(), library=()):
     """A stage file, a cells folder and views folder with a LEF, GDS and Liberty stand-in for each cell."""
     folder = tmp_path / "cells"
     folder.mkdir()
     shutil.copy(ROOT / "cells" / "th22_x1.spice", folder)
     for name in extra:
         shutil.copy(CORPUS / f"{name}.spice", folder)
+    for name in library:
+        shutil.copy(ROOT / "cells" / f"{name}.spice", folder)
+    extra = [*extra, *library]
     views = tmp_path / "views"
     for kind in ("lef", "gds", "lib"):
         (views / kind).mkdir(parents=True)
@@ -48,6 +51,33 @@ def test_every_listed_cell_is_used_at_least_twice(tmp_path):
     verilog = (tmp_path / "out" / "block_central.v").read_text()
     # every output of a hung cell reaches a port through a buffer
     assert "output aoi21_x1_0_Y_q;" in verilog and "output aoi21_x1_1_Y_q;" in verilog
+
+
+SEQUENTIAL = ["th22r_x1", "th22s_x1", "th33_x1", "th24comp_x1"]
+
+
+def test_stage_2_cells_are_each_used_twice_with_rst_and_set_on_ports(tmp_path):
+    path, folder, views = stage(tmp_path, ["th22_x1", *SEQUENTIAL], library=SEQUENTIAL)
+    _, block = generate.generate("sequential", path, folder, views, tmp_path / "out")
+    used = [cell for cell, _, _ in block.instances]
+    for name in SEQUENTIAL:
+        assert used.count(name) >= 2, name
+    assert {"rst", "set"} <= set(block.inputs)
+    pins = {(cell, name): pins for cell, name, pins in block.instances}
+    for cell, pin, port in (("th22r_x1", "RST", "rst"), ("th22s_x1", "SET", "set")):
+        driven = [pins[cell, name][pin] for used_cell, name in pins if used_cell == cell]
+        assert driven == [port, port]
+    verilog = (tmp_path / "out" / "block_sequential.v").read_text()
+    assert "input rst;" in verilog and "input set;" in verilog
+    assert ".RST(rst)" in verilog and ".SET(set)" in verilog
+
+
+def test_data_pins_never_take_an_override_port(tmp_path):
+    path, folder, views = stage(tmp_path, ["th22_x1", "th22r_x1"], library=["th22r_x1"])
+    _, block = generate.generate("sequential", path, folder, views, tmp_path / "out")
+    for cell, _, pins in block.instances:
+        if cell == "th22r_x1":
+            assert pins["A"] != "rst" and pins["B"] != "rst"
 
 
 def test_pipeline_loops_are_broken_at_each_stage(tmp_path):

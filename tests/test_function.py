@@ -2,6 +2,8 @@
 # test_function.py                  cell function table and derived sets
 # ==============================================================================
 
+from pathlib import Path
+
 import pytest
 
 from cellchar import function
@@ -54,3 +56,60 @@ def test_missing_table_and_cell_fail(tmp_path):
         function.load(tmp_path / "absent.toml")
     with pytest.raises(function.FunctionError, match="not in the function table"):
         function.cell("nokit_th99_x1")
+
+
+# --- override pins ------------------------------------------------------------
+
+CASES = Path(__file__).resolve().parent / "cases" / "function"
+CELLS = Path(__file__).resolve().parent.parent / "cells"
+
+
+@pytest.mark.parametrize("name, pin, forced", [("th22r_x1", "RST", 0), ("th22s_x1", "SET", 1)])
+def test_override_forces_its_level_in_every_input_state(name, pin, forced):
+    cell = function.cell(name)
+    assert (cell.override, cell.inactive, cell.forced) == (pin, 0, forced)
+    active = [vector for vector in cell.vectors() if vector[pin]]
+    assert len(active) == 2 ** (len(cell.inputs) - 1)
+    for vector in active:
+        assert [cell.next_state(vector, state) for state in (0, 1)] == [forced, forced], cell.describe(vector)
+
+
+@pytest.mark.parametrize("name, pin", [("th22r_x1", "RST"), ("th22s_x1", "SET")])
+def test_override_inactive_leaves_a_c_element(name, pin):
+    cell = function.cell(name)
+    for state in (0, 1):
+        for a in (0, 1):
+            for b in (0, 1):
+                vector = {"A": a, "B": b, pin: 0}
+                expected = 1 if a and b else 0 if not (a or b) else state
+                assert cell.next_state(vector, state) == expected
+
+
+def test_gates_without_override_name_none():
+    cells = function.load()
+    assert {name for name, cell in cells.items() if cell.override} == {"th22r_x1", "th22s_x1"}
+
+
+@pytest.mark.parametrize("case, line, phrase", [
+    ("port_missing.toml",       6,  "CLR not a port of"),
+    ("garbled_operator.toml",   8,  "cannot read ' ^ C'"),
+    ("weak_override.toml",      10, "RST at 1 does not force one level"),
+    ("override_not_input.toml", 10, "override 'SET' is not an input"),
+    ("inactive_garbled.toml",   11, "inactive level must be 0 or 1"),
+])
+def test_bad_row_stops_with_file_and_line(case, line, phrase):
+    path = CASES / case
+    with pytest.raises(function.FunctionError) as error:
+        function.load(path, netlists=CELLS)
+    assert str(error.value).startswith(f"{path}:{line}: ")
+    assert phrase in str(error.value)
+
+
+def test_missing_netlist_stops_with_the_cell(tmp_path):
+    with pytest.raises(function.FunctionError, match=r"port_missing.toml:5: th22r_x1: no netlist"):
+        function.load(CASES / "port_missing.toml", netlists=tmp_path)
+
+
+def test_library_table_matches_every_netlist():
+    cells = function.load()
+    assert set(cells) == {path.stem for path in CELLS.glob("*.spice")}

@@ -82,13 +82,18 @@ def figure(output, name):
 
 # --- generated deck -----------------------------------------------------------
 
+def modelled():
+    """Cells of the committed slow Liberty, which `make benches` names."""
+    return [group.name for group in liberty_parser.read(hysteresis.SLOW_LIBERTY).subgroups("cell")]
+
+
 def test_committed_deck_is_current():
-    assert DECK.read_text() == hysteresis.bench()
+    assert DECK.read_text() == hysteresis.bench(names=modelled())
 
 
-def test_deck_holds_every_partial_set_of_the_table():
+def test_deck_holds_every_partial_set_of_each_modelled_gate():
     sources, windows = read_deck(DECK.read_text())
-    gates = [cell for cell in function.load().values() if cell.holds]
+    gates = [cell for name, cell in function.load().items() if cell.holds and name in modelled()]
     assert gates and {cell for cell, _ in windows} == {cell.name for cell in gates}
 
     for cell in gates:
