@@ -90,8 +90,9 @@ bench: extract
 
 # The stage's block, generated from its cell list and run through ORFS on the
 # ihp-sg13g2 platform; its final database and GDS are copied to where the
-# stage configuration's [routed] table looks.  The flow is a make of its own,
-# so this make's command-line variables are kept out of it.
+# stage configuration's [routed] table looks, once block/kept.py has found
+# every generated instance in the flow's final netlist.  The flow is a make of
+# its own, so this make's command-line variables are kept out of it.
 BLOCK_DIR := build/block/$(STAGE)
 BLOCK_RUN := $(BLOCK_DIR)/orfs/results/ihp-sg13g2/block_$(STAGE)/base
 
@@ -101,6 +102,7 @@ block:
 	env -u MAKEFLAGS -u MAKELEVEL -u MFLAGS make -C $(FLOW_HOME) DESIGN_CONFIG=$(abspath $(BLOCK_DIR))/config.mk \
 	    WORK_HOME=$(abspath $(BLOCK_DIR))/orfs > $(BLOCK_DIR)/flow.log 2>&1 \
 	    || { tail -n 40 $(BLOCK_DIR)/flow.log; echo "block: the flow failed, log in $(BLOCK_DIR)/flow.log"; exit 1; }
+	$(PYTHON) block/kept.py $(BLOCK_DIR)/block_$(STAGE).v $(BLOCK_RUN)/6_final.v
 	cp $(BLOCK_RUN)/6_final.odb $(BLOCK_RUN)/6_final.gds $(BLOCK_DIR)/
 	@echo "block: $(BLOCK_DIR)/6_final.odb and 6_final.gds"
 

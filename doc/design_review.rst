@@ -16,8 +16,10 @@ reviewer who read only the statement of work and the changed plan. Section 5
 holds row G-5 of the third review, on channel lengths and the survey's
 sign-off, section 6 rows G-9 and R3-6, on the routed block and the
 abstract, section 7 rows G-7 and G-8, on the hold bench and the energies,
-and section 8 rows G-6, R3-2 and R3-3, on the placement of the larger
-central cells.
+section 8 rows G-6, R3-2 and R3-3, on the placement of the larger
+central cells, section 9 rows R5-1 to R5-6, on the Metal2 release, and
+section 10 rows R3-8, R3-9 and R4-4, on the stage blocks and the stage
+runs' budget.
 
 1. Severity
 -----------
@@ -182,7 +184,13 @@ not exist yet says so.
      - wrong
      - A device driven by inverted RST is placed in series with the hold-DATA
        path, so that network conducts only while the reset function is false.
-     - not built yet (th22r_x1 is not drawn)
+       In ``cells/th22r_x1.spice`` the NMOS driven by the inverted RST (rn)
+       stands at the foot of both the set stack and the hold-DATA path, and a
+       PMOS driven by rn pulls z high, so reset never rests on a ratio.
+     - drawn, with drc, abutment, lvs, pex and lef in the sequential stage
+       run; the bench that holds DATA and asserts RST at 400 mV is the next
+       issue's, and the row ``blueprint:review:R2-1`` of ``signoff/pending``
+       stays until it runs
    * - R2-2
      - Switching energy taken from a transient that stops at the output's last
        threshold leaves out charge that the supply still delivers while input,
@@ -667,3 +675,59 @@ findings are given in the following table.
        the table says that library cells are signed off in their stage
        runs.
      - the central stage run; the survey table
+
+10. Stage blocks and stage runs
+-------------------------------
+
+Rows R3-8 and R3-9 of the plan's third review are built in the block
+generator, and row R4-4 of its fourth review in the stage configurations and
+the Makefile. They are given in the following table. The runs named are the
+stage runs of ``make check``: gates-central on the central block and
+gates-sequential on the block with the stage 2 cells hung on it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 37 8 30 17
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - test or run
+   * - R3-8
+     - A die sized from the instance count fitted to the probe's mix
+       overfills a stage-3 block rich in five- and six-input cells, and
+       placement stops past PLACE_DENSITY.
+     - rework
+     - The core side is the summed LEF area of the block's instances over a
+       utilisation of 0.25, rounded up to whole rows, and never under the
+       60 um that the TopMetal1 and TopMetal2 straps need.
+     - ``tests/test_block.py`` (core side never under its least and growing
+       with area); the routed check of the gates-central and
+       gates-sequential runs
+   * - R3-9
+     - GPL_TIMING_DRIVEN defaults to 1, so global placement removes the
+       pipeline's sg13g2_buf_1 instances and the routed netlist is not the
+       one the plan describes; no check fails.
+     - rework
+     - The block's ``config.mk`` sets GPL_TIMING_DRIVEN to 0, and
+       ``make block`` runs ``block/kept.py``, which stops the block unless
+       every generated instance is in the flow's ``6_final.v`` under its
+       name and with its cell.
+     - ``tests/test_block.py`` (an inverter removed, an inverter swapped for
+       another cell, a missing and a garbled final netlist); ``make block``
+       of both stages, where all 34 and all 50 generated instances were kept
+   * - R4-4
+     - At measured rates stages 1 to 3 project to about 66 minutes on two
+       cores: the rule-spacing fault's ``make cells`` rebuilds every listed
+       cell, the raised run grows with the library, and a later stage
+       re-checks the earlier cells.
+     - rework
+     - The rule-spacing fault builds ``make cells-central`` and
+       ``make raised`` builds the central cells only. The central cells'
+       faults run in the central stage alone; the sequential stage has no
+       faults table. ``doc/budget.md`` gives each stage run's time, checks
+       and faults apart. The 5 by 5 subset is decided with the stage 2
+       characterisation.
+     - ``taskset -c 0,1 bash .ci/run`` on a fresh clone, with the per-stage
+       figures in ``doc/budget.md``

@@ -13,6 +13,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "block"))
 
 import generate  # noqa: E402
+import kept  # noqa: E402
 
 CORPUS = ROOT / "tests" / "cases" / "corpus"
 
@@ -127,3 +128,29 @@ def test_cell_without_a_model_gets_a_stub_with_its_area_and_pins_only(tmp_path):
     assert "area : 14.5152;" in stubs and "pin (Y)" in stubs and "direction : output;" in stubs
     assert "timing" not in stubs and "function" not in stubs
     assert str(tmp_path / "out" / "stubs.lib") in config.read_text()
+
+
+# --- instances kept by the flow -----------------------------------------------
+
+KEPT = ROOT / "tests" / "cases" / "block"
+
+
+def test_final_netlist_that_keeps_every_instance_passes():
+    findings, wanted, routed = kept.compare(KEPT / "generated.v", KEPT / "final_kept.v")
+    assert findings == [] and wanted == 3 and routed == 5
+
+
+def test_removed_or_swapped_instance_fails_with_its_name():
+    findings, _, _ = kept.compare(KEPT / "generated.v", KEPT / "final_missing.v")
+    assert findings == [f"u_back0 (sg13g2_inv_1) is not in {KEPT / 'final_missing.v'}"]
+    findings, _, _ = kept.compare(KEPT / "generated.v", KEPT / "final_swapped.v")
+    assert findings == [f"u_back0 is sg13g2_inv_2 in {KEPT / 'final_swapped.v'}, not sg13g2_inv_1"]
+    assert kept.main([str(KEPT / "generated.v"), str(KEPT / "final_missing.v")]) == 1
+
+
+def test_missing_or_garbled_final_netlist_fails(tmp_path):
+    with pytest.raises(kept.KeptError, match="no such netlist"):
+        kept.compare(KEPT / "generated.v", tmp_path / "6_final.v")
+    with pytest.raises(kept.KeptError, match="no cell instance"):
+        kept.compare(KEPT / "generated.v", KEPT / "final_garbled.v")
+    assert kept.main([str(KEPT / "generated.v"), str(KEPT / "final_garbled.v")]) == 1

@@ -19,7 +19,7 @@ stages are given in the following table. Whatever is not built yet stands in `si
 | stage | cells | state |
 |---|---|---|
 | 1, central | th22_x1, th23_x1, th34w2_x1, aoi222_x1 | drawn, characterised and modelled |
-| 2, sequential | th22r_x1, th22s_x1, th33_x1, th24comp_x1 | not drawn |
+| 2, sequential | th22r_x1, th22s_x1, th33_x1, th24comp_x1 | drawn, not characterised |
 | 3, library | oai222_x1, nand5_x1, nor5_x1, th22_x2 | not drawn |
 | 4, second ring | the other gates of the 27-gate set, x2 drives | not planned |
 
@@ -36,15 +36,31 @@ routed block uses all four cells and passes the routed check (section 2.6). Each
 aim is a row of `signoff/pending`. Each cell's report in `build/reports/NAME.json` lists every try and the nets that
 use Metal2.
 
+The stage 2 cells are given in the following table, with the widths of the library build and the narrowest tree of
+sg13g2_stdcell x1 cells with a feedback wire from Y that makes the same function (the kit emulation). th22r_x1 inverts
+RST inside the cell, and the inverted RST drives an NMOS at the foot of both its set stack and its hold-DATA path, so
+reset never rests on a current ratio. th22s_x1 cuts its reset stack and its hold-NULL path with a PMOS driven by SET.
+
+| cell | function | devices | width (sites) | Metal2 nets | kit emulation (sites) |
+|---|---|---|---|---|---|
+| th22r_x1 | C-element, NULL while RST is high | 16 | 11 | Y, hn, z | 14 |
+| th22s_x1 | C-element, DATA while SET is high | 14 | 10 | Y, hp | 14 |
+| th33_x1 | 3-input C-element | 16 | 10 | z | 17 |
+| th24comp_x1 | completion of two dual-rail bits: DATA on (A + B)(C + D), NULL on all four low | 20 | 13 | Y, hp, n1, z | 19 |
+
+In the sequential stage run the four pass drc, abutment, lvs, pex, lef and original, and the stage's routed block uses
+all eight cells and passes the routed check. They are not characterised yet, so their logic, liberty, arcs and hold
+rows stand in `signoff/pending`, and that run ends `SIGNOFF OPEN`.
+
 ## 2. Building and checking
 
 Two commands are run from the repository root on a fresh machine:
 
     make          # builds, extracts and characterises the library into build/
-    make check    # unit tests, the stage's routed block, then signoff run signoff/gates.toml -D stage=central
+    make check    # unit tests, then for each stage its routed block and signoff run signoff/gates.toml -D stage=STAGE
 
-`make` draws each cell of `CELLS`, one process a cell and `JOBS` at a time. It then extracts the cells of `MODELLED`
-(by default every cell of `CELLS`) with `signoff extract`, characterises the extracted netlist at both corners into
+`make` draws each cell of `CELLS` (the cells of both stages), one process a cell and `JOBS` at a time. It then
+extracts the cells of `MODELLED` (the central cells, until the stage 2 cells are characterised) with `signoff extract`, characterises the extracted netlist at both corners into
 `build/lib/blueprint_gates_CORNER.lib` and writes the Verilog models into `build/verilog/`. `make views` copies the
 LEF, Liberty and Verilog views into the committed folders `lef/`, `lib/` and `verilog/`, which sign-off compares with
 a fresh build. `make bench` times the characterisation and the routed block on two cores and writes the figures into
@@ -57,7 +73,8 @@ signed off. `SIGNOFF OPEN` means that every failure is an open item of `signoff/
 stage is not signed off. The library is released only when every stage run ends in `SIGNOFF PASS` and
 `signoff/pending` holds no row; today it still lists the cells, circuits, views and faults not built yet. CI runs
 `.ci/run`, which creates `build/venv`, installs `requirements.txt` into it, runs both commands, `make raised` and
-`make survey`, and prints the open items, the stage run's verdict and the count of open items last.
+`make survey`, and prints the open items, each stage run's verdict and the count of open items last. CI passes while
+every stage run ends in `SIGNOFF PASS` or `SIGNOFF OPEN`.
 
 ### 2.1 Synthesis
 
@@ -205,15 +222,19 @@ reset inputs and holds otherwise. An ordinary gate is built from Verilog gate pr
 the output with the delays of the middle grid point of its `cell_rise` and `cell_fall` tables (row and column 3 of a
 7x7 table). Icarus applies these delays only when it is run with `-gspecify`. The UDP tables and the hysteresis
 bench's held input sets are both written from `cells/functions.toml`, and `tests/test_function_table.py` checks that
-they hold the same sets for every threshold gate.
+they hold the same sets for every threshold gate. A cell with a reset or set pin names it as `override` with its
+`inactive` level, and every held state and origin keeps that pin inactive. Reading the table checks each cell's
+ports against the `.subckt` line of its netlist, and a missing port, a garbled operator or an override that does not
+force its level stops with the file and line.
 
 ### 2.5 Rule spacing, lowered and raised
 
 Rule values reach the layout only through `tech/sg13g2_rules.json`. Two runs check that path. The first is a planted
-fault of the central stage run, which lowers Cnt.f from 0.11 to 0.10 um and rebuilds the four central cells; the drc
-check must fail on them. The second is `make raised`, which CI runs after `make check`. It builds the stage's cells
-into `build/raised/` from a copy of the table with Cnt.f raised by 0.1 um. It then runs `signoff run
-signoff/raised.toml --only drc,abutment,lvs` and judges the result with `python3 -m cellsynth.raised judge`. Every
+fault of the central stage run, which lowers Cnt.f from 0.11 to 0.10 um and rebuilds the four central cells
+(`make cells-central`); the drc check must fail on them. The second is `make raised`, which CI runs after `make
+check`. It builds the central cells alone, so that its cost does not grow with the library, into `build/raised/`
+from a copy of the table with Cnt.f raised by 0.1 um. It then runs `signoff run signoff/raised.toml --only
+drc,abutment,lvs` and judges the result with `python3 -m cellsynth.raised judge`. Every
 cell must be clean in all three checks and no narrower than its normal build, and at least one cell must be wider. A
 missing report section or GDS fails the run.
 
@@ -221,11 +242,15 @@ missing report section or GDS fails the run.
 
 `make block STAGE=central` runs `block/generate.py`, which writes the Verilog, SDC and ORFS `config.mk` of the
 stage's block from the cell list of `signoff/stage-central.toml` into `build/block/central/`. It then runs
-OpenROAD-flow-scripts on the ihp-sg13g2 platform and copies `6_final.odb` and `6_final.gds` to the place that the
-stage's `[routed]` table names. The routed check of the stage run judges that block. Stage 1's block is a Muller
+OpenROAD-flow-scripts on the ihp-sg13g2 platform. `block/kept.py` stops the block unless every generated instance is
+in the flow's `6_final.v` under its name and with its cell, and the block then copies `6_final.odb` and `6_final.gds`
+to the place that the stage's `[routed]` table names. The routed check of the stage run judges that block. Stage 1's block is a Muller
 pipeline of six th22_x1 with a completion tree of five more, gated by a kit sg13g2_nand2_1 and fed back through
 sg13g2_inv_1, with sg13g2_buf_1 on its outputs. Every other cell of the list is used twice on pipeline signals, and
-each output goes through a buffer to a port. The features of the block are given in the following list.
+each output goes through a buffer to a port. An override pin (RST, SET) is driven from a block port of the same
+name, in lower case, and never from a data signal. `make block STAGE=sequential` builds the same generator's block
+from the eight cells of `signoff/stage-sequential.toml` (50 instances), until the register ring replaces it. The
+features of the block are given in the following list.
 
 - The cells' LEF and GDS go in through ADDITIONAL_LEFS and ADDITIONAL_GDS. Their Liberty goes in through
   ADDITIONAL_TYP_LIBS and ADDITIONAL_SLOW_LIBS, because the platform builds its Liberty lists from those.
@@ -274,7 +299,7 @@ The folders are given in the following table.
 | `benches/` | ngspice benches and their `.spiceinit` (one thread, kit models) |
 | `circuits/`, `studies/` | NCL circuits, testbenches and the synthesis study |
 | `block/` | generator of each stage's routed block (Verilog, SDC and ORFS configuration) |
-| `signoff/` | sign-off configuration, stage files and the pending list |
+| `signoff/` | sign-off configuration, each stage's file and cell list (`stage-STAGE.toml`, `cells-STAGE.toml`) and the pending list |
 | `tests/` | unit tests, with own inputs in `cases/` (the survey corpus in `cases/corpus/`), outside files in `fixtures/` and planted faults in `faults/` |
 | `doc/` | design review, budget, synthesis survey and datasheets |
 | `.ci/` | CI script |

@@ -59,6 +59,22 @@ A later change found the close pairs of each grid in strips along x with a band 
 At commit 99cea3f each cell, built alone on one core (`taskset -c 4` or `taskset -c 5 python -m cellsynth build`,
 one run each on 2026-12-23), took 10.1 s (th22_x1), 65.6 s (th23_x1), 85.3 s (th34w2_x1) and 2.3 s (aoi222_x1).
 
+The stage 2 cells, each built alone on one core (`taskset -c 5 python -m cellsynth build`, one run each on
+2026-12-23 at commit 7beb160), are given in the following table. The kit emulation is the narrowest tree of
+sg13g2_stdcell x1 cells with a feedback wire from Y that makes the same function; networks with shared internal nodes
+were not searched. It was measured before these cells were drawn and was not run again here.
+
+| cell | devices | width (sites) | Metal2 nets | synthesis time (s) | kit emulation (sites) |
+|---|---|---|---|---|---|
+| th22r_x1 | 16 | 11 | Y, hn, z | 40.6 | 14 (nor3_1, nor2_1, a21oi_1) |
+| th22s_x1 | 14 | 10 | Y, hp | 37.9 | 14 (nand2_1, a21oi_1, o21ai_1) |
+| th33_x1 | 16 | 10 | z | 21.6 | 17 (nor2_1, a21oi_1, a221oi_1) |
+| th24comp_x1 | 20 | 13 | Y, hp, n1, z | 78.4 | 19 (a21oi_1, nor2_1, o21ai_1, nor3_1) |
+
+Each is narrower than its kit emulation, by 3 to 7 sites. All four are over the 20 s line, th33_x1 by 1.6 s and
+th24comp_x1 by nearly four times, and they stand in the row `blueprint:synthesis:time` of `signoff/pending`. In
+`make JOBS=8` on eight cores (one run on 2026-12-23 at the same commit) they took 43.2, 36.2, 20.2 and 69.0 s.
+
 The release tries took 20.8 s of th23_x1's time in a profiled run; th34w2_x1 spends six tries on them without
 releasing a net. th23_x1 and th34w2_x1 stay three to four and a half times over the 20 s line, and this miss is a row of
 `signoff/pending`. In the profiled th23_x1 run, building the 25 grids of its tries took 53 s of 121 s and the
