@@ -129,11 +129,15 @@ test:
 signoff:
 	signoff run signoff/gates.toml -D stage=$(STAGE)
 
-# Stages in order, each with its own block; the first that fails stops the check.
+# Stages in order, each with its own block; the first that fails stops the
+# check.  Each stage prints its block and sign-off times for doc/budget.md.
 check: test
 	for stage in $(STAGES); do \
-	    $(MAKE) --no-print-directory block PYTHON=$(PYTHON) STAGE=$$stage && \
+	    start=$$(date +%s); \
+	    $(MAKE) --no-print-directory block PYTHON=$(PYTHON) STAGE=$$stage || exit 1; \
+	    routed=$$(date +%s); \
 	    $(MAKE) --no-print-directory signoff STAGE=$$stage || exit 1; \
+	    echo "check: stage $$stage, block $$((routed - start)) s, sign-off $$(($$(date +%s) - routed)) s"; \
 	done
 
 clean:

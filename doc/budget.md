@@ -116,11 +116,15 @@ The whole of `.ci/run` on a fresh clone of main, with an empty HOME and pinned t
 | 66e652d | 2026-12-23 | 28 min 42 s | 93 s | all four cells characterised, six faults, the raised-spacing run; faults check 636 s |
 | fc5615d | 2026-12-23 | 23 min 20 s | 86 s | Metal2 release, faster router search, survey reading the library's reports; faults check 447 s |
 | 99cea3f | 2026-12-23 | 22 min 19 s | 89 s | close pairs found in strips, spread passive states, report digests; faults check 415 s |
+| cc5563f | 2026-12-23 | 25 min 58 s | 93 s | stage 2 cells drawn, the sequential stage run on its own block; central faults check 406 s |
 
 The run at fc5615d took 23 min 20 s of the 60-minute limit: 9 min for `make` (synthesis, extraction and characterisation),
 12 min for `make check` (unit tests, block and sign-off), and about 1 min each for the raised-spacing run and the
 survey. Its faults check took 447 s, most of it rebuilding th34w2_x1 and all four cells for the weight-swap and
 rule-spacing faults. The run at 99cea3f took 22 min 19 s, with the same split within a minute.
+
+The run at cc5563f took 25 min 58 s: about 10 min for `make`, 14 min for `make check` with both stage runs, and
+about 1 min each for the raised-spacing run and the survey. Its stage runs are given apart in section 5.
 
 ## 2. Order search
 
@@ -157,3 +161,26 @@ The routed block of the central stage was timed by `make --no-print-directory bl
 
 Three blocks at that time take 5.7 min, within the 8-minute line. With every other line of the plan's budget at its full value (51 min), CI for stages 1 to 3 projects to 56.7 min, within the 60-minute limit. The later blocks hold more cells than this one, so they may take longer.
 <!-- end of make bench: routed block -->
+
+## 5. Stage runs
+
+Each stage has a sign-off run of its own in `make check`, after its routed block. The central stage run holds the
+planted faults, and the sequential stage run holds none, so that the faults' cost does not grow with the library.
+The sequential run repeats the logic and arcs checks of the central cells, because its cell list holds all eight
+cells so that abutment pairs cells of both stages. The runs of `taskset -c 0,1 bash .ci/run` on a fresh clone at commit
+cc5563f, on 2026-12-23, are given in the following table. A run's time is the longest of its checks' times in
+its `report.json`, since signoff runs its checks side by side. The block times are from `make block` of each stage
+pinned to two other cores (`taskset -c 2,3`) during that CI run, because that run's log does not time its blocks; from
+the next run on, `make check` prints both times for each stage.
+
+| stage run | cells | checks run | items | faults | sign-off time (s) | block (s) | verdict |
+|---|---|---|---|---|---|---|---|
+| gates-central | 4 | 13, lock and goals not applicable | 351 | 6 | 406 | 162 | SIGNOFF PASS |
+| gates-sequential | 8 | 12, lock, goals and faults not applicable | 409 | 0 | 44 | 152 | SIGNOFF OPEN |
+
+The plan's line for the sign-off runs of stages 1 to 3 is 20 minutes, and these two took 7.5 minutes, of which the
+central faults took 6.8. In the central run the checks other than faults ended within 45 s. In the sequential run the
+logic and arcs checks of the eight cells took 36 and 44 s, and the stage 2 cells' logic, liberty, arcs and hold items
+are open, because those cells are not characterised yet; their rows stand in `signoff/pending`. The two blocks took
+5.2 minutes against the 8-minute line for three blocks. Lock was not applicable in the CI run, because a fresh clone
+has no locked limits beside it; in the working tree's runs it passed.

@@ -63,6 +63,7 @@ The fall is set by the reset stack, which is already at the widest PMOS. Set dev
 edges, but the synthesiser found no route for that netlist at 13 to 15 sites (120 tries, 251 s), nor with set
 devices of 0.40 um (282 s), nor with the two pairs of the set network swapped at 13 sites (it routed at 14). The drawn
 cell therefore has 0.52 um set devices, which route at 13 sites, and its rise is about 50 ps faster than its fall.
+This miss stands in `signoff/pending` as `blueprint:sizing:th24comp_x1`.
 Each of these builds was one run on one core on 2026-12-23.
 
 ### 2.3 th22r_x1
