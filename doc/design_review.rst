@@ -188,9 +188,9 @@ not exist yet says so.
        stands at the foot of both the set stack and the hold-DATA path, and a
        PMOS driven by rn pulls z high, so reset never rests on a ratio.
      - drawn, with drc, abutment, lvs, pex and lef in the sequential stage
-       run; the bench that holds DATA and asserts RST at 400 mV is the next
-       issue's, and the row ``blueprint:review:R2-1`` of ``signoff/pending``
-       stays until it runs
+       run; the bench that holds DATA and asserts RST at 400 mV comes with
+       the stage 2 characterisation, and the row ``blueprint:review:R2-1``
+       of ``signoff/pending`` stays until it runs
    * - R2-2
      - Switching energy taken from a transient that stops at the output's last
        threshold leaves out charge that the supply still delivers while input,

@@ -117,6 +117,7 @@ The whole of `.ci/run` on a fresh clone of main, with an empty HOME and pinned t
 | fc5615d | 2026-12-23 | 23 min 20 s | 86 s | Metal2 release, faster router search, survey reading the library's reports; faults check 447 s |
 | 99cea3f | 2026-12-23 | 22 min 19 s | 89 s | close pairs found in strips, spread passive states, report digests; faults check 415 s |
 | cc5563f | 2026-12-23 | 25 min 58 s | 93 s | stage 2 cells drawn, the sequential stage run on its own block; central faults check 406 s |
+| 425b858 | 2026-12-23 | 30 min 13 s | 97 s | the same cells, with each stage's block and sign-off timed by `make check`; central faults check 479 s |
 
 The run at fc5615d took 23 min 20 s of the 60-minute limit: 9 min for `make` (synthesis, extraction and characterisation),
 12 min for `make check` (unit tests, block and sign-off), and about 1 min each for the raised-spacing run and the
@@ -167,20 +168,25 @@ Three blocks at that time take 5.7 min, within the 8-minute line. With every oth
 Each stage has a sign-off run of its own in `make check`, after its routed block. The central stage run holds the
 planted faults, and the sequential stage run holds none, so that the faults' cost does not grow with the library.
 The sequential run repeats the logic and arcs checks of the central cells, because its cell list holds all eight
-cells so that abutment pairs cells of both stages. The runs of `taskset -c 0,1 bash .ci/run` on a fresh clone at commit
-cc5563f, on 2026-12-23, are given in the following table. A run's time is the longest of its checks' times in
-its `report.json`, since signoff runs its checks side by side. The block times are from `make block` of each stage
-pinned to two other cores (`taskset -c 2,3`) during that CI run, because that run's log does not time its blocks; from
-the next run on, `make check` prints both times for each stage.
+cells so that abutment pairs cells of both stages. Two runs of `taskset -c 0,1 bash .ci/run` on a fresh clone, both
+on 2026-12-23, are given in the following table. At commit 425b858 `make check` printed each stage's block and
+sign-off times. At commit cc5563f the log did not time them, so the sign-off time is the longest of the checks' times
+in the run's `report.json` (signoff runs its checks side by side), and the block time is from `make block` of each
+stage pinned to two other cores (`taskset -c 2,3`) during that CI run.
 
-| stage run | cells | checks run | items | faults | sign-off time (s) | block (s) | verdict |
-|---|---|---|---|---|---|---|---|
-| gates-central | 4 | 13, lock and goals not applicable | 351 | 6 | 406 | 162 | SIGNOFF PASS |
-| gates-sequential | 8 | 12, lock, goals and faults not applicable | 409 | 0 | 44 | 152 | SIGNOFF OPEN |
+| commit | stage run | cells | checks run | items | faults | sign-off (s) | block (s) | verdict |
+|---|---|---|---|---|---|---|---|---|
+| cc5563f | gates-central | 4 | 13 | 351 | 6 | 406 | 162 | SIGNOFF PASS |
+| cc5563f | gates-sequential | 8 | 12 | 409 | 0 | 44 | 152 | SIGNOFF OPEN |
+| 425b858 | gates-central | 4 | 13 | 351 | 6 | 532 | 200 | SIGNOFF PASS |
+| 425b858 | gates-sequential | 8 | 12 | 409 | 0 | 58 | 147 | SIGNOFF OPEN |
 
-The plan's line for the sign-off runs of stages 1 to 3 is 20 minutes, and these two took 7.5 minutes, of which the
-central faults took 6.8. In the central run the checks other than faults ended within 45 s. In the sequential run the
-logic and arcs checks of the eight cells took 36 and 44 s, and the stage 2 cells' logic, liberty, arcs and hold items
-are open, because those cells are not characterised yet; their rows stand in `signoff/pending`. The two blocks took
-5.2 minutes against the 8-minute line for three blocks. Lock was not applicable in the CI run, because a fresh clone
-has no locked limits beside it; in the working tree's runs it passed.
+Lock and goals were not applicable in the central runs, and lock, goals and faults in the sequential runs. Lock
+compares the project with the locked limits beside it, which a fresh clone in another folder does not have; in the
+working tree's runs it passed. The plan's line for the sign-off runs of stages 1 to 3 is 20 minutes, and the two runs
+took 7.5 and 9.8 minutes, the central faults 6.8 and 8.0 of them. In the central runs the checks other than faults
+ended within 52 s. In the sequential runs the logic and arcs checks of the eight cells took about 36 and 44 s, and
+the stage 2 cells' logic, liberty, arcs and hold items are open because those cells are not characterised yet; their
+rows stand in `signoff/pending`. The two blocks took 5.2 and 5.8 minutes against the 8-minute line for three blocks.
+The two runs built and checked the same cells and took 26 and 30 minutes in all, so a run's figures vary by up to a
+fifth on this machine.
