@@ -20,7 +20,7 @@ CORNERS  := typ_1p20V_25C slow_1p08V_125C
 LIBRARY  := blueprint_gates
 TYPICAL  := $(OUT)/lib/$(LIBRARY)_typ_1p20V_25C.lib
 
-.PHONY: all rules template cells cells-central extract liberty verilog views benches bench block raised survey check test signoff clean
+.PHONY: all rules template cells cells-central extract liberty verilog views benches bench block raised survey check test signoff stages clean
 
 all: verilog
 
@@ -139,6 +139,10 @@ check: test
 	    $(MAKE) --no-print-directory signoff STAGE=$$stage || exit 1; \
 	    echo "check: stage $$stage, block $$((routed - start)) s, sign-off $$(($$(date +%s) - routed)) s"; \
 	done
+
+# the stage list, for CI's verdict
+stages:
+	@echo $(STAGES)
 
 clean:
 	rm -rf $(OUT)/gds $(OUT)/lef $(OUT)/devices $(OUT)/reports $(OUT)/extracted $(OUT)/char $(OUT)/lib $(OUT)/verilog \

@@ -8,6 +8,8 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
+from cellsynth import netlist
+
 TABLE = Path(__file__).resolve().parent.parent / "cells" / "functions.toml"
 
 TOKEN = re.compile(r"\s*(?:([A-Za-z_][A-Za-z0-9_]*)|([!&|()]))")
@@ -295,14 +297,15 @@ def locations(text):
 def check_ports(cell, netlists, where):
     """Every port of the table's cell stands on the .subckt line of its netlist."""
     path = Path(netlists) / f"{cell.name}.spice"
+    if not path.is_file():
+        raise FunctionError(f"{where(None)}: {cell.name}: no netlist {path}")
     try:
-        text = path.read_text()
-    except OSError:
-        raise FunctionError(f"{where(None)}: {cell.name}: no netlist {path}") from None
-    found = re.search(rf"^\.subckt\s+{re.escape(cell.name)}\s+(.*)$", text, re.MULTILINE | re.IGNORECASE)
-    if not found:
-        raise FunctionError(f"{where(None)}: {cell.name}: {path} has no .subckt line for it")
-    ports = found.group(1).split()
+        subckt = netlist.read(path)
+    except netlist.NetlistError as error:
+        raise FunctionError(f"{where(None)}: {cell.name}: {error}") from None
+    if subckt.name != cell.name:
+        raise FunctionError(f"{where(None)}: {cell.name}: {path} holds .subckt {subckt.name}")
+    ports = subckt.ports
     for key, names in (("inputs", cell.inputs), ("output", [cell.output])):
         missing = [name for name in names if name not in ports]
         if missing:

@@ -105,6 +105,11 @@ def test_bad_row_stops_with_file_and_line(case, line, phrase):
     assert phrase in str(error.value)
 
 
+def test_ports_on_a_continuation_line_are_read():
+    cells = function.load(CASES / "continued.toml", netlists=CASES / "continued")
+    assert cells["th22r_x1"].inputs == ["A", "B", "RST"]
+
+
 def test_missing_netlist_stops_with_the_cell(tmp_path):
     with pytest.raises(function.FunctionError, match=r"port_missing.toml:5: th22r_x1: no netlist"):
         function.load(CASES / "port_missing.toml", netlists=tmp_path)
