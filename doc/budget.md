@@ -118,6 +118,7 @@ The whole of `.ci/run` on a fresh clone of main, with an empty HOME and pinned t
 | 99cea3f | 2026-12-23 | 22 min 19 s | 89 s | close pairs found in strips, spread passive states, report digests; faults check 415 s |
 | cc5563f | 2026-12-23 | 25 min 58 s | 93 s | stage 2 cells drawn, the sequential stage run on its own block; central faults check 406 s |
 | 425b858 | 2026-12-23 | 30 min 13 s | 97 s | the same cells, with each stage's block and sign-off timed by `make check`; central faults check 479 s |
+| cf0bb0b | 2026-12-23 | 26 min 57 s | 89 s | ports read by the netlist reader, stage list from `make stages`; blocks 130 and 123 s, sign-off 482 and 51 s |
 
 The run at fc5615d took 23 min 20 s of the 60-minute limit: 9 min for `make` (synthesis, extraction and characterisation),
 12 min for `make check` (unit tests, block and sign-off), and about 1 min each for the raised-spacing run and the
