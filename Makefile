@@ -9,8 +9,8 @@ STAGES   := central sequential
 CENTRAL  := th22_x1 th23_x1 th34w2_x1 aoi222_x1
 SEQUENCE := th22r_x1 th22s_x1 th33_x1 th24comp_x1
 CELLS    ?= $(CENTRAL) $(SEQUENCE)
-# cells with Liberty and Verilog views; the stage 2 cells are not characterised yet
-MODELLED ?= $(CENTRAL)
+# stage 2 cells whose override pin forces Y, for the override bench
+OVERRIDE := th22r_x1 th22s_x1
 OUT      ?= build
 JOBS     ?= $(shell nproc)
 
@@ -44,8 +44,9 @@ cells:
 cells-central:
 	$(MAKE) --no-print-directory cells CELLS="$(CENTRAL)"
 
+# The last stage's configuration names every cell.
 extract: cells
-	signoff extract signoff/gates.toml $(MODELLED)
+	signoff extract signoff/gates.toml -D stage=$(lastword $(STAGES)) $(CELLS)
 
 # Every corpus netlist built, one folder each, the library cells' reports read
 # from the library build (make cells, run first by make), and the corpus gates
@@ -59,14 +60,20 @@ survey:
 
 # --- models -------------------------------------------------------------------
 
+# A stage run judges exactly the cells of its own list, so each stage also gets
+# a copy of the libraries cut down to those cells, in $(OUT)/lib/STAGE/.
 liberty: extract
 	for corner in $(CORNERS); do \
 	    $(PYTHON) -m cellchar.characterise --corner $$corner --jobs $(JOBS) \
-	        --netlists $(OUT)/extracted --lef $(OUT)/lef --out $(OUT)/lib --work $(OUT)/char $(MODELLED) || exit 1; \
+	        --netlists $(OUT)/extracted --lef $(OUT)/lef --out $(OUT)/lib --work $(OUT)/char $(CELLS) || exit 1; \
+	done
+	for stage in $(STAGES); do \
+	    $(PYTHON) -m cellchar.liberty --stage $$stage --out $(OUT)/lib/$$stage \
+	        $(foreach corner,$(CORNERS),$(OUT)/lib/$(LIBRARY)_$(corner).lib) || exit 1; \
 	done
 
 verilog: liberty
-	$(PYTHON) -m cellchar.verilog --lib $(TYPICAL) --out $(OUT)/verilog $(MODELLED)
+	$(PYTHON) -m cellchar.verilog --lib $(TYPICAL) --out $(OUT)/verilog $(CELLS)
 
 # Views are always built into build/ and only copied here, so that sign-off
 # compares the committed files with a fresh build.
@@ -74,16 +81,21 @@ views:
 	mkdir -p lef lib verilog
 	cp $(foreach cell,$(CELLS),$(OUT)/lef/$(cell).lef) lef/
 	cp $(foreach corner,$(CORNERS),$(OUT)/lib/$(LIBRARY)_$(corner).lib) lib/
-	cp $(foreach cell,$(MODELLED),$(OUT)/verilog/$(cell).v) verilog/
+	cp $(foreach cell,$(CELLS),$(OUT)/verilog/$(cell).v) verilog/
 
 # --- benches ------------------------------------------------------------------
 
+# A stage run simulates only the cells of its own configuration, so each stage
+# has a hold bench of the cells it names; the override bench is the sequential
+# stage's.
 benches:
-	$(PYTHON) -m cellchar.hysteresis --out benches/hysteresis.sp $(MODELLED)
+	$(PYTHON) -m cellchar.hysteresis --out benches/hysteresis_central.sp $(CENTRAL)
+	$(PYTHON) -m cellchar.hysteresis --out benches/hysteresis_sequential.sp $(CENTRAL) $(SEQUENCE)
+	$(PYTHON) -m cellchar.override deck --out benches/override.sp $(OVERRIDE)
 
 # Characterisation and routed-block time on two cores, written into doc/budget.md.
 bench: extract
-	taskset -c 0,1 $(PYTHON) -m cellchar.budget --cells "$(MODELLED)" --jobs 2 --out $(OUT)/bench \
+	taskset -c 0,1 $(PYTHON) -m cellchar.budget --cells "$(CELLS)" --jobs 2 --out $(OUT)/bench \
 	    --command "make bench" --block "$(MAKE) --no-print-directory block PYTHON=$(PYTHON) STAGE=$(STAGE)"
 
 # --- routed block -------------------------------------------------------------

@@ -43,6 +43,10 @@ PASSIVE_CURRENT = 0.1e-6
 MIN_STEP = 5e-12
 STEP_OHMS = 40              # added step per farad of load, in s/F
 HOLD_SHARE = 0.1            # a held output may move this share of VDD
+# Points of the kit's 7 by 7 grid kept on each axis (plan sections 5.2 and 9):
+# both ends, the middle and one between on each side, chosen by the largest
+# interpolation error at the dropped points (Budget, section 6).
+KEPT_POINTS = (0, 1, 3, 5, 6)
 # Passive states simulated for each pin and edge, spread evenly over the
 # enumeration from its first to its last: a six-input gate has up to 26,
 # which would take thousands of runs.
@@ -75,9 +79,22 @@ class Grid:
     slew_lower: float
     slew_upper: float
     header: dict = field(default_factory=dict)
+    kept: tuple = None        # indices of the kit's grid kept, or None for all
 
     def middle(self):
         return len(self.slews) // 2, len(self.loads) // 2
+
+
+def subset(grid, kept=KEPT_POINTS):
+    """The grid at the kit's indices kept, the same on both axes; None keeps every point."""
+    if kept is None:
+        return grid
+    kept = tuple(kept)
+    size = min(len(grid.slews), len(grid.loads))
+    if len(kept) < 2 or list(kept) != sorted(set(kept)) or kept[0] < 0 or kept[-1] >= size:
+        raise CharacterisationError(f"grid points {kept} are not rising indices of a {size}-point axis")
+    return Grid([grid.slews[index] for index in kept], [grid.loads[index] for index in kept], grid.input_threshold,
+                grid.output_threshold, grid.slew_lower, grid.slew_upper, dict(grid.header), kept)
 
 
 def corners(path=LIMITS):
@@ -365,14 +382,11 @@ def run_job(job, corner, netlist, grid, work):
     return {"points": results}
 
 
-def origin_of(cell, state):
-    return dict.fromkeys(cell.inputs, state)
-
-
 def entry_origin(cell, state, vector):
-    """Inputs at the start of a run: all low or all high for a threshold gate, whose held level depends on how the
-    side state is entered, and the side state itself for an ordinary gate, whose output then starts settled."""
-    return origin_of(cell, state) if cell.holds else dict(vector)
+    """Inputs at the start of a run: NULL or DATA for a threshold gate, with any override pin inactive, since its held
+    level depends on how the side state is entered; the side state itself for an ordinary gate, whose output then
+    starts settled."""
+    return cell.origin(state) if cell.holds else dict(vector)
 
 
 def passive_states(cell, pin, input_edge):
@@ -380,8 +394,7 @@ def passive_states(cell, pin, input_edge):
     found = []
     before = 0 if input_edge == "rise" else 1
     for start in (0, 1):
-        origin = origin_of(cell, start)
-        state = cell.next_state(origin, start)
+        state = cell.next_state(cell.origin(start), start)
         others = [name for name in cell.inputs if name != pin]
         for values in itertools.product((0, 1), repeat=len(others)):
             vector = dict(zip(others, values), **{pin: before})
@@ -552,6 +565,7 @@ def main(argv=None):
     parser.add_argument("--work", default="build/char")
     parser.add_argument("--kit", default=os.path.join(os.environ.get("PDK_ROOT", ""), "ihp-sg13g2"))
     parser.add_argument("--jobs", type=int, default=os.cpu_count() or 1)
+    parser.add_argument("--full-grid", action="store_true", help="every point of the kit's grid, not the kept ones")
     arguments = parser.parse_args(argv)
 
     from cellchar import liberty
@@ -562,7 +576,7 @@ def main(argv=None):
         if arguments.corner not in known:
             raise CharacterisationError(f"corner {arguments.corner} is not in {LIMITS}")
         corner = known[arguments.corner]
-        grid = kit_grid(arguments.kit, corner.name)
+        grid = subset(kit_grid(arguments.kit, corner.name), None if arguments.full_grid else KEPT_POINTS)
         cells = [function.cell(name) for name in arguments.cells]
         records = characterise(cells, corner, arguments.netlists, grid, Path(arguments.work) / corner.name,
                                max(1, arguments.jobs))

@@ -240,8 +240,10 @@ class Cell:
     def arcs(self):
         """Every pin and output edge with the side states that let the pin move the output.
 
-        A threshold gate starts from NULL (all inputs low) for a rising output
-        and from DATA for a falling one, so the held level is the one meant.
+        A threshold gate starts from NULL for a rising output and from DATA for
+        a falling one, so the held level is the one meant; an override pin
+        stands at its inactive level in both origins, and its own arcs start
+        from both held levels.
         """
         found = {}
         for pin in self.inputs:
@@ -251,8 +253,7 @@ class Cell:
                 for before in (0, 1):
                     for start in (0, 1):
                         if self.holds:
-                            origin = dict.fromkeys(self.inputs, start)
-                            state = self.next_state(origin, start)
+                            state = self.next_state(self.origin(start), start)
                             if state != start:
                                 continue
                         else:

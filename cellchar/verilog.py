@@ -86,9 +86,19 @@ def delays(library, cell):
 # --- logic --------------------------------------------------------------------
 
 def udp_rows(cell):
-    """Inputs, present state and next state of every row of the state table."""
+    """Inputs, present state and next state of every row of the state table.
+
+    An override pin takes one row with every other input at '?', so that the
+    level it forces holds while the data inputs are still X (plan section
+    5.3); the vectors with the override active are then left out.
+    """
     rows = []
+    if cell.override:
+        levels = [str(1 - cell.inactive) if name == cell.override else "?" for name in cell.inputs]
+        rows.append((levels, "?", str(cell.forced)))
     for vector in cell.vectors():
+        if cell.override and vector[cell.override] != cell.inactive:
+            continue
         if cell.set.value(vector):
             following = "1"
         elif cell.reset.value(vector):

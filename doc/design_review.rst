@@ -19,7 +19,8 @@ abstract, section 7 rows G-7 and G-8, on the hold bench and the energies,
 section 8 rows G-6, R3-2 and R3-3, on the placement of the larger
 central cells, section 9 rows R5-1 to R5-6, on the Metal2 release, and
 section 10 rows R3-8, R3-9 and R4-4, on the stage blocks and the stage
-runs' budget.
+runs' budget, and section 11 rows R4-2 and R4-3, on the override pins of
+the stage 2 models.
 
 1. Severity
 -----------
@@ -187,10 +188,15 @@ not exist yet says so.
        In ``cells/th22r_x1.spice`` the NMOS driven by the inverted RST (rn)
        stands at the foot of both the set stack and the hold-DATA path, and a
        PMOS driven by rn pulls z high, so reset never rests on a ratio.
-     - drawn, with drc, abutment, lvs, pex and lef in the sequential stage
-       run; the bench that holds DATA and asserts RST at 400 mV comes with
-       the stage 2 characterisation, and the row ``blueprint:review:R2-1``
-       of ``signoff/pending`` stays until it runs
+     - the override bench (``benches/override.sp``) asserts RST from every
+       input state with Y held at each level. In the gates-sequential run
+       Y is within 10 % of NULL 0.30 ns after RST at the typical corner
+       and 0.48 ns at the slow corner, and at 0.4 V and 25 C after 68 ns
+       (typical) and 524 ns (slow), as section 7 of the Budget gives. The
+       planted case ``tests/faults/th22r_reset_ratio.patch``, which moves
+       the hold-DATA path off rn, is not caught, because reset still wins
+       the ratio at every voltage measured; it stands in
+       ``signoff/pending`` with its figures
    * - R2-2
      - Switching energy taken from a transient that stops at the output's last
        threshold leaves out charge that the supply still delivers while input,
@@ -727,7 +733,56 @@ gates-sequential on the block with the stage 2 cells hung on it.
        ``make raised`` builds the central cells only. The central cells'
        faults run in the central stage alone; the sequential stage has no
        faults table. ``doc/budget.md`` gives each stage run's time, checks
-       and faults apart. The 5 by 5 subset is decided with the stage 2
-       characterisation.
+       and faults apart. The 5 by 5 subset of the characterisation grid
+       (points 1, 2, 4, 6 and 7 of each axis) is taken with the stage 2
+       characterisation, because the 7 by 7 projection is over its line;
+       the budget document gives the comparison in section 6.
      - ``taskset -c 0,1 bash .ci/run`` on a fresh clone, with the per-stage
        figures in ``doc/budget.md``
+
+
+11. Override pins in the stage 2 models
+---------------------------------------
+
+Rows R4-2 and R4-3 of the plan's fourth review concern the override pins of
+th22r_x1 (RST) and th22s_x1 (SET). Both are built in the model writers and the
+characteriser, and are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 37 8 30 17
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - test or run
+   * - R4-2
+     - The UDP writer gives th22r_x1 one row per 0/1 vector, so with RST
+       high and A or B at X, as every register's inputs are at time zero
+       under reset, no row matches and Y stays X. The sign-off logic check
+       and a 0/1 UDP test both pass such a model.
+     - blocks
+     - The override pin takes one row with every other input at ``?``
+       (``? ? 1 : ? : 0`` for th22r_x1, ``? ? 1 : ? : 1`` for th22s_x1), and
+       the vectors with the override active are left out of the table.
+     - ``tests/test_verilog.py``: in Icarus, th22r_x1 gives 0 and th22s_x1
+       gives 1 with the override high and A and B at X, and Y stays X with
+       the override low; the table matches the function table on every
+       0/1 vector and state
+   * - R4-3
+     - The arc finder, the passive states and the hold bench take DATA to
+       mean every input high. For th22r_x1 that vector has RST high, which
+       gives NULL, so A and B falling and RST rising are never found, the
+       Liberty has no ``cell_fall`` for them, and the Verilog writer stops
+       ``make``.
+     - blocks
+     - The function table names the override pin and its inactive level,
+       and every origin of the arc finder, the passive states and both
+       bench generators holds it inactive (``Cell.origin``). The override
+       pin's own arcs start from both held levels.
+     - ``tests/test_function.py``: th22r_x1 has A and B falling and RST
+       rising with each of its three side states, th22s_x1 SET rising with
+       its three, and the same table without the override names loses the
+       falling arcs; the gates-sequential run's logic, liberty and arcs
+       checks of both cells

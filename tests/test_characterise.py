@@ -65,6 +65,23 @@ def test_kit_grid_is_seven_by_seven(setting):
     assert grid.middle() == (3, 3)
 
 
+def test_kept_grid_keeps_the_ends_and_the_middle(setting):
+    _, grid, _ = setting
+    kept = characterise.subset(grid)
+    assert kept.slews == pytest.approx([0.0186, 0.0966, 0.3294, 1.263, 2.5074])
+    assert kept.loads == pytest.approx([0.001, 0.0234, 0.0648, 0.18, 0.3])
+    row, column = kept.middle()
+    assert (kept.slews[row], kept.loads[column]) == (grid.slews[3], grid.loads[3])
+    assert characterise.subset(grid, None) is grid
+
+
+@pytest.mark.parametrize("kept", [(0, 1, 3, 5, 7), (1, 0, 3), (0, 3, 3, 6), (0,)])
+def test_kept_points_off_the_axis_or_out_of_order_fail(setting, kept):
+    _, grid, _ = setting
+    with pytest.raises(characterise.CharacterisationError, match="not rising indices"):
+        characterise.subset(grid, kept)
+
+
 def test_grid_of_a_missing_kit_fails(tmp_path):
     with pytest.raises(characterise.CharacterisationError, match="no Liberty"):
         characterise.kit_grid(tmp_path / "nokit", "typ_1p20V_25C")

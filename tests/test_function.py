@@ -118,3 +118,49 @@ def test_missing_netlist_stops_with_the_cell(tmp_path):
 def test_library_table_matches_every_netlist():
     cells = function.load()
     assert set(cells) == {path.stem for path in CELLS.glob("*.spice")}
+
+
+# --- override pin in the arcs (R4-3) -------------------------------------------
+
+def arcs_by_edge(cell):
+    return {(arc.pin, arc.input_edge, arc.output_edge): arc for arc in cell.arcs()}
+
+
+def test_th22r_arcs_include_data_falls_and_reset_rise_with_each_side_state():
+    arcs = arcs_by_edge(function.cell("th22r_x1"))
+    assert arcs["A", "fall", "fall"].side_states == [{"B": 0, "RST": 0}]
+    assert arcs["B", "fall", "fall"].side_states == [{"A": 0, "RST": 0}]
+    reset = arcs["RST", "rise", "fall"]
+    assert reset.start_state == 1
+    assert reset.side_states == [{"A": 0, "B": 1}, {"A": 1, "B": 0}, {"A": 1, "B": 1}]
+    assert arcs["RST", "fall", "rise"].side_states == [{"A": 1, "B": 1}]
+    assert len(arcs) == 6
+
+
+def test_th22s_set_rise_has_each_side_state_from_null():
+    arcs = arcs_by_edge(function.cell("th22s_x1"))
+    assert arcs["SET", "rise", "rise"].start_state == 0
+    assert arcs["SET", "rise", "rise"].side_states == [{"A": 0, "B": 0}, {"A": 0, "B": 1}, {"A": 1, "B": 0}]
+    assert arcs["A", "fall", "fall"].side_states == [{"B": 0, "SET": 0}]
+
+
+def test_undeclared_override_loses_the_falling_arcs(tmp_path):
+    """RST read as a data input makes every input high NULL, so no run starts from DATA."""
+    text = (Path(function.TABLE)).read_text()
+    table = tmp_path / "functions.toml"
+    table.write_text(text.replace('override = "RST"\ninactive = 0\n', ""))
+    cell = function.load(table, netlists=function.TABLE.parent)["th22r_x1"]
+    assert cell.override is None
+    edges = set(arcs_by_edge(cell))
+    assert ("A", "fall", "fall") not in edges and ("RST", "rise", "fall") not in edges
+
+
+def test_characteriser_enters_side_states_with_the_override_inactive():
+    from cellchar import characterise
+
+    cell = function.cell("th22r_x1")
+    assert characterise.entry_origin(cell, 1, {"A": 1, "B": 0, "RST": 0}) == {"A": 1, "B": 1, "RST": 0}
+    held = {(tuple(vector.values()), level) for _, vector, level in characterise.passive_states(cell, "RST", "rise")}
+    assert ((0, 1, 0), 0) in held and ((1, 0, 0), 0) in held
+    for origin, _, _ in characterise.passive_states(cell, "A", "rise"):
+        assert origin["RST"] == 0

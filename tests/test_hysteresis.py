@@ -6,6 +6,7 @@ import re
 import shutil
 import subprocess
 import sys
+import tomllib
 from pathlib import Path
 
 import pytest
@@ -14,7 +15,7 @@ from cellchar import function, hysteresis, liberty_parser
 
 ROOT  = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "hysteresis"
-DECK  = ROOT / "benches" / "hysteresis.sp"
+STAGES = ("central", "sequential")
 
 VDD = 1.2
 
@@ -82,23 +83,28 @@ def figure(output, name):
 
 # --- generated deck -----------------------------------------------------------
 
-def modelled():
-    """Cells of the committed slow Liberty, which `make benches` names."""
-    return [group.name for group in liberty_parser.read(hysteresis.SLOW_LIBERTY).subgroups("cell")]
+def stage_cells(stage):
+    """Cells that the stage's sign-off run simulates."""
+    return tomllib.loads((ROOT / "signoff" / f"stage-{stage}.toml").read_text())["library"]["cells"]
 
 
-def test_committed_deck_is_current():
-    assert DECK.read_text() == hysteresis.bench(names=modelled())
+def deck(stage):
+    return ROOT / "benches" / f"hysteresis_{stage}.sp"
 
 
-def test_deck_holds_every_partial_set_of_each_modelled_gate():
-    sources, windows = read_deck(DECK.read_text())
-    gates = [cell for name, cell in function.load().items() if cell.holds and name in modelled()]
+@pytest.mark.parametrize("stage", STAGES)
+def test_committed_deck_is_current(stage):
+    assert deck(stage).read_text() == hysteresis.bench(names=stage_cells(stage), name=deck(stage).name)
+
+
+@pytest.mark.parametrize("stage", STAGES)
+def test_deck_holds_every_partial_set_of_each_gate_of_its_stage(stage):
+    sources, windows = read_deck(deck(stage).read_text())
+    gates = [cell for name, cell in function.load().items() if cell.holds and name in stage_cells(stage)]
     assert gates and {cell for cell, _ in windows} == {cell.name for cell in gates}
 
     for cell in gates:
-        null = dict.fromkeys(cell.inputs, 0)
-        data = dict.fromkeys(cell.inputs, 1)
+        null, data = cell.origin(0), cell.origin(1)
         for side, expected, origin in (("null", cell.partial_data(), null), ("data", cell.partial_null(), data)):
             spans = windows[cell.name, side]
             assert [vector_at(sources, cell, (start + end) // 2) for start, end in spans] == expected
@@ -110,7 +116,7 @@ def test_deck_holds_every_partial_set_of_each_modelled_gate():
 
 
 def test_transient_steps_at_most_one_microsecond():
-    steps = re.findall(r"^tran (\S+) (\S+) 0 (\S+)$", DECK.read_text(), re.MULTILINE)
+    steps = re.findall(r"^tran (\S+) (\S+) 0 (\S+)$", deck("sequential").read_text(), re.MULTILINE)
     assert len(steps) == 1
     assert steps[0][2] == "1u"
 
@@ -291,7 +297,9 @@ def test_disturbance_pulls_a_high_node_down_and_pushes_a_low_node_up():
 
 
 def test_deck_reaches_the_internal_node_of_its_instance():
-    assert re.search(r"^Ith22_x1_z xth22_x1\.z 0 pwl\(", DECK.read_text(), re.MULTILINE)
+    text = deck("sequential").read_text()
+    assert re.search(r"^Ith22_x1_z xth22_x1\.z 0 pwl\(", text, re.MULTILINE)
+    assert re.search(r"^Ith22r_x1_z xth22r_x1\.z 0 pwl\(", text, re.MULTILINE)
 
 
 # --- disturbance from the slow Liberty ----------------------------------------
@@ -322,9 +330,9 @@ def test_worst_state_is_taken_in_either_order(values):
 
 
 def test_every_threshold_gate_gets_its_own_disturbance_in_the_deck():
-    text = DECK.read_text()
-    pulls = hysteresis.disturbances(["th22_x1", "th23_x1", "th34w2_x1"])
-    assert len(set(pulls.values())) == 3
+    text = deck("sequential").read_text()
+    pulls = hysteresis.disturbances(["th22_x1", "th23_x1", "th34w2_x1", "th22r_x1", "th22s_x1", "th33_x1"])
+    assert len(set(pulls.values())) == 6
     for name, nano in pulls.items():
         line = re.search(rf"^I{name}_\S+ x{name}\.\S+ 0 pwl\((.*)\)$", text, re.MULTILINE).group(1)
         assert {value for value in line.split()[1::2] if value != "0"} == {f"{nano:g}n", f"{-nano:g}n"}

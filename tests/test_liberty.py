@@ -3,6 +3,7 @@
 # ==============================================================================
 
 import copy
+from pathlib import Path
 
 import pytest
 
@@ -143,3 +144,58 @@ def test_each_leakage_value_stands_under_its_own_condition(made_up, tmp_path):
              for group in library.only("cell", "th22_x1").subgroups("leakage_power")}
     assert found == {"!A&!B": 100.0, "!A&B&!Y": 120.0, "!A&B&Y": 160.0, "A&!B&!Y": 110.0, "A&!B&Y": 150.0,
                      "A&B": 170.0}
+
+
+# --- stage libraries ----------------------------------------------------------
+
+STAGES  = Path(__file__).resolve().parent / "cases" / "liberty" / "stage"
+LIBRARY = Path(__file__).resolve().parent.parent / "lib" / "blueprint_gates_typ_1p20V_25C.lib"
+
+
+def cell_text(text, name):
+    lines = text.splitlines()
+    start = lines.index(f"  cell ({name}) {{")
+    return lines[start:lines.index("  }", start) + 1]
+
+
+def test_stage_library_keeps_the_named_cells_alone_in_the_stage_order():
+    full = LIBRARY.read_text()
+    cut = liberty.stage_library(full, ["th22s_x1", "th22_x1"], "two")
+    library = liberty_parser.parse(cut, "cut.lib")
+    assert [group.name for group in library.subgroups("cell")] == ["th22s_x1", "th22_x1"]
+    for name in ("th22s_x1", "th22_x1"):
+        assert cell_text(cut, name) == cell_text(full, name)
+    assert "The cells of stage two alone" in cut
+    assert library.value("nom_voltage") == liberty_parser.read(LIBRARY).value("nom_voltage")
+
+
+def test_stage_cell_missing_from_the_library_stops_with_its_name():
+    with pytest.raises(liberty.LibertyError, match="no cell nocell_x1 for stage two"):
+        liberty.stage_library(LIBRARY.read_text(), ["th22_x1", "nocell_x1"], "two", "typ.lib")
+
+
+@pytest.mark.parametrize("text, phrase", [
+    ("library (x) {\n}\n", "not a library written by cellchar.liberty"),
+    ("/* x */\nlibrary (x) {\n  cell (a) {\n    area : 1;\n}\n", "cell group does not close"),
+    ("library (x) {\n  cell (a) {\n  }\n}\n", "no header comment"),
+])
+def test_garbled_library_stops_the_stage_copy(text, phrase):
+    with pytest.raises(liberty.LibertyError, match=phrase):
+        liberty.stage_library(text, ["a"], "two")
+
+
+def test_stage_list_is_read_from_its_configuration(tmp_path):
+    assert liberty.stage_cells("two", STAGES) == ["th22s_x1", "th22_x1"]
+    with pytest.raises(liberty.LibertyError, match="lists no cell"):
+        liberty.stage_cells("empty", STAGES)
+    with pytest.raises(liberty.LibertyError, match="no stage configuration"):
+        liberty.stage_cells("nostage", STAGES)
+
+
+def test_stage_command_writes_every_library_or_none(tmp_path):
+    assert liberty.main(["--stage", "two", "--config", str(STAGES), "--out", str(tmp_path / "two"),
+                         str(LIBRARY)]) == 0
+    assert (tmp_path / "two" / LIBRARY.name).is_file()
+    assert liberty.main(["--stage", "two", "--config", str(STAGES), "--out", str(tmp_path / "none"),
+                         str(LIBRARY), str(tmp_path / "absent.lib")]) == 1
+    assert not (tmp_path / "none").exists()

@@ -233,3 +233,55 @@ endmodule
     expected = [f"{''.join(map(str, values))} {int(cell.function.value(dict(zip(cell.inputs, values))))}"
                 for values in itertools.product((0, 1), repeat=len(cell.inputs))]
     assert lines == expected
+
+
+# --- override pins ------------------------------------------------------------
+
+@pytest.fixture(scope="session")
+def override_models(cases, tmp_path_factory):
+    folder = tmp_path_factory.mktemp("override_models")
+    verilog.write(cases / "override.lib", folder, ["th22r_x1", "th22s_x1"])
+    return folder
+
+
+@pytest.mark.parametrize("name, row", [("th22r_x1", "? ? 1 : ? : 0;"), ("th22s_x1", "? ? 1 : ? : 1;")])
+def test_override_pin_is_one_row_with_the_other_inputs_at_any(override_models, name, row):
+    text = (override_models / f"{name}.v").read_text()
+    rows = [" ".join(line.split()) for line in text.splitlines()]
+    assert rows.count(row) == 1
+    # the four vectors with the override active are that one row
+    assert len([line for line in rows if re.fullmatch(r"([01?] ){3}: \? : [01-];", line)]) == 5
+    assert mismatches(text, function.cell(name)) == []
+
+
+OVERRIDE_BENCH = """\
+`timescale 1ns/1ps
+module bench;
+    reg A, B, F;
+    wire Y;
+
+    {name} dut (.A(A), .B(B), .{pin}(Y_PIN), .Y(Y));
+
+    initial begin
+        A = 1'bx; B = 1'bx; F = 1;
+        #5 $display("X %b", Y);
+        A = 1; B = 1'bx;
+        #5 $display("HALF %b", Y);
+        $finish(0);
+    end
+endmodule
+"""
+
+
+@pytest.mark.parametrize("name, pin, forced", [("th22r_x1", "RST", "0"), ("th22s_x1", "SET", "1")])
+def test_override_forces_y_while_the_data_inputs_are_x_in_icarus(override_models, tmp_path, name, pin, forced):
+    """R4-2: every register's state at time zero under reset."""
+    bench = OVERRIDE_BENCH.format(name=name, pin=pin).replace("Y_PIN", "F")
+    lines = simulate(tmp_path, override_models / f"{name}.v", bench)
+    assert lines == [f"X {forced}", f"HALF {forced}"]
+
+
+def test_released_override_with_x_data_leaves_y_unknown_in_icarus(override_models, tmp_path):
+    """Without the override no row decides Y from X data, so X stays: the model claims nothing it does not know."""
+    bench = OVERRIDE_BENCH.format(name="th22r_x1", pin="RST").replace("Y_PIN", "F").replace("F = 1;", "F = 0;")
+    assert simulate(tmp_path, override_models / "th22r_x1.v", bench) == ["X x", "HALF x"]

@@ -9,7 +9,8 @@
 # the pin with index p is (4p + t + 1) / 10 + (7i + j) / 1000 ns, with t = 0 for
 # cell_rise, 1 for rise_transition, 2 for cell_fall and 3 for fall_transition.
 # The middle entry (i = j = 3) of th22_x1 is therefore 0.124 and 0.324 ns for A
-# and 0.524 and 0.724 ns for B.
+# and 0.524 and 0.724 ns for B. The override case holds th22r_x1 and th22s_x1,
+# each with a statetable whose override rows force Y from any input state.
 
 import sys
 from pathlib import Path
@@ -18,22 +19,47 @@ TABLES  = ["cell_rise", "rise_transition", "cell_fall", "fall_transition"]
 INDEX_1 = "0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074"
 INDEX_2 = "0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3"
 
+def statetable(inputs, rows):
+    """Liberty statetable of a threshold gate, one row of levels and next state per input vector."""
+    lines = [f'    statetable ("{" ".join(inputs)}", "IQ") {{']
+    for index, row in enumerate(rows):
+        opening = '      table : "' if index == 0 else "               "
+        closing = ' ,\\' if index < len(rows) - 1 else ' ";'
+        lines.append(f"{opening}{row}{closing}")
+    return lines + ['    }',
+                    '    pin (IQ) {',
+                    '      direction : "internal";',
+                    '      internal_node : "IQ";',
+                    '    }']
+
+
 TH22 = {
     "name":   "th22_x1",
     "inputs": ["A", "B"],
     "area":   14.5152,
-    "logic":  ['    statetable ("A B", "IQ") {',
-               '      table : "L L : - : L ,\\',
-               '               L H : - : N ,\\',
-               '               H L : - : N ,\\',
-               '               H H : - : H ";',
-               '    }',
-               '    pin (IQ) {',
-               '      direction : "internal";',
-               '      internal_node : "IQ";',
-               '    }'],
+    "logic":  statetable(["A", "B"], ["L L : - : L", "L H : - : N", "H L : - : N", "H H : - : H"]),
     "output": '      state_function : "IQ";',
     "sense":  "positive_unate",
+}
+
+TH22R = {
+    "name":   "th22r_x1",
+    "inputs": ["A", "B", "RST"],
+    "area":   19.9584,
+    "logic":  statetable(["A", "B", "RST"], ["L L L : - : L", "L L H : - : L", "L H L : - : N", "L H H : - : L",
+                                             "H L L : - : N", "H L H : - : L", "H H L : - : H", "H H H : - : L"]),
+    "output": '      state_function : "IQ";',
+    "sense":  "non_unate",
+}
+
+TH22S = {
+    "name":   "th22s_x1",
+    "inputs": ["A", "B", "SET"],
+    "area":   18.144,
+    "logic":  statetable(["A", "B", "SET"], ["L L L : - : L", "L L H : - : H", "L H L : - : N", "L H H : - : H",
+                                             "H L L : - : N", "H L H : - : H", "H H L : - : H", "H H H : - : H"]),
+    "output": '      state_function : "IQ";',
+    "sense":  "non_unate",
 }
 
 AOI222 = {
@@ -133,6 +159,7 @@ def library(name, cells, time_unit="1ns"):
 
 CASES = {
     "distinct":       lambda: library("distinct", [cell(TH22), cell(AOI222)]),
+    "override":       lambda: library("override", [cell(TH22R), cell(TH22S)]),
     "missing_arc":    lambda: library("missing_arc", [cell(TH22, skip_pin="B")]),
     "missing_table":  lambda: library("missing_table", [cell(TH22, skip_table=("A", "cell_fall"))]),
     "wrong_shape":    lambda: library("wrong_shape", [cell(TH22, short_table=("B", "cell_rise"))]),

@@ -1,0 +1,6 @@
+# ==============================================================================
+# stage-empty.toml                 stage list that names no cell
+# ==============================================================================
+
+[library]
+cells = []

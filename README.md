@@ -19,7 +19,7 @@ stages are given in the following table. Whatever is not built yet stands in `si
 | stage | cells | state |
 |---|---|---|
 | 1, central | th22_x1, th23_x1, th34w2_x1, aoi222_x1 | drawn, characterised and modelled |
-| 2, sequential | th22r_x1, th22s_x1, th33_x1, th24comp_x1 | drawn, not characterised |
+| 2, sequential | th22r_x1, th22s_x1, th33_x1, th24comp_x1 | drawn, characterised and modelled |
 | 3, library | oai222_x1, nand5_x1, nor5_x1, th22_x2 | not drawn |
 | 4, second ring | the other gates of the 27-gate set, x2 drives | not planned |
 
@@ -48,9 +48,17 @@ reset never rests on a current ratio. th22s_x1 cuts its reset stack and its hold
 | th33_x1 | 3-input C-element | 16 | 10 | z | 17 |
 | th24comp_x1 | completion of two dual-rail bits: DATA on (A + B)(C + D), NULL on all four low | 20 | 13 | Y, hp, n1, z | 19 |
 
-In the sequential stage run the four pass drc, abutment, lvs, pex, lef and original, and the stage's routed block uses
-all eight cells and passes the routed check. They are not characterised yet, so their logic, liberty, arcs and hold
-rows stand in `signoff/pending`, and that run ends `SIGNOFF OPEN`.
+In the sequential stage run the four pass drc, abutment, lvs, pex, lef, original, logic, liberty, arcs, spec and
+rebuilt, and the stage's routed block uses all eight cells and passes the routed check. The run ends `SIGNOFF PASS`.
+Its spec check holds the hold row of every threshold gate and the override rows of th22r_x1 and th22s_x1 (section
+2.3). A planted cut of th22r_x1 that moves its hold-DATA path off the inverted RST is drawn and measured, but no row
+catches it, so it stands in `signoff/pending` with its figures.
+
+Sign-off judges an override pin as an ordinary input. Its arcs to Y (RST rising to Y falling, and RST falling to Y
+rising while A and B are DATA) are simulated against the Liberty, and the logic check drives it through every input
+vector and state. The Liberty gives no recovery, removal or pulse-width check for it, because the gates have no clock,
+so none of these is judged: the least RST or SET pulse that forces Y, and how close a data edge may come to the
+release of the override, are not given anywhere.
 
 ## 2. Building and checking
 
@@ -60,12 +68,14 @@ Two commands are run from the repository root on a fresh machine:
     make check    # unit tests, then for each stage its routed block and signoff run signoff/gates.toml -D stage=STAGE
 
 `make` draws each cell of `CELLS` (the cells of both stages), one process a cell and `JOBS` at a time. It then
-extracts the cells of `MODELLED` (the central cells, until the stage 2 cells are characterised) with `signoff extract`, characterises the extracted netlist at both corners into
-`build/lib/blueprint_gates_CORNER.lib` and writes the Verilog models into `build/verilog/`. `make views` copies the
+extracts every cell with `signoff extract`, characterises the extracted netlists at both corners into
+`build/lib/blueprint_gates_CORNER.lib` and writes the Verilog models into `build/verilog/`. A stage run must judge
+exactly the cells of its own list, so `make` also writes each stage a copy of both libraries that holds those cells
+alone (`build/lib/STAGE/`, by `python3 -m cellchar.liberty`), and the stage run reads that copy. `make views` copies the
 LEF, Liberty and Verilog views into the committed folders `lef/`, `lib/` and `verilog/`, which sign-off compares with
 a fresh build. `make bench` times the characterisation and the routed block on two cores and writes the figures into
 `doc/budget.md`,
-`make benches` writes the hysteresis bench from the cell function table, and `make survey` builds every corpus
+`make benches` writes the hold and override benches from the cell function table (section 2.3), and `make survey` builds every corpus
 netlist and reads the library build's report of every library netlist (section 2.2).
 
 Sign-off needs the command `signoff` on the machine. Only a last line of `SIGNOFF PASS` means that a stage run is
@@ -182,9 +192,13 @@ junction, so a contacted junction between two 0.15 um gates takes 0.53 um.
 
 The characteriser (`python3 -m cellchar.characterise --corner CORNER CELL ...`) simulates the netlist that
 `signoff extract` writes with the kit's corner models, one ngspice process per arc and the arcs in parallel. The
-corners come from `signoff/gates.limits.toml`, and the index grid and thresholds from the kit's Liberty file of the same
-corner (7 by 7, 50 % delay, 20 to 80 % slew). The input is a straight ramp. Each arc starts from NULL for a rising
-output and from DATA for a falling one, and where several side states let the input move the output, all are
+corners come from `signoff/gates.limits.toml`, and the thresholds from the kit's Liberty file of the same corner
+(50 % delay, 20 to 80 % slew). The index grid is points 1, 2, 4, 6 and 7 of each axis of the kit's 7 by 7 grid, which
+keeps both ends and the middle (input slew 0.0186, 0.0966, 0.3294, 1.263 and 2.5074 ns, load 0.001, 0.0234, 0.0648,
+0.18 and 0.3 pF). It was taken because the 7 by 7 grid projects the characterisation of stages 1 to 3 over its line,
+and its cost in interpolation error is given in section 6 of the Budget. `--full-grid` gives the kit's whole grid.
+The input is a straight ramp. Each arc starts from NULL for a rising output and from DATA for a falling one, with an
+override pin at its inactive level in both, and an override pin's own arcs start from both held levels. Where several side states let the input move the output, all are
 simulated at the middle grid point and the slowest is taken for the table (`tests/test_side_states.py` checks that
 choice for th23_x1 with a second simulation). An ordinary gate starts each run in its side state, so its output is
 settled before the edge. Passive energy is the mean over four side states of each pin and edge in which the edge
@@ -196,18 +210,37 @@ less leakage and less C VDD times the output's rise. Leakage is the static power
 included, at each input vector and each output level that the vector can hold. Pin capacitance is the input charge
 over the swing on edges that leave the output alone.
 
-`tests/test_energy.py` checks the energies edge by edge with a second simulation of its own. It runs one grid point
-of th22_x1 at the typical corner on the extracted netlist and measures with ngspice's `.meas`. The load's charge comes
-from a 0 V source in series with the load. It covers Y's rise and fall energy on an A edge and A's passive energy on
-both edges. Each must agree with the Liberty in sign and within 10 % for the arcs or 25 % for the passive energies.
-The test needs `build/extracted/th22_x1.spice`, so it runs after `make`.
+`tests/test_energy.py` checks the energies edge by edge with a second simulation of its own. It runs the middle grid
+point at the typical corner on the extracted netlists and measures with ngspice's `.meas`, entering the side state
+that the characterisation record gives for each arc. The load's charge comes from a 0 V source in series with the
+load. It covers Y's rise and fall energy on an A edge of th22_x1 and A's passive energy on both edges, Y falling on
+RST of th22r_x1, Y rising on SET of th22s_x1 and Y rising on A of th24comp_x1. Each must agree with the Liberty in
+sign and within 6 % for the arcs or 25 % for the passive energies. The arc tolerance is that tight so that a swap of
+th22r_x1's RST energies, which are only 4.3 % apart, is caught. Its Y-falling energy lies 4.4 % under the second
+simulation, because a run stops once the supply current is under 1 uA and a tail of about 10 nA still flows for
+tens of nanoseconds after. `tests/test_side_states.py` checks the side state taken for th22r_x1 RST rising,
+th22s_x1 SET rising and th24comp_x1 A rising in the same way. Both tests need `build/extracted/`, so they run after
+`make`.
 
-The hysteresis bench (`make benches`) holds each threshold gate in every partial input set for 1 ms. In each held
+The hysteresis bench (`make benches`) holds each threshold gate in every partial input set for 1 ms, with an override
+pin held inactive. A stage run simulates only the cells of its own configuration, so each stage has its own deck
+(`benches/hysteresis_STAGE.sp`) with the threshold gates of its cell list. In each held
 state it draws a current from the internal node while the node is held high, and drives it into the node while it is
 held low. The current is set for each cell: ten times the cell's worst state leakage in the committed slow Liberty,
-rounded up to 0.1 nA. That gives th22_x1 7.6 nA (810.8 pW at 1.08 V, 0.75 nA), th23_x1 10.3 nA and th34w2_x1 12.5
-nA. A cell whose node is held only by leakage therefore loses its state. A missing slow Liberty, a cell missing from
-it, a leakage unit other than 1pW and a garbled leakage value each stop the generator.
+rounded up to 0.1 nA. That gives th22_x1 7.6 nA (810.8 pW at 1.08 V, 0.75 nA), th23_x1 10.3 nA, th34w2_x1 12.5 nA,
+th22r_x1 9.9 nA, th22s_x1 10.9 nA, th33_x1 10.6 nA and th24comp_x1 12.4 nA. A cell whose node is held only by
+leakage therefore loses its state. A missing slow Liberty, a cell missing from it, a leakage unit other than 1pW and a
+garbled leakage value each stop the generator.
+
+The override bench (`benches/override.sp`, written by `python3 -m cellchar.override deck`) takes th22r_x1 and
+th22s_x1 from NULL or DATA into every input state with the override pin inactive, once for each level that Y can hold
+there, and then asserts and releases the override pin. Each phase lasts 2 us, every input edge takes 100 ps and Y
+drives 20 fF. The deck writes each cell's override pin, Y and VDD to a file, and signoff's post step
+(`python3 -m cellchar.override measure`) prints the worst distance of Y from the forced level 1 ns after the override
+pin crosses half of VDD, as a fraction of VDD. That figure is a spec row with a maximum of 0.1 at both corners. It also
+prints the worst time until Y stays within 10 % of VDD of the forced level, which the 0.4 V runs in section 7 of the
+Budget use. A trace without a column, a garbled line, a count of override edges other than the cases, and a case whose
+Y was not at its held level before the edge each fail the post step.
 
 ### 2.4 Verilog models
 
@@ -220,10 +253,12 @@ the options. The ports are those of the cell's `.subckt` line without VDD and VS
 pins, as in the kit's own models. A threshold gate is a sequential UDP that goes to 1 on its set inputs, to 0 on its
 reset inputs and holds otherwise. An ordinary gate is built from Verilog gate primitives. Each input has one path to
 the output with the delays of the middle grid point of its `cell_rise` and `cell_fall` tables (row and column 3 of a
-7x7 table). Icarus applies these delays only when it is run with `-gspecify`. The UDP tables and the hysteresis
+5 by 5 table, the kit's middle point). Icarus applies these delays only when it is run with `-gspecify`. The UDP tables and the hysteresis
 bench's held input sets are both written from `cells/functions.toml`, and `tests/test_function_table.py` checks that
 they hold the same sets for every threshold gate. A cell with a reset or set pin names it as `override` with its
-`inactive` level, and every held state and origin keeps that pin inactive. Reading the table checks each cell's
+`inactive` level, and every held state and origin keeps that pin inactive. Its UDP gives the override pin one row with
+every other input at `?` (`? ? 1 : ? : 0` for th22r_x1), so the forced level holds while the data inputs are still X,
+as they are at time zero under reset. Reading the table checks each cell's
 ports against the `.subckt` line of its netlist, and a missing port, a garbled operator or an override that does not
 force its level stops with the file and line.
 
@@ -293,7 +328,7 @@ The folders are given in the following table.
 |---|---|
 | `cells/` | hand-written transistor netlists, which are also the LVS schematics, and the function table `functions.toml` |
 | `cellsynth/` | rule reader, row template, ordering, devices, placement, routing, LEF writer and the synthesis survey |
-| `cellchar/` | cell function table reader, characteriser, Liberty writer and reader, Verilog model writer, hysteresis bench writer and budget timer (the datasheet writer is not written yet) |
+| `cellchar/` | cell function table reader, characteriser, Liberty writer and reader, Verilog model writer, hold and override bench writers and budget timer (the datasheet writer is not written yet) |
 | `tech/` | generated rule table and row template |
 | `lef/`, `lib/`, `verilog/` | committed views, compared with a fresh build at sign-off |
 | `benches/` | ngspice benches and their `.spiceinit` (one thread, kit models) |

@@ -137,21 +137,21 @@ differently. All 144 pairs are scored, and the twelve cheapest orders are offere
 ## 3. Characterisation
 
 The characteriser runs every grid point of an arc in one ngspice process and the arcs of a cell in parallel, two
-at a time on the two cores of the budget. The budget line for stages 1 to 3 is 15 minutes for 86 arcs at both
-corners. `make bench` times it with the characteriser pinned to two cores (`taskset -c 0,1`) and rewrites the
-section below.
+at a time on the two cores of the budget. By default it simulates 5 by 5 points of the kit's 7 by 7 index grid, chosen
+in section 6, and the figures below are for that grid. The budget line for stages 1 to 3 is 15 minutes for 86 arcs at
+both corners. `make bench` times it with the characteriser pinned to two cores (`taskset -c 0,1`) and rewrites the
+section below. On the whole 7 by 7 grid the 30 arcs of the four central cells had taken 438.9 s at both corners
+(`make bench` at commit a990a76-dirty), 14.63 s an arc, which projects the 86 arcs to 21.0 min.
 
 <!-- make bench: characterisation -->
-The characterisation of the cells below was timed by `make bench` on 2 cores, at commit a990a76-dirty, on 2026-12-23. The times are given in the following table.
+The characterisation of the cells below was timed by `make bench` on 2 cores, at commit 8ffc0a6-dirty, on 2026-12-23, on the 5 by 5 grid (slews 0.0186, 0.0966, 0.3294, 1.263, 2.5074 ns, loads 0.001, 0.0234, 0.0648, 0.18, 0.3 pF) that the characteriser writes by default. The times are given in the following table.
 
 | corner | cells | arcs | wall time (s) |
 |---|---|---|---|
-| typ_1p20V_25C | th22_x1, th23_x1, th34w2_x1, aoi222_x1 | 30 | 207.4 |
-| slow_1p08V_125C | th22_x1, th23_x1, th34w2_x1, aoi222_x1 | 30 | 231.5 |
+| typ_1p20V_25C | th22_x1, th23_x1, th34w2_x1, aoi222_x1, th22r_x1, th22s_x1, th33_x1, th24comp_x1 | 56 | 219.7 |
+| slow_1p08V_125C | th22_x1, th23_x1, th34w2_x1, aoi222_x1, th22r_x1, th22s_x1, th33_x1, th24comp_x1 | 56 | 218.3 |
 
-At 14.63 s an arc over both corners, the plan's 86 arcs of stages 1 to 3 project to 21.0 min, over the 15-minute line. The projection scales the measured cells by their arc count alone, so cells with more side states or partial input sets than these may take longer an arc.
-
-The projection is over its line, and signoff/pending carries the row blueprint:budget:characterisation.
+At 7.82 s an arc over both corners, the plan's 86 arcs of stages 1 to 3 project to 11.2 min, within the 15-minute line. The projection scales the measured cells by their arc count alone, so cells with more side states or partial input sets than these may take longer an arc.
 <!-- end of make bench -->
 
 ## 4. Routed block
@@ -159,9 +159,9 @@ The projection is over its line, and signoff/pending carries the row blueprint:b
 The routed block of each stage is timed by `make bench`, which rewrites the section below.
 
 <!-- make bench: routed block -->
-The routed block of the central stage was timed by `make --no-print-directory block PYTHON=build/venv/bin/python STAGE=central` on 2 cores, at commit a990a76-dirty, on 2026-12-23: 113 s from the generator to the copied final database and GDS.
+The routed block of the central stage was timed by `make --no-print-directory block PYTHON=build/venv/bin/python STAGE=central` on 2 cores, at commit 8ffc0a6-dirty, on 2026-12-23: 133 s from the generator to the copied final database and GDS.
 
-Three blocks at that time take 5.7 min, within the 8-minute line. With every other line of the plan's budget at its full value (51 min), CI for stages 1 to 3 projects to 56.7 min, within the 60-minute limit. The later blocks hold more cells than this one, so they may take longer.
+Three blocks at that time take 6.6 min, within the 8-minute line. With every other line of the plan's budget at its full value (51 min), CI for stages 1 to 3 projects to 57.6 min, within the 60-minute limit. The later blocks hold more cells than this one, so they may take longer.
 <!-- end of make bench: routed block -->
 
 ## 5. Stage runs
@@ -191,3 +191,91 @@ the stage 2 cells' logic, liberty, arcs and hold items are open because those ce
 rows stand in `signoff/pending`. The two blocks took 5.2 and 5.8 minutes against the 8-minute line for three blocks.
 The two runs built and checked the same cells and took 26 and 30 minutes in all, so a run's figures vary by up to a
 fifth on this machine.
+
+## 6. Characterisation grid
+
+The kit's Liberty files index every table on 7 input slews and 7 output loads. The characteriser keeps 5 points of
+each axis (both ends, the middle and one point between on either side) and so simulates 25 points an arc instead of
+49, unless `--full-grid` is given. The plan's budget takes such a subset once the whole grid projects over the
+15-minute line, and the subset is judged on th22r_x1, which has data arcs and reset arcs. `make bench` characterises
+th22r_x1 on both grids at both corners, compares the two Liberty files and rewrites the section below.
+
+<!-- make bench: characterisation grid -->
+th22r_x1 (6 arcs) was characterised by `make bench` on 2 cores at both corners, once on each grid, at commit 8ffc0a6-dirty, on 2026-12-23. The times are given in the following table.
+
+| grid | slews (ns) | loads (pF) | typ_1p20V_25C (s) | slow_1p08V_125C (s) | s an arc |
+|---|---|---|---|---|---|
+| 7 by 7 | 0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074 | 0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3 | 34.5 | 31.9 | 11.06 |
+| 5 by 5 | 0.0186, 0.0966, 0.3294, 1.263, 2.5074 | 0.001, 0.0234, 0.0648, 0.18, 0.3 | 20.0 | 23.1 | 7.20 |
+
+The 5 by 5 grid took 65 % of the time of the 7 by 7 grid, for 25 of its 49 points. The plan's 86 arcs are projected in the following table at the time an arc of th22r_x1 alone, and at that of the 56 arcs of section 3, measured on the 5 by 5 grid and scaled by th22r_x1's ratio for the 7 by 7 grid.
+
+| projected from | 7 by 7 (min) | 5 by 5 (min) |
+|---|---|---|
+| th22r_x1, 6 arcs | 15.9 | 10.3 |
+| section 3, 56 arcs | 17.2 | 11.2 |
+
+At the middle point of the kit's grid (0.3294 ns, 0.0648 pF) the two runs gave the figures in the following table, delay and transition in ns and energy in fJ. The last column is the largest of the three differences, relative to the 7 by 7 run.
+
+| corner | arc | delay 7 by 7 | delay 5 by 5 | transition 7 by 7 | transition 5 by 5 | energy 7 by 7 | energy 5 by 5 | largest difference (%) |
+|---|---|---|---|---|---|---|---|---|
+| typ_1p20V_25C | A to Y fall | 0.3566 | 0.3566 | 0.2123 | 0.2123 | 12.249 | 12.249 | 0.00 |
+| typ_1p20V_25C | A to Y rise | 0.3826 | 0.3826 | 0.2804 | 0.2804 | 7.774 | 7.774 | 0.00 |
+| typ_1p20V_25C | B to Y fall | 0.3439 | 0.3439 | 0.2121 | 0.2121 | 13.058 | 13.058 | 0.00 |
+| typ_1p20V_25C | B to Y rise | 0.3820 | 0.3820 | 0.2803 | 0.2803 | 6.854 | 6.854 | 0.00 |
+| typ_1p20V_25C | RST to Y fall | 0.4139 | 0.4139 | 0.2147 | 0.2147 | 14.580 | 14.580 | 0.00 |
+| typ_1p20V_25C | RST to Y rise | 0.4375 | 0.4375 | 0.2796 | 0.2796 | 13.954 | 13.954 | 0.00 |
+| slow_1p08V_125C | A to Y fall | 0.5321 | 0.5321 | 0.3492 | 0.3492 | 9.815 | 9.815 | 0.00 |
+| slow_1p08V_125C | A to Y rise | 0.5658 | 0.5658 | 0.4333 | 0.4333 | 6.369 | 6.369 | 0.00 |
+| slow_1p08V_125C | B to Y fall | 0.5223 | 0.5223 | 0.3492 | 0.3492 | 10.459 | 10.459 | 0.00 |
+| slow_1p08V_125C | B to Y rise | 0.5696 | 0.5696 | 0.4333 | 0.4333 | 5.650 | 5.650 | 0.00 |
+| slow_1p08V_125C | RST to Y fall | 0.6328 | 0.6328 | 0.3551 | 0.3551 | 11.523 | 11.523 | 0.00 |
+| slow_1p08V_125C | RST to Y rise | 0.6604 | 0.6604 | 0.4333 | 0.4333 | 10.698 | 10.698 | 0.00 |
+
+Each delay and transition table of the 5 by 5 run was interpolated at the 24 points of the kit's grid that the subset drops, linear in slew and in load as OpenSTA interpolates, and compared with the value simulated there in the 7 by 7 run. A difference under 2 ps counts as agreement. The worst relative error of each corner and kind of table is given in the following table.
+
+| corner | tables | points compared | points over 2 ps | worst error (%) | arc | table | slew (ns) | load (pF) | 7 by 7 (ns) | interpolated (ns) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| typ_1p20V_25C | delay | 144 | 88 | 6.8 | A to Y rise | cell_rise | 0.6408 | 0.001 | 0.2390 | 0.2227 |
+| typ_1p20V_25C | transition | 144 | 13 | 2.3 | A to Y rise | rise_transition | 2.5074 | 0.039 | 0.2040 | 0.2088 |
+| slow_1p08V_125C | delay | 144 | 59 | 5.9 | A to Y rise | cell_rise | 0.6408 | 0.001 | 0.3470 | 0.3265 |
+| slow_1p08V_125C | transition | 144 | 12 | 2.1 | A to Y rise | rise_transition | 2.5074 | 0.039 | 0.2998 | 0.3062 |
+
+The 7 by 7 grid projects to 17.2 min, over the 15-minute line, so the plan's rule takes the 5 by 5 subset, which projects to 11.2 min, within the line. The characteriser writes the subset by default. Between its points the 5 by 5 tables of th22r_x1 are off from simulation by up to 6.8 % (cell_rise of A to Y rise at typ_1p20V_25C, slew 0.6408 ns, load 0.001 pF, 16.3 ps). The choice is made on the 56 arcs of section 3 and not on th22r_x1 alone, because th22r_x1 simulates 1.33 side states an arc against 3.12 for those arcs.
+<!-- end of make bench: characterisation grid -->
+
+## 7. Override bench at 0.4 V
+
+The override bench (`benches/override.sp`) is a spec row of the sequential stage at both sign-off corners. The same
+deck was run once more at 0.4 V and 25 C at the typical and the slow corner, as context for the thesis's operating
+point, with `signoff sim signoff/gates.toml override -D stage=sequential --corner CORNER --at vdd=0.4 --at temp=25`
+on the extracted netlists, on 2026-12-23 on the tree of the change that added the bench (parent commit 8ffc0a6). The
+sign-off corners were run the same way without `--at`. The figures are given in the following table. The error is the
+worst distance of Y from the forced level 1 ns after the override pin crosses half of VDD, as a fraction of VDD, and
+the settling time is the worst time until Y stays within 10 % of VDD of that level.
+
+| cell | corner | VDD (V) | temperature (C) | error (of VDD) | settling time (ns) |
+|---|---|---|---|---|---|
+| th22r_x1 | typical | 1.2 | 25 | 7.6e-5 | 0.298 |
+| th22r_x1 | slow | 1.08 | 125 | 1.5e-4 | 0.475 |
+| th22r_x1 | typical | 0.4 | 25 | 1.0007 | 67.9 |
+| th22r_x1 | slow | 0.4 | 25 | 1.0025 | 524.3 |
+| th22s_x1 | typical | 1.2 | 25 | 1.9e-4 | 0.239 |
+| th22s_x1 | slow | 1.08 | 125 | 9.2e-4 | 0.372 |
+| th22s_x1 | typical | 0.4 | 25 | 0.9999 | 38.8 |
+| th22s_x1 | slow | 0.4 | 25 | 0.9946 | 292.8 |
+
+At 0.4 V both cells reset and set from every input state and held level, but Y has not begun to move 1 ns after the
+edge, so the figure at the stated time is about 1. It exceeds 1 slightly because the override edge couples into Y
+before Y moves. The 1 ns of the spec row holds at the sign-off corners only.
+
+The planted case `tests/faults/th22r_reset_ratio.patch` moves the hold-DATA path of th22r_x1 off the inverted RST. It
+was applied to a clone, th22r_x1 was drawn and extracted there, and the same four runs gave the figures in the
+following table. Reset wins the ratio at every voltage measured, so no row catches the case.
+
+| corner | VDD (V) | temperature (C) | error (of VDD) | settling time (ns) | as drawn (ns) |
+|---|---|---|---|---|---|
+| typical | 1.2 | 25 | 6.6e-4 | 0.491 | 0.298 |
+| slow | 1.08 | 125 | 1.07e-3 | 0.659 | 0.475 |
+| typical | 0.4 | 25 | 1.0012 | 74.7 | 67.9 |
+| slow | 0.4 | 25 | 1.0031 | 569.1 | 524.3 |
