@@ -143,8 +143,10 @@ not exist yet says so.
        rail and the supply current is under 1 uA, the line is set to 15 min
        from the measurement, and a 5 by 5 subset of the kit grid is the
        stated fallback.
-     - ``make bench`` figure in the budget document, section 3, which projects
-       th22_x1's cost per arc on the 7 by 7 grid to the 86 arcs
+     - ``make bench`` figures in the budget document, section 3, which
+       projects the eight cells' cost per arc to the 86 arcs, and section 6,
+       where the 7 by 7 grid projects over the line and the 5 by 5 subset
+       is taken
    * - DR-10
      - The 22 remaining gates of the 27-gate set add about 170 arcs, about
        50 min of characterisation on two cores.
@@ -158,9 +160,10 @@ not exist yet says so.
      - rework
      - The bench uses a maximum step of 1 us with PWL breakpoints at the input
        edges, at which a cut th22 still falls to about 0 V.
-     - hysteresis bench setting (``benches/hysteresis.sp``) and the stage 1
-       spec run, which takes about 2 s for both corners; ``make bench`` does not
-       time the bench yet
+     - hysteresis bench setting (``benches/hysteresis_STAGE.sp``, one deck a
+       stage) and the stage spec runs; the sequential deck with all seven
+       threshold gates took 17.6 s for both corners in ``signoff sim`` on
+       two cores; ``make bench`` does not time the bench
    * - DR-12
      - th22 has 30,976 NMOS and PMOS order pairs over its fewest-break covers
        (0.2 s), 5.8 million with one extra break per side (32 s) and 180

@@ -119,6 +119,7 @@ The whole of `.ci/run` on a fresh clone of main, with an empty HOME and pinned t
 | cc5563f | 2026-12-23 | 25 min 58 s | 93 s | stage 2 cells drawn, the sequential stage run on its own block; central faults check 406 s |
 | 425b858 | 2026-12-23 | 30 min 13 s | 97 s | the same cells, with each stage's block and sign-off timed by `make check`; central faults check 479 s |
 | cf0bb0b | 2026-12-23 | 26 min 57 s | 89 s | ports read by the netlist reader, stage list from `make stages`; blocks 130 and 123 s, sign-off 482 and 51 s |
+| 4caa2bb | 2026-12-23 | 28 min 27 s | 130 s | all eight cells characterised on the 5 by 5 grid, override bench; blocks 156 and 118 s, sign-off 488 and 78 s |
 
 The run at fc5615d took 23 min 20 s of the 60-minute limit: 9 min for `make` (synthesis, extraction and characterisation),
 12 min for `make check` (unit tests, block and sign-off), and about 1 min each for the raised-spacing run and the
@@ -127,6 +128,10 @@ rule-spacing faults. The run at 99cea3f took 22 min 19 s, with the same split wi
 
 The run at cc5563f took 25 min 58 s: about 10 min for `make`, 14 min for `make check` with both stage runs, and
 about 1 min each for the raised-spacing run and the survey. Its stage runs are given apart in section 5.
+
+The run at 4caa2bb took 28 min 27 s: about 10 min for `make`, which now characterises all eight cells, 16 min for
+`make check` with both stage runs, and about 1 min each for the raised-spacing run and the survey. Both stage runs
+ended `SIGNOFF PASS`.
 
 ## 2. Order search
 
@@ -169,9 +174,9 @@ Three blocks at that time take 6.6 min, within the 8-minute line. With every oth
 Each stage has a sign-off run of its own in `make check`, after its routed block. The central stage run holds the
 planted faults, and the sequential stage run holds none, so that the faults' cost does not grow with the library.
 The sequential run repeats the logic and arcs checks of the central cells, because its cell list holds all eight
-cells so that abutment pairs cells of both stages. Two runs of `taskset -c 0,1 bash .ci/run` on a fresh clone, both
-on 2026-12-23, are given in the following table. At commit 425b858 `make check` printed each stage's block and
-sign-off times. At commit cc5563f the log did not time them, so the sign-off time is the longest of the checks' times
+cells so that abutment pairs cells of both stages. Three runs of `taskset -c 0,1 bash .ci/run` on a fresh clone, all
+on 2026-12-23, are given in the following table. At commits 425b858 and 4caa2bb `make check` printed each stage's
+block and sign-off times, and the items are counted from each run's `report.json`. At commit cc5563f the log did not time them, so the sign-off time is the longest of the checks' times
 in the run's `report.json` (signoff runs its checks side by side), and the block time is from `make block` of each
 stage pinned to two other cores (`taskset -c 2,3`) during that CI run.
 
@@ -181,6 +186,8 @@ stage pinned to two other cores (`taskset -c 2,3`) during that CI run.
 | cc5563f | gates-sequential | 8 | 12 | 409 | 0 | 44 | 152 | SIGNOFF OPEN |
 | 425b858 | gates-central | 4 | 13 | 351 | 6 | 532 | 200 | SIGNOFF PASS |
 | 425b858 | gates-sequential | 8 | 12 | 409 | 0 | 58 | 147 | SIGNOFF OPEN |
+| 4caa2bb | gates-central | 4 | 13 | 499 | 6 | 488 | 156 | SIGNOFF PASS |
+| 4caa2bb | gates-sequential | 8 | 12 | 866 | 0 | 78 | 118 | SIGNOFF PASS |
 
 Lock and goals were not applicable in the central runs, and lock, goals and faults in the sequential runs. Lock
 compares the project with the locked limits beside it, which a fresh clone in another folder does not have; in the
@@ -191,6 +198,11 @@ the stage 2 cells' logic, liberty, arcs and hold items are open because those ce
 rows stand in `signoff/pending`. The two blocks took 5.2 and 5.8 minutes against the 8-minute line for three blocks.
 The two runs built and checked the same cells and took 26 and 30 minutes in all, so a run's figures vary by up to a
 fifth on this machine.
+
+At commit 4caa2bb all eight cells are characterised, and both stage runs ended `SIGNOFF PASS`. The sequential run
+took 78 s, in which arcs took 77.6 s and logic 62.3 s side by side for the eight cells, and its spec check (hold rows of
+seven threshold gates and the two override rows) 41 s. The two sign-off runs took 9.4 minutes against the 20-minute
+line, the central faults 7.2 of them, and the two blocks 4.6 minutes.
 
 ## 6. Characterisation grid
 
