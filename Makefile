@@ -89,8 +89,9 @@ views:
 # has a hold bench of the cells it names; the override bench is the sequential
 # stage's.
 benches:
-	$(PYTHON) -m cellchar.hysteresis --out benches/hysteresis_central.sp $(CENTRAL)
-	$(PYTHON) -m cellchar.hysteresis --out benches/hysteresis_sequential.sp $(CENTRAL) $(SEQUENCE)
+	for stage in $(STAGES); do \
+	    $(PYTHON) -m cellchar.hysteresis --stage $$stage --out benches/hysteresis_$$stage.sp || exit 1; \
+	done
 	$(PYTHON) -m cellchar.override deck --out benches/override.sp $(OVERRIDE)
 
 # Characterisation and routed-block time on two cores, written into doc/budget.md.

@@ -312,13 +312,10 @@ def interpolation_misses(full, kept, quantities=("delay", "transition")):
 
 
 def worst(misses):
-    chosen = None
-    for miss in misses:
-        if chosen is None or miss.error > chosen.error:
-            chosen = miss
-    if chosen is None:
+    """The miss of the largest error, the first of equals."""
+    if not misses:
         raise BudgetError("no interpolated point to judge")
-    return chosen
+    return max(misses, key=lambda miss: miss.error)
 
 
 def choice(full_projected):

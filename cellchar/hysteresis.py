@@ -8,7 +8,7 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from cellchar import function, liberty_parser
+from cellchar import function, liberty, liberty_parser
 from cellsynth import netlist
 
 ROOT  = Path(__file__).resolve().parent.parent
@@ -316,12 +316,15 @@ def main(argv=None):
     parser.add_argument("--table", default=str(function.TABLE), help="cell function table")
     parser.add_argument("--cells", default=str(CELLS), help="folder of the cell netlists")
     parser.add_argument("--liberty", default=str(SLOW_LIBERTY), help="slow Liberty that gives each cell's leakage")
+    parser.add_argument("--stage", help="the threshold gates of this stage's sign-off list")
     parser.add_argument("names", nargs="*", help="cells whose threshold gates the bench holds (default: every one)")
     arguments = parser.parse_args(argv)
     try:
-        text = bench(Path(arguments.table), Path(arguments.cells), Path(arguments.liberty), arguments.names,
+        names = arguments.names + (liberty.stage_cells(arguments.stage) if arguments.stage else [])
+        text = bench(Path(arguments.table), Path(arguments.cells), Path(arguments.liberty), names,
                      Path(arguments.out).name)
-    except (function.FunctionError, netlist.NetlistError, liberty_parser.LibertyError, BenchError) as error:
+    except (function.FunctionError, netlist.NetlistError, liberty_parser.LibertyError, liberty.LibertyError,
+            BenchError) as error:
         print(f"cellchar.hysteresis: {error}", file=sys.stderr)
         return 1
     Path(arguments.out).write_text(text)

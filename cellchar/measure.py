@@ -58,6 +58,19 @@ def crossing(times, values, level, edge, after=0.0):
                        f"after {after:.4g} s")
 
 
+def crossings(times, values, level, edge):
+    """Every time at which the waveform passes level on a rising or falling edge, in order."""
+    if edge not in ("rise", "fall"):
+        raise MeasureError(f"unknown edge '{edge}'")
+    found = []
+    for index in range(1, len(times)):
+        earlier, later = values[index - 1], values[index]
+        if edge == "rise" and earlier < level <= later or edge == "fall" and earlier > level >= later:
+            fraction = (level - earlier) / (later - earlier)
+            found.append(times[index - 1] + fraction * (times[index] - times[index - 1]))
+    return found
+
+
 def delay(times, source, target, vdd, source_edge, target_edge, after=0.0, threshold=0.5):
     start = crossing(times, source, threshold * vdd, source_edge, after)
     end = crossing(times, target, threshold * vdd, target_edge, after)

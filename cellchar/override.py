@@ -3,13 +3,12 @@
 # ==============================================================================
 
 import argparse
-import bisect
 import os
 import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from cellchar import function
+from cellchar import function, measure
 from cellchar.hysteresis import BenchError, describe, instance, level, microseconds, node
 from cellsynth import netlist
 
@@ -182,65 +181,11 @@ def bench(names, table=function.TABLE, cells=CELLS):
 
 # --- traces -------------------------------------------------------------------
 
-@dataclass
-class Trace:
-    path:   Path
-    names:  list
-    rows:   list
-
-    def column(self, name):
-        return [row[self.names.index(name)] for row in self.rows]
-
-
-def read_trace(path, cell_name):
-    """Header and numeric rows of one wrdata file, written with wr_singlescale and wr_vecnames."""
-    path = Path(path)
-    try:
-        text = path.read_text()
-    except OSError as error:
-        raise BenchError(f"{cell_name}: cannot read trace {path} ({error.strerror})") from None
-    lines = [(number, line.split()) for number, line in enumerate(text.splitlines(), start=1) if line.strip()]
-    if not lines:
-        raise BenchError(f"{cell_name}: {path} is empty")
-    _, names = lines[0]
-    rows = []
-    for number, fields in lines[1:]:
-        if len(fields) != len(names):
-            raise BenchError(f"{cell_name}: {path}:{number}: {len(fields)} fields where the header has {len(names)}")
-        try:
-            rows.append([float(field) for field in fields])
-        except ValueError:
-            raise BenchError(f"{cell_name}: {path}:{number}: cannot read '{' '.join(fields)}'") from None
-    if len(rows) < 2:
-        raise BenchError(f"{cell_name}: {path} holds fewer than two samples")
-    return Trace(path, names, rows)
-
-
-def crossings(times, values, threshold, rising):
-    """Times at which values pass threshold in one direction, by linear interpolation."""
-    found = []
-    for index in range(len(values) - 1):
-        before, after = values[index], values[index + 1]
-        if (before < threshold <= after) if rising else (before > threshold >= after):
-            fraction = (threshold - before) / (after - before)
-            found.append(times[index] + fraction * (times[index + 1] - times[index]))
-    return found
-
-
-def value_at(times, values, time):
-    """Value at a time inside the trace, by linear interpolation."""
-    index = min(max(bisect.bisect_right(times, time) - 1, 0), len(times) - 2)
-    span = times[index + 1] - times[index]
-    if span == 0:
-        return values[index + 1]
-    return values[index] + (time - times[index]) / span * (values[index + 1] - values[index])
-
-
 def settling(times, values, start, end, target, band):
     """Time from start until values enter and stay within band of target, up to end; None if never."""
-    points = [(start, value_at(times, values, start))]
+    points = [(start, measure.value_at(times, values, start))]
     points += [(time, value) for time, value in zip(times, values) if start < time < end]
-    points.append((end, value_at(times, values, end)))
+    points.append((end, measure.value_at(times, values, end)))
     offsets = [(time, value - target) for time, value in points]
     outside = [index for index, (_, offset) in enumerate(offsets) if abs(offset) > band]
     if not outside:
@@ -259,23 +204,26 @@ class Result:
     settling: list            # seconds, None where Y never entered the band
 
 
-def measure(cell, path):
+def figures(cell, path):
     """Error at the stated time and settling time of every case of one cell, from its trace."""
     expected = cases(cell)
-    trace = read_trace(path, cell.name)
-    missing = [name for name in ["time"] + columns(cell) if name not in trace.names]
+    try:
+        waves = measure.read_waveforms(path)
+    except measure.MeasureError as error:
+        raise BenchError(f"{cell.name}: cannot read trace: {error}") from None
+    missing = [name for name in columns(cell) if name not in waves]
     if missing:
         raise BenchError(f"{cell.name}: no column {', '.join(missing)} in {path}")
     pin_column, output_column, supply_column = columns(cell)
-    times = trace.column("time")
-    pin, output = trace.column(pin_column), trace.column(output_column)
-    supply = max(trace.column(supply_column))
+    times, pin, output = waves["time"], waves[pin_column], waves[output_column]
+    supply = max(waves[supply_column])
     if supply <= 0:
         raise BenchError(f"{cell.name}: {supply_column} never rises above 0 in {path}")
 
-    active = cell.inactive == 0
-    asserted = crossings(times, pin, supply / 2, rising=active)
-    released = crossings(times, pin, supply / 2, rising=not active)
+    active = "rise" if cell.inactive == 0 else "fall"
+    inactive = "fall" if active == "rise" else "rise"
+    asserted = measure.crossings(times, pin, supply / 2, active)
+    released = measure.crossings(times, pin, supply / 2, inactive)
     if len(asserted) != len(expected):
         raise BenchError(f"{cell.name}: {len(asserted)} {cell.override} edges to its active level in {path}, "
                          f"the function table gives {len(expected)} cases")
@@ -284,7 +232,7 @@ def measure(cell, path):
     result = Result([], [])
     for number, (start, case) in enumerate(zip(asserted, expected), start=1):
         # a case whose Y has already lost its level would pass as if reset had worked
-        before = value_at(times, output, start - EDGE * 1e-12)
+        before = measure.value_at(times, output, start - EDGE * 1e-12)
         if abs(before - case.holds * supply) > BAND * supply:
             raise BenchError(f"{cell.name}: Y is at {before:.3f} V, not {LEVEL_NAMES[case.holds]}, before "
                              f"{cell.override} edge {number} in {path}")
@@ -295,7 +243,7 @@ def measure(cell, path):
         if stated > later[0] or stated > times[-1]:
             raise BenchError(f"{cell.name}: {cell.override} edge {number} in {path} is released before the "
                              "stated time")
-        result.errors.append(abs(value_at(times, output, stated) - target) / supply)
+        result.errors.append(abs(measure.value_at(times, output, stated) - target) / supply)
         result.settling.append(settling(times, output, start, later[0], target, BAND * supply))
     return result
 
@@ -320,7 +268,7 @@ def measure_all(names, folder, table=function.TABLE):
             if name not in table_cells:
                 raise BenchError(f"{name}: not in the function table {table}")
             cell = table_cells[name]
-            lines += report(cell, measure(cell, Path(folder) / trace_name(name)))
+            lines += report(cell, figures(cell, Path(folder) / trace_name(name)))
         except BenchError as error:
             errors.append(str(error))
     return lines, errors

@@ -6,12 +6,11 @@ import re
 import shutil
 import subprocess
 import sys
-import tomllib
 from pathlib import Path
 
 import pytest
 
-from cellchar import function, hysteresis, liberty_parser
+from cellchar import function, hysteresis, liberty, liberty_parser
 
 ROOT  = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "hysteresis"
@@ -85,7 +84,7 @@ def figure(output, name):
 
 def stage_cells(stage):
     """Cells that the stage's sign-off run simulates."""
-    return tomllib.loads((ROOT / "signoff" / f"stage-{stage}.toml").read_text())["library"]["cells"]
+    return liberty.stage_cells(stage)
 
 
 def deck(stage):
@@ -356,3 +355,11 @@ def test_missing_liberty_stops_the_generator(tmp_path):
                          timeout=60)
     assert run.returncode != 0 and "cannot read Liberty file" in run.stderr
     assert not (tmp_path / "hysteresis.sp").exists()
+
+
+def test_stage_option_writes_that_stage_deck_or_stops(tmp_path):
+    out = tmp_path / "hysteresis_central.sp"
+    assert hysteresis.main(["--stage", "central", "--out", str(out)]) == 0
+    assert out.read_text() == deck("central").read_text()
+    assert hysteresis.main(["--stage", "nostage", "--out", str(tmp_path / "none.sp")]) == 1
+    assert not (tmp_path / "none.sp").exists()

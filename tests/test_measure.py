@@ -41,6 +41,16 @@ def test_crossing_before_the_window_is_ignored():
         measure.crossing(times, values, 0.6, "rise", after=2.5e-9)
 
 
+def test_every_crossing_of_a_pulse_train_in_its_own_sense():
+    times = [0.0, 1.0, 2.0, 3.0, 4.0, 5.0]
+    values = [0.0, 1.0, 1.0, 0.0, 1.0, 0.0]
+    assert measure.crossings(times, values, 0.5, "rise") == pytest.approx([0.5, 3.5])
+    assert measure.crossings(times, values, 0.5, "fall") == pytest.approx([2.5, 4.5])
+    assert measure.crossings(times, values, 1.5, "rise") == []
+    with pytest.raises(measure.MeasureError, match="unknown edge"):
+        measure.crossings(times, values, 0.5, "up")
+
+
 def test_delay_between_shifted_edges():
     times, source = ramp(1e-9, 0.5e-9)
     _, target = ramp(1.3e-9, 0.5e-9, rising=False, end=times[-1])

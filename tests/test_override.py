@@ -186,7 +186,7 @@ def test_band_not_reached_before_release_is_said_plainly(tmp_path):
 @pytest.mark.parametrize("folder, phrase", [
     (CASES / "no_override_column", "no column v(th22r_x1_rst)"),
     (CASES / "garbled",            "override_th22r_x1.txt:3: cannot read"),
-    (CASES / "short_row",          "override_th22r_x1.txt:3: 3 fields"),
+    (CASES / "short_row",          "override_th22r_x1.txt:3: 3 values for 4 columns"),
     (CASES / "absent",             "cannot read trace"),
 ])
 def test_bad_trace_fails_naming_the_cell(folder, phrase):
@@ -354,7 +354,7 @@ def test_figures_match_ngspice_measures_at_the_stated_time(tmp_path):
 
     printed = figures(measure_command(tmp_path, *NAMES).stdout)
     for name in NAMES:
-        cases = override.measure(function.cell(name), tmp_path / f"override_{name}.txt").errors
+        cases = override.figures(function.cell(name), tmp_path / f"override_{name}.txt").errors
         spice = [abs(measured[expected[name, index]]) / VDD for index in range(6)]
         assert cases == pytest.approx(spice, rel=1e-3, abs=1e-7)
         assert printed[f"{name}_override_error"] == pytest.approx(max(spice), rel=1e-3)
