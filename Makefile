@@ -20,7 +20,7 @@ CORNERS  := typ_1p20V_25C slow_1p08V_125C
 LIBRARY  := blueprint_gates
 TYPICAL  := $(OUT)/lib/$(LIBRARY)_typ_1p20V_25C.lib
 
-.PHONY: all rules template cells cells-central extract liberty verilog views benches bench block raised survey check test signoff stages clean
+.PHONY: all rules template cells cells-central extract liberty verilog views benches bench generic ring block raised survey check test signoff stages clean
 
 all: verilog
 
@@ -94,10 +94,36 @@ benches:
 	done
 	$(PYTHON) -m cellchar.override deck --out benches/override.sp $(OVERRIDE)
 
-# Characterisation and routed-block time on two cores, written into doc/budget.md.
+# Characterisation and routed-block time on two cores, written into doc/budget.md;
+# the block timed is the last stage's, the register ring with every cell.
+BENCH_STAGE := $(lastword $(STAGES))
+
 bench: extract
 	taskset -c 0,1 $(PYTHON) -m cellchar.budget --cells "$(CELLS)" --jobs 2 --out $(OUT)/bench \
-	    --command "make bench" --block "$(MAKE) --no-print-directory block PYTHON=$(PYTHON) STAGE=$(STAGE)"
+	    --command "make bench" --block "$(MAKE) --no-print-directory block PYTHON=$(PYTHON) STAGE=$(BENCH_STAGE)" \
+	    --block-name "$(BENCH_STAGE) stage"
+
+# --- circuits -----------------------------------------------------------------
+
+# Generic gates and their techmap, written from the function table and
+# committed; make generic writes them again.
+generic:
+	$(PYTHON) -m cellchar.generic --out circuits/ncl_generic.v --techmap studies/techmap_cells.v
+
+# The register ring's testbench on the generic ring, then on the ring mapped
+# by Yosys, with the cells' models and the kit's Verilog; the mapped run must
+# count the generic run's DATA wavefronts.  It reads the built Liberty and
+# models and rebuilds neither, so make builds them first.
+CIRCUITS := $(OUT)/circuits
+RING     := $(CIRCUITS)/register_ring_mapped.v
+COUNTS   := $(CIRCUITS)/counts.json
+
+ring:
+	$(PYTHON) -m cellchar.circuits sim --kind generic --dut register_ring --bench circuits/register_ring_tb.v \
+	    --work $(CIRCUITS)/ring_generic --counts $(COUNTS) circuits/register_ring.v circuits/ncl_generic.v
+	$(PYTHON) -m cellchar.circuits map --top register_ring --liberty $(TYPICAL) --out $(RING) circuits/register_ring.v
+	$(PYTHON) -m cellchar.circuits sim --kind mapped --dut register_ring --bench circuits/register_ring_tb.v \
+	    --models $(OUT)/verilog --work $(CIRCUITS)/ring_mapped --counts $(COUNTS) $(RING)
 
 # --- routed block -------------------------------------------------------------
 
@@ -106,18 +132,27 @@ bench: extract
 # stage configuration's [routed] table looks, once block/kept.py has found
 # every generated instance in the flow's final netlist.  The flow is a make of
 # its own, so this make's command-line variables are kept out of it.
+# The first stage's block is the pipeline; every later stage's is the mapped
+# register ring, whose routed netlist runs the ring testbench once more.
+PIPELINE  := central
+DESIGN    := $(if $(filter $(STAGE),$(PIPELINE)),block,ring)_$(STAGE)
 BLOCK_DIR := build/block/$(STAGE)
-BLOCK_RUN := $(BLOCK_DIR)/orfs/results/ihp-sg13g2/block_$(STAGE)/base
+BLOCK_RUN := $(BLOCK_DIR)/orfs/results/ihp-sg13g2/$(DESIGN)/base
 
-block:
+block: $(if $(filter $(STAGE),$(PIPELINE)),,ring)
 	rm -rf $(BLOCK_DIR)
-	$(PYTHON) block/generate.py --stage $(STAGE) --views $(OUT) --out $(BLOCK_DIR)
+	$(PYTHON) block/generate.py --stage $(STAGE) --views $(OUT) --out $(BLOCK_DIR) \
+	    $(if $(filter $(STAGE),$(PIPELINE)),,--ring $(RING))
 	env -u MAKEFLAGS -u MAKELEVEL -u MFLAGS make -C $(FLOW_HOME) DESIGN_CONFIG=$(abspath $(BLOCK_DIR))/config.mk \
 	    WORK_HOME=$(abspath $(BLOCK_DIR))/orfs > $(BLOCK_DIR)/flow.log 2>&1 \
 	    || { tail -n 40 $(BLOCK_DIR)/flow.log; echo "block: the flow failed, log in $(BLOCK_DIR)/flow.log"; exit 1; }
-	$(PYTHON) block/kept.py $(BLOCK_DIR)/block_$(STAGE).v $(BLOCK_RUN)/6_final.v
-	cp $(BLOCK_RUN)/6_final.odb $(BLOCK_RUN)/6_final.gds $(BLOCK_DIR)/
-	@echo "block: $(BLOCK_DIR)/6_final.odb and 6_final.gds"
+	$(PYTHON) block/kept.py $(BLOCK_DIR)/$(DESIGN).v $(BLOCK_RUN)/6_final.v
+	$(if $(filter $(STAGE),$(PIPELINE)),,$(PYTHON) -m cellchar.circuits sim --kind routed --dut $(DESIGN) \
+	    --bench circuits/register_ring_tb.v --models $(OUT)/verilog --work $(CIRCUITS)/ring_routed_$(STAGE) \
+	    --counts $(COUNTS) $(BLOCK_RUN)/6_final.v)
+	cp $(BLOCK_RUN)/6_final.odb $(BLOCK_DIR)/$(DESIGN).odb
+	cp $(BLOCK_RUN)/6_final.gds $(BLOCK_DIR)/$(DESIGN).gds
+	@echo "block: $(BLOCK_DIR)/$(DESIGN).odb and $(DESIGN).gds"
 
 # --- raised spacing -----------------------------------------------------------
 

@@ -4,13 +4,18 @@
 #
 # Writes the Verilog, SDC and ORFS config.mk of one stage's block from the
 # stage's cell list.  Stage 1 is a Muller pipeline of th22_x1 C-elements
-# with a completion tree, beside the kit's nand2, inverter and buffer.  Every
-# other cell of the list is used twice on pipeline signals, with its output
-# buffered to a port; an override pin (RST, SET) comes from a port of its own
-# name.  Each pipeline loop passes through the B input of a stage's
-# C-element, and the SDC breaks it there.
+# with a completion tree, beside the kit's nand2, inverter and buffer.  From
+# stage 2 the block is the mapped register ring (--ring, the netlist that
+# cellchar.circuits map writes), with its ports kept.  Every cell of the list
+# that the pipeline or ring does not use is hung twice on its signals, with
+# its output buffered to a port; an override pin (RST, SET) comes from a port
+# of its own name, which for RST is the ring's reset.  The SDC breaks every
+# loop at a stated arc (Architecture, section 6.3), and a loop left unbroken
+# stops the generator.
 #
 #   python3 block/generate.py --stage central --out build/block/central
+#   python3 block/generate.py --stage sequential --ring build/circuits/register_ring_mapped.v \
+#       --out build/block/sequential
 
 import argparse
 import math
@@ -22,12 +27,18 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from cellchar import function  # noqa: E402
+from cellchar import circuits, function  # noqa: E402
 from cellsynth import netlist  # noqa: E402
 
 PIPELINE_CELL = "th22_x1"
 STAGES = 6
 KIT_CELLS = {"nand2": "sg13g2_nand2_1", "inv": "sg13g2_inv_1", "buf": "sg13g2_buf_1"}
+# output pins of the kit's combinational cells, for the loop check
+KIT_OUTPUTS = {"X", "Y"}
+# the ring's names (circuits/register_ring.v): register 0's gates, and the
+# data and request inputs of every register gate
+RING_FIRST = "u_r0_"
+RING_DATA, RING_REQUEST = "A", "B"
 KIT_LEF = "$(PLATFORM_DIR)/lef/sg13g2_stdcell.lef"
 # core side: utilisation over the summed cell area, never under the least side
 UTILISATION = 0.25
@@ -64,7 +75,7 @@ def stage_cells(stage_file):
     return cells
 
 
-def read_cells(names, folder):
+def read_cells(names, folder, pipeline=True):
     """Netlist of every listed cell; an unknown cell stops the generator with its name."""
     cells = {}
     for name in names:
@@ -72,9 +83,44 @@ def read_cells(names, folder):
         if not path.is_file():
             raise BlockError(f"unknown cell {name}: no netlist {path}")
         cells[name] = netlist.read(path)
-    if PIPELINE_CELL not in cells:
+    if pipeline and PIPELINE_CELL not in cells:
         raise BlockError(f"the stage lists no {PIPELINE_CELL}, which the pipeline is made of")
     return cells
+
+
+class Ring:
+    """Ports, wires and instances of the mapped ring."""
+
+    def __init__(self, name, inputs, outputs, wires, instances):
+        self.name, self.inputs, self.outputs = name, inputs, outputs
+        self.wires, self.instances = wires, instances
+
+
+def read_ring(path):
+    """The mapped ring: one flat module of scalar ports, wires and cell instances, nothing else."""
+    try:
+        text = circuits.strip_comments(Path(path).read_text())
+    except OSError as error:
+        raise BlockError(f"missing mapped ring {path} ({error.strerror})") from error
+    modules = re.findall(r"^\s*module\s+(\w+)\s*\((.*?)\)\s*;(.*?)^\s*endmodule\b", text, re.M | re.S)
+    if len(modules) != 1:
+        raise BlockError(f"{path}: {len(modules)} modules, the mapped ring is one flat module")
+    name, _, body = modules[0]
+    declared = {"input": [], "output": [], "wire": []}
+    instances = circuits.instances(body)
+    rest = circuits.INSTANCE.sub("", body)
+    for statement in (part.strip() for part in rest.split(";")):
+        if not statement:
+            continue
+        words = statement.split(None, 1)
+        if words[0] not in declared or len(words) != 2 or "[" in words[1]:
+            raise BlockError(f"{path}: cannot read '{statement[:60]}' (only scalar ports, wires and cells)")
+        declared[words[0]] += [net.strip() for net in words[1].split(",")]
+    if not instances:
+        raise BlockError(f"{path}: no cell instance")
+    ports = set(declared["input"]) | set(declared["output"])
+    wires = [net for net in dict.fromkeys(declared["wire"]) if net not in ports]
+    return Ring(name, declared["input"], declared["output"], wires, instances)
 
 
 def lef_area(path):
@@ -166,15 +212,15 @@ def override_pins(names, table=function.TABLE):
     return {name: cells[name].override for name in names if name in cells and cells[name].override}
 
 
-def hang(block, cells, stage, overrides):
-    """Every cell but the pipeline's, used twice on stage outputs, each output buffered to a port.
+def hang(block, cells, stage, overrides, used=(PIPELINE_CELL,)):
+    """Every cell not used yet, used twice on the given signals, each output buffered to a port.
 
     An override pin is driven from a block input of its own name, so that the
     block can be reset and the pin is never tied to a data signal.
     """
     turn = 0
     for name in sorted(cells):
-        if name == PIPELINE_CELL:
+        if name in used:
             continue
         cell = cells[name]
         for copy in range(2):
@@ -202,15 +248,88 @@ def build_netlist(stage_name, cells, overrides=None):
     return block, broken
 
 
+def ring_netlist(stage_name, cells, ring, overrides=None):
+    """The mapped ring with its ports, and every listed cell it does not use hung on its signals.
+
+    Each backward loop (a register, the completion of the next, the register)
+    is broken at the request input of every register gate, and the forward
+    loop through the four registers at the data input of register 0's gates.
+    """
+    block = Netlist(f"ring_{stage_name}")
+    block.inputs += ring.inputs
+    block.outputs += ring.outputs
+    block.wires += ring.wires
+    table = function.load()
+    broken = []
+    for cell, name, pins in ring.instances:
+        if not cell.startswith("sg13g2_") and cell not in cells:
+            raise BlockError(f"the ring uses {cell} ({name}), which the stage does not list")
+        block.add(cell, name, pins)
+        if cell in table and table[cell].override:
+            output = table[cell].output
+            broken.append((name, RING_REQUEST, output))
+            if name.startswith(RING_FIRST):
+                broken.append((name, RING_DATA, output))
+    if not any(name.startswith(RING_FIRST) for name, _, _ in broken):
+        raise BlockError(f"the ring has no register gate named {RING_FIRST}*, where its forward loop is broken")
+    used = {cell for cell, _, _ in ring.instances}
+    signals = [net for net in ring.outputs + ring.wires]
+    hang(block, cells, signals, overrides or {}, used)
+    return block, broken
+
+
+def outputs_of(cell, cells):
+    """Output pins of a library or kit cell."""
+    if cell in cells:
+        return set(cells[cell].outputs)
+    if cell.startswith("sg13g2_"):
+        return KIT_OUTPUTS
+    raise BlockError(f"no pins known for cell {cell}")
+
+
+def loop(block, cells, broken):
+    """One loop of nets left after the broken arcs, or None."""
+    disabled = {(name, pin) for name, pin, _ in broken}
+    after = {}
+    for cell, name, pins in block.instances:
+        outputs = outputs_of(cell, cells)
+        driven = [net for pin, net in pins.items() if pin in outputs]
+        for pin, net in pins.items():
+            if pin not in outputs and (name, pin) not in disabled:
+                after.setdefault(net, []).extend(driven)
+    state, path = {}, []
+
+    def visit(net):
+        state[net] = "open"
+        path.append(net)
+        for following in after.get(net, []):
+            if state.get(following) == "open":
+                return path[path.index(following):] + [following]
+            if following not in state:
+                found = visit(following)
+                if found:
+                    return found
+        state[net] = "done"
+        path.pop()
+        return None
+
+    for net in sorted(after):
+        if net not in state:
+            found = visit(net)
+            if found:
+                return found
+    return None
+
+
 # --- constraints and configuration --------------------------------------------
 
-def sdc(block, broken, header):
+def sdc(block, broken, header, why="each pipeline loop passes through the acknowledge input of a stage"):
     lines = header + [f"current_design {block.name}", "",
                       "# no clock: a virtual one times the ports",
                       "create_clock -name vclk -period 20",
                       "set_input_delay 0 -clock vclk [all_inputs]",
                       "set_output_delay 0 -clock vclk [all_outputs]", "",
-                      "# each pipeline loop passes through the acknowledge input of a stage"]
+                      f"# {why}"]
     for name, pin, output in broken:
         lines.append(f"set_disable_timing -from {pin} -to {output} [get_cells {name}]")
     return "\n".join(lines) + "\n"
@@ -292,10 +411,13 @@ def config(block, names, paths, side, header):
     return "\n".join(lines)
 
 
-def generate(stage_name, stage_file, cells_folder, views, out):
+RING_LOOPS = "loops: the request input of every register gate, the data input of register 0's gates"
+
+
+def generate(stage_name, stage_file, cells_folder, views, out, ring=None):
     """Write the block's Verilog, SDC and config.mk into out; returns the config path."""
     names = stage_cells(stage_file)
-    cells = read_cells(names, cells_folder)
+    cells = read_cells(names, cells_folder, pipeline=ring is None)
     views = Path(views).resolve()
     paths = {"lef": views / "lef", "gds": views / "gds", "lib": views / "lib"}
     for name in names:
@@ -305,7 +427,15 @@ def generate(stage_name, stage_file, cells_folder, views, out):
     for corner in CORNERS.values():
         if not (paths["lib"] / f"{LIBRARY}_{corner}.lib").is_file():
             raise BlockError(f"missing Liberty {paths['lib'] / (LIBRARY + '_' + corner + '.lib')}")
-    block, broken = build_netlist(stage_name, cells, override_pins(names))
+    if ring is None:
+        block, broken = build_netlist(stage_name, cells, override_pins(names))
+        why = None
+    else:
+        block, broken = ring_netlist(stage_name, cells, read_ring(ring), override_pins(names))
+        why = RING_LOOPS
+    left = loop(block, cells, broken)
+    if left:
+        raise BlockError(f"a loop is left unbroken in {block.name}: {' -> '.join(left)}")
     areas = {name: lef_area(paths["lef"] / f"{name}.lef") for name in names}
     area = sum(areas[cell] for cell, _, _ in block.instances if cell in cells)
     # kit cells taken at the size of the kit's buffer, 1.92 x 3.78 um, the largest of the three
@@ -315,10 +445,12 @@ def generate(stage_name, stage_file, cells_folder, views, out):
     paths.update(verilog=out / f"{block.name}.v", sdc=out / "constraint.sdc")
     banner = "=" * 78
     generated = f"generated by block/generate.py from the stage's cell list ({stage_file})"
+    if ring is not None:
+        generated += f" and the mapped ring ({ring})"
     paths["verilog"].write_text(block.verilog([f"// {banner}", f"// {block.name}.v", f"// {generated}",
                                                f"// {banner}", ""]))
-    paths["sdc"].write_text(sdc(block, broken, [f"# {banner}", "# constraint.sdc", f"# {generated}", f"# {banner}",
-                                                ""]))
+    header = [f"# {banner}", "# constraint.sdc", f"# {generated}", f"# {banner}", ""]
+    paths["sdc"].write_text(sdc(block, broken, header, why) if why else sdc(block, broken, header))
     known = set.intersection(*(modelled(paths["lib"] / f"{LIBRARY}_{corner}.lib") for corner in CORNERS.values()))
     stubs = {name: cells[name] for name in names if name not in known}
     if stubs:
@@ -338,11 +470,13 @@ def main(argv=None):
     parser.add_argument("--stage-file", help="default signoff/stage-STAGE.toml")
     parser.add_argument("--cells", default="cells")
     parser.add_argument("--views", default="build", help="folder with lef/, gds/ and lib/ of the cells")
+    parser.add_argument("--ring", help="mapped register ring; without it the block is the pipeline")
     parser.add_argument("--out", required=True)
     arguments = parser.parse_args(argv)
     stage_file = arguments.stage_file or f"signoff/stage-{arguments.stage}.toml"
     try:
-        path, block = generate(arguments.stage, stage_file, arguments.cells, arguments.views, arguments.out)
+        path, block = generate(arguments.stage, stage_file, arguments.cells, arguments.views, arguments.out,
+                               arguments.ring)
     except (BlockError, netlist.NetlistError, function.FunctionError) as error:
         print(f"block: FAILED: {error}", file=sys.stderr)
         return 1

@@ -98,10 +98,10 @@ def block_projection(seconds):
     return blocks, blocks + sum(OTHER_LINES.values())
 
 
-def block_section(seconds, command, commit, cores):
+def block_section(seconds, command, commit, cores, stage="central stage"):
     blocks, total = block_projection(seconds)
     lines = [BLOCK_BEGIN,
-             f"The routed block of the central stage was timed by `{command}` on {cores} cores, at commit {commit}, "
+             f"The routed block of the {stage} was timed by `{command}` on {cores} cores, at commit {commit}, "
              f"on {datetime.date.today().isoformat()}: {seconds:.0f} s from the generator to the copied final "
              "database and GDS.",
              "",
@@ -500,6 +500,7 @@ def main(argv=None):
     parser.add_argument("--document", default="doc/budget.md")
     parser.add_argument("--command", default="make bench")
     parser.add_argument("--block", help="command that builds the routed block, timed as well")
+    parser.add_argument("--block-name", default="central stage", help="whose block the command builds")
     parser.add_argument("--grid-cell", default=GRID_CELL, help="cell characterised on both grids")
     arguments = parser.parse_args(argv)
 
@@ -536,7 +537,8 @@ def main(argv=None):
                                                   arguments.command, commit, cores), GRID_BEGIN, GRID_END)
         if arguments.block:
             block_seconds = measure_block(arguments.block)
-            text = replace_section(text, block_section(block_seconds, arguments.block, commit, cores),
+            text = replace_section(text, block_section(block_seconds, arguments.block, commit, cores,
+                                                       arguments.block_name),
                                    BLOCK_BEGIN, BLOCK_END)
         document.write_text(text)
         misses = [miss for found in comparison[-1].values() for miss in found]

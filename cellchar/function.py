@@ -102,17 +102,24 @@ class Expression:
             return all(self.value(inputs, child) for child in children)
         return any(self.value(inputs, child) for child in children)
 
-    def liberty(self, node=None):
-        node = self.tree if node is None else node
+    def liberty(self):
+        """The expression in Liberty, with ! * + and parentheses where an operator changes."""
+        return self._written(self.tree, {"!": "!", "&": " * ", "|": " + "})
+
+    def verilog(self):
+        """The expression in Verilog, with ~ & | and parentheses where an operator changes."""
+        return self._written(self.tree, {"!": "~", "&": " & ", "|": " | "})
+
+    def _written(self, node, symbols):
         if isinstance(node, str):
             return node
         operator, children = node
         if operator == "!":
-            inner = self.liberty(children[0])
-            return "!" + (inner if isinstance(children[0], str) else f"({inner})")
-        parts = [self.liberty(child) if isinstance(child, str) or child[0] == "!" or child[0] == operator
-                 else f"({self.liberty(child)})" for child in children]
-        return (" * " if operator == "&" else " + ").join(parts)
+            inner = self._written(children[0], symbols)
+            return symbols["!"] + (inner if isinstance(children[0], str) else f"({inner})")
+        parts = [self._written(child, symbols) if isinstance(child, str) or child[0] in ("!", operator)
+                 else f"({self._written(child, symbols)})" for child in children]
+        return symbols[operator].join(parts)
 
 
 # --- cells --------------------------------------------------------------------

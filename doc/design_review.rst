@@ -19,8 +19,8 @@ abstract, section 7 rows G-7 and G-8, on the hold bench and the energies,
 section 8 rows G-6, R3-2 and R3-3, on the placement of the larger
 central cells, section 9 rows R5-1 to R5-6, on the Metal2 release, and
 section 10 rows R3-8, R3-9 and R4-4, on the stage blocks and the stage
-runs' budget, and section 11 rows R4-2 and R4-3, on the override pins of
-the stage 2 models.
+runs' budget, section 11 rows R4-2 and R4-3, on the override pins of
+the stage 2 models, and section 12 row R4-1, on the register ring.
 
 1. Severity
 -----------
@@ -115,7 +115,9 @@ not exist yet says so.
        never carries a DATA wavefront.
      - wrong
      - th22s_x1, which resets to DATA, joins stage 2.
-     - ring testbench that counts DATA wavefronts (not built yet)
+     - the register ring testbench, which counts DATA wavefronts: it fails
+       on the ring case ``tests/cases/ring/ring_all_null.patch`` with "0
+       DATA wavefronts passed r2" (``tests/test_ring.py``, section 12)
    * - DR-7
      - With the th22 hold feedback cut, one sizing loses only the DATA level and
        another only the NULL level, but a fault entry names a single row.
@@ -789,3 +791,43 @@ characteriser, and are given in the following table.
        its three, and the same table without the override names loses the
        falling arcs; the gates-sequential run's logic, liberty and arcs
        checks of both cells
+
+12. Register ring
+-----------------
+
+Row R4-1 of the plan's fourth review concerns the reset state of the
+four-stage register ring, the sequential stage's routed block. It is given in
+the following table with the ring's other test cases.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 37 8 30 17
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - test or run
+   * - R4-1
+     - A closed ring of four registers reset D N D N deadlocks at reset
+       release: each register's input opposes its request, so nothing
+       moves. A DATA register of two th22s_x1 gates would also put both
+       rails at DATA.
+     - blocks
+     - One register resets to DATA 0 (th22s_x1 on its false rail, th22r_x1
+       on its true rail) and three to NULL, as ``circuits/register_ring.v``
+       is written.
+     - ``tests/test_ring.py``: the ring case
+       ``tests/cases/ring/ring_dndn.patch`` fails the ring testbench with
+       "stall: no register changed from 20.000 to 1020.000 ns, the ring
+       holds D0 N D0 N"; the ring as written passes 24 DATA wavefronts
+       through r2 in 24 handshakes of r0, generic, mapped and routed
+   * - ring case
+     - A ring with register 2's rails swapped inverts the bit on each pass,
+       and a testbench that counts wavefronts alone passes it.
+     - wrong
+     - The testbench takes the DATA value of reset and fails on any other
+       value at any register.
+     - ``tests/test_ring.py``: ``tests/cases/ring/ring_rails_swapped.patch``
+       fails with "r2 carries D1 at 22.000 ns, the ring was reset with D0"
+

@@ -15,6 +15,8 @@ sys.path.insert(0, str(ROOT / "block"))
 import generate  # noqa: E402
 import kept  # noqa: E402
 
+from cellchar import circuits  # noqa: E402
+
 CORPUS = ROOT / "tests" / "cases" / "corpus"
 
 
@@ -128,6 +130,82 @@ def test_cell_without_a_model_gets_a_stub_with_its_area_and_pins_only(tmp_path):
     assert "area : 14.5152;" in stubs and "pin (Y)" in stubs and "direction : output;" in stubs
     assert "timing" not in stubs and "function" not in stubs
     assert str(tmp_path / "out" / "stubs.lib") in config.read_text()
+
+
+# --- register ring block ------------------------------------------------------
+
+LIBRARY = ["th22_x1", "th23_x1", "th34w2_x1", "aoi222_x1", *SEQUENTIAL]
+
+
+@pytest.fixture(scope="module")
+def mapped_ring(tmp_path_factory):
+    """The register ring mapped by Yosys against a stand-in Liberty of the library's pins."""
+    from test_ring import RING, stand_in_liberty
+    folder = tmp_path_factory.mktemp("ring")
+    out = folder / "register_ring_mapped.v"
+    circuits.map_circuit(RING, "register_ring", stand_in_liberty(folder / "cells.lib"), out, folder / "work")
+    return out
+
+
+def ring_block(tmp_path, mapped_ring, ring=None):
+    tmp_path.mkdir(parents=True, exist_ok=True)
+    path, folder, views = stage(tmp_path, LIBRARY, library=LIBRARY[1:])
+    return generate.generate("sequential", path, folder, views, tmp_path / "out", ring or mapped_ring)
+
+
+def test_ring_block_holds_every_library_cell_and_the_ring_as_mapped(tmp_path, mapped_ring):
+    _, block = ring_block(tmp_path, mapped_ring)
+    assert block.name == "ring_sequential"
+    verilog = (tmp_path / "out" / "ring_sequential.v").read_text()
+    used = {cell for cell, _, _ in circuits.instances(verilog)}
+    assert set(LIBRARY) <= used
+    # the ring's gates keep their names and cells, and no generic gate is left
+    ring = {name: cell for cell, name, _ in circuits.instances(mapped_ring.read_text())}
+    instances = {name: cell for cell, name, _ in block.instances}
+    assert all(instances[name] == cell for name, cell in ring.items())
+    assert not used & {"th22", "th22r", "th22s", "th23", "th33", "th34w2", "th24comp", "aoi222"}
+    # the ring's ports are the block's, for the ring testbench
+    assert block.inputs[0] == "rst"
+    assert block.outputs[:8] == [f"r{index}_{rail}" for index in range(4) for rail in "ft"]
+
+
+def test_cells_the_ring_uses_are_not_hung_and_the_others_twice(tmp_path, mapped_ring):
+    _, block = ring_block(tmp_path, mapped_ring)
+    hung = [cell for cell, name, _ in block.instances if name.startswith("u_") and name.endswith(("_0", "_1"))]
+    for name in LIBRARY:
+        assert hung.count(name) == (0 if name in ("th22r_x1", "th22s_x1") else 2), name
+
+
+def test_ring_loops_are_broken_at_every_request_and_at_register_0(tmp_path, mapped_ring):
+    ring_block(tmp_path, mapped_ring)
+    sdc = (tmp_path / "out" / "constraint.sdc").read_text()
+    requests = re.findall(r"set_disable_timing -from B -to Y \[get_cells (u_r\d_[ft])\]", sdc)
+    assert sorted(requests) == sorted(f"u_r{index}_{rail}" for index in range(4) for rail in "ft")
+    data = re.findall(r"set_disable_timing -from A -to Y \[get_cells (\S+)\]", sdc)
+    assert data == ["u_r0_f", "u_r0_t"]
+
+
+def test_ring_without_a_register_0_or_with_a_loop_left_fails(tmp_path, mapped_ring):
+    renamed = tmp_path / "renamed.v"
+    renamed.write_text(mapped_ring.read_text().replace("u_r0_", "u_rz_"))
+    with pytest.raises(generate.BlockError, match=r"no register gate named u_r0_\*"):
+        ring_block(tmp_path / "a", mapped_ring, renamed)
+    looped = tmp_path / "looped.v"
+    text = mapped_ring.read_text().replace("endmodule", "  wire l0;\n  wire l1;\n"
+                                           "  sg13g2_inv_1 u_l0 (.A(l1), .Y(l0));\n"
+                                           "  sg13g2_inv_1 u_l1 (.A(l0), .Y(l1));\nendmodule")
+    looped.write_text(text)
+    with pytest.raises(generate.BlockError, match="a loop is left unbroken in ring_sequential: l0 -> l1 -> l0"):
+        ring_block(tmp_path / "b", mapped_ring, looped)
+
+
+def test_ring_netlist_with_other_statements_fails(tmp_path, mapped_ring):
+    assigned = tmp_path / "assigned.v"
+    assigned.write_text(mapped_ring.read_text().replace("endmodule", "  assign r0_f = rst;\nendmodule"))
+    with pytest.raises(generate.BlockError, match="cannot read 'assign r0_f = rst'"):
+        generate.read_ring(assigned)
+    with pytest.raises(generate.BlockError, match="missing mapped ring"):
+        generate.read_ring(tmp_path / "none.v")
 
 
 # --- instances kept by the flow -----------------------------------------------

@@ -35,6 +35,17 @@ def test_combinational_gate_is_negative_unate(tmp_path):
     cell = function.cell("aoi21", path)
     assert cell.timing_sense("A1") == "negative_unate"
     assert cell.function.liberty() == "!((A1 * A2) + B)"
+    assert cell.function.verilog() == "~((A1 & A2) | B)"
+
+
+@pytest.mark.parametrize("text, written", [
+    ("!!A", "~(~A)"),
+    ("!A & !(B | C)", "~A & ~(B | C)"),
+    ("(A | B) & (C | D)", "(A | B) & (C | D)"),
+    ("A & B & C | D", "(A & B & C) | D"),
+])
+def test_verilog_expression_keeps_each_operator_group(text, written):
+    assert function.Expression(text).verilog() == written
 
 
 @pytest.mark.parametrize("entry, message", [

@@ -73,7 +73,7 @@ extracts every cell with `signoff extract`, characterises the extracted netlists
 exactly the cells of its own list, so `make` also writes each stage a copy of both libraries that holds those cells
 alone (`build/lib/STAGE/`, by `python3 -m cellchar.liberty`), and the stage run reads that copy. `make views` copies the
 LEF, Liberty and Verilog views into the committed folders `lef/`, `lib/` and `verilog/`, which sign-off compares with
-a fresh build. `make bench` times the characterisation and the routed block on two cores and writes the figures into
+a fresh build. `make bench` times the characterisation and the last stage's routed block (the register ring) on two cores and writes the figures into
 `doc/budget.md`,
 `make benches` writes the hold and override benches from the cell function table (section 2.3), and `make survey` builds every corpus
 netlist and reads the library build's report of every library netlist (section 2.2).
@@ -275,17 +275,22 @@ missing report section or GDS fails the run.
 
 ### 2.6 Routed block
 
-`make block STAGE=central` runs `block/generate.py`, which writes the Verilog, SDC and ORFS `config.mk` of the
-stage's block from the cell list of `signoff/stage-central.toml` into `build/block/central/`. It then runs
+`make block STAGE=STAGE` runs `block/generate.py`, which writes the Verilog, SDC and ORFS `config.mk` of the stage's
+block from the cell list of `signoff/stage-STAGE.toml` into `build/block/STAGE/`. It then runs
 OpenROAD-flow-scripts on the ihp-sg13g2 platform. `block/kept.py` stops the block unless every generated instance is
 in the flow's `6_final.v` under its name and with its cell, and the block then copies `6_final.odb` and `6_final.gds`
-to the place that the stage's `[routed]` table names. The routed check of the stage run judges that block. Stage 1's block is a Muller
-pipeline of six th22_x1 with a completion tree of five more, gated by a kit sg13g2_nand2_1 and fed back through
-sg13g2_inv_1, with sg13g2_buf_1 on its outputs. Every other cell of the list is used twice on pipeline signals, and
-each output goes through a buffer to a port. An override pin (RST, SET) is driven from a block port of the same
-name, in lower case, and never from a data signal. `make block STAGE=sequential` builds the same generator's block
-from the eight cells of `signoff/stage-sequential.toml` (50 instances), until the register ring replaces it. The
-features of the block are given in the following list.
+to `build/block/STAGE/DESIGN.odb` and `.gds`, which the stage's `[routed]` table names. The routed check of the stage
+run judges that block. The two blocks are given in the following table.
+
+| stage | design | block |
+|---|---|---|
+| central | `block_central` | a Muller pipeline of six th22_x1 with a completion tree of five more, gated by a kit sg13g2_nand2_1 and fed back through sg13g2_inv_1, with sg13g2_buf_1 on its outputs |
+| sequential | `ring_sequential` | the register ring of section 2.7 as Yosys maps it (8 register gates and 4 sg13g2_nor2_1), with the ring's ports |
+
+Every cell of the stage's list that the pipeline or the ring does not use is hung twice on its signals, and each
+output goes through a sg13g2_buf_1 to a port; the sequential block holds 36 generated instances and every one of the
+eight cells. An override pin (RST, SET) is driven from a block port of the same name in lower case, which for RST is
+the ring's reset, and never from a data signal. The features of the block are given in the following list.
 
 - The cells' LEF and GDS go in through ADDITIONAL_LEFS and ADDITIONAL_GDS. Their Liberty goes in through
   ADDITIONAL_TYP_LIBS and ADDITIONAL_SLOW_LIBS, because the platform builds its Liberty lists from those.
@@ -294,13 +299,59 @@ features of the block are given in the following list.
   analysed.
 - The core side is the larger of two values. The first is the square root of the cell area over a utilisation of 0.25.
   The second is 60 um, the least side at which the platform's TopMetal1 and TopMetal2 straps fit (PDN-0185).
-- Only sg13g2_fill_1 and sg13g2_fill_2 fill the rows.
+- Only sg13g2_fill_1 and sg13g2_fill_2 fill the rows. The kit ships no tap cell, and the platform's tap step only cuts
+  the rows; every cell of this library carries its own substrate and well taps under its rails, and so does every kit
+  cell.
 - GPL_TIMING_DRIVEN is off, OR_SEED is 1, and NUM_CORES is `nproc`.
-- The SDC times the ports on a virtual clock. It breaks each pipeline loop at the B-to-Y arc of a stage's C-element.
+- The SDC times the ports on a virtual clock and breaks every loop at a stated arc: in the pipeline at the B-to-Y arc
+  of each stage's C-element, and in the ring at the request input B of every register gate and the data input A of
+  register 0's two gates. The generator stops when a loop of nets is left unbroken.
 
 The LEF writer puts every Metal1, Via1 and Metal2 shape joined to a pin's label into that PIN, and only internal
 nets under OBS. A pin whose nets reach a gate carries ANTENNAGATEAREA, and one whose nets reach diffusion carries
 ANTENNADIFFAREA, both measured in the layout.
+
+### 2.7 Register ring
+
+`circuits/register_ring.v` is a four-stage NCL ring of one dual-rail bit, written with the generic gates of
+`circuits/ncl_generic.v`. Each rail of a register is a resettable TH22 gate whose A input takes the same rail of the
+register before and whose B input takes the request from the register after. A register's completion is the NOR of its
+rails (the inverted TH12 of the reference thesis, Chapter 4, section 4.1.2), high while the register holds NULL. Reset
+puts register 0 at DATA 0 (th22s on its false rail, th22r on its true rail) and registers 1 to 3 at NULL. A closed ring
+of NULL registers never carries a wavefront, and a ring reset D N D N deadlocks, since each register's input then
+opposes its request.
+
+`python3 -m cellchar.generic` writes `circuits/ncl_generic.v`, one behavioural module for each gate of
+`cells/functions.toml` (th22r_x1 gives `th22r`), with the table's set and reset functions and a hold between them, and
+the Yosys techmap `studies/techmap_cells.v` that turns each into the library cell of its name; `make generic` writes
+both again, and a test compares them with the committed files. A threshold gate's generic module has a delay of 1 ns.
+
+`make ring` runs the testbench `circuits/register_ring_tb.v` in Icarus on the generic ring, maps the ring with Yosys
+(`python3 -m cellchar.circuits map`: the techmap for the generic gates, the library's Liberty read with `read_liberty
+-lib`, and abc with the kit's typical Liberty for the NORs) and runs the same bench on the mapped netlist. `make block`
+for the sequential stage runs it a third time on the flow's routed `6_final.v`. A mapped or routed run reads the cells'
+Verilog models from `build/verilog/` and the kit's modules for its cells, with `-gspecify`. Icarus 13 refuses the
+specify blocks of some kit cells (an `ifnone` with an edge), so only the kit modules that the netlist uses are copied,
+unchanged, into the run's folder, and a used module that Icarus refuses still fails the run.
+
+The bench resets the ring for 20 ns, releases reset and counts the DATA wavefronts that reach register 2 until register
+0 has asked for DATA 24 times. A correct ring passes one wavefront for each request: register 2 takes its k-th DATA only
+after register 0's k-th, and register 1 can return to NULL, which raises register 0's request, only after register 2's
+k-th, so the count at the end is 24 whatever the delays. Each run must count the generic run's number. The bench fails,
+naming the register and the time, on a rail unknown after reset, both rails of a register at DATA, a register that takes
+DATA without passing NULL or while its request asks for NULL (or returns to NULL while its request asks for DATA), a
+DATA value other than the one of reset, 1000 ns without a register change (a stall) and 1536 register changes before the
+count. The runs of the ring are given in the following table (`make ring` and `make block STAGE=sequential` on the build
+machine, at the commit that added the ring).
+
+| netlist | cells | DATA wavefronts at r2 |
+|---|---|---|
+| generic | generic gates of 1 ns, NOR as an assignment | 24 |
+| mapped by Yosys | 1 th22s_x1, 7 th22r_x1, 4 sg13g2_nor2_1; models at the typical corner | 24 |
+| routed by ORFS | the mapped ring, the hung cells and the flow's port buffers, 57 instances | 24 |
+
+The test cases of `tests/cases/ring/` are patches to a copy of the ring: every register reset to NULL fails with "0 DATA
+wavefronts passed r2", D N D N fails with a stall, and register 2 with its rails swapped fails on the value D1 at r2.
 
 ## 3. Machine
 
@@ -317,8 +368,9 @@ Python packages come from `requirements.txt`; networkx and the klayout module, w
 | Netgen | 1.5.321 | LVS inside sign-off |
 | ngspice | 45 | characterisation and benches |
 | OpenROAD, with its flow scripts at `$FLOW_HOME` | 26Q2 | the routed block of `make block` |
-| Icarus Verilog | 13.0 | unit tests of the Verilog models, and testbenches once they exist |
-| Yosys, OpenSTA | 0.69, 3.1.0 | the routed block's synthesis and timing inside ORFS, and the synthesis study once it exists |
+| Icarus Verilog | 13.0 | unit tests of the Verilog models and generic gates, and the register ring's testbench |
+| Yosys, OpenSTA | 0.69, 3.1.0 | the register ring's mapping, the routed block's synthesis and timing inside ORFS, and the synthesis study once it exists |
+| patch | 2.8 | the planted faults and the ring's test cases, applied to copies |
 
 ## 4. Repository
 
@@ -328,11 +380,12 @@ The folders are given in the following table.
 |---|---|
 | `cells/` | hand-written transistor netlists, which are also the LVS schematics, and the function table `functions.toml` |
 | `cellsynth/` | rule reader, row template, ordering, devices, placement, routing, LEF writer and the synthesis survey |
-| `cellchar/` | cell function table reader, characteriser, Liberty writer and reader, Verilog model writer, hold and override bench writers and budget timer (the datasheet writer is not written yet) |
+| `cellchar/` | cell function table reader, characteriser, Liberty writer and reader, Verilog model writer, hold and override bench writers, generic gate writer, circuit mapper and runner, and budget timer (the datasheet writer is not written yet) |
 | `tech/` | generated rule table and row template |
 | `lef/`, `lib/`, `verilog/` | committed views, compared with a fresh build at sign-off |
 | `benches/` | ngspice benches and their `.spiceinit` (one thread, kit models) |
-| `circuits/`, `studies/` | NCL circuits, testbenches and the synthesis study |
+| `circuits/` | NCL circuits, their Icarus testbenches and the generic gates |
+| `studies/` | the techmap of the generic gates, and the synthesis study once it exists |
 | `block/` | generator of each stage's routed block (Verilog, SDC and ORFS configuration) |
 | `signoff/` | sign-off configuration, each stage's file and cell list (`stage-STAGE.toml`, `cells-STAGE.toml`) and the pending list |
 | `tests/` | unit tests, with own inputs in `cases/` (the survey corpus in `cases/corpus/`), outside files in `fixtures/` and planted faults in `faults/` |
