@@ -831,3 +831,12 @@ the following table with the ring's other test cases.
      - ``tests/test_ring.py``: ``tests/cases/ring/ring_rails_swapped.patch``
        fails with "r2 carries D1 at 22.000 ns, the ring was reset with D0"
 
+   * - ring case
+     - A ring whose register 1 completion reads its false rail alone would
+       never ask register 0 for NULL after a DATA 1, but the ring carries
+       DATA 0 alone, so no true rail ever takes DATA.
+     - wrong
+     - None yet: the bench passes the case, which stays as an expected
+       failure and a row of ``signoff/pending``.
+     - ``tests/test_ring.py``:
+       ``tests/cases/ring/ring_completion_false_rail.patch`` (a listed miss)

@@ -57,6 +57,13 @@ def test_ring_with_swapped_rails_fails_on_the_value_at_that_register(tmp_path):
         run(tmp_path, patched(tmp_path, "ring_rails_swapped"))
 
 
+@pytest.mark.xfail(strict=True, reason="listed miss: the ring carries DATA 0 only, so no true rail ever takes DATA "
+                                      "(signoff/pending, blueprint:bench:ring-one-value)")
+def test_ring_whose_completion_reads_one_rail_fails(tmp_path):
+    with pytest.raises(circuits.CircuitError):
+        run(tmp_path, patched(tmp_path, "ring_completion_false_rail"))
+
+
 # --- bench limits just past each way ------------------------------------------
 
 @pytest.mark.parametrize("delay, passes", [(999, True), (1001, False)])

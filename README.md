@@ -353,6 +353,12 @@ machine, at the commit that added the ring).
 The test cases of `tests/cases/ring/` are patches to a copy of the ring: every register reset to NULL fails with "0 DATA
 wavefronts passed r2", D N D N fails with a stall, and register 2 with its rails swapped fails on the value D1 at r2.
 
+The bench does not judge the ring's speed: the cells' models take the delays of their specify blocks (the middle points
+of the typical Liberty tables), the kit's models give every path a delay of 0, and the routed run takes no delay from
+the routed wiring, so it checks the routed netlist's cells and connections only. The ring carries DATA 0 alone, so no
+true rail ever takes DATA: a ring whose register 1 completion reads its false rail alone passes the bench. That case
+stays in `tests/test_ring.py` as an expected failure and in `signoff/pending`.
+
 ## 3. Machine
 
 The machine must provide the tools in the following table on its PATH, and the kit under `$PDK_ROOT/ihp-sg13g2`. The

@@ -120,6 +120,7 @@ The whole of `.ci/run` on a fresh clone of main, with an empty HOME and pinned t
 | 425b858 | 2026-12-23 | 30 min 13 s | 97 s | the same cells, with each stage's block and sign-off timed by `make check`; central faults check 479 s |
 | cf0bb0b | 2026-12-23 | 26 min 57 s | 89 s | ports read by the netlist reader, stage list from `make stages`; blocks 130 and 123 s, sign-off 482 and 51 s |
 | 4caa2bb | 2026-12-23 | 28 min 27 s | 130 s | all eight cells characterised on the 5 by 5 grid, override bench; blocks 156 and 118 s, sign-off 488 and 78 s |
+| a603777 | 2026-12-24 | 28 min 26 s | 120 s | the register ring as the sequential block, with its generic, mapped and routed Icarus runs; blocks 116 and 122 s, sign-off 453 and 99 s; pinned to cores 2 and 3 while `make bench` ran on cores 0 and 1 |
 
 The run at fc5615d took 23 min 20 s of the 60-minute limit: 9 min for `make` (synthesis, extraction and characterisation),
 12 min for `make check` (unit tests, block and sign-off), and about 1 min each for the raised-spacing run and the
@@ -149,14 +150,14 @@ section below. On the whole 7 by 7 grid the 30 arcs of the four central cells ha
 (`make bench` at commit a990a76-dirty), 14.63 s an arc, which projects the 86 arcs to 21.0 min.
 
 <!-- make bench: characterisation -->
-The characterisation of the cells below was timed by `make bench` on 2 cores, at commit 8ffc0a6-dirty, on 2026-12-23, on the 5 by 5 grid (slews 0.0186, 0.0966, 0.3294, 1.263, 2.5074 ns, loads 0.001, 0.0234, 0.0648, 0.18, 0.3 pF) that the characteriser writes by default. The times are given in the following table.
+The characterisation of the cells below was timed by `make bench` on 2 cores, at commit a603777-dirty, on 2026-12-24, on the 5 by 5 grid (slews 0.0186, 0.0966, 0.3294, 1.263, 2.5074 ns, loads 0.001, 0.0234, 0.0648, 0.18, 0.3 pF) that the characteriser writes by default. The times are given in the following table.
 
 | corner | cells | arcs | wall time (s) |
 |---|---|---|---|
-| typ_1p20V_25C | th22_x1, th23_x1, th34w2_x1, aoi222_x1, th22r_x1, th22s_x1, th33_x1, th24comp_x1 | 56 | 219.7 |
-| slow_1p08V_125C | th22_x1, th23_x1, th34w2_x1, aoi222_x1, th22r_x1, th22s_x1, th33_x1, th24comp_x1 | 56 | 218.3 |
+| typ_1p20V_25C | th22_x1, th23_x1, th34w2_x1, aoi222_x1, th22r_x1, th22s_x1, th33_x1, th24comp_x1 | 56 | 212.5 |
+| slow_1p08V_125C | th22_x1, th23_x1, th34w2_x1, aoi222_x1, th22r_x1, th22s_x1, th33_x1, th24comp_x1 | 56 | 225.8 |
 
-At 7.82 s an arc over both corners, the plan's 86 arcs of stages 1 to 3 project to 11.2 min, within the 15-minute line. The projection scales the measured cells by their arc count alone, so cells with more side states or partial input sets than these may take longer an arc.
+At 7.83 s an arc over both corners, the plan's 86 arcs of stages 1 to 3 project to 11.2 min, within the 15-minute line. The projection scales the measured cells by their arc count alone, so cells with more side states or partial input sets than these may take longer an arc.
 <!-- end of make bench -->
 
 ## 4. Routed block
@@ -164,21 +165,22 @@ At 7.82 s an arc over both corners, the plan's 86 arcs of stages 1 to 3 project 
 The routed block of each stage is timed by `make bench`, which rewrites the section below.
 
 <!-- make bench: routed block -->
-The routed block of the central stage was timed by `make --no-print-directory block PYTHON=build/venv/bin/python STAGE=central` on 2 cores, at commit 8ffc0a6-dirty, on 2026-12-23: 133 s from the generator to the copied final database and GDS.
+The routed block of the sequential stage was timed by `make --no-print-directory block PYTHON=build/venv/bin/python STAGE=sequential` on 2 cores, at commit a603777-dirty, on 2026-12-24: 141 s from the generator to the copied final database and GDS.
 
-Three blocks at that time take 6.6 min, within the 8-minute line. With every other line of the plan's budget at its full value (51 min), CI for stages 1 to 3 projects to 57.6 min, within the 60-minute limit. The later blocks hold more cells than this one, so they may take longer.
+Three blocks at that time take 7.0 min, within the 8-minute line. With every other line of the plan's budget at its full value (51 min), CI for stages 1 to 3 projects to 58.0 min, within the 60-minute limit. The later blocks hold more cells than this one, so they may take longer.
 <!-- end of make bench: routed block -->
 
 ## 5. Stage runs
 
 Each stage has a sign-off run of its own in `make check`, after its routed block. The central stage run holds the
-planted faults, and the sequential stage run holds none, so that the faults' cost does not grow with the library.
-The sequential run repeats the logic and arcs checks of the central cells, because its cell list holds all eight
-cells so that abutment pairs cells of both stages. Three runs of `taskset -c 0,1 bash .ci/run` on a fresh clone, all
-on 2026-12-23, are given in the following table. At commits 425b858 and 4caa2bb `make check` printed each stage's
-block and sign-off times, and the items are counted from each run's `report.json`. At commit cc5563f the log did not time them, so the sign-off time is the longest of the checks' times
-in the run's `report.json` (signoff runs its checks side by side), and the block time is from `make block` of each
-stage pinned to two other cores (`taskset -c 2,3`) during that CI run.
+planted faults, and the sequential stage run holds none, so that the faults' cost does not grow with the library. The
+sequential run repeats the logic and arcs checks of the central cells, because its cell list holds all eight cells so
+that abutment pairs cells of both stages. Runs of `.ci/run` on a fresh clone, pinned to two cores, on 2026-12-23 and
+2026-12-24, are given in the following table. At commits 425b858, 4caa2bb and a603777 `make check` printed each stage's
+block and sign-off times, and the items are counted from each run's `report.json`. At commit cc5563f the log did not
+time them, so the sign-off time is the longest of the checks' times in the run's `report.json` (signoff runs its checks
+side by side), and the block time is from `make block` of each stage pinned to two other cores (`taskset -c 2,3`) during
+that CI run.
 
 | commit | stage run | cells | checks run | items | faults | sign-off (s) | block (s) | verdict |
 |---|---|---|---|---|---|---|---|---|
@@ -188,6 +190,8 @@ stage pinned to two other cores (`taskset -c 2,3`) during that CI run.
 | 425b858 | gates-sequential | 8 | 12 | 409 | 0 | 58 | 147 | SIGNOFF OPEN |
 | 4caa2bb | gates-central | 4 | 13 | 499 | 6 | 488 | 156 | SIGNOFF PASS |
 | 4caa2bb | gates-sequential | 8 | 12 | 866 | 0 | 78 | 118 | SIGNOFF PASS |
+| a603777 | gates-central | 4 | 13 | 499 | 6 | 453 | 116 | SIGNOFF PASS |
+| a603777 | gates-sequential | 8 | 12 | 866 | 0 | 99 | 122 | SIGNOFF PASS |
 
 Lock and goals were not applicable in the central runs, and lock, goals and faults in the sequential runs. Lock
 compares the project with the locked limits beside it, which a fresh clone in another folder does not have; in the
@@ -204,6 +208,11 @@ took 78 s, in which arcs took 77.6 s and logic 62.3 s side by side for the eight
 seven threshold gates and the two override rows) 41 s. The two sign-off runs took 9.4 minutes against the 20-minute
 line, the central faults 7.2 of them, and the two blocks 4.6 minutes.
 
+At commit a603777 the sequential block is the register ring, mapped by Yosys, with the six cells that it does not use
+hung on its signals: 36 generated instances, 57 after the flow's port buffers. Its `make block` took 122 s, the
+ring's generic, mapped and routed Icarus runs and the Yosys mapping included, and the routed check of its sign-off run
+37 s. That CI run was pinned to cores 2 and 3 while `make bench` ran on cores 0 and 1 of the same machine.
+
 ## 6. Characterisation grid
 
 The kit's Liberty files index every table on 7 input slews and 7 output loads. The characteriser keeps 5 points of
@@ -213,19 +222,19 @@ each axis (both ends, the middle and one point between on either side) and so si
 th22r_x1 on both grids at both corners, compares the two Liberty files and rewrites the section below.
 
 <!-- make bench: characterisation grid -->
-th22r_x1 (6 arcs) was characterised by `make bench` on 2 cores at both corners, once on each grid, at commit 8ffc0a6-dirty, on 2026-12-23. The times are given in the following table.
+th22r_x1 (6 arcs) was characterised by `make bench` on 2 cores at both corners, once on each grid, at commit a603777-dirty, on 2026-12-24. The times are given in the following table.
 
 | grid | slews (ns) | loads (pF) | typ_1p20V_25C (s) | slow_1p08V_125C (s) | s an arc |
 |---|---|---|---|---|---|
-| 7 by 7 | 0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074 | 0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3 | 34.5 | 31.9 | 11.06 |
-| 5 by 5 | 0.0186, 0.0966, 0.3294, 1.263, 2.5074 | 0.001, 0.0234, 0.0648, 0.18, 0.3 | 20.0 | 23.1 | 7.20 |
+| 7 by 7 | 0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074 | 0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3 | 28.7 | 28.8 | 9.59 |
+| 5 by 5 | 0.0186, 0.0966, 0.3294, 1.263, 2.5074 | 0.001, 0.0234, 0.0648, 0.18, 0.3 | 20.2 | 18.0 | 6.38 |
 
-The 5 by 5 grid took 65 % of the time of the 7 by 7 grid, for 25 of its 49 points. The plan's 86 arcs are projected in the following table at the time an arc of th22r_x1 alone, and at that of the 56 arcs of section 3, measured on the 5 by 5 grid and scaled by th22r_x1's ratio for the 7 by 7 grid.
+The 5 by 5 grid took 67 % of the time of the 7 by 7 grid, for 25 of its 49 points. The plan's 86 arcs are projected in the following table at the time an arc of th22r_x1 alone, and at that of the 56 arcs of section 3, measured on the 5 by 5 grid and scaled by th22r_x1's ratio for the 7 by 7 grid.
 
 | projected from | 7 by 7 (min) | 5 by 5 (min) |
 |---|---|---|
-| th22r_x1, 6 arcs | 15.9 | 10.3 |
-| section 3, 56 arcs | 17.2 | 11.2 |
+| th22r_x1, 6 arcs | 13.7 | 9.1 |
+| section 3, 56 arcs | 16.9 | 11.2 |
 
 At the middle point of the kit's grid (0.3294 ns, 0.0648 pF) the two runs gave the figures in the following table, delay and transition in ns and energy in fJ. The last column is the largest of the three differences, relative to the 7 by 7 run.
 
@@ -253,7 +262,7 @@ Each delay and transition table of the 5 by 5 run was interpolated at the 24 poi
 | slow_1p08V_125C | delay | 144 | 59 | 5.9 | A to Y rise | cell_rise | 0.6408 | 0.001 | 0.3470 | 0.3265 |
 | slow_1p08V_125C | transition | 144 | 12 | 2.1 | A to Y rise | rise_transition | 2.5074 | 0.039 | 0.2998 | 0.3062 |
 
-The 7 by 7 grid projects to 17.2 min, over the 15-minute line, so the plan's rule takes the 5 by 5 subset, which projects to 11.2 min, within the line. The characteriser writes the subset by default. Between its points the 5 by 5 tables of th22r_x1 are off from simulation by up to 6.8 % (cell_rise of A to Y rise at typ_1p20V_25C, slew 0.6408 ns, load 0.001 pF, 16.3 ps). The choice is made on the 56 arcs of section 3 and not on th22r_x1 alone, because th22r_x1 simulates 1.33 side states an arc against 3.12 for those arcs.
+The 7 by 7 grid projects to 16.9 min, over the 15-minute line, so the plan's rule takes the 5 by 5 subset, which projects to 11.2 min, within the line. The characteriser writes the subset by default. Between its points the 5 by 5 tables of th22r_x1 are off from simulation by up to 6.8 % (cell_rise of A to Y rise at typ_1p20V_25C, slew 0.6408 ns, load 0.001 pF, 16.3 ps). The choice is made on the 56 arcs of section 3 and not on th22r_x1 alone, because th22r_x1 simulates 1.33 side states an arc against 3.12 for those arcs.
 <!-- end of make bench: characterisation grid -->
 
 ## 7. Override bench at 0.4 V
