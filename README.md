@@ -341,8 +341,8 @@ k-th, so the count at the end is 24 whatever the delays. Each run must count the
 naming the register and the time, on a rail unknown after reset, both rails of a register at DATA, a register that takes
 DATA without passing NULL or while its request asks for NULL (or returns to NULL while its request asks for DATA), a
 DATA value other than the one of reset, 1000 ns without a register change (a stall) and 1536 register changes before the
-count. The runs of the ring are given in the following table (`make ring` and `make block STAGE=sequential` on the build
-machine, at the commit that added the ring).
+count. The runs of the ring are given in the following table (`make ring` and `make block STAGE=sequential` inside `make
+check` of the CI run at commit a603777).
 
 | netlist | cells | DATA wavefronts at r2 |
 |---|---|---|
