@@ -135,19 +135,20 @@ ring:
 # The first stage's block is the pipeline; every later stage's is the mapped
 # register ring, whose routed netlist runs the ring testbench once more.
 PIPELINE  := central
-DESIGN    := $(if $(filter $(STAGE),$(PIPELINE)),block,ring)_$(STAGE)
+RINGED    := $(filter-out $(PIPELINE),$(STAGE))
+DESIGN    := $(if $(RINGED),ring,block)_$(STAGE)
 BLOCK_DIR := build/block/$(STAGE)
 BLOCK_RUN := $(BLOCK_DIR)/orfs/results/ihp-sg13g2/$(DESIGN)/base
 
-block: $(if $(filter $(STAGE),$(PIPELINE)),,ring)
+block: $(if $(RINGED),ring)
 	rm -rf $(BLOCK_DIR)
 	$(PYTHON) block/generate.py --stage $(STAGE) --views $(OUT) --out $(BLOCK_DIR) \
-	    $(if $(filter $(STAGE),$(PIPELINE)),,--ring $(RING))
+	    $(if $(RINGED),--ring $(RING))
 	env -u MAKEFLAGS -u MAKELEVEL -u MFLAGS make -C $(FLOW_HOME) DESIGN_CONFIG=$(abspath $(BLOCK_DIR))/config.mk \
 	    WORK_HOME=$(abspath $(BLOCK_DIR))/orfs > $(BLOCK_DIR)/flow.log 2>&1 \
 	    || { tail -n 40 $(BLOCK_DIR)/flow.log; echo "block: the flow failed, log in $(BLOCK_DIR)/flow.log"; exit 1; }
 	$(PYTHON) block/kept.py $(BLOCK_DIR)/$(DESIGN).v $(BLOCK_RUN)/6_final.v
-	$(if $(filter $(STAGE),$(PIPELINE)),,$(PYTHON) -m cellchar.circuits sim --kind routed --dut $(DESIGN) \
+	$(if $(RINGED),$(PYTHON) -m cellchar.circuits sim --kind routed --dut $(DESIGN) \
 	    --bench circuits/register_ring_tb.v --models $(OUT)/verilog --work $(CIRCUITS)/ring_routed_$(STAGE) \
 	    --counts $(COUNTS) $(BLOCK_RUN)/6_final.v)
 	cp $(BLOCK_RUN)/6_final.odb $(BLOCK_DIR)/$(DESIGN).odb

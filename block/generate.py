@@ -21,13 +21,12 @@ import argparse
 import math
 import re
 import sys
-import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from cellchar import circuits, function  # noqa: E402
+from cellchar import circuits, function, liberty  # noqa: E402
 from cellsynth import netlist  # noqa: E402
 
 PIPELINE_CELL = "th22_x1"
@@ -64,15 +63,9 @@ class BlockError(Exception):
 def stage_cells(stage_file):
     """Cell list of a stage configuration."""
     try:
-        data = tomllib.loads(Path(stage_file).read_text())
-    except OSError as error:
-        raise BlockError(f"{stage_file}: cannot read ({error.strerror})") from error
-    except tomllib.TOMLDecodeError as error:
-        raise BlockError(f"{stage_file}: not TOML ({error})") from error
-    cells = data.get("library", {}).get("cells")
-    if not isinstance(cells, list) or not cells:
-        raise BlockError(f"{stage_file}: [library] cells lists no cell")
-    return cells
+        return liberty.configured_cells(stage_file)
+    except liberty.LibertyError as error:
+        raise BlockError(str(error)) from None
 
 
 def read_cells(names, folder, pipeline=True):
@@ -273,8 +266,7 @@ def ring_netlist(stage_name, cells, ring, overrides=None):
     if not any(name.startswith(RING_FIRST) for name, _, _ in broken):
         raise BlockError(f"the ring has no register gate named {RING_FIRST}*, where its forward loop is broken")
     used = {cell for cell, _, _ in ring.instances}
-    signals = [net for net in ring.outputs + ring.wires]
-    hang(block, cells, signals, overrides or {}, used)
+    hang(block, cells, ring.outputs + ring.wires, overrides or {}, used)
     return block, broken
 
 
@@ -323,7 +315,11 @@ def loop(block, cells, broken):
 
 # --- constraints and configuration --------------------------------------------
 
-def sdc(block, broken, header, why="each pipeline loop passes through the acknowledge input of a stage"):
+PIPELINE_LOOPS = "each pipeline loop passes through the acknowledge input of a stage"
+RING_LOOPS = "loops: the request input of every register gate, the data input of register 0's gates"
+
+
+def sdc(block, broken, header, why):
     lines = header + [f"current_design {block.name}", "",
                       "# no clock: a virtual one times the ports",
                       "create_clock -name vclk -period 20",
@@ -411,9 +407,6 @@ def config(block, names, paths, side, header):
     return "\n".join(lines)
 
 
-RING_LOOPS = "loops: the request input of every register gate, the data input of register 0's gates"
-
-
 def generate(stage_name, stage_file, cells_folder, views, out, ring=None):
     """Write the block's Verilog, SDC and config.mk into out; returns the config path."""
     names = stage_cells(stage_file)
@@ -429,7 +422,7 @@ def generate(stage_name, stage_file, cells_folder, views, out, ring=None):
             raise BlockError(f"missing Liberty {paths['lib'] / (LIBRARY + '_' + corner + '.lib')}")
     if ring is None:
         block, broken = build_netlist(stage_name, cells, override_pins(names))
-        why = None
+        why = PIPELINE_LOOPS
     else:
         block, broken = ring_netlist(stage_name, cells, read_ring(ring), override_pins(names))
         why = RING_LOOPS
@@ -450,7 +443,7 @@ def generate(stage_name, stage_file, cells_folder, views, out, ring=None):
     paths["verilog"].write_text(block.verilog([f"// {banner}", f"// {block.name}.v", f"// {generated}",
                                                f"// {banner}", ""]))
     header = [f"# {banner}", "# constraint.sdc", f"# {generated}", f"# {banner}", ""]
-    paths["sdc"].write_text(sdc(block, broken, header, why) if why else sdc(block, broken, header))
+    paths["sdc"].write_text(sdc(block, broken, header, why))
     known = set.intersection(*(modelled(paths["lib"] / f"{LIBRARY}_{corner}.lib") for corner in CORNERS.values()))
     stubs = {name: cells[name] for name in names if name not in known}
     if stubs:

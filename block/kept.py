@@ -10,13 +10,12 @@
 #   python3 block/kept.py build/block/central/block_central.v RESULTS/6_final.v
 
 import argparse
-import re
 import sys
 from pathlib import Path
 
-# instance line: cell, name (escaped or not), open bracket
-INSTANCE = re.compile(r"^\s*([A-Za-z_]\w*)\s+(\\\S+|[A-Za-z_][\w$]*)\s*\(", re.MULTILINE)
-KEYWORDS = {"module", "input", "output", "inout", "wire", "assign", "endmodule"}
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from cellchar import circuits  # noqa: E402
 
 
 class KeptError(Exception):
@@ -28,12 +27,8 @@ def instances(path):
     path = Path(path)
     if not path.is_file():
         raise KeptError(f"{path}: no such netlist")
-    text = re.sub(r"//[^\n]*|/\*.*?\*/", "", path.read_text(), flags=re.DOTALL)
     found = {}
-    for cell, name in INSTANCE.findall(text):
-        if cell in KEYWORDS:
-            continue
-        name = name.lstrip("\\")
+    for cell, name, _ in circuits.instances(path.read_text()):
         if name in found:
             raise KeptError(f"{path}: instance {name} appears twice")
         found[name] = cell

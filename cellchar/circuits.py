@@ -79,9 +79,14 @@ def kit_module(text, name):
     return found.group(0)
 
 
-def kit_verilog(kit=None):
+def kit_views(kit=None):
+    """The kit's standard-cell folder: the given kit, or ihp-sg13g2 under PDK_ROOT."""
     kit = Path(kit or os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2"))
-    return kit / "libs.ref" / KIT_NAME / "verilog" / f"{KIT_NAME}.v"
+    return kit / "libs.ref" / KIT_NAME
+
+
+def kit_verilog(kit=None):
+    return kit_views(kit) / "verilog" / f"{KIT_NAME}.v"
 
 
 def kit_cells(names, source, out):
@@ -128,8 +133,7 @@ def models(netlists, folder, work, kit=None, table=function.TABLE):
 # --- mapping ------------------------------------------------------------------
 
 def kit_liberty(kit=None, corner="typ_1p20V_25C"):
-    kit = Path(kit or os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2"))
-    return kit / "libs.ref" / KIT_NAME / "lib" / f"{KIT_NAME}_{corner}.lib"
+    return kit_views(kit) / "lib" / f"{KIT_NAME}_{corner}.lib"
 
 
 def map_script(circuit, top, liberty, kit_lib, out, generic_file=GENERIC, techmap=TECHMAP):
@@ -155,9 +159,9 @@ def map_script(circuit, top, liberty, kit_lib, out, generic_file=GENERIC, techma
 
 def check_mapped(path, top, table=function.TABLE):
     """The mapped netlist holds instances of library and kit cells only, and no generic gate."""
-    text = Path(path).read_text() if Path(path).is_file() else None
-    if text is None:
+    if not Path(path).is_file():
         raise CircuitError(f"Yosys wrote no netlist {path}")
+    text = Path(path).read_text()
     if not re.search(rf"^module\s+{re.escape(top)}\b", text, re.MULTILINE):
         raise CircuitError(f"{path}: no module {top}")
     found = instances(text)
@@ -261,15 +265,16 @@ def record(counts_path, bench, kind, count):
             counts = json.loads(path.read_text())
         except json.JSONDecodeError as error:
             raise CircuitError(f"{path}: not JSON ({error})") from error
-    runs = counts.setdefault(bench, {})
     if kind == "generic":
-        counts[bench] = runs = {}
-    elif "generic" not in runs:
-        raise CircuitError(f"{bench}: no generic run recorded in {path}, so the {kind} count {count} has nothing "
-                           f"to match")
-    elif runs["generic"] != count:
-        raise CircuitError(f"{bench}: the {kind} netlist counts {count}, the generic circuit {runs['generic']}")
-    runs[kind] = count
+        counts[bench] = {}
+    else:
+        generic_count = counts.get(bench, {}).get("generic")
+        if generic_count is None:
+            raise CircuitError(f"{bench}: no generic run recorded in {path}, so the {kind} count {count} has "
+                               "nothing to match")
+        if generic_count != count:
+            raise CircuitError(f"{bench}: the {kind} netlist counts {count}, the generic circuit {generic_count}")
+    counts[bench][kind] = count
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(json.dumps(counts, indent=2, sort_keys=True) + "\n")
 

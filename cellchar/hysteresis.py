@@ -85,13 +85,20 @@ def microseconds(picoseconds):
     return f"{text}u"
 
 
-def pwl(timed, name):
-    points = [f"0 {level(timed[0].vector[name])}"]
-    for before, after in zip(timed, timed[1:]):
-        if before.vector[name] != after.vector[name]:
-            points.append(f"{microseconds(after.start)} {level(before.vector[name])}")
-            points.append(f"{microseconds(after.start + EDGE)} {level(after.vector[name])}")
+def pwl(steps, name):
+    """PWL source of one input over (vector, start in ps) steps, each edge EDGE ps long."""
+    points = [f"0 {level(steps[0][0][name])}"]
+    for (before, _), (after, start) in zip(steps, steps[1:]):
+        if before[name] != after[name]:
+            points.append(f"{microseconds(start)} {level(before[name])}")
+            points.append(f"{microseconds(start + EDGE)} {level(after[name])}")
     return f"pwl({' '.join(points)})"
+
+
+def driven(cell, cells, steps):
+    """The cell's instance and a PWL source on each of its inputs."""
+    return [instance(cell, cells)] + [f"V{cell.name}_{name.lower()} {node(cell.name, name)} 0 {pwl(steps, name)}"
+                                      for name in cell.inputs]
 
 
 def level(bit):
@@ -200,9 +207,7 @@ def section(cell, timed, cells, nano):
             lines.append(f"* {describe(state.vector):<16} {microseconds(start)[:-1]:>10} {microseconds(end)[:-1]:>11}"
                          f"   {LEVEL_NAMES[state.holds]:<9}   {pulled}")
     lines.append("")
-    lines.append(instance(cell, cells))
-    for name in cell.inputs:
-        lines.append(f"V{cell.name}_{name.lower()} {node(cell.name, name)} 0 {pwl(timed, name)}")
+    lines += driven(cell, cells, [(state.vector, state.start) for state in timed])
     # the source reaches into the instance by its flattened node name
     lines.append(f"I{cell.name}_{inner.lower()} x{cell.name.lower()}.{inner.lower()} 0 {disturbance(timed, nano)}")
     return lines

@@ -280,11 +280,19 @@ def stage_cells(stage, folder=Path(__file__).resolve().parent.parent / "signoff"
     path = Path(folder) / f"stage-{stage}.toml"
     if not path.is_file():
         raise LibertyError(f"no stage configuration {path}")
+    return configured_cells(path)
+
+
+def configured_cells(path):
+    """Cells of the [library] table of one sign-off configuration file, in its order."""
     try:
-        cells = tomllib.loads(path.read_text()).get("library", {}).get("cells")
+        data = tomllib.loads(Path(path).read_text())
+    except OSError as error:
+        raise LibertyError(f"{path}: cannot read ({error.strerror})") from None
     except tomllib.TOMLDecodeError as error:
-        raise LibertyError(f"{path}: {error}") from None
-    if not cells:
+        raise LibertyError(f"{path}: not TOML ({error})") from None
+    cells = data.get("library", {}).get("cells")
+    if not isinstance(cells, list) or not cells:
         raise LibertyError(f"{path}: [library] cells lists no cell")
     return cells
 

@@ -43,32 +43,29 @@ def read_waveforms(path):
 
 # --- crossings ------------------------------------------------------------------
 
-def crossing(times, values, level, edge, after=0.0):
-    """First time after 'after' at which the waveform passes level on a rising or falling edge."""
+def _passes(times, values, level, edge):
+    """(index, time) of every pass through level on a rising or falling edge; index ends the segment."""
     if edge not in ("rise", "fall"):
         raise MeasureError(f"unknown edge '{edge}'")
     for index in range(1, len(times)):
-        if times[index] < after:
-            continue
         earlier, later = values[index - 1], values[index]
         if edge == "rise" and earlier < level <= later or edge == "fall" and earlier > level >= later:
             fraction = (level - earlier) / (later - earlier)
-            return times[index - 1] + fraction * (times[index] - times[index - 1])
+            yield index, times[index - 1] + fraction * (times[index] - times[index - 1])
+
+
+def crossing(times, values, level, edge, after=0.0):
+    """First time after 'after' at which the waveform passes level on a rising or falling edge."""
+    for index, time in _passes(times, values, level, edge):
+        if times[index] >= after:
+            return time
     raise MeasureError(f"the waveform never {'rises' if edge == 'rise' else 'falls'} through {level:.4g} "
                        f"after {after:.4g} s")
 
 
 def crossings(times, values, level, edge):
     """Every time at which the waveform passes level on a rising or falling edge, in order."""
-    if edge not in ("rise", "fall"):
-        raise MeasureError(f"unknown edge '{edge}'")
-    found = []
-    for index in range(1, len(times)):
-        earlier, later = values[index - 1], values[index]
-        if edge == "rise" and earlier < level <= later or edge == "fall" and earlier > level >= later:
-            fraction = (level - earlier) / (later - earlier)
-            found.append(times[index - 1] + fraction * (times[index] - times[index - 1]))
-    return found
+    return [time for _, time in _passes(times, values, level, edge)]
 
 
 def delay(times, source, target, vdd, source_edge, target_edge, after=0.0, threshold=0.5):

@@ -9,15 +9,14 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from cellchar import function, measure
-from cellchar.hysteresis import BenchError, describe, instance, level, microseconds, node
+from cellchar.hysteresis import EDGE, BenchError, describe, driven, microseconds, node
 from cellsynth import netlist
 
 ROOT  = Path(__file__).resolve().parent.parent
 CELLS = ROOT / "cells"
 
-# times in ps
+# times in ps; input edges take the hold bench's EDGE
 PHASE  = 2_000_000
-EDGE   = 100
 STATED = 1_000
 STEP   = 1_000           # largest time step
 
@@ -74,17 +73,6 @@ def phases(cell, case):
             (asserted, case.asserted), (case.vector, case.released)]
 
 
-# --- stimulus -----------------------------------------------------------------
-
-def pwl(timed, name):
-    points = [f"0 {level(timed[0][0][name])}"]
-    for (before, _), (after, start) in zip(timed, timed[1:]):
-        if before[name] != after[name]:
-            points.append(f"{microseconds(start)} {level(before[name])}")
-            points.append(f"{microseconds(start + EDGE)} {level(after[name])}")
-    return f"pwl({' '.join(points)})"
-
-
 # --- cells --------------------------------------------------------------------
 
 def trace_name(cell_name):
@@ -108,9 +96,7 @@ def section(cell, cells):
                      f"{microseconds(case.asserted)[:-1]:>20}{microseconds(case.released)[:-1]:>20}")
         timed += phases(cell, case)
     lines.append("")
-    lines.append(instance(cell, cells))
-    for name in cell.inputs:
-        lines.append(f"V{cell.name}_{name.lower()} {node(cell.name, name)} 0 {pwl(timed, name)}")
+    lines += driven(cell, cells, timed)
     lines.append(f"C{cell.name}_{cell.output.lower()} {node(cell.name, cell.output)} 0 {LOAD}")
     return lines
 

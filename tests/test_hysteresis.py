@@ -127,7 +127,8 @@ def test_three_input_gate_visits_each_partial_set():
     assert held == [(vector, hysteresis.NULL) for vector in cell.partial_data()] + \
                    [(vector, hysteresis.DATA) for vector in cell.partial_null()]
     assert len(held) == 6
-    waves = {name: corners(hysteresis.pwl(timed, name)) for name in cell.inputs}
+    steps = [(state.vector, state.start) for state in timed]
+    waves = {name: corners(hysteresis.pwl(steps, name)) for name in cell.inputs}
     for state in timed:
         middle = (state.start + state.end) // 2
         assert {name: level_at(waves[name], middle) for name in cell.inputs} == state.vector
