@@ -20,7 +20,7 @@ CORNERS  := typ_1p20V_25C slow_1p08V_125C
 LIBRARY  := blueprint_gates
 TYPICAL  := $(OUT)/lib/$(LIBRARY)_typ_1p20V_25C.lib
 
-.PHONY: all rules template cells cells-central extract liberty verilog views benches bench generic ring block raised survey check test signoff stages clean
+.PHONY: all rules template cells cells-central extract liberty verilog views benches bench generic ring study block raised survey check test signoff stages clean
 
 all: verilog
 
@@ -125,6 +125,15 @@ ring:
 	$(PYTHON) -m cellchar.circuits sim --kind mapped --dut register_ring --bench circuits/register_ring_tb.v \
 	    --models $(OUT)/verilog --work $(CIRCUITS)/ring_mapped --counts $(COUNTS) $(RING)
 
+# Three NCL circuits mapped with the library and with the kit's cells alone,
+# each run in Icarus, with Yosys area and OpenSTA worst arc at both corners;
+# fails when studies/results.md differs from the table of this run, or an
+# area miss and the pending list disagree.  It reads the built Liberty and
+# models, so make builds them first.
+study:
+	$(PYTHON) -m cellchar.study --lib-folder $(OUT)/lib --models $(OUT)/verilog --work $(OUT)/study \
+	    --table studies/results.md --pending signoff/pending
+
 # --- routed block -------------------------------------------------------------
 
 # The stage's block, generated from its cell list and run through ORFS on the
@@ -181,6 +190,8 @@ signoff:
 # Stages in order, each with its own block; the first that fails stops the
 # check.  Each stage prints its block and sign-off times for doc/budget.md.
 check: test
+	start=$$(date +%s); $(MAKE) --no-print-directory study PYTHON=$(PYTHON) || exit 1; \
+	    echo "check: study $$(($$(date +%s) - start)) s"
 	for stage in $(STAGES); do \
 	    start=$$(date +%s); \
 	    $(MAKE) --no-print-directory block PYTHON=$(PYTHON) STAGE=$$stage || exit 1; \

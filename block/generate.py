@@ -281,36 +281,8 @@ def outputs_of(cell, cells):
 
 def loop(block, cells, broken):
     """One loop of nets left after the broken arcs, or None."""
-    disabled = {(name, pin) for name, pin, _ in broken}
-    after = {}
-    for cell, name, pins in block.instances:
-        outputs = outputs_of(cell, cells)
-        driven = [net for pin, net in pins.items() if pin in outputs]
-        for pin, net in pins.items():
-            if pin not in outputs and (name, pin) not in disabled:
-                after.setdefault(net, []).extend(driven)
-    state, path = {}, []
-
-    def visit(net):
-        state[net] = "open"
-        path.append(net)
-        for following in after.get(net, []):
-            if state.get(following) == "open":
-                return path[path.index(following):] + [following]
-            if following not in state:
-                found = visit(following)
-                if found:
-                    return found
-        state[net] = "done"
-        path.pop()
-        return None
-
-    for net in sorted(after):
-        if net not in state:
-            found = visit(net)
-            if found:
-                return found
-    return None
+    return circuits.loop(block.instances, lambda cell: outputs_of(cell, cells),
+                         {(name, pin) for name, pin, _ in broken})
 
 
 # --- constraints and configuration --------------------------------------------

@@ -2,11 +2,13 @@
 # circuits.py                       NCL circuits: Yosys mapping and Icarus runs
 # ==============================================================================
 #
-# map   turns the generic gates of a circuit into library cells with the
-#       techmap written by cellchar.generic, and its other logic into the
-#       kit's cells with abc; Yosys reads the library's statetable cells as
-#       black boxes (read_liberty -lib).  The mapped netlist must hold no
-#       generic gate, and only library and kit cells.
+# map   turns the generic gates of a circuit into cells by a techmap: the
+#       library cells of their names (studies/techmap_cells.v, written by
+#       cellchar.generic), or networks of the kit's cells with their feedback
+#       wires (studies/techmap_kit.v, --mapping kit).  Other logic goes to
+#       the kit's cells by abc.  Yosys reads the library's statetable cells
+#       as black boxes (read_liberty -lib).  The mapped netlist must hold no
+#       generic gate, and only library and kit cells, or kit cells alone.
 # sim   runs a testbench in Icarus on a generic, mapped or routed netlist.
 #       A netlist of cells is simulated with the cells' Verilog models and
 #       the kit's Verilog for its cells, with specify delays.  The bench's
@@ -26,11 +28,13 @@ import subprocess
 import sys
 from pathlib import Path
 
-from cellchar import function, generic
+from cellchar import function, generic, liberty_parser, verilog
 
 ROOT     = Path(__file__).resolve().parent.parent
 GENERIC  = ROOT / "circuits" / "ncl_generic.v"
 TECHMAP  = ROOT / "studies" / "techmap_cells.v"
+KIT_MAP  = ROOT / "studies" / "techmap_kit.v"
+MAPPINGS = {"library": TECHMAP, "kit": KIT_MAP}
 KIT_NAME = "sg13g2_stdcell"
 KINDS    = ("generic", "mapped", "routed")
 RULE     = "=" * 77
@@ -89,26 +93,89 @@ def kit_verilog(kit=None):
     return kit_views(kit) / "verilog" / f"{KIT_NAME}.v"
 
 
-def kit_cells(names, source, out):
+# a path of a specify block: optional edge, input, output, and its delays
+PATH_DELAY = re.compile(r"^(\s*(?:if\s*\(.*?\)\s*|ifnone\s+)?\(\s*(?:posedge\s+|negedge\s+)?(\w+)\s*"
+                        r"=>\s*\(?\s*(\w+)[^)]*\)?\s*\)\s*=\s*)\(([^)]*)\)\s*;", re.MULTILINE)
+
+
+def kit_arcs(liberty, names):
+    """Worst middle-grid rise and fall delay of each kit cell arc, by (cell, input, output).
+
+    The kit's Liberty gives one arc several timing groups (one per side
+    state), and each takes the worst of them.
+    """
+    try:
+        library = liberty_parser.read(liberty)
+    except (OSError, liberty_parser.LibertyError) as error:
+        raise CircuitError(f"cannot read the kit's Liberty {liberty}: {error}") from error
+    templates = {template.name: template for template in library.subgroups("lu_table_template")}
+    arcs = {}
+    for name in names:
+        group = library.only("cell", name)
+        if group is None:
+            raise CircuitError(f"the kit's Liberty {liberty} has no cell {name}")
+        for pin in group.subgroups("pin"):
+            for timing in pin.subgroups("timing"):
+                for related in (timing.value("related_pin") or "").split():
+                    edges = []
+                    for kind in ("cell_rise", "cell_fall"):
+                        table = timing.only(kind)
+                        if table is None:
+                            raise CircuitError(f"{liberty}:{timing.line}: {name} arc {related} to {pin.name} "
+                                               f"has no {kind}")
+                        edges.append(verilog.middle(table, templates))
+                    old = arcs.get((name, related, pin.name), (0.0, 0.0))
+                    arcs[(name, related, pin.name)] = tuple(max(pair) for pair in zip(old, edges))
+    return arcs
+
+
+def timed(module, name, arcs):
+    """A kit module with each specify path's delays set from the arcs."""
+    def path(match):
+        key = (name, match.group(2), match.group(3))
+        if key not in arcs:
+            raise CircuitError(f"{name}: the kit's Liberty has no arc from {key[1]} to {key[2]}")
+        rise, fall = arcs[key]
+        return f"{match.group(1)}({rise:.4f},{fall:.4f});"
+
+    result = PATH_DELAY.sub(path, module)
+    if re.search(r"=\s*\(\s*0\.0\s*,\s*0\.0\s*\)", result):
+        raise CircuitError(f"{name}: a specify path of the kit's Verilog was left at 0 delay")
+    return result
+
+
+def kit_cells(names, source, out, liberty=None):
     """Write the kit modules that a netlist uses, each as the kit gives it.
 
     Icarus refuses some of the kit's specify blocks (an ifnone with an edge),
     so only the modules that are used are read; a used module that Icarus
-    refuses still fails the run.
+    refuses still fails the run.  The kit's specify delays are all 0, and a
+    closed ring of such cells never lets time advance, so with a Liberty file
+    each path takes the worst middle-grid delay of its arc there, the rule
+    of the library's own models.
     """
     try:
         text = Path(source).read_text()
     except OSError as error:
         raise CircuitError(f"cannot read the kit's Verilog {source} ({error.strerror})") from error
+    arcs = kit_arcs(liberty, names) if liberty else None
     lines = [f"// {RULE}", f"// {Path(out).name}{' ' * max(1, 33 - len(Path(out).name))}kit cells of one netlist",
-             f"// {RULE}", f"// Copied unchanged from {source} by cellchar.circuits.", "", "`timescale 1ns/10ps", ""]
+             f"// {RULE}"]
+    if arcs is None:
+        lines.append(f"// Copied unchanged from {source} by cellchar.circuits.")
+    else:
+        lines += [f"// Copied from {source} by cellchar.circuits, with every specify delay",
+                  f"// set to the worst middle-grid delay of its arc in {liberty}."]
+    lines += ["", "`timescale 1ns/10ps", ""]
     for name in sorted(names):
-        lines += ["`celldefine", kit_module(text, name), "`endcelldefine", ""]
+        module = kit_module(text, name)
+        lines += ["`celldefine", module if arcs is None else timed(module, name, arcs), "`endcelldefine", ""]
     Path(out).write_text("\n".join(lines))
 
 
-def models(netlists, folder, work, kit=None, table=function.TABLE):
-    """Verilog files that simulate the cells of the netlists: library models and the kit's modules."""
+def models(netlists, folder, work, kit=None, table=function.TABLE, kit_liberty=None):
+    """Verilog files that simulate the cells of the netlists: library models and the kit's modules,
+    timed from kit_liberty where it is given."""
     known = library_cells(table)
     used = set()
     for path in netlists:
@@ -125,9 +192,47 @@ def models(netlists, folder, work, kit=None, table=function.TABLE):
     kit_used = sorted(cell for cell in used if cell.startswith("sg13g2_"))
     if kit_used:
         path = Path(work) / "kit_cells.v"
-        kit_cells(kit_used, kit_verilog(kit), path)
+        kit_cells(kit_used, kit_verilog(kit), path, kit_liberty)
         files.append(path)
     return files
+
+
+def loop(found, outputs, disabled=()):
+    """One loop of nets left in a netlist once the disabled (instance, pin) inputs are cut, or None.
+
+    found holds (cell, instance, {pin: net}) and outputs(cell) gives a
+    cell's output pins.
+    """
+    disabled = set(disabled)
+    after = {}
+    for cell, name, pins in found:
+        output_pins = outputs(cell)
+        driven = [net for pin, net in pins.items() if pin in output_pins]
+        for pin, net in pins.items():
+            if pin not in output_pins and (name, pin) not in disabled:
+                after.setdefault(net, []).extend(driven)
+    state, path = {}, []
+
+    def visit(net):
+        state[net] = "open"
+        path.append(net)
+        for following in after.get(net, []):
+            if state.get(following) == "open":
+                return path[path.index(following):] + [following]
+            if following not in state:
+                found_loop = visit(following)
+                if found_loop:
+                    return found_loop
+        state[net] = "done"
+        path.pop()
+        return None
+
+    for net in sorted(after):
+        if net not in state:
+            found_loop = visit(net)
+            if found_loop:
+                return found_loop
+    return None
 
 
 # --- mapping ------------------------------------------------------------------
@@ -136,17 +241,17 @@ def kit_liberty(kit=None, corner="typ_1p20V_25C"):
     return kit_views(kit) / "lib" / f"{KIT_NAME}_{corner}.lib"
 
 
-def map_script(circuit, top, liberty, kit_lib, out, generic_file=GENERIC, techmap=TECHMAP):
+def map_script(sources, top, liberty, kit_lib, out, generic_file=GENERIC, techmap=TECHMAP):
     return "\n".join([
         f"# {RULE}", "# map.ys                          generic circuit to library and kit cells", f"# {RULE}",
         "# Written by cellchar.circuits.", "",
         f"read_liberty -lib {liberty}",
         f"read_liberty -lib {kit_lib}",
         f"read_verilog -lib {generic_file}",
-        f"read_verilog {circuit}",
+        *(f"read_verilog {source}" for source in sources),
         f"hierarchy -check -top {top}",
         "proc", "flatten",
-        "# generic gates to the library cells of their names",
+        "# generic gates to cells by the techmap",
         f"techmap -map {techmap}",
         "opt_clean",
         "# other logic to the kit's cells",
@@ -157,8 +262,9 @@ def map_script(circuit, top, liberty, kit_lib, out, generic_file=GENERIC, techma
         f"write_verilog -noattr -noexpr {out}", ""])
 
 
-def check_mapped(path, top, table=function.TABLE):
-    """The mapped netlist holds instances of library and kit cells only, and no generic gate."""
+def check_mapped(path, top, table=function.TABLE, mapping="library"):
+    """The mapped netlist holds instances of library and kit cells only (kit cells alone for the kit
+    mapping), and no generic gate."""
     if not Path(path).is_file():
         raise CircuitError(f"Yosys wrote no netlist {path}")
     text = Path(path).read_text()
@@ -175,13 +281,21 @@ def check_mapped(path, top, table=function.TABLE):
     other = sorted({cell for cell, _, _ in found if cell not in known and not cell.startswith("sg13g2_")})
     if other:
         raise CircuitError(f"{path}: cell {', '.join(other)} is neither a library cell nor a kit cell")
+    if mapping == "kit":
+        library = sorted({cell for cell, _, _ in found if cell in known})
+        if library:
+            raise CircuitError(f"{path}: the mapping without the library holds library cell {', '.join(library)}")
     return found
 
 
-def map_circuit(circuit, top, liberty, out, work, kit=None, table=function.TABLE):
-    """Run Yosys on a generic circuit; returns the mapped instances."""
-    for path, what in ((circuit, "circuit"), (liberty, "library Liberty"), (GENERIC, "generic gates"),
-                       (TECHMAP, "techmap")):
+def map_circuit(circuit, top, liberty, out, work, kit=None, table=function.TABLE, mapping="library", techmap=None):
+    """Run Yosys on a generic circuit (one source or a list of them); returns the mapped instances."""
+    if mapping not in MAPPINGS:
+        raise CircuitError(f"unknown mapping {mapping}: one of {', '.join(MAPPINGS)}")
+    techmap = Path(techmap or MAPPINGS[mapping])
+    sources = [circuit] if isinstance(circuit, (str, Path)) else list(circuit)
+    for path, what in ((liberty, "library Liberty"), (GENERIC, "generic gates"), (techmap, "techmap"),
+                       *((source, "circuit") for source in sources)):
         if not Path(path).is_file():
             raise CircuitError(f"missing {what} {path}")
     kit_lib = kit_liberty(kit)
@@ -195,12 +309,13 @@ def map_circuit(circuit, top, liberty, out, work, kit=None, table=function.TABLE
     if out.exists():
         out.unlink()
     script = work / "map.ys"
-    script.write_text(map_script(Path(circuit).resolve(), top, Path(liberty).resolve(), kit_lib, out))
+    script.write_text(map_script([Path(source).resolve() for source in sources], top, Path(liberty).resolve(),
+                                 kit_lib, out, techmap=techmap.resolve()))
     run = subprocess.run(["yosys", "-q", "-l", str(work / "map.log"), "-s", str(script)],
                          capture_output=True, text=True, timeout=TIMEOUT)
     if run.returncode != 0:
-        raise CircuitError(f"yosys failed on {circuit} (log {work / 'map.log'}): {run.stderr.strip()[-400:]}")
-    return check_mapped(out, top, table)
+        raise CircuitError(f"yosys failed on {sources[0]} (log {work / 'map.log'}): {run.stderr.strip()[-400:]}")
+    return check_mapped(out, top, table, mapping)
 
 
 # --- simulation ---------------------------------------------------------------
@@ -220,11 +335,12 @@ def result(output, bench):
 
 
 def simulate(bench, dut, netlists, work, cell_models=None, kit=None, table=function.TABLE, defines=None,
-             parameters=None):
+             parameters=None, kit_liberty=None):
     """Compile and run one bench; returns (count, output).
 
     defines are Verilog macros and parameters override the bench module's
-    parameters, both by name.
+    parameters, both by name.  With kit_liberty the kit's cells take their
+    delays from it.
     """
     for tool in ("iverilog", "vvp"):
         if shutil.which(tool) is None:
@@ -236,7 +352,7 @@ def simulate(bench, dut, netlists, work, cell_models=None, kit=None, table=funct
         if not path.is_file():
             raise CircuitError(f"missing Verilog {path}")
     if cell_models is not None:
-        files += models(netlists, cell_models, work, kit, table)
+        files += models(netlists, cell_models, work, kit, table, kit_liberty)
     binary = work / "bench.vvp"
     top = Path(bench).stem
     options = [f"-DDUT={dut}"] + [f"-D{name}={value}" for name, value in (defines or {}).items()]
@@ -287,7 +403,9 @@ def main(argv=None):
     mapper.add_argument("--liberty", required=True, help="the library's typical Liberty")
     mapper.add_argument("--out", required=True, help="mapped netlist to write")
     mapper.add_argument("--work", help="folder for the script and log (default: beside --out)")
-    mapper.add_argument("circuit")
+    mapper.add_argument("--mapping", choices=sorted(MAPPINGS), default="library",
+                        help="library cells, or the kit's cells alone")
+    mapper.add_argument("circuit", nargs="+", help="the circuit's Verilog, its top module's file first")
     runner = commands.add_parser("sim", help="run a testbench in Icarus")
     runner.add_argument("--kind", required=True, choices=KINDS)
     runner.add_argument("--dut", required=True, help="module the bench instantiates")
@@ -300,7 +418,8 @@ def main(argv=None):
     try:
         if arguments.command == "map":
             work = arguments.work or str(Path(arguments.out).parent / f"{arguments.top}_map")
-            found = map_circuit(arguments.circuit, arguments.top, arguments.liberty, arguments.out, work)
+            found = map_circuit(arguments.circuit, arguments.top, arguments.liberty, arguments.out, work,
+                                mapping=arguments.mapping)
             cells = sorted({cell for cell, _, _ in found})
             print(f"cellchar.circuits: {arguments.top} mapped to {len(found)} instances of {', '.join(cells)} "
                   f"in {arguments.out}")

@@ -182,7 +182,9 @@ not exist yet says so.
      - wrong
      - The study scripts read Liberty with ``-lib`` and map the threshold gates
        by techmap.
-     - study scripts and the testbenches of the mapped netlists (not built yet)
+     - ``make study`` in CI (both Liberty files read with ``-lib``) and
+       ``tests/test_study.py``, whose mapped full adder and kit networks run
+       their testbenches in Icarus
    * - R2-1
      - When RST of th22r_x1 is asserted while the hold-DATA network conducts,
        reset wins only if the reset device outdrives the hold path, a ratio of

@@ -65,7 +65,7 @@ release of the override, are not given anywhere.
 Two commands are run from the repository root on a fresh machine:
 
     make          # builds, extracts and characterises the library into build/
-    make check    # unit tests, then for each stage its routed block and signoff run signoff/gates.toml -D stage=STAGE
+    make check    # unit tests, the synthesis study, then for each stage its routed block and signoff run signoff/gates.toml -D stage=STAGE
 
 `make` draws each cell of `CELLS` (the cells of both stages), one process a cell and `JOBS` at a time. It then
 extracts every cell with `signoff extract`, characterises the extracted netlists at both corners into
@@ -359,6 +359,65 @@ the routed wiring, so it checks the routed netlist's cells and connections only.
 true rail ever takes DATA: a ring whose register 1 completion reads its false rail alone passes the bench. That case
 stays in `tests/test_ring.py` as an expected failure and in `signoff/pending`.
 
+### 2.8 Synthesis study
+
+The study maps three NCL circuits twice with Yosys, once with the library's cells and once into sg13g2_stdcell alone,
+runs each circuit's Icarus DATA/NULL testbench on the generic circuit and on both mapped netlists, and compares area and
+worst arc. `make study` runs it inside `make check` and writes `studies/results.md`, which holds the figures. The
+circuits are given in the following table.
+
+| circuit | file | generic gates | testbench cycles |
+|---|---|---|---|
+| dual-rail full adder | `circuits/full_adder.v` | 2 th23 (carry rails), 2 th34w2 (sum rails, the opposite carry rail weighted) | every value of a, b and ci in all six input orders: 48 |
+| register ring | `circuits/register_ring.v` (section 2.7) | 1 th22s, 7 th22r, 4 NOR completions | 24 handshakes of register 0 |
+| one-bit sigma-delta multiply-accumulate slice | `circuits/sigma_delta_mac.v` | input register of 8 th22r, product (th22, th23 and an OR), a full adder, output register of 4 th22r, completion by th24comp and th22 | every value of x, c, a and ci in two input orders: 32 |
+
+The slice follows the reference thesis (Chapter 4, section 4.1.2, and Appendix B): a data bit x is multiplied by a
+coefficient bit c, and the product is added to a partial sum bit a and a carry ci of the accumulation tree. The thesis's
+dual-rail AND has a false rail DATA on x_f c_f, x_f c_t and x_t c_f, for which the library has no single gate, so the
+slice makes it a TH23 of x_f, c_f and the OR of both true rails.
+
+The adder and slice testbenches apply each input value from NULL one input at a time, 10 ns apart, and take the inputs
+back to NULL in the same order. Each fails, naming the input values, the order and the time, on an unknown output, an
+output with both rails DATA, a wrong DATA rail, outputs that are complete before the last input is DATA or all NULL
+before the last input is NULL (a circuit that is not input-complete), and a stall of 100 ns (200 ns in the slice, which
+also waits for its ko handshake). The order matters: a carry gate that holds nothing returns to NULL early in some
+orders only.
+
+Without the library, each threshold gate becomes a network of x1 kit cells that computes its set and hold equation with
+the feedback wire from Y kept (`studies/techmap_kit.v`), and every other gate goes to abc with the kit's typical
+Liberty. The networks are given in the following table. A test simulates each network from both held levels through
+every input vector against the function table.
+
+| gate | kit cells | width (sites) |
+|---|---|---|
+| th22 | nand2_1, o21ai_1, nand2_1 | 13 |
+| th23 | two nor2_1, a22oi_1, o21ai_1 | 19 |
+| th34w2 | nor3_1, nor2_1, and3_1, a21oi_1, o21ai_1 | 26 |
+| th33 | a221oi_1, a21oi_1, nor2_1 | 17 |
+| th24comp | nor2_1, o21ai_1, nor3_1, a21oi_1 | 19 |
+| th22r | nor2_1, a21oi_1, nor3_1 | 14 |
+| th22s | a21oi_1, o21ai_1, nand2_1 | 14 |
+
+A mapped run uses the cells' models from `build/verilog/` and the kit's modules. The kit's specify delays are all 0, and
+a closed ring of such cells never lets simulated time advance, so in the study each kit path takes the worst middle-grid
+delay of its arc in the kit's typical Liberty (the kit gives one arc a timing group for each side state), the rule of
+the library's own models. Each mapped run must count the generic run's number of DATA results.
+
+Area is Yosys `stat` over the library's and the kit's Liberty files, after a check that every mapped cell is in one of
+them. The worst arc is OpenSTA's longest path (`report_checks -unconstrained`), which ends at an output port or a cut
+input, at each corner of `signoff/gates.limits.toml`, with every input ramp at 0.1 ns and every output port loaded with
+5 fF. Every loop is cut with `set_disable_timing`: at each pin of a kit network that reads its own output, at the
+request input B of every register gate, and in the ring at the data input A of register 0's gates. A loop left after the
+cuts, an OpenSTA warning and a report without exactly one path stop the study. `tests/test_study.py` compares the full
+adder's area with a hand sum of its cells' Liberty areas, and the worst arc of a lone th22_x1 with the entry of its
+Liberty table at the same slew and load.
+
+Every circuit takes less area with the library, so no circuit is a row of `signoff/pending`; a circuit that did not
+would need a `blueprint:study:area:CIRCUIT` row, and the study fails while a miss and the rows disagree. It also fails
+when `studies/results.md` differs from the table of its run. A worst arc that is slower with the library is marked in
+the table's path section. The study does not judge throughput or energy, and the mapped runs check function alone.
+
 ## 3. Machine
 
 The machine must provide the tools in the following table on its PATH, and the kit under `$PDK_ROOT/ihp-sg13g2`. The
@@ -374,8 +433,8 @@ Python packages come from `requirements.txt`; networkx and the klayout module, w
 | Netgen | 1.5.321 | LVS inside sign-off |
 | ngspice | 45 | characterisation and benches |
 | OpenROAD, with its flow scripts at `$FLOW_HOME` | 26Q2 | the routed block of `make block` |
-| Icarus Verilog | 13.0 | unit tests of the Verilog models and generic gates, and the register ring's testbench |
-| Yosys, OpenSTA | 0.69, 3.1.0 | the register ring's mapping, the routed block's synthesis and timing inside ORFS, and the synthesis study once it exists |
+| Icarus Verilog | 13.0 | unit tests of the Verilog models and generic gates, and the testbenches of the register ring and the study's circuits |
+| Yosys, OpenSTA | 0.69, 3.1.0 | the mappings and area of the synthesis study, its worst arcs (`sta`), and the routed block's synthesis and timing inside ORFS |
 | patch | 2.8 | the planted faults and the ring's test cases, applied to copies |
 
 ## 4. Repository
@@ -386,12 +445,12 @@ The folders are given in the following table.
 |---|---|
 | `cells/` | hand-written transistor netlists, which are also the LVS schematics, and the function table `functions.toml` |
 | `cellsynth/` | rule reader, row template, ordering, devices, placement, routing, LEF writer and the synthesis survey |
-| `cellchar/` | cell function table reader, characteriser, Liberty writer and reader, Verilog model writer, hold and override bench writers, generic gate writer, circuit mapper and runner, and budget timer (the datasheet writer is not written yet) |
+| `cellchar/` | cell function table reader, characteriser, Liberty writer and reader, Verilog model writer, hold and override bench writers, generic gate writer, circuit mapper and runner, synthesis study, and budget timer (the datasheet writer is not written yet) |
 | `tech/` | generated rule table and row template |
 | `lef/`, `lib/`, `verilog/` | committed views, compared with a fresh build at sign-off |
 | `benches/` | ngspice benches and their `.spiceinit` (one thread, kit models) |
 | `circuits/` | NCL circuits, their Icarus testbenches and the generic gates |
-| `studies/` | the techmap of the generic gates, and the synthesis study once it exists |
+| `studies/` | the techmaps of the generic gates into library cells and into kit networks, and the study's results |
 | `block/` | generator of each stage's routed block (Verilog, SDC and ORFS configuration) |
 | `signoff/` | sign-off configuration, each stage's file and cell list (`stage-STAGE.toml`, `cells-STAGE.toml`) and the pending list |
 | `tests/` | unit tests, with own inputs in `cases/` (the survey corpus in `cases/corpus/`), outside files in `fixtures/` and planted faults in `faults/` |
