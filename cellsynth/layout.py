@@ -631,12 +631,81 @@ def net_regions(shapes, spaces):
     return groups
 
 
-def close_notches(shapes, spaces):
-    """Each layer as a region, with gaps narrower than its space rule filled inside one net."""
+def close_notches(shapes, spaces, widths=None, name="cell"):
+    """Each layer as a region, with gaps narrower than its space rule filled inside one net.
+
+    Where widths gives a layer's width rule, (name, nm), every part of a net
+    under it is widened (widen_narrow_parts) or refused with a LayoutError.
+    """
+    nets = net_regions(shapes, spaces)
+    for (layer, net), region in list(nets.items()):
+        if net is not None and (widths or {}).get(layer):
+            others = db.Region()
+            for (other_layer, other_net), other in nets.items():
+                if other_layer == layer and other_net != net:
+                    others.insert(other)
+            rule, width = widths[layer]
+            nets[(layer, net)] = widen_narrow_parts(region, width, others, spaces.get(layer, 0),
+                                                    f"{name}: {layer} of net {net} is under {rule} "
+                                                    f"({width * DBU:.3f} um)")
     regions = {}
-    for (layer, net), region in net_regions(shapes, spaces).items():
+    for (layer, net), region in nets.items():
         regions.setdefault(layer, db.Region()).insert(region)
     return regions
+
+
+# a part under the width rule is filled out in at most this many rounds
+WIDTH_ROUNDS = 4
+
+
+def narrow_fill(pair, width):
+    """Box that widens the part of a width edge pair: its bounding box, grown across to width on the grid."""
+    box = pair.bbox()
+    grow_x = max(0, width - box.width())
+    grow_y = max(0, width - box.height())
+    left = (box.left - (grow_x + 1) // 2) // GRID * GRID
+    bottom = (box.bottom - (grow_y + 1) // 2) // GRID * GRID
+    right = -(-(box.right + (grow_x + 1) // 2) // GRID) * GRID
+    top = -(-(box.top + (grow_y + 1) // 2) // GRID) * GRID
+    return db.Box(left, bottom, right, top)
+
+
+def widen_narrow_parts(region, width, others, space, what):
+    """A net's region with every part under width filled out to it, as the kit's deck measures width.
+
+    A jog between two wires of one net, a stub between two vias or a trimmed
+    end can leave a part of the merged net narrower than the rule even where
+    every wire is drawn at full width.  Each such part gets the box of
+    narrow_fill, which must stay inside the net's own extent and keep space
+    from every other net; otherwise, or when a part is still narrow after
+    WIDTH_ROUNDS rounds, the drawing is refused with the net, layer, rule and
+    place, and the try fails as a clash would.
+    """
+    extent = region.bbox()
+    for done in range(WIDTH_ROUNDS + 1):
+        narrow = region.width_check(width, False, db.Metrics.Euclidian)
+        if narrow.is_empty():
+            return region
+        if done == WIDTH_ROUNDS:
+            break
+        fills = db.Region()
+        for pair in narrow.each():
+            fill = narrow_fill(pair, width)
+            place = where(pair.bbox())
+            if not extent.contains(fill.p1) or not extent.contains(fill.p2):
+                raise LayoutError(f"{what} at {place}, and widening it would leave the net's extent")
+            if not clear_of(fill, others, space):
+                raise LayoutError(f"{what} at {place}, and widening it would come within {space * DBU:.3f} um "
+                                  "of another net")
+            fills.insert(fill)
+        region = (region + fills).merged()
+    pair = next(narrow.each())
+    raise LayoutError(f"{what} at {where(pair.bbox())} after {WIDTH_ROUNDS} rounds of widening")
+
+
+def where(box):
+    """Centre of a box in um, for messages."""
+    return f"({(box.left + box.right) / 2 * DBU:.3f}, {(box.bottom + box.top) / 2 * DBU:.3f}) um"
 
 
 def grow_small_pieces(shapes, layer, least, space, frame):
@@ -697,19 +766,22 @@ def growth_candidates(box, least):
 
 
 def write_cell_gds(view, layers, path, rules):
-    """Write a synthesised cell with notches filled and small pieces grown by the rule table's values.
+    """Write a synthesised cell with notches filled, narrow parts widened and small pieces grown by the
+    rule table's values.
 
-    Fails when a Metal1 or Metal2 piece stays under its least area.
+    Fails when a Metal1 or Metal2 part cannot be widened to its width rule,
+    or a piece stays under its least area.
     """
     spaces = {"Metal1": nm(rules["M1.b"]), "GatPoly": nm(rules["Gat.b"]), "Metal2": nm(rules["M2.b"])}
     areas = {"Metal1": int(round(rules["M1.d"] / DBU ** 2)), "Metal2": int(round(rules["M2.d"] / DBU ** 2))}
-    least = write_gds(view, layers, path, spaces, areas)
+    widths = {"Metal1": ("M1.a", nm(rules["M1.a"])), "Metal2": ("M2.a", nm(rules["M2.a"]))}
+    least = write_gds(view, layers, path, spaces, areas, widths)
     for layer, rule in (("Metal1", "M1.d"), ("Metal2", "M2.d")):
         if least.get(layer) is not None and least[layer] < rules[rule] - 1e-9:
             raise LayoutError(f"{view.name}: a {layer} piece of {least[layer]:.4f} um2 is under {rule}")
 
 
-def write_gds(view, layers, path, spaces=None, areas=None):
+def write_gds(view, layers, path, spaces=None, areas=None, widths=None):
     layout = db.Layout()
     layout.dbu = DBU
     top = layout.create_cell(view.name)
@@ -718,7 +790,7 @@ def write_gds(view, layers, path, spaces=None, areas=None):
     for layer, least in (areas or {}).items():
         space = (spaces or {}).get(layer, 0)
         shapes = grow_small_pieces(shapes, layer, least, space, (frame[0] + space // 2, frame[1] - space // 2))
-    regions = close_notches(shapes, spaces or {})
+    regions = close_notches(shapes, spaces or {}, widths, view.name)
     for layer, region in regions.items():
         if layer not in layers:
             raise LayoutError(f"layer {layer} is not in the template")

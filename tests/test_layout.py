@@ -90,6 +90,69 @@ def test_gap_at_the_space_rule_is_kept():
     assert len(boxes_of(regions["Metal1"].merged())) == 2
 
 
+# --- width of one net's metal --------------------------------------------------
+
+M2A, M2B = 200, 210      # M2.a and M2.b in nm
+
+
+def narrow_parts(region):
+    return region.width_check(M2A, False, db.Metrics.Euclidian).count()
+
+
+def jog(offset):
+    """Two Metal2 wires of one net at full width, the right one offset up, joined by a standing wire."""
+    return [("Metal2", (555, 3050, 2125, 3250), "z"), ("Metal2", (2000, 730, 2200, 3140), "z"),
+            ("Metal2", (2125, 3050 + offset, 3490, 3250 + offset), "z")]
+
+
+def test_jog_between_two_wires_of_one_net_is_widened_to_the_width_rule():
+    # the case of the th22r_x1 variant: wires 0.09 um apart in y meet over 0.075 um
+    before = db.Region()
+    for _, box, _ in jog(90):
+        before.insert(db.Box(*box))
+    assert narrow_parts(before.merged()) == 2
+    regions = layout.close_notches(jog(90), {"Metal2": M2B}, {"Metal2": ("M2.a", M2A)}, "case")
+    assert narrow_parts(regions["Metal2"].merged()) == 0
+    assert regions["Metal2"].merged().bbox() == before.merged().bbox()
+
+
+@pytest.mark.parametrize("rounds, passes", [(1, True), (0, False)])
+def test_jog_needs_one_round_of_widening(monkeypatch, rounds, passes):
+    monkeypatch.setattr(layout, "WIDTH_ROUNDS", rounds)
+    if passes:
+        layout.close_notches(jog(90), {"Metal2": M2B}, {"Metal2": ("M2.a", M2A)}, "case")
+    else:
+        with pytest.raises(layout.LayoutError, match=r"net z is under M2\.a \(0\.200 um\) at \(2\.163, 3\.195\) "
+                                                     r"um after 0 rounds"):
+            layout.close_notches(jog(90), {"Metal2": M2B}, {"Metal2": ("M2.a", M2A)}, "case")
+
+
+@pytest.mark.parametrize("width, changed", [(M2A - 1, True), (M2A, False)])
+def test_part_just_under_the_width_rule_is_widened_and_one_at_it_is_kept(width, changed):
+    # a stub between two pads of one net, the stub 1 nm under M2.a or at it
+    shapes = [("Metal2", (0, 0, 400, 400), "a"), ("Metal2", (400, 100, 1000, 100 + width), "a"),
+              ("Metal2", (1000, 0, 1400, 400), "a")]
+    regions = layout.close_notches(shapes, {"Metal2": M2B}, {"Metal2": ("M2.a", M2A)}, "case")
+    merged = regions["Metal2"].merged()
+    assert narrow_parts(merged) == 0
+    assert (merged.area() > 2 * 400 * 400 + 600 * width) == changed
+
+
+def test_narrow_part_that_cannot_widen_clear_of_another_net_is_refused():
+    shapes = [("Metal2", (0, 0, 400, 400), "a"), ("Metal2", (400, 100, 1000, 299), "a"),
+              ("Metal2", (1000, 0, 1400, 400), "a"), ("Metal2", (400, 505, 1000, 705), "b")]
+    with pytest.raises(layout.LayoutError, match=r"case: Metal2 of net a is under M2\.a \(0\.200 um\) at "
+                                                 r"\(0\.700, 0\.200\) um, and widening it would come within "
+                                                 r"0\.210 um of another net"):
+        layout.close_notches(shapes, {"Metal2": M2B}, {"Metal2": ("M2.a", M2A)}, "case")
+
+
+def test_lone_wire_under_the_width_rule_is_refused_with_its_place():
+    with pytest.raises(layout.LayoutError, match=r"case: Metal2 of net a is under M2\.a \(0\.200 um\) at "
+                                                 r"\(0\.500, 0\.100\) um, and widening it would leave"):
+        layout.close_notches([("Metal2", (0, 0, 1000, 199), "a")], {"Metal2": M2B}, {"Metal2": ("M2.a", M2A)}, "case")
+
+
 def test_small_pad_grows_to_the_least_area():
     pad = ("Metal1", (1000, 1000, 1260, 1160), "a")
     grown = layout.grow_small_pieces([pad], "Metal1", 90000, 180, (0, 5000))

@@ -44,7 +44,7 @@ def corpus_copy(tmp_path, names):
 
 def test_corpus_list_reads_every_netlist():
     paths = survey.read_corpus(CORPUS / "corpus.txt")
-    assert len(paths) == 22 and all(path.is_file() for path in paths)
+    assert len(paths) == 23 and all(path.is_file() for path in paths)
 
 
 def test_missing_corpus_netlist_fails_with_file_and_line(tmp_path):

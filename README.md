@@ -114,6 +114,16 @@ junctions reach their rails through Metal1 that the router places. After routing
 outward from the contacts in use wherever no other net and no cut is near, so columns are full wherever no wire must
 pass.
 
+The GDS writer merges each net's shapes layer by layer and fills the gaps inside one net that are narrower than the
+layer's space rule. A jog between two wires of one net, a stub between two vias or a trimmed end can still leave a part
+of the merged Metal1 or Metal2 narrower than M1.a or M2.a, measured as the kit's deck measures width (Euclidean),
+although every wire is drawn at full width. Each such part is filled out to the rule with the bounding box of its two
+edges, grown across them on the 5 nm grid, for up to four rounds. A fill that would leave the net's own extent or come
+within the space rule of another net refuses the try, with the cell, layer, net, rule and place, as a clash would, and a
+cell whose tries are all refused writes no view. `th22r_gateswap_x1` of the survey corpus (th22r_x1 with the gates of
+XMN7 and XMN8 moved) once came out with two M2.a errors at such a jog and passes drc, lvs and
+abutment in the survey's sign-off run.
+
 The negotiated router (`cellsynth/route.py`) prices each item by its length, the other nets it would clash with and a
 history that grows on items that keep clashing (PathFinder). A try ends at the first pass with no clash and no Metal1
 or Metal2 piece under its least area after growing, or after 24 passes, or once the count of clashing items has not
@@ -158,7 +168,8 @@ or drop a Via2 on it.
 ### 2.2 Synthesis survey
 
 `make survey` builds every netlist named in `tests/cases/corpus/corpus.txt` (22 ordinary gates written as test inputs,
-never library cells, among them gates at 0.15 and 0.18 um channel length and a tapered NMOS stack), one process and one
+never library cells, among them gates at 0.15 and 0.18 um channel length and a tapered NMOS stack, and one threshold-gate
+variant whose layout once broke M2.a), one process and one
 folder under `build/survey/` for each, on `JOBS` workers. For every netlist in `cells/` it reads the report that the
 library build wrote (`--built build`), so `make` must have built the library first; a missing, garbled or foreign
 report stops the survey with its file. It then runs `signoff run
