@@ -14,10 +14,14 @@
 //   - a register takes DATA without passing NULL, or while the register
 //     after it holds DATA (its request asks for NULL), or returns to NULL
 //     while the register after it holds NULL (its request asks for DATA);
-//   - a register carries a DATA value other than the one the ring was reset
-//     with (no gate of the ring changes the bit);
+//   - a register's DATA wavefront carries another value than is due: the
+//     ring inverts the bit once a lap, so each register's wavefronts
+//     alternate, the first after reset (r0's reset DATA counts as its first)
+//     carrying the reset value;
 //   - no register changes for STALL ns before the count is reached (a
-//     stall), or the count is reached with no DATA wavefront at WATCHED;
+//     stall, which also names each register held at DATA while the one
+//     after it holds DATA), or the count is reached with no DATA wavefront
+//     of either value at WATCHED;
 //   - CHANGES register changes pass before the count is reached.
 // The last line is "ring: PASS: ..." or "ring: FAIL: ...".
 //
@@ -50,7 +54,8 @@ module register_ring_tb;
     reg     [1:0] value;             // DATA value the ring was reset with
     reg           known;             // a register reset to DATA
     reg           running;
-    integer       changes, handshakes, count, failures, n;
+    integer       wavefronts [0:3];  // DATA wavefronts at each register, reset DATA included
+    integer       changes, handshakes, count, zeros, ones, failures, n;
     real          last;              // time of the last register change
 
     function [1:0] state(input integer index);
@@ -64,6 +69,11 @@ module register_ring_tb;
             DATA1:   name = "D1";
             default: name = "D0+D1";
         endcase
+    endfunction
+
+    // value of a register's k-th DATA wavefront: the reset value, inverted on odd k
+    function [1:0] due(input integer k);
+        due = k % 2 == 0 ? value : (value == DATA0 ? DATA1 : DATA0);
     endfunction
 
     function string ring_state;
@@ -81,9 +91,12 @@ module register_ring_tb;
         begin
             if (failures == 0 && count == 0)
                 fail($sformatf("0 DATA wavefronts passed r%0d by %.3f ns", WATCHED, $realtime));
+            else if (failures == 0 && (zeros == 0 || ones == 0))
+                fail($sformatf("%0d DATA 0 and %0d DATA 1 wavefronts passed r%0d by %.3f ns, one value never came",
+                               zeros, ones, WATCHED, $realtime));
             if (failures == 0) begin
-                $display("ring: PASS: %0d DATA wavefronts passed r%0d in %0d handshakes of r0, %0d register changes, %.3f ns",
-                         count, WATCHED, handshakes, changes, $realtime);
+                $display("ring: PASS: %0d DATA wavefronts passed r%0d (%0d DATA 0, %0d DATA 1) in %0d handshakes of r0, %0d register changes, %.3f ns",
+                         count, WATCHED, zeros, ones, handshakes, changes, $realtime);
                 $finish;
             end
             $display("ring: FAIL: %0d failed checks, %0d DATA wavefronts passed r%0d in %0d handshakes of r0 by %.3f ns",
@@ -114,11 +127,16 @@ module register_ring_tb;
                 else if (after != NULL)
                     fail($sformatf("r%0d took %0s at %.3f ns while r%0d held %0s and asked for NULL",
                                    index, name(now), $realtime, next, name(after)));
-                if (known && now != value)
-                    fail($sformatf("r%0d carries %0s at %.3f ns, the ring was reset with %0s",
-                                   index, name(now), $realtime, name(value)));
-                if (index == WATCHED)
+                if (known && now != due(wavefronts[index]))
+                    fail($sformatf("r%0d carries %0s at %.3f ns where %0s is due, its wavefront %0d since the ring was reset with %0s",
+                                   index, name(now), $realtime, name(due(wavefronts[index])), wavefronts[index],
+                                   name(value)));
+                wavefronts[index] = wavefronts[index] + 1;
+                if (index == WATCHED) begin
                     count = count + 1;
+                    if (now == DATA0) zeros = zeros + 1;
+                    else ones = ones + 1;
+                end
             end else if (after == NULL)
                 fail($sformatf("r%0d returned to NULL at %.3f ns while r%0d held NULL and asked for DATA",
                                index, $realtime, next));
@@ -147,7 +165,7 @@ module register_ring_tb;
 
     initial begin
         running = 0; known = 0; value = NULL;
-        changes = 0; handshakes = 0; count = 0; failures = 0;
+        changes = 0; handshakes = 0; count = 0; zeros = 0; ones = 0; failures = 0;
         rst = 1'b1;
         #(RESET);
         for (n = 0; n < 4; n = n + 1) begin
@@ -162,6 +180,7 @@ module register_ring_tb;
                 known = 1;
                 value = held[n];
             end
+            wavefronts[n] = held[n] != NULL;
         end
         if (failures > 0)
             finish;
@@ -175,6 +194,11 @@ module register_ring_tb;
             if ($realtime - last >= STALL) begin
                 fail($sformatf("stall: no register changed from %.3f to %.3f ns, the ring holds %0s after %0d of %0d handshakes of r0",
                                last, $realtime, ring_state(), handshakes, HANDSHAKES));
+                // a register kept at DATA although the one after it holds DATA too
+                for (n = 0; n < 4; n = n + 1)
+                    if (held[n] != NULL && held[(n + 1) % 4] != NULL)
+                        fail($sformatf("r%0d has held %0s since %.3f ns although r%0d holds %0s, so the request of r%0d does not ask for NULL",
+                                       n, name(held[n]), last, (n + 1) % 4, name(held[(n + 1) % 4]), (n + 1) % 4));
                 if (count == 0)
                     fail($sformatf("0 DATA wavefronts passed r%0d by %.3f ns", WATCHED, $realtime));
                 finish;

@@ -20,7 +20,7 @@ section 8 rows G-6, R3-2 and R3-3, on the placement of the larger
 central cells, section 9 rows R5-1 to R5-6, on the Metal2 release, and
 section 10 rows R3-8, R3-9 and R4-4, on the stage blocks and the stage
 runs' budget, section 11 rows R4-2 and R4-3, on the override pins of
-the stage 2 models, and section 12 row R4-1, on the register ring.
+the stage 2 models, and section 12 rows R4-1 and R5-4, on the register ring.
 
 1. Severity
 -----------
@@ -798,8 +798,9 @@ characteriser, and are given in the following table.
 -----------------
 
 Row R4-1 of the plan's fourth review concerns the reset state of the
-four-stage register ring, the sequential stage's routed block. It is given in
-the following table with the ring's other test cases.
+four-stage register ring, the sequential stage's routed block, and row R5-4
+of its fifth review the ring's inversion. They are given in the following
+table with the ring's other test cases.
 
 .. list-table::
    :header-rows: 1
@@ -824,21 +825,31 @@ the following table with the ring's other test cases.
        "stall: no register changed from 20.000 to 1020.000 ns, the ring
        holds D0 N D0 N"; the ring as written passes 24 DATA wavefronts
        through r2 in 24 handshakes of r0, generic, mapped and routed
+   * - R5-4
+     - With the inversion only in a later stage, the sequential stage's
+       block keeps a ring that carries its reset value alone while a shared
+       testbench expects each wavefront to alternate, so one of the two
+       stages fails its value check.
+     - blocks
+     - ``circuits/register_ring.v`` closes through a dual-rail inversion
+       (register 3's rails crossed into register 0) and is the one ring of
+       every stage that uses it; the testbench takes each register's
+       wavefronts to alternate from the reset value.
+     - ``tests/test_ring.py``: the generic ring passes 12 DATA 0 and 12
+       DATA 1 wavefronts through r2; ``ring_inversion_left_out.patch``
+       fails with "r0 carries D0 at 24.000 ns where D1 is due" and
+       ``ring_inversion_twice.patch`` (register 2's rails swapped as well)
+       with "r2 carries D1 at 22.000 ns where D0 is due"; the mapped and
+       routed rings of the CI run count the generic run's numbers
    * - ring case
-     - A ring with register 2's rails swapped inverts the bit on each pass,
-       and a testbench that counts wavefronts alone passes it.
+     - A ring whose register 1 completion reads its false rail alone never
+       asks register 0 for NULL after a DATA 1. While the ring carried DATA
+       0 alone, no true rail took DATA and the bench passed it.
      - wrong
-     - The testbench takes the DATA value of reset and fails on any other
-       value at any register.
-     - ``tests/test_ring.py``: ``tests/cases/ring/ring_rails_swapped.patch``
-       fails with "r2 carries D1 at 22.000 ns, the ring was reset with D0"
-
-   * - ring case
-     - A ring whose register 1 completion reads its false rail alone would
-       never ask register 0 for NULL after a DATA 1, but the ring carries
-       DATA 0 alone, so no true rail ever takes DATA.
-     - wrong
-     - None yet: the bench passes the case, which stays as an expected
-       failure and a row of ``signoff/pending``.
+     - The alternating ring puts DATA 1 on every true rail, and on a stall
+       the bench names each register held at DATA while the one after it
+       holds DATA.
      - ``tests/test_ring.py``:
-       ``tests/cases/ring/ring_completion_false_rail.patch`` (a listed miss)
+       ``tests/cases/ring/ring_completion_false_rail.patch`` fails with "r0
+       has held D1 since 26.000 ns although r1 holds D1, so the request of
+       r1 does not ask for NULL"

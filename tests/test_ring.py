@@ -39,6 +39,7 @@ def test_generic_ring_passes_one_wavefront_for_each_handshake(tmp_path):
     count, output = run(tmp_path)
     assert count == COUNT
     assert "ring: reset state D0 N N N at 20.000 ns" in output
+    assert f"({COUNT // 2} DATA 0, {COUNT // 2} DATA 1)" in output
 
 
 def test_ring_of_null_registers_fails_with_the_zero_count(tmp_path):
@@ -52,15 +53,19 @@ def test_ring_reset_d_n_d_n_fails_with_a_stall(tmp_path):
         run(tmp_path, patched(tmp_path, "ring_dndn"))
 
 
-def test_ring_with_swapped_rails_fails_on_the_value_at_that_register(tmp_path):
-    with pytest.raises(circuits.CircuitError, match=r"r2 carries D1 at 22\.000 ns, the ring was reset with D0"):
-        run(tmp_path, patched(tmp_path, "ring_rails_swapped"))
+def test_ring_inverted_twice_fails_on_the_value_at_register_2(tmp_path):
+    with pytest.raises(circuits.CircuitError, match=r"r2 carries D1 at \d+\.\d+ ns where D0 is due, its wavefront 0"):
+        run(tmp_path, patched(tmp_path, "ring_inversion_twice"))
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: the ring carries DATA 0 only, so no true rail ever takes DATA "
-                                      "(signoff/pending, blueprint:bench:ring-one-value)")
-def test_ring_whose_completion_reads_one_rail_fails(tmp_path):
-    with pytest.raises(circuits.CircuitError):
+def test_ring_without_its_inversion_fails_on_the_value_at_register_0(tmp_path):
+    with pytest.raises(circuits.CircuitError, match=r"r0 carries D0 at \d+\.\d+ ns where D1 is due, its wavefront 1"):
+        run(tmp_path, patched(tmp_path, "ring_inversion_left_out"))
+
+
+def test_ring_whose_completion_reads_one_rail_fails_naming_the_register_and_time(tmp_path):
+    with pytest.raises(circuits.CircuitError, match=r"r0 has held D1 since 26\.000 ns although r1 holds D1, so the "
+                                                   r"request of r1 does not ask for NULL"):
         run(tmp_path, patched(tmp_path, "ring_completion_false_rail"))
 
 

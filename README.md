@@ -325,8 +325,10 @@ ANTENNADIFFAREA, both measured in the layout.
 ### 2.7 Register ring
 
 `circuits/register_ring.v` is a four-stage NCL ring of one dual-rail bit, written with the generic gates of
-`circuits/ncl_generic.v`. Each rail of a register is a resettable TH22 gate whose A input takes the same rail of the
-register before and whose B input takes the request from the register after. A register's completion is the NOR of its
+`circuits/ncl_generic.v`. Each rail of a register is a resettable TH22 gate whose A input takes a rail of the register
+before and whose B input takes the request from the register after. The ring closes through a dual-rail inversion: the
+rails of register 3 are crossed into register 0, so the bit alternates between DATA 0 and DATA 1 on each lap and every
+rail of every register carries DATA. The same ring is the routed block of the sequential stage. A register's completion is the NOR of its
 rails (the inverted TH12 of the reference thesis, Chapter 4, section 4.1.2), high while the register holds NULL. Reset
 puts register 0 at DATA 0 (th22s on its false rail, th22r on its true rail) and registers 1 to 3 at NULL. A closed ring
 of NULL registers never carries a wavefront, and a ring reset D N D N deadlocks, since each register's input then
@@ -351,24 +353,28 @@ after register 0's k-th, and register 1 can return to NULL, which raises registe
 k-th, so the count at the end is 24 whatever the delays. Each run must count the generic run's number. The bench fails,
 naming the register and the time, on a rail unknown after reset, both rails of a register at DATA, a register that takes
 DATA without passing NULL or while its request asks for NULL (or returns to NULL while its request asks for DATA), a
-DATA value other than the one of reset, 1000 ns without a register change (a stall) and 1536 register changes before the
-count. The runs of the ring are given in the following table (`make ring` and `make block STAGE=sequential` inside `make
-check` of the CI run at commit a603777).
+wavefront whose value is not due (each register's wavefronts alternate, the first after reset carrying the reset value,
+with register 0's reset DATA as its first), 1000 ns without a register change (a stall, for which it also names every
+register held at DATA while the one after it holds DATA) and 1536 register changes before the count. It also fails when
+either value never reaches register 2, and its PASS line gives the count of each value (12 DATA 0 and 12 DATA 1). The
+runs of the ring are given in the following table (`make ring` and `make block STAGE=sequential` inside `make check` of
+the CI run at commit RINGRUN).
 
 | netlist | cells | DATA wavefronts at r2 |
 |---|---|---|
-| generic | generic gates of 1 ns, NOR as an assignment | 24 |
-| mapped by Yosys | 1 th22s_x1, 7 th22r_x1, 4 sg13g2_nor2_1; models at the typical corner | 24 |
-| routed by ORFS | the mapped ring, the hung cells and the flow's port buffers, 57 instances | 24 |
+| generic | generic gates of 1 ns, NOR as an assignment | 24 (12 DATA 0, 12 DATA 1) |
+| mapped by Yosys | 1 th22s_x1, 7 th22r_x1, 4 sg13g2_nor2_1; models at the typical corner | 24 (12 DATA 0, 12 DATA 1) |
+| routed by ORFS | the mapped ring, the hung cells and the flow's port buffers, INSTANCES instances | 24 (12 DATA 0, 12 DATA 1) |
 
 The test cases of `tests/cases/ring/` are patches to a copy of the ring: every register reset to NULL fails with "0 DATA
-wavefronts passed r2", D N D N fails with a stall, and register 2 with its rails swapped fails on the value D1 at r2.
+wavefronts passed r2", D N D N fails with a stall, the inversion left out fails on the value D0 at r0's second
+wavefront, the inversion made twice (register 2's rails swapped as well) fails on the value D1 at r2, and register 1's
+completion reading its false rail alone fails with a stall that names register 0 held at D1 while register 1 holds
+D1.
 
 The bench does not judge the ring's speed: the cells' models take the delays of their specify blocks (the middle points
 of the typical Liberty tables), the kit's models give every path a delay of 0, and the routed run takes no delay from
-the routed wiring, so it checks the routed netlist's cells and connections only. The ring carries DATA 0 alone, so no
-true rail ever takes DATA: a ring whose register 1 completion reads its false rail alone passes the bench. That case
-stays in `tests/test_ring.py` as an expected failure and in `signoff/pending`.
+the routed wiring, so it checks the routed netlist's cells and connections only.
 
 ### 2.8 Synthesis study
 

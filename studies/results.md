@@ -14,8 +14,8 @@ Each circuit is mapped by Yosys twice: with the library's cells, and into sg13g2
 |---|---|---|---|---|---|
 | full_adder | library | 4 | 105.24 | 0.3815 | 0.5976 |
 | full_adder | kit | 18 | 163.22 | 0.4897 | 0.7316 |
-| register_ring | library | 12 | 186.88 | 0.6824 | 1.0708 |
-| register_ring | kit | 28 | 232.24 | 1.2520 | 1.9307 |
+| register_ring | library | 12 | 186.88 | 0.6821 | 1.0703 |
+| register_ring | kit | 28 | 232.24 | 1.2570 | 1.9378 |
 | sigma_delta_mac | library | 25 | 488.07 | 1.3041 | 2.0522 |
 | sigma_delta_mac | kit | 79 | 673.03 | 1.8277 | 2.7954 |
 
@@ -26,7 +26,7 @@ The ratios of the library mapping to the kit mapping are given in the following 
 | circuit | area ratio | worst arc ratio typ_1p20V_25C | worst arc ratio slow_1p08V_125C | Icarus DATA results |
 |---|---|---|---|---|
 | full_adder | 0.645 | 0.779 | 0.817 | 48 in each of the generic, library and kit runs |
-| register_ring | 0.805 | 0.545 | 0.555 | 24 in each of the generic, library and kit runs |
+| register_ring | 0.805 | 0.543 | 0.552 | 24 in each of the generic, library and kit runs |
 | sigma_delta_mac | 0.725 | 0.714 | 0.734 | 32 in each of the generic, library and kit runs |
 
 Less area with the library: full_adder, register_ring, sigma_delta_mac. Not less: no circuit.
@@ -47,13 +47,13 @@ full_adder, slow_1p08V_125C.
 
 register_ring, typ_1p20V_25C.
 
-- library, 0.6824 ns from rst to r3_t: u_r0_t/Y (th22r_x1) rise 0.2192 -> u_r1_t/Y (th22r_x1) rise 0.1544 -> u_r2_t/Y (th22r_x1) rise 0.1544 -> u_r3_t/Y (th22r_x1) rise 0.1544
-- kit, 1.2520 ns from rst to r3_t: u_r0_t.out/Y (sg13g2_nor3_1) rise 0.2587 -> u_r1_t.ab/Y (sg13g2_nor2_1) fall 0.0900 -> u_r1_t.out/Y (sg13g2_nor3_1) rise 0.2411 -> u_r2_t.ab/Y (sg13g2_nor2_1) fall 0.0900 -> u_r2_t.out/Y (sg13g2_nor3_1) rise 0.2411 -> u_r3_t.ab/Y (sg13g2_nor2_1) fall 0.0900 -> u_r3_t.out/Y (sg13g2_nor3_1) rise 0.2411
+- library, 0.6821 ns from rst to r3_t: u_r0_t/Y (th22r_x1) rise 0.2192 -> u_r1_t/Y (th22r_x1) rise 0.1544 -> u_r2_t/Y (th22r_x1) rise 0.1544 -> u_r3_t/Y (th22r_x1) rise 0.1541
+- kit, 1.2570 ns from rst to r3_t: u_r0_t.out/Y (sg13g2_nor3_1) rise 0.2587 -> u_r1_t.ab/Y (sg13g2_nor2_1) fall 0.0900 -> u_r1_t.out/Y (sg13g2_nor3_1) rise 0.2411 -> u_r2_t.ab/Y (sg13g2_nor2_1) fall 0.0900 -> u_r2_t.out/Y (sg13g2_nor3_1) rise 0.2411 -> u_r3_t.ab/Y (sg13g2_nor2_1) fall 0.0900 -> u_r3_t.out/Y (sg13g2_nor3_1) rise 0.2461
 
 register_ring, slow_1p08V_125C.
 
-- library, 1.0708 ns from rst to r3_t: u_r0_t/Y (th22r_x1) rise 0.3291 -> u_r1_t/Y (th22r_x1) rise 0.2472 -> u_r2_t/Y (th22r_x1) rise 0.2472 -> u_r3_t/Y (th22r_x1) rise 0.2472
-- kit, 1.9307 ns from rst to r3_t: u_r0_t.out/Y (sg13g2_nor3_1) rise 0.3777 -> u_r1_t.ab/Y (sg13g2_nor2_1) fall 0.1498 -> u_r1_t.out/Y (sg13g2_nor3_1) rise 0.3679 -> u_r2_t.ab/Y (sg13g2_nor2_1) fall 0.1498 -> u_r2_t.out/Y (sg13g2_nor3_1) rise 0.3679 -> u_r3_t.ab/Y (sg13g2_nor2_1) fall 0.1498 -> u_r3_t.out/Y (sg13g2_nor3_1) rise 0.3679
+- library, 1.0703 ns from rst to r3_t: u_r0_t/Y (th22r_x1) rise 0.3291 -> u_r1_t/Y (th22r_x1) rise 0.2472 -> u_r2_t/Y (th22r_x1) rise 0.2472 -> u_r3_t/Y (th22r_x1) rise 0.2467
+- kit, 1.9378 ns from rst to r3_t: u_r0_t.out/Y (sg13g2_nor3_1) rise 0.3777 -> u_r1_t.ab/Y (sg13g2_nor2_1) fall 0.1498 -> u_r1_t.out/Y (sg13g2_nor3_1) rise 0.3679 -> u_r2_t.ab/Y (sg13g2_nor2_1) fall 0.1498 -> u_r2_t.out/Y (sg13g2_nor3_1) rise 0.3679 -> u_r3_t.ab/Y (sg13g2_nor2_1) fall 0.1498 -> u_r3_t.out/Y (sg13g2_nor3_1) rise 0.3750
 
 sigma_delta_mac, typ_1p20V_25C.
 
@@ -73,8 +73,8 @@ The sources of this table and their SHA-256 digests (first 12 digits) are given 
 |---|---|
 | `circuits/full_adder.v` | 12d2f5a20bd8 |
 | `circuits/full_adder_tb.v` | cbb746f81666 |
-| `circuits/register_ring.v` | 31bfa38bd544 |
-| `circuits/register_ring_tb.v` | 49bb4811618f |
+| `circuits/register_ring.v` | eace0efcdf50 |
+| `circuits/register_ring_tb.v` | 5df2f6d39266 |
 | `circuits/sigma_delta_mac.v` | ee4e36f80669 |
 | `circuits/sigma_delta_mac_tb.v` | d7a9dd352d96 |
 | `circuits/ncl_generic.v` | 3d9b0558399a |
