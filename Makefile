@@ -5,10 +5,11 @@
 PYTHON   ?= $(if $(wildcard build/venv/bin/python),build/venv/bin/python,python3)
 KIT      ?= $(PDK_ROOT)/ihp-sg13g2
 STAGE    ?= central
-STAGES   := central sequential
+STAGES   := central sequential library
 CENTRAL  := th22_x1 th23_x1 th34w2_x1 aoi222_x1
 SEQUENCE := th22r_x1 th22s_x1 th33_x1 th24comp_x1
-CELLS    ?= $(CENTRAL) $(SEQUENCE)
+LIBRARY_CELLS := oai222_x1 nand5_x1 nor5_x1 th22_x2
+CELLS    ?= $(CENTRAL) $(SEQUENCE) $(LIBRARY_CELLS)
 # stage 2 cells whose override pin forces Y, for the override bench
 OVERRIDE := th22r_x1 th22s_x1
 OUT      ?= build

@@ -76,3 +76,21 @@ module th22s #(parameter DELAY = 1) (input A, input B, input SET, output reg Y);
         if (set === 1'b1)        Y <= #DELAY 1'b1;
         else if (reset === 1'b1) Y <= #DELAY 1'b0;
 endmodule
+
+// oai222: gate of oai222_x1
+module oai222 #(parameter DELAY = 1) (input A1, input A2, input B1, input B2, input C1, input C2, output reg Y);
+    always @*
+        Y <= #DELAY ~((A1 | A2) & (B1 | B2) & (C1 | C2));
+endmodule
+
+// nand5: gate of nand5_x1
+module nand5 #(parameter DELAY = 1) (input A, input B, input C, input D, input E, output reg Y);
+    always @*
+        Y <= #DELAY ~(A & B & C & D & E);
+endmodule
+
+// nor5: gate of nor5_x1
+module nor5 #(parameter DELAY = 1) (input A, input B, input C, input D, input E, output reg Y);
+    always @*
+        Y <= #DELAY ~(A | B | C | D | E);
+endmodule

@@ -35,3 +35,15 @@ endmodule
 module th22s #(parameter DELAY = 1) (input A, input B, input SET, output Y);
     th22s_x1 _TECHMAP_REPLACE_ (.A(A), .B(B), .SET(SET), .Y(Y));
 endmodule
+
+module oai222 #(parameter DELAY = 1) (input A1, input A2, input B1, input B2, input C1, input C2, output Y);
+    oai222_x1 _TECHMAP_REPLACE_ (.A1(A1), .A2(A2), .B1(B1), .B2(B2), .C1(C1), .C2(C2), .Y(Y));
+endmodule
+
+module nand5 #(parameter DELAY = 1) (input A, input B, input C, input D, input E, output Y);
+    nand5_x1 _TECHMAP_REPLACE_ (.A(A), .B(B), .C(C), .D(D), .E(E), .Y(Y));
+endmodule
+
+module nor5 #(parameter DELAY = 1) (input A, input B, input C, input D, input E, output Y);
+    nor5_x1 _TECHMAP_REPLACE_ (.A(A), .B(B), .C(C), .D(D), .E(E), .Y(Y));
+endmodule

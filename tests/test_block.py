@@ -134,7 +134,7 @@ def test_cell_without_a_model_gets_a_stub_with_its_area_and_pins_only(tmp_path):
 
 # --- register ring block ------------------------------------------------------
 
-LIBRARY = ["th22_x1", "th23_x1", "th34w2_x1", "aoi222_x1", *SEQUENTIAL]
+LIBRARY = ["th22_x1", "th23_x1", "th34w2_x1", "aoi222_x1", *SEQUENTIAL, "oai222_x1", "nand5_x1", "nor5_x1", "th22_x2"]
 
 
 @pytest.fixture(scope="module")
@@ -150,15 +150,15 @@ def mapped_ring(tmp_path_factory):
 def ring_block(tmp_path, mapped_ring, ring=None):
     tmp_path.mkdir(parents=True, exist_ok=True)
     path, folder, views = stage(tmp_path, LIBRARY, library=LIBRARY[1:])
-    return generate.generate("sequential", path, folder, views, tmp_path / "out", ring or mapped_ring)
+    return generate.generate("library", path, folder, views, tmp_path / "out", ring or mapped_ring)
 
 
 def test_ring_block_holds_every_library_cell_and_the_ring_as_mapped(tmp_path, mapped_ring):
     _, block = ring_block(tmp_path, mapped_ring)
-    assert block.name == "ring_sequential"
-    verilog = (tmp_path / "out" / "ring_sequential.v").read_text()
+    assert block.name == "ring_library"
+    verilog = (tmp_path / "out" / "ring_library.v").read_text()
     used = {cell for cell, _, _ in circuits.instances(verilog)}
-    assert set(LIBRARY) <= used
+    assert len(LIBRARY) == 12 and set(LIBRARY) <= used
     # the ring's gates keep their names and cells, and no generic gate is left
     ring = {name: cell for cell, name, _ in circuits.instances(mapped_ring.read_text())}
     instances = {name: cell for cell, name, _ in block.instances}
@@ -195,7 +195,7 @@ def test_ring_without_a_register_0_or_with_a_loop_left_fails(tmp_path, mapped_ri
                                            "  sg13g2_inv_1 u_l0 (.A(l1), .Y(l0));\n"
                                            "  sg13g2_inv_1 u_l1 (.A(l0), .Y(l1));\nendmodule")
     looped.write_text(text)
-    with pytest.raises(generate.BlockError, match="a loop is left unbroken in ring_sequential: l0 -> l1 -> l0"):
+    with pytest.raises(generate.BlockError, match="a loop is left unbroken in ring_library: l0 -> l1 -> l0"):
         ring_block(tmp_path / "b", mapped_ring, looped)
 
 

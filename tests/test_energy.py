@@ -29,11 +29,15 @@ VDD          = 1.2
 MIDDLE_SLEW  = 0.3294       # ns, 20 to 80 %
 MIDDLE_LOAD  = 0.0648       # pF
 PASSIVE_LOAD = 0.001        # pF, the least of the grid, as the characteriser runs it
-EDGE         = 2e-9
+EDGE         = 10e-9        # after the side state, so every node has settled before leakage is taken
 SIDE_TIME    = 0.1e-9
 SIDE_RAMP    = 20e-12
 RUN          = 12e-9
 
+# The edge comes 10 ns after the side state is set.  At 2 ns the floating PMOS
+# nodes of oai222_x1 were still charging during the leakage window, and the
+# 12 ns run multiplied that current into -31 fJ for its A1 fall.
+#
 # The arc tolerance must lie between two figures of th22r_x1 RST.  Its two
 # Liberty energies are only 4.3 % apart (13.954 and 14.580 fJ), so a swap
 # changes its figure by 8.5 % against the second simulation.  Its fall_power
@@ -51,7 +55,10 @@ ARCS = (("th22_x1",     "A",   "rise_power"),
         ("th22_x1",     "A",   "fall_power"),
         ("th22r_x1",    "RST", "fall_power"),
         ("th22s_x1",    "SET", "rise_power"),
-        ("th24comp_x1", "A",   "rise_power"))
+        ("th24comp_x1", "A",   "rise_power"),
+        ("oai222_x1",   "A1",  "rise_power"),
+        ("oai222_x1",   "A1",  "fall_power"),
+        ("th22_x2",     "A",   "rise_power"))
 PASSIVE = (("th22_x1", "A", "rise_power"),
            ("th22_x1", "A", "fall_power"))
 # pins that force the output, low in both origins

@@ -175,3 +175,27 @@ def test_characteriser_enters_side_states_with_the_override_inactive():
     assert ((0, 1, 0), 0) in held and ((1, 0, 0), 0) in held
     for origin, _, _ in characterise.passive_states(cell, "A", "rise"):
         assert origin["RST"] == 0
+
+
+# --- stage 3 cells --------------------------------------------------------------
+
+@pytest.mark.parametrize("name, expected", [
+    ("oai222_x1", lambda v: not ((v["A1"] or v["A2"]) and (v["B1"] or v["B2"]) and (v["C1"] or v["C2"]))),
+    ("nand5_x1", lambda v: not all(v[pin] for pin in "ABCDE")),
+    ("nor5_x1", lambda v: not any(v[pin] for pin in "ABCDE")),
+])
+def test_stage_3_gates_give_their_function_over_every_vector(name, expected):
+    cell = function.cell(name)
+    assert not cell.holds
+    vectors = list(cell.vectors())
+    assert len(vectors) == 2 ** len(cell.inputs)
+    for vector in vectors:
+        assert cell.next_state(vector, 0) == int(expected(vector)) == cell.next_state(vector, 1)
+
+
+def test_th22_x2_sets_resets_and_holds_as_th22_x1():
+    x1, x2 = function.cell("th22_x1"), function.cell("th22_x2")
+    assert x2.holds and x2.inputs == x1.inputs and x2.override is None
+    for vector in x1.vectors():
+        for state in (0, 1):
+            assert x2.next_state(vector, state) == x1.next_state(vector, state)

@@ -27,13 +27,15 @@ def test_committed_files_are_the_generators_output(tmp_path):
     assert techmap.read_text() == (ROOT / "studies" / "techmap_cells.v").read_text()
 
 
-def test_every_gate_of_the_table_has_a_module_and_a_map(tmp_path):
+def test_every_gate_of_the_table_has_a_module_and_a_map_to_its_first_drive(tmp_path):
     _, out, techmap = written(tmp_path)
     modules, maps = out.read_text(), techmap.read_text()
     for name in function.load():
-        gate = generic.generic_name(name)
-        assert f"module {gate} #(parameter DELAY = 1) (" in modules
-        assert f"    {name} _TECHMAP_REPLACE_ (" in maps
+        assert f"module {generic.generic_name(name)} #(parameter DELAY = 1) (" in modules
+    for gate, cell in generic.gates(function.load()).items():
+        assert f"    {cell.name} _TECHMAP_REPLACE_ (" in maps
+    # th22_x2 is a second drive of th22, which maps to th22_x1
+    assert "th22_x2" not in maps and "    th22_x1 _TECHMAP_REPLACE_ (" in maps
 
 
 # --- names --------------------------------------------------------------------

@@ -37,7 +37,10 @@ SIDE_RAMP = 20e-12
 ARCS = (("th23_x1",     "A",   "rise", "rise", ("B", "C"),      ((1, 0), (0, 1))),
         ("th22r_x1",    "RST", "rise", "fall", ("A", "B"),      ((0, 1), (1, 0), (1, 1))),
         ("th22s_x1",    "SET", "rise", "rise", ("A", "B"),      ((0, 0), (0, 1), (1, 0))),
-        ("th24comp_x1", "A",   "rise", "rise", ("B", "C", "D"), ((0, 0, 1), (0, 1, 0), (0, 1, 1))))
+        ("th24comp_x1", "A",   "rise", "rise", ("B", "C", "D"), ((0, 0, 1), (0, 1, 0), (0, 1, 1))),
+        ("oai222_x1",   "A1",  "rise", "fall", ("A2", "B1", "B2", "C1", "C2"),
+         tuple((0, *b, *c) for b in ((0, 1), (1, 0), (1, 1)) for c in ((0, 1), (1, 0), (1, 1)))),
+        ("th22_x2",     "A",   "rise", "rise", ("B",),          ((1,),)))
 # pins that force the output, low in both origins
 OVERRIDES = {"th22r_x1": "RST", "th22s_x1": "SET"}
 

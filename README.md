@@ -20,7 +20,7 @@ stages are given in the following table. Whatever is not built yet stands in `si
 |---|---|---|
 | 1, central | th22_x1, th23_x1, th34w2_x1, aoi222_x1 | drawn, characterised and modelled |
 | 2, sequential | th22r_x1, th22s_x1, th33_x1, th24comp_x1 | drawn, characterised and modelled |
-| 3, library | oai222_x1, nand5_x1, nor5_x1, th22_x2 | not drawn |
+| 3, library | oai222_x1, nand5_x1, nor5_x1, th22_x2 | drawn, characterised and modelled |
 | 4, second ring | the other gates of the 27-gate set, x2 drives | not planned |
 
 th22_x1 is 8 sites wide, the narrowest width its columns allow. In the stage 1 sign-off run it passes drc, abutment,
@@ -54,6 +54,25 @@ Its spec check holds the hold row of every threshold gate and the override rows 
 2.3). A planted cut of th22r_x1 that moves its hold-DATA path off the inverted RST is drawn and measured, but no row
 catches it, so it stands in `signoff/pending` with its figures.
 
+The stage 3 cells are given in the following table, with the widths of the library build (`make`, 2026-12-24) and their
+kit emulations. No cell of the kit's typical Liberty has one of these functions, by its cell names: its widest NAND is
+nand4_1, its widest NOR nor4_1 and nor4_2, its only OR-AND-invert cell o21ai_1, and it has no C-element (its nearest
+stateful cells are the dlhq, dlhr and dllr latches and sighold). Each emulation is the narrowest tree of sg13g2_stdcell
+x1 cells that a search outside the project found for the same function over 29 single-output x1 kit cells, with widths
+from the kit LEF; that search was not run again here, and the widths in the table add up from the kit LEF. nand5_x1 and
+nor5_x1 are single-stage gates, since a two-stage gate is the emulation they must beat. Their sizing is in
+`doc/sizing.md`.
+
+| cell | function | devices | width (sites) | Metal2 nets | kit emulation (sites) |
+|---|---|---|---|---|---|
+| oai222_x1 | Y = !((A1 + A2)(B1 + B2)(C1 + C2)) | 12 | 10 | none | 17 (three nor2_1, o21ai_1) |
+| nand5_x1 | Y = !(A B C D E) | 10 | 7 | none | 11 (nand4_1, and2_1) |
+| nor5_x1 | Y = !(A + B + C + D + E) | 10 | 7 | none | 11 (nor4_1, or2_1) |
+| th22_x2 | C-element, x2 drive | 14 | 9 | Y | 13 (two nand2_1, o21ai_1, Y fed back) |
+
+In the library stage run the four pass drc, abutment, lvs, pex, lef, original, logic, liberty, arcs, spec and
+rebuilt, and the stage's routed block is the alternating register ring with every other cell hung on its signals.
+
 Sign-off judges an override pin as an ordinary input. Its arcs to Y (RST rising to Y falling, and RST falling to Y
 rising while A and B are DATA) are simulated against the Liberty, and the logic check drives it through every input
 vector and state. The Liberty gives no recovery, removal or pulse-width check for it, because the gates have no clock,
@@ -67,7 +86,7 @@ Two commands are run from the repository root on a fresh machine:
     make          # builds, extracts and characterises the library into build/
     make check    # unit tests, the synthesis study, then for each stage its routed block and signoff run signoff/gates.toml -D stage=STAGE
 
-`make` draws each cell of `CELLS` (the cells of both stages), one process a cell and `JOBS` at a time. It then
+`make` draws each cell of `CELLS` (the cells of all three stages), one process a cell and `JOBS` at a time. It then
 extracts every cell with `signoff extract`, characterises the extracted netlists at both corners into
 `build/lib/blueprint_gates_CORNER.lib` and writes the Verilog models into `build/verilog/`. A stage run must judge
 exactly the cells of its own list, so `make` also writes each stage a copy of both libraries that holds those cells
@@ -297,11 +316,13 @@ run judges that block. The two blocks are given in the following table.
 |---|---|---|
 | central | `block_central` | a Muller pipeline of six th22_x1 with a completion tree of five more, gated by a kit sg13g2_nand2_1 and fed back through sg13g2_inv_1, with sg13g2_buf_1 on its outputs |
 | sequential | `ring_sequential` | the register ring of section 2.7 as Yosys maps it (8 register gates and 4 sg13g2_nor2_1), with the ring's ports |
+| library | `ring_library` | the same ring, with the stage 3 cells hung beside the stage 1 and 2 cells that the ring does not use |
 
-Every cell of the stage's list that the pipeline or the ring does not use is hung twice on its signals, and each
-output goes through a sg13g2_buf_1 to a port; the sequential block holds 36 generated instances and every one of the
-eight cells. An override pin (RST, SET) is driven from a block port of the same name in lower case, which for RST is
-the ring's reset, and never from a data signal. The features of the block are given in the following list.
+Every cell of the stage's list that the pipeline or the ring does not use is hung twice on its signals, and each output
+goes through a sg13g2_buf_1 to a port; the sequential block holds 36 generated instances and every one of the eight
+cells, and the library block 52 and every one of the twelve. An override pin (RST, SET) is driven from a block port of
+the same name in lower case, which for RST is the ring's reset, and never from a data signal. The features of the block
+are given in the following list.
 
 - The cells' LEF and GDS go in through ADDITIONAL_LEFS and ADDITIONAL_GDS. Their Liberty goes in through
   ADDITIONAL_TYP_LIBS and ADDITIONAL_SLOW_LIBS, because the platform builds its Liberty lists from those.
@@ -328,11 +349,11 @@ ANTENNADIFFAREA, both measured in the layout.
 `circuits/ncl_generic.v`. Each rail of a register is a resettable TH22 gate whose A input takes a rail of the register
 before and whose B input takes the request from the register after. The ring closes through a dual-rail inversion: the
 rails of register 3 are crossed into register 0, so the bit alternates between DATA 0 and DATA 1 on each lap and every
-rail of every register carries DATA. The same ring is the routed block of the sequential stage. A register's completion is the NOR of its
-rails (the inverted TH12 of the reference thesis, Chapter 4, section 4.1.2), high while the register holds NULL. Reset
-puts register 0 at DATA 0 (th22s on its false rail, th22r on its true rail) and registers 1 to 3 at NULL. A closed ring
-of NULL registers never carries a wavefront, and a ring reset D N D N deadlocks, since each register's input then
-opposes its request.
+rail of every register carries DATA. The same ring is the routed block of the sequential and library stages. A
+register's completion is the NOR of its rails (the inverted TH12 of the reference thesis, Chapter 4, section 4.1.2),
+high while the register holds NULL. Reset puts register 0 at DATA 0 (th22s on its false rail, th22r on its true rail)
+and registers 1 to 3 at NULL. A closed ring of NULL registers never carries a wavefront, and a ring reset D N D N
+deadlocks, since each register's input then opposes its request.
 
 `python3 -m cellchar.generic` writes `circuits/ncl_generic.v`, one behavioural module for each gate of
 `cells/functions.toml` (th22r_x1 gives `th22r`), with the table's set and reset functions and a hold between them, and
@@ -342,10 +363,10 @@ both again, and a test compares them with the committed files. A threshold gate'
 `make ring` runs the testbench `circuits/register_ring_tb.v` in Icarus on the generic ring, maps the ring with Yosys
 (`python3 -m cellchar.circuits map`: the techmap for the generic gates, the library's Liberty read with `read_liberty
 -lib`, and abc with the kit's typical Liberty for the NORs) and runs the same bench on the mapped netlist. `make block`
-for the sequential stage runs it a third time on the flow's routed `6_final.v`. A mapped or routed run reads the cells'
-Verilog models from `build/verilog/` and the kit's modules for its cells, with `-gspecify`. Icarus 13 refuses the
-specify blocks of some kit cells (an `ifnone` with an edge), so only the kit modules that the netlist uses are copied,
-unchanged, into the run's folder, and a used module that Icarus refuses still fails the run.
+for the sequential and library stages runs it a third time on the flow's routed `6_final.v`. A mapped or routed run
+reads the cells' Verilog models from `build/verilog/` and the kit's modules for its cells, with `-gspecify`. Icarus 13
+refuses the specify blocks of some kit cells (an `ifnone` with an edge), so only the kit modules that the netlist uses
+are copied, unchanged, into the run's folder, and a used module that Icarus refuses still fails the run.
 
 The bench resets the ring for 20 ns, releases reset and counts the DATA wavefronts that reach register 2 until register
 0 has asked for DATA 24 times. A correct ring passes one wavefront for each request: register 2 takes its k-th DATA only

@@ -95,3 +95,69 @@ the following table, and the bench also gives 111.6 ps from SET rising to Y risi
 | 0.40 | 1.24 | 165.4 | 166.9 |
 
 These are schematic figures without parasitics. The stage 2 cells are not characterised yet.
+
+## 3. Stage 3 cells
+
+The stage 3 cells were sized at 1.2 V with 50 ps edges on the schematic netlist with typical models at 25 C, each
+into 10 fF except th22_x2, which drives 20 fF. Each cell has a bench of its own (`cd benches && ngspice -b
+CELL_balance.cir`) that switches the input of its slowest path, and the last row of each table below is that bench on
+the drawn netlist. The other rows were run on 2026-12-24 by probe decks of the same stimulus on copies of the netlist
+with the widths changed.
+
+### 3.1 oai222_x1
+
+oai222_x1 is the dual of aoi222_x1: three parallel NMOS pairs in series and three series PMOS pairs in parallel. C1,
+at the foot of the NMOS stack, switches with A1 and B1 high and A2, B2 and C2 low. With the PMOS at 1.12 um, the runs
+are given in the following table.
+
+| NMOS (um) | Y rise (ps) | Y fall (ps) |
+|---|---|---|
+| 0.52 | 119.0 | 177.1 |
+| 0.96 | 145.4 | 112.9 |
+| 0.74 | 132.1 | 135.5 |
+
+### 3.2 nand5_x1
+
+nand5_x1 is a single-stage gate, because a two-stage gate is the kit emulation it must beat. Its NMOS stack is five
+high at 0.96 um, the widest NMOS of the row. E, at the foot of the stack, switches with A to D high. The runs are
+given in the following table.
+
+| PMOS (um) | Y rise (ps) | Y fall (ps) |
+|---|---|---|
+| 0.30 | 228.0 | 151.1 |
+| 0.40 | 177.2 | 154.8 |
+| 0.52 | 140.8 | 159.2 |
+| 0.60 | 124.6 | 162.1 |
+| 0.46 | 156.7 | 157.0 |
+
+### 3.3 nor5_x1
+
+nor5_x1 is a single-stage gate with a five-high PMOS stack. The stack is at 1.24 um, the widest PMOS of the row, and
+the NMOS at 0.30 um, the narrowest straight-contact width, so its rise stays about twice its fall: a balanced sizing
+would need a PMOS that the row cannot hold. Wider NMOS devices only load Y more while the PMOS stack sets the worst
+delay, so the drawn sizing gives the least worst delay within the row. A, at the head of the stack, switches with B to
+E low. The runs are given in the following table.
+
+| PMOS (um) | NMOS (um) | Y rise (ps) | Y fall (ps) |
+|---|---|---|---|
+| 1.00 | 0.30 | 286.7 | 116.3 |
+| 1.12 | 0.30 | 266.2 | 121.4 |
+| 1.24 | 0.40 | 257.7 | 99.1 |
+| 1.24 | 0.30 | 249.7 | 126.6 |
+
+### 3.4 th22_x2
+
+th22_x2 keeps th22_x1's hold networks and doubles its output inverter as two fingers of th22_x1's (NMOS 2 x 0.74 um,
+PMOS 2 x 1.12 um). Its set and reset stacks are widened only as far as the larger inverter's input needs. A and B
+switch together into 20 fF. The runs are given in the following table.
+
+| set NMOS (um) | reset PMOS (um) | Y rise (ps) | Y fall (ps) |
+|---|---|---|---|
+| 0.52 | 1.02 | 159.8 | 162.9 |
+| 0.52 | 1.24 | 163.3 | 147.4 |
+| 0.64 | 1.02 | 141.7 | 165.1 |
+| 0.74 | 1.02 | 130.9 | 166.9 |
+| 0.74 | 1.24 | 133.3 | 150.7 |
+| 0.64 | 1.24 | 144.4 | 149.2 |
+
+These are schematic figures without parasitics. The characterised delays after extraction are in the Liberty files.

@@ -8,7 +8,7 @@
 
 ## 1. Run
 
-`make survey` built 23 corpus netlists and read the reports of 8 library netlists from the library build in build on 6 workers in 98 s, on 2026-12-24, from the tree 8052e42-dirty. 31 routed, and 21 met the aim of the narrowest width on poly and Metal1 alone. Corpus gates are test inputs in tests/cases/corpus, never library cells. Every cell that misses the aim is a row of signoff/pending. `signoff run` of the survey's own configuration checked drc, lvs and abutment on the 23 corpus gates in 23 s and ended 'SIGNOFF PARTIAL survey (not signed off): 3 passed; not run: lock, pex, lef, original, routed, logic, liberty, arcs, spec, rebuilt, goals, faults'; 23 are clean in all three. Abutment: rows_3.78um: 500 of 1357 side-by-side junctions were laid; a release lays up to 5000; above and below, a cell meets itself and a sample of the others; the array is abutment/placed.gds.
+`make survey` built 23 corpus netlists and read the reports of 12 library netlists from the library build in build on 6 workers in 79 s, on 2026-12-24, from the tree c3e50e6-dirty. 35 routed, and 23 met the aim of the narrowest width on poly and Metal1 alone. Corpus gates are test inputs in tests/cases/corpus, never library cells. Every cell that misses the aim is a row of signoff/pending. `signoff run` of the survey's own configuration checked drc, lvs and abutment on the 23 corpus gates in 19 s and ended 'SIGNOFF PARTIAL survey (not signed off): 3 passed; not run: lock, pex, lef, original, routed, logic, liberty, arcs, spec, rebuilt, goals, faults'; 23 are clean in all three. Abutment: rows_3.78um: 500 of 1357 side-by-side junctions were laid; a release lays up to 5000; above and below, a cell meets itself and a sample of the others; the array is abutment/placed.gds.
 
 ## 2. Cells
 
@@ -16,34 +16,38 @@ Each row gives one netlist. Tries list, in order, the width in sites, the step a
 
 | cell | source | devices | columns | width (sites) | narrowest (sites) | drc | lvs | abutment | Metal2 nets and proofs | undecided | tries | time (s) | reason |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| inv_x1 | corpus | 2 | 1 | 3 | 3 | pass | pass | pass | none | none | 3 negotiated 1 | 0.7 | meets the aim |
-| inv_x2 | corpus | 4 | 2 | 4 | 4 | pass | pass | pass | none | none | 4 negotiated 1 | 0.8 | meets the aim |
-| nand2_x1 | corpus | 4 | 2 | 4 | 4 | pass | pass | pass | none | none | 4 negotiated 1 | 0.8 | meets the aim |
+| inv_x1 | corpus | 2 | 1 | 3 | 3 | pass | pass | pass | none | none | 3 negotiated 1 | 0.6 | meets the aim |
+| inv_x2 | corpus | 4 | 2 | 4 | 4 | pass | pass | pass | none | none | 4 negotiated 1 | 0.7 | meets the aim |
+| nand2_x1 | corpus | 4 | 2 | 4 | 4 | pass | pass | pass | none | none | 4 negotiated 1 | 0.5 | meets the aim |
 | nand3_x1 | corpus | 6 | 3 | 5 | 5 | pass | pass | pass | none | none | 5 negotiated 1 | 0.9 | meets the aim |
-| nand4_x1 | corpus | 8 | 4 | 6 | 6 | pass | pass | pass | none | none | 6 negotiated 1 | 1.2 | meets the aim |
-| nor2_x1 | corpus | 4 | 2 | 4 | 4 | pass | pass | pass | none | none | 4 negotiated 1 | 0.7 | meets the aim |
+| nand4_x1 | corpus | 8 | 4 | 6 | 6 | pass | pass | pass | none | none | 6 negotiated 1 | 1.6 | meets the aim |
+| nor2_x1 | corpus | 4 | 2 | 4 | 4 | pass | pass | pass | none | none | 4 negotiated 1 | 0.6 | meets the aim |
 | nor3_x1 | corpus | 6 | 3 | 5 | 5 | pass | pass | pass | none | none | 5 negotiated 1 | 0.7 | meets the aim |
 | nor4_x1 | corpus | 8 | 4 | 6 | 6 | pass | pass | pass | none | none | 6 negotiated 1 | 1.2 | meets the aim |
-| aoi21_x1 | corpus | 6 | 3 | 5 | 5 | pass | pass | pass | none | none | 5 negotiated 1 | 0.9 | meets the aim |
-| oai21_x1 | corpus | 6 | 3 | 5 | 5 | pass | pass | pass | none | none | 5 negotiated 1 | 0.9 | meets the aim |
-| aoi22_x1 | corpus | 8 | 4 | 6 | 6 | pass | pass | pass | none | none | 6 negotiated 2 | 2.0 | meets the aim |
-| oai22_x1 | corpus | 8 | 4 | 6 | 6 | pass | pass | pass | none | none | 6 negotiated 5 | 3.1 | meets the aim |
-| aoi211_x1 | corpus | 8 | 4 | 6 | 6 | pass | pass | pass | none | none | 6 negotiated 3 | 2.2 | meets the aim |
-| oai211_x1 | corpus | 8 | 4 | 6 | 6 | pass | pass | pass | none | none | 6 negotiated 1 | 1.2 | meets the aim |
-| aoi221_x1 | corpus | 10 | 5 | 8 | 8 | pass | pass | pass | none | none | 8 negotiated 1 | 1.6 | meets the aim |
-| oai221_x1 | corpus | 10 | 5 | 8 | 8 | pass | pass | pass | none | none | 8 negotiated 1 | 1.6 | meets the aim |
-| xor2_x1 | corpus | 10 | 5 | 8 | 8 | pass | pass | pass | none | none | 8 negotiated 5 | 6.9 | meets the aim |
-| xnor2_x1 | corpus | 10 | 5 | 8 | 8 | pass | pass | pass | none | none | 8 negotiated 1 | 2.2 | meets the aim |
-| mux2_x1 | corpus | 6 | 3 | 6 | 6 | pass | pass | pass | A0 (not found in 13 passes on poly and Metal1 with Metal2 kept for A1 Y); A1 (not found in 16 passes on poly and Metal1 with Metal2 kept for A0 Y); Y (not found in 10 passes on poly and Metal1 with Metal2 kept for A0 A1) | 6 sites order 2 model; 6 sites order 3 model; 6 sites order 4 model; 6 sites order 5 model; 6 sites order 2 model Metal2 A0; 6 sites order 3 model Metal2 A0; 6 sites order 2 model Metal2 A0+A1; 6 sites order 3 model Metal2 A0+A1 | 6 negotiated 4, 6 model 4, 6 negotiated Metal2 A0 2, 6 model Metal2 A0 2, 6 negotiated Metal2 A0+A1 2, 6 model Metal2 A0+A1 2, 6 negotiated Metal2 A0+A1+Y 2, 6 negotiated Metal2 A1+Y 1, 6 negotiated Metal2 A0+Y 1, 6 negotiated Metal2 A0+A1 1 | 14.6 | routing failed after 10 passes: 87 items still clash, on nets A0 A1 S Y sn |
-| oai21_l150_x1 | corpus | 6 | 3 | 5 | 5 | pass | pass | pass | none | none | 5 negotiated 1 | 0.9 | meets the aim |
-| aoi21_lmix_x1 | corpus | 6 | 3 | 5 | 5 | pass | pass | pass | none | none | 5 negotiated 1 | 1.1 | meets the aim |
-| nand3_taper_x1 | corpus | 6 | 3 | 5 | 5 | pass | pass | pass | none | none | 5 negotiated 1 | 1.2 | meets the aim |
-| th22r_gateswap_x1 | corpus | 16 | 8 | 11 | 11 | pass | pass | pass | Y (not found in 10 passes on poly and Metal1 with Metal2 kept for hn z); hn (not found in 12 passes on poly and Metal1 with Metal2 kept for Y z); z (not found in 10 passes on poly and Metal1 with Metal2 kept for Y hn) | 11 sites order 0 model; 11 sites order 3 model; 11 sites order 4 model; 11 sites order 7 model; 11 sites order 9 model; 11 sites order 10 model; 11 sites order 11 model; 11 sites order 0 model Metal2 Y; 11 sites order 3 model Metal2 Y; 11 sites order 0 model Metal2 Y+rn; 11 sites order 3 model Metal2 Y+rn; 11 sites order 0 model Metal2 Y+rn+z; 11 sites order 3 model Metal2 Y+rn+z; 11 sites order 0 model Metal2 Y+rn+z+hp; 11 sites order 3 model Metal2 Y+rn+z+B | 11 negotiated 7, 11 model 7, 11 negotiated Metal2 Y 2, 11 model Metal2 Y 2, 11 negotiated Metal2 Y+rn 2, 11 model Metal2 Y+rn 2, 11 negotiated Metal2 Y+rn+z 2, 11 model Metal2 Y+rn+z 2, 11 negotiated Metal2 Y+rn+z+hp 1, 11 negotiated Metal2 Y+rn+z+B 1, 11 model Metal2 Y+rn+z+hp 1, 11 model Metal2 Y+rn+z+B 1, 11 negotiated Metal2 every signal net 3, 11 negotiated Metal2 hn+z 1, 11 negotiated Metal2 Y+z 1, 11 negotiated Metal2 Y+hn 1 | 84.5 | routing failed after 6 passes: 166 items still clash, on nets B VDD Y hn hp rn sr z |
-| aoi222_x1 | library | 12 | 6 | 9 | 9 | stage run | stage run | stage run | Y (not found in 6 passes on grid 47 x 28 on poly and Metal1 with 33 contact sites, with no exact decision because its model would hold 7247678 pair terms, over the limit of 150000) | 9 sites order 0 model | 9 negotiated 1, 9 model 1, 9 negotiated Metal2 Y 1 | 3.8 | routing failed after 6 passes: 36 items still clash, on nets C2 VSS Y nb p1 |
-| th22_x1 | library | 12 | 6 | 8 | 8 | stage run | stage run | stage run | Y (not found in 15 passes on grid 38 x 40 on poly and Metal1 with 17 contact sites, with no exact decision because its model would hold 7581516 pair terms, over the limit of 150000) | 8 sites order 0 model; 8 sites order 1 model; 8 sites order 2 model; 8 sites order 3 model; 8 sites order 4 model; 8 sites order 5 model; 8 sites order 6 model; 8 sites order 7 model; 8 sites order 8 model; 8 sites order 9 model; 8 sites order 10 model; 8 sites order 11 model | 8 negotiated 12, 8 model 12, 8 negotiated Metal2 Y 1 | 13.9 | routing failed after 11 passes: 104 items still clash, on nets A VSS Y hn hp z |
-| th22r_x1 | library | 16 | 8 | 11 | 11 | stage run | stage run | stage run | Y (not found in 9 passes on poly and Metal1 with Metal2 kept for hn z); hn (not found in 9 passes on poly and Metal1 with Metal2 kept for Y z); z (not found in 9 passes on poly and Metal1 with Metal2 kept for Y hn) | 11 sites order 0 model; 11 sites order 1 model; 11 sites order 3 model; 11 sites order 5 model; 11 sites order 6 model; 11 sites order 8 model; 11 sites order 10 model; 11 sites order 0 model Metal2 Y; 11 sites order 1 model Metal2 Y; 11 sites order 0 model Metal2 Y+rn; 11 sites order 1 model Metal2 Y+rn; 11 sites order 0 model Metal2 Y+rn+z; 11 sites order 1 model Metal2 Y+rn+z; 11 sites order 0 model Metal2 Y+rn+z+sr; 11 sites order 1 model Metal2 Y+rn+z+hn | 11 negotiated 7, 11 model 7, 11 negotiated Metal2 Y 2, 11 model Metal2 Y 2, 11 negotiated Metal2 Y+rn 2, 11 model Metal2 Y+rn 2, 11 negotiated Metal2 Y+rn+z 2, 11 model Metal2 Y+rn+z 2, 11 negotiated Metal2 Y+rn+z+sr 1, 11 negotiated Metal2 Y+rn+z+hn 1, 11 model Metal2 Y+rn+z+sr 1, 11 model Metal2 Y+rn+z+hn 1, 11 negotiated Metal2 every signal net 1, 11 negotiated Metal2 hn+z 1, 11 negotiated Metal2 Y+z 1, 11 negotiated Metal2 Y+hn 1 | 49.9 | routing failed after 12 passes: 143 items still clash, on nets RST VDD VSS Y hn hp rn sr z |
-| th22s_x1 | library | 14 | 7 | 10 | 10 | stage run | stage run | stage run | Y (not found in 11 passes on poly and Metal1 with Metal2 kept for hp); hp (not found in 8 passes on poly and Metal1 with Metal2 kept for Y) | 10 sites order 0 model; 10 sites order 1 model; 10 sites order 2 model; 10 sites order 3 model; 10 sites order 4 model; 10 sites order 5 model; 10 sites order 6 model; 10 sites order 7 model; 10 sites order 8 model; 10 sites order 9 model; 10 sites order 10 model; 10 sites order 11 model; 10 sites order 0 model Metal2 Y; 10 sites order 1 model Metal2 Y; 10 sites order 0 model Metal2 Y+z; 10 sites order 1 model Metal2 Y+z | 10 negotiated 12, 10 model 12, 10 negotiated Metal2 Y 2, 10 model Metal2 Y 2, 10 negotiated Metal2 Y+z 2, 10 model Metal2 Y+z 2, 10 negotiated Metal2 Y+z+hp 1, 10 negotiated Metal2 hp 1, 10 negotiated Metal2 Y 1 | 42.3 | routing failed after 11 passes: 50 items still clash, on nets VSS hn hp sr z |
-| th23_x1 | library | 20 | 10 | 13 | 13 | stage run | stage run | stage run | hn (not found in 12 passes on poly and Metal1 with Metal2 kept for hp n2); hp (not found in 10 passes on poly and Metal1 with Metal2 kept for hn n2); n2 (not found in 12 passes on poly and Metal1 with Metal2 kept for hn hp) | 13 sites order 0 model; 13 sites order 1 model; 13 sites order 2 model; 13 sites order 3 model; 13 sites order 4 model; 13 sites order 5 model; 13 sites order 6 model; 13 sites order 7 model; 13 sites order 8 model; 13 sites order 9 model; 13 sites order 10 model; 13 sites order 11 model; 13 sites order 0 model Metal2 Y; 13 sites order 1 model Metal2 Y; 13 sites order 0 model Metal2 Y+z; 13 sites order 1 model Metal2 Y+z; 13 sites order 0 model Metal2 Y+z+C; 13 sites order 1 model Metal2 Y+z+n2; 13 sites order 0 model Metal2 Y+z+C+A; 13 sites order 1 model Metal2 Y+z+n2+A | 13 negotiated 12, 13 model 12, 13 negotiated Metal2 Y 2, 13 model Metal2 Y 2, 13 negotiated Metal2 Y+z 2, 13 model Metal2 Y+z 2, 13 negotiated Metal2 Y+z+C 1, 13 negotiated Metal2 Y+z+n2 1, 13 model Metal2 Y+z+C 1, 13 model Metal2 Y+z+n2 1, 13 negotiated Metal2 Y+z+C+A 1, 13 negotiated Metal2 Y+z+n2+A 1, 13 model Metal2 Y+z+C+A 1, 13 model Metal2 Y+z+n2+A 1, 13 negotiated Metal2 every signal net 1, 13 negotiated Metal2 hn+hp+n2 1, 13 negotiated Metal2 hp+n2 1, 13 negotiated Metal2 hn+n2 1, 13 negotiated Metal2 hn+hp 1 | 75.7 | routing failed after 8 passes: 124 items still clash, on nets A C VDD VSS hn hp hq n2 z |
-| th24comp_x1 | library | 20 | 10 | 13 | 13 | stage run | stage run | stage run | Y (not found in 24 passes on poly and Metal1 with Metal2 kept for hp n1 z); hp (not found in 15 passes on poly and Metal1 with Metal2 kept for Y n1 z); n1 (not found in 16 passes on poly and Metal1 with Metal2 kept for Y hp z); z (not found in 12 passes on poly and Metal1 with Metal2 kept for Y hp n1) | 13 sites order 0 model; 13 sites order 1 model; 13 sites order 2 model; 13 sites order 3 model; 13 sites order 4 model; 13 sites order 5 model; 13 sites order 6 model; 13 sites order 7 model; 13 sites order 0 model Metal2 Y; 13 sites order 1 model Metal2 Y; 13 sites order 0 model Metal2 Y+z; 13 sites order 1 model Metal2 Y+z; 13 sites order 0 model Metal2 Y+z+D; 13 sites order 1 model Metal2 Y+z+n1; 13 sites order 0 model Metal2 Y+z+D+B; 13 sites order 1 model Metal2 Y+z+n1+A | 13 negotiated 8, 13 model 8, 13 negotiated Metal2 Y 2, 13 model Metal2 Y 2, 13 negotiated Metal2 Y+z 2, 13 model Metal2 Y+z 2, 13 negotiated Metal2 Y+z+D 1, 13 negotiated Metal2 Y+z+n1 1, 13 model Metal2 Y+z+D 1, 13 model Metal2 Y+z+n1 1, 13 negotiated Metal2 Y+z+D+B 1, 13 negotiated Metal2 Y+z+n1+A 1, 13 model Metal2 Y+z+D+B 1, 13 model Metal2 Y+z+n1+A 1, 13 negotiated Metal2 every signal net 1, 13 negotiated Metal2 hp+n1+z 1, 13 negotiated Metal2 Y+n1+z 1, 13 negotiated Metal2 Y+hp+z 1, 13 negotiated Metal2 Y+hp+n1 1 | 72.6 | routing failed after 9 passes: 237 items still clash, on nets A B C D VDD VSS Y hn hp n1 z |
-| th33_x1 | library | 16 | 8 | 10 | 10 | stage run | stage run | stage run | z (not found in 13 passes on grid 47 x 36 on poly, Metal1 and Metal2 for Y with 17 contact sites, with no exact decision because its model would hold 14954412 pair terms, over the limit of 150000) | 10 sites order 0 model; 10 sites order 1 model; 10 sites order 2 model; 10 sites order 3 model; 10 sites order 4 model; 10 sites order 5 model; 10 sites order 6 model; 10 sites order 7 model; 10 sites order 8 model; 10 sites order 9 model; 10 sites order 10 model; 10 sites order 11 model; 10 sites order 0 model Metal2 Y; 10 sites order 1 model Metal2 Y | 10 negotiated 12, 10 model 12, 10 negotiated Metal2 Y 2, 10 model Metal2 Y 2, 10 negotiated Metal2 Y+z 1 | 23.7 | routing failed after 18 passes: 50 items still clash, on nets A VSS Y z |
-| th34w2_x1 | library | 26 | 13 | 16 | 16 | stage run | stage run | stage run | B (not found in 11 passes on poly and Metal1 with Metal2 kept for Y hn hp n1 z); Y (not found in 17 passes on poly and Metal1 with Metal2 kept for B hn hp n1 z); hn (not found in 18 passes on poly and Metal1 with Metal2 kept for B Y hp n1 z); hp (not found in 15 passes on poly and Metal1 with Metal2 kept for B Y hn n1 z); n1 (not found in 17 passes on poly and Metal1 with Metal2 kept for B Y hn hp z); z (not found in 8 passes on poly and Metal1 with Metal2 kept for B Y hn hp n1) | 16 sites order 0 model; 16 sites order 2 model; 16 sites order 10 model; 16 sites order 11 model; 16 sites order 0 model Metal2 Y; 16 sites order 2 model Metal2 Y; 16 sites order 0 model Metal2 Y+z; 16 sites order 2 model Metal2 Y+z; 16 sites order 0 model Metal2 Y+z+hq; 16 sites order 2 model Metal2 Y+z+hn; 16 sites order 0 model Metal2 Y+z+hq+C; 16 sites order 2 model Metal2 Y+z+hn+A | 16 negotiated 4, 16 model 4, 16 negotiated Metal2 Y 2, 16 model Metal2 Y 2, 16 negotiated Metal2 Y+z 2, 16 model Metal2 Y+z 2, 16 negotiated Metal2 Y+z+hq 1, 16 negotiated Metal2 Y+z+hn 1, 16 model Metal2 Y+z+hq 1, 16 model Metal2 Y+z+hn 1, 16 negotiated Metal2 Y+z+hq+C 1, 16 negotiated Metal2 Y+z+hn+A 1, 16 model Metal2 Y+z+hq+C 1, 16 model Metal2 Y+z+hn+A 1, 16 negotiated Metal2 every signal net 2, 16 negotiated Metal2 Y+hn+hp+n1+z 1, 16 negotiated Metal2 B+hn+hp+n1+z 1, 16 negotiated Metal2 B+Y+hp+n1+z 1, 16 negotiated Metal2 B+Y+hn+n1+z 1, 16 negotiated Metal2 B+Y+hn+hp+z 1, 16 negotiated Metal2 B+Y+hn+hp+n1 1 | 95.9 | routing failed after 6 passes: 368 items still clash, on nets A B C D VDD VSS Y hn hp hq n1 z |
+| aoi21_x1 | corpus | 6 | 3 | 5 | 5 | pass | pass | pass | none | none | 5 negotiated 1 | 0.8 | meets the aim |
+| oai21_x1 | corpus | 6 | 3 | 5 | 5 | pass | pass | pass | none | none | 5 negotiated 1 | 0.7 | meets the aim |
+| aoi22_x1 | corpus | 8 | 4 | 6 | 6 | pass | pass | pass | none | none | 6 negotiated 2 | 1.5 | meets the aim |
+| oai22_x1 | corpus | 8 | 4 | 6 | 6 | pass | pass | pass | none | none | 6 negotiated 5 | 2.4 | meets the aim |
+| aoi211_x1 | corpus | 8 | 4 | 6 | 6 | pass | pass | pass | none | none | 6 negotiated 3 | 1.5 | meets the aim |
+| oai211_x1 | corpus | 8 | 4 | 6 | 6 | pass | pass | pass | none | none | 6 negotiated 1 | 0.7 | meets the aim |
+| aoi221_x1 | corpus | 10 | 5 | 8 | 8 | pass | pass | pass | none | none | 8 negotiated 1 | 1.2 | meets the aim |
+| oai221_x1 | corpus | 10 | 5 | 8 | 8 | pass | pass | pass | none | none | 8 negotiated 1 | 1.1 | meets the aim |
+| xor2_x1 | corpus | 10 | 5 | 8 | 8 | pass | pass | pass | none | none | 8 negotiated 5 | 4.9 | meets the aim |
+| xnor2_x1 | corpus | 10 | 5 | 8 | 8 | pass | pass | pass | none | none | 8 negotiated 1 | 1.7 | meets the aim |
+| mux2_x1 | corpus | 6 | 3 | 6 | 6 | pass | pass | pass | A0 (not found in 13 passes on poly and Metal1 with Metal2 kept for A1 Y); A1 (not found in 16 passes on poly and Metal1 with Metal2 kept for A0 Y); Y (not found in 10 passes on poly and Metal1 with Metal2 kept for A0 A1) | 6 sites order 2 model; 6 sites order 3 model; 6 sites order 4 model; 6 sites order 5 model; 6 sites order 2 model Metal2 A0; 6 sites order 3 model Metal2 A0; 6 sites order 2 model Metal2 A0+A1; 6 sites order 3 model Metal2 A0+A1 | 6 negotiated 4, 6 model 4, 6 negotiated Metal2 A0 2, 6 model Metal2 A0 2, 6 negotiated Metal2 A0+A1 2, 6 model Metal2 A0+A1 2, 6 negotiated Metal2 A0+A1+Y 2, 6 negotiated Metal2 A1+Y 1, 6 negotiated Metal2 A0+Y 1, 6 negotiated Metal2 A0+A1 1 | 11.4 | routing failed after 10 passes: 87 items still clash, on nets A0 A1 S Y sn |
+| oai21_l150_x1 | corpus | 6 | 3 | 5 | 5 | pass | pass | pass | none | none | 5 negotiated 1 | 0.7 | meets the aim |
+| aoi21_lmix_x1 | corpus | 6 | 3 | 5 | 5 | pass | pass | pass | none | none | 5 negotiated 1 | 0.8 | meets the aim |
+| nand3_taper_x1 | corpus | 6 | 3 | 5 | 5 | pass | pass | pass | none | none | 5 negotiated 1 | 0.8 | meets the aim |
+| th22r_gateswap_x1 | corpus | 16 | 8 | 11 | 11 | pass | pass | pass | Y (not found in 10 passes on poly and Metal1 with Metal2 kept for hn z); hn (not found in 12 passes on poly and Metal1 with Metal2 kept for Y z); z (not found in 10 passes on poly and Metal1 with Metal2 kept for Y hn) | 11 sites order 0 model; 11 sites order 3 model; 11 sites order 4 model; 11 sites order 7 model; 11 sites order 9 model; 11 sites order 10 model; 11 sites order 11 model; 11 sites order 0 model Metal2 Y; 11 sites order 3 model Metal2 Y; 11 sites order 0 model Metal2 Y+rn; 11 sites order 3 model Metal2 Y+rn; 11 sites order 0 model Metal2 Y+rn+z; 11 sites order 3 model Metal2 Y+rn+z; 11 sites order 0 model Metal2 Y+rn+z+hp; 11 sites order 3 model Metal2 Y+rn+z+B | 11 negotiated 7, 11 model 7, 11 negotiated Metal2 Y 2, 11 model Metal2 Y 2, 11 negotiated Metal2 Y+rn 2, 11 model Metal2 Y+rn 2, 11 negotiated Metal2 Y+rn+z 2, 11 model Metal2 Y+rn+z 2, 11 negotiated Metal2 Y+rn+z+hp 1, 11 negotiated Metal2 Y+rn+z+B 1, 11 model Metal2 Y+rn+z+hp 1, 11 model Metal2 Y+rn+z+B 1, 11 negotiated Metal2 every signal net 3, 11 negotiated Metal2 hn+z 1, 11 negotiated Metal2 Y+z 1, 11 negotiated Metal2 Y+hn 1 | 68.6 | routing failed after 6 passes: 166 items still clash, on nets B VDD Y hn hp rn sr z |
+| aoi222_x1 | library | 12 | 6 | 9 | 9 | stage run | stage run | stage run | Y (not found in 6 passes on grid 47 x 28 on poly and Metal1 with 33 contact sites, with no exact decision because its model would hold 7247678 pair terms, over the limit of 150000) | 9 sites order 0 model | 9 negotiated 1, 9 model 1, 9 negotiated Metal2 Y 1 | 4.7 | routing failed after 6 passes: 36 items still clash, on nets C2 VSS Y nb p1 |
+| nand5_x1 | library | 10 | 5 | 7 | 7 | stage run | stage run | stage run | none | none | 7 negotiated 1 | 1.3 | meets the aim |
+| nor5_x1 | library | 10 | 5 | 7 | 7 | stage run | stage run | stage run | none | none | 7 negotiated 1 | 0.9 | meets the aim |
+| oai222_x1 | library | 12 | 6 | 10 | 9 | stage run | stage run | stage run | none | 9 sites order 0 model; 9 sites order 0 model Metal2 Y; 9 sites order 0 model Metal2 Y+n2; 9 sites order 0 model Metal2 Y+n2+C1; 9 sites order 0 model Metal2 Y+n2+C1+A1 | 9 negotiated 1, 9 model 1, 9 negotiated Metal2 Y 1, 9 model Metal2 Y 1, 9 negotiated Metal2 Y+n2 1, 9 model Metal2 Y+n2 1, 9 negotiated Metal2 Y+n2+C1 1, 9 model Metal2 Y+n2+C1 1, 9 negotiated Metal2 Y+n2+C1+A1 1, 9 model Metal2 Y+n2+C1+A1 1, 9 negotiated Metal2 every signal net 1, 10 negotiated 1 | 10.2 | routing failed after 8 passes: 11 items still clash, on nets C1 n2 |
+| th22_x1 | library | 12 | 6 | 8 | 8 | stage run | stage run | stage run | Y (not found in 15 passes on grid 38 x 40 on poly and Metal1 with 17 contact sites, with no exact decision because its model would hold 7581516 pair terms, over the limit of 150000) | 8 sites order 0 model; 8 sites order 1 model; 8 sites order 2 model; 8 sites order 3 model; 8 sites order 4 model; 8 sites order 5 model; 8 sites order 6 model; 8 sites order 7 model; 8 sites order 8 model; 8 sites order 9 model; 8 sites order 10 model; 8 sites order 11 model | 8 negotiated 12, 8 model 12, 8 negotiated Metal2 Y 1 | 16.8 | routing failed after 11 passes: 104 items still clash, on nets A VSS Y hn hp z |
+| th22_x2 | library | 14 | 7 | 9 | 9 | stage run | stage run | stage run | Y (not found in 11 passes on grid 44 x 37 on poly and Metal1 with 23 contact sites, with no exact decision because its model would hold 7797074 pair terms, over the limit of 150000) | 9 sites order 0 model; 9 sites order 1 model; 9 sites order 2 model; 9 sites order 3 model; 9 sites order 4 model; 9 sites order 5 model; 9 sites order 6 model; 9 sites order 7 model; 9 sites order 8 model; 9 sites order 9 model; 9 sites order 10 model; 9 sites order 11 model | 9 negotiated 12, 9 model 12, 9 negotiated Metal2 Y 1 | 18.2 | routing failed after 12 passes: 16 items still clash, on nets VDD Y z |
+| th22r_x1 | library | 16 | 8 | 11 | 11 | stage run | stage run | stage run | Y (not found in 9 passes on poly and Metal1 with Metal2 kept for hn z); hn (not found in 9 passes on poly and Metal1 with Metal2 kept for Y z); z (not found in 9 passes on poly and Metal1 with Metal2 kept for Y hn) | 11 sites order 0 model; 11 sites order 1 model; 11 sites order 3 model; 11 sites order 5 model; 11 sites order 6 model; 11 sites order 8 model; 11 sites order 10 model; 11 sites order 0 model Metal2 Y; 11 sites order 1 model Metal2 Y; 11 sites order 0 model Metal2 Y+rn; 11 sites order 1 model Metal2 Y+rn; 11 sites order 0 model Metal2 Y+rn+z; 11 sites order 1 model Metal2 Y+rn+z; 11 sites order 0 model Metal2 Y+rn+z+sr; 11 sites order 1 model Metal2 Y+rn+z+hn | 11 negotiated 7, 11 model 7, 11 negotiated Metal2 Y 2, 11 model Metal2 Y 2, 11 negotiated Metal2 Y+rn 2, 11 model Metal2 Y+rn 2, 11 negotiated Metal2 Y+rn+z 2, 11 model Metal2 Y+rn+z 2, 11 negotiated Metal2 Y+rn+z+sr 1, 11 negotiated Metal2 Y+rn+z+hn 1, 11 model Metal2 Y+rn+z+sr 1, 11 model Metal2 Y+rn+z+hn 1, 11 negotiated Metal2 every signal net 1, 11 negotiated Metal2 hn+z 1, 11 negotiated Metal2 Y+z 1, 11 negotiated Metal2 Y+hn 1 | 66.8 | routing failed after 12 passes: 143 items still clash, on nets RST VDD VSS Y hn hp rn sr z |
+| th22s_x1 | library | 14 | 7 | 10 | 10 | stage run | stage run | stage run | Y (not found in 11 passes on poly and Metal1 with Metal2 kept for hp); hp (not found in 8 passes on poly and Metal1 with Metal2 kept for Y) | 10 sites order 0 model; 10 sites order 1 model; 10 sites order 2 model; 10 sites order 3 model; 10 sites order 4 model; 10 sites order 5 model; 10 sites order 6 model; 10 sites order 7 model; 10 sites order 8 model; 10 sites order 9 model; 10 sites order 10 model; 10 sites order 11 model; 10 sites order 0 model Metal2 Y; 10 sites order 1 model Metal2 Y; 10 sites order 0 model Metal2 Y+z; 10 sites order 1 model Metal2 Y+z | 10 negotiated 12, 10 model 12, 10 negotiated Metal2 Y 2, 10 model Metal2 Y 2, 10 negotiated Metal2 Y+z 2, 10 model Metal2 Y+z 2, 10 negotiated Metal2 Y+z+hp 1, 10 negotiated Metal2 hp 1, 10 negotiated Metal2 Y 1 | 53.8 | routing failed after 11 passes: 50 items still clash, on nets VSS hn hp sr z |
+| th23_x1 | library | 20 | 10 | 13 | 13 | stage run | stage run | stage run | hn (not found in 12 passes on poly and Metal1 with Metal2 kept for hp n2); hp (not found in 10 passes on poly and Metal1 with Metal2 kept for hn n2); n2 (not found in 12 passes on poly and Metal1 with Metal2 kept for hn hp) | 13 sites order 0 model; 13 sites order 1 model; 13 sites order 2 model; 13 sites order 3 model; 13 sites order 4 model; 13 sites order 5 model; 13 sites order 6 model; 13 sites order 7 model; 13 sites order 8 model; 13 sites order 9 model; 13 sites order 10 model; 13 sites order 11 model; 13 sites order 0 model Metal2 Y; 13 sites order 1 model Metal2 Y; 13 sites order 0 model Metal2 Y+z; 13 sites order 1 model Metal2 Y+z; 13 sites order 0 model Metal2 Y+z+C; 13 sites order 1 model Metal2 Y+z+n2; 13 sites order 0 model Metal2 Y+z+C+A; 13 sites order 1 model Metal2 Y+z+n2+A | 13 negotiated 12, 13 model 12, 13 negotiated Metal2 Y 2, 13 model Metal2 Y 2, 13 negotiated Metal2 Y+z 2, 13 model Metal2 Y+z 2, 13 negotiated Metal2 Y+z+C 1, 13 negotiated Metal2 Y+z+n2 1, 13 model Metal2 Y+z+C 1, 13 model Metal2 Y+z+n2 1, 13 negotiated Metal2 Y+z+C+A 1, 13 negotiated Metal2 Y+z+n2+A 1, 13 model Metal2 Y+z+C+A 1, 13 model Metal2 Y+z+n2+A 1, 13 negotiated Metal2 every signal net 1, 13 negotiated Metal2 hn+hp+n2 1, 13 negotiated Metal2 hp+n2 1, 13 negotiated Metal2 hn+n2 1, 13 negotiated Metal2 hn+hp 1 | 100.5 | routing failed after 8 passes: 124 items still clash, on nets A C VDD VSS hn hp hq n2 z |
+| th24comp_x1 | library | 20 | 10 | 13 | 13 | stage run | stage run | stage run | Y (not found in 24 passes on poly and Metal1 with Metal2 kept for hp n1 z); hp (not found in 15 passes on poly and Metal1 with Metal2 kept for Y n1 z); n1 (not found in 16 passes on poly and Metal1 with Metal2 kept for Y hp z); z (not found in 12 passes on poly and Metal1 with Metal2 kept for Y hp n1) | 13 sites order 0 model; 13 sites order 1 model; 13 sites order 2 model; 13 sites order 3 model; 13 sites order 4 model; 13 sites order 5 model; 13 sites order 6 model; 13 sites order 7 model; 13 sites order 0 model Metal2 Y; 13 sites order 1 model Metal2 Y; 13 sites order 0 model Metal2 Y+z; 13 sites order 1 model Metal2 Y+z; 13 sites order 0 model Metal2 Y+z+D; 13 sites order 1 model Metal2 Y+z+n1; 13 sites order 0 model Metal2 Y+z+D+B; 13 sites order 1 model Metal2 Y+z+n1+A | 13 negotiated 8, 13 model 8, 13 negotiated Metal2 Y 2, 13 model Metal2 Y 2, 13 negotiated Metal2 Y+z 2, 13 model Metal2 Y+z 2, 13 negotiated Metal2 Y+z+D 1, 13 negotiated Metal2 Y+z+n1 1, 13 model Metal2 Y+z+D 1, 13 model Metal2 Y+z+n1 1, 13 negotiated Metal2 Y+z+D+B 1, 13 negotiated Metal2 Y+z+n1+A 1, 13 model Metal2 Y+z+D+B 1, 13 model Metal2 Y+z+n1+A 1, 13 negotiated Metal2 every signal net 1, 13 negotiated Metal2 hp+n1+z 1, 13 negotiated Metal2 Y+n1+z 1, 13 negotiated Metal2 Y+hp+z 1, 13 negotiated Metal2 Y+hp+n1 1 | 102.0 | routing failed after 9 passes: 237 items still clash, on nets A B C D VDD VSS Y hn hp n1 z |
+| th33_x1 | library | 16 | 8 | 10 | 10 | stage run | stage run | stage run | z (not found in 13 passes on grid 47 x 36 on poly, Metal1 and Metal2 for Y with 17 contact sites, with no exact decision because its model would hold 14954412 pair terms, over the limit of 150000) | 10 sites order 0 model; 10 sites order 1 model; 10 sites order 2 model; 10 sites order 3 model; 10 sites order 4 model; 10 sites order 5 model; 10 sites order 6 model; 10 sites order 7 model; 10 sites order 8 model; 10 sites order 9 model; 10 sites order 10 model; 10 sites order 11 model; 10 sites order 0 model Metal2 Y; 10 sites order 1 model Metal2 Y | 10 negotiated 12, 10 model 12, 10 negotiated Metal2 Y 2, 10 model Metal2 Y 2, 10 negotiated Metal2 Y+z 1 | 30.8 | routing failed after 18 passes: 50 items still clash, on nets A VSS Y z |
+| th34w2_x1 | library | 26 | 13 | 16 | 16 | stage run | stage run | stage run | B (not found in 11 passes on poly and Metal1 with Metal2 kept for Y hn hp n1 z); Y (not found in 17 passes on poly and Metal1 with Metal2 kept for B hn hp n1 z); hn (not found in 18 passes on poly and Metal1 with Metal2 kept for B Y hp n1 z); hp (not found in 15 passes on poly and Metal1 with Metal2 kept for B Y hn n1 z); n1 (not found in 17 passes on poly and Metal1 with Metal2 kept for B Y hn hp z); z (not found in 8 passes on poly and Metal1 with Metal2 kept for B Y hn hp n1) | 16 sites order 0 model; 16 sites order 2 model; 16 sites order 10 model; 16 sites order 11 model; 16 sites order 0 model Metal2 Y; 16 sites order 2 model Metal2 Y; 16 sites order 0 model Metal2 Y+z; 16 sites order 2 model Metal2 Y+z; 16 sites order 0 model Metal2 Y+z+hq; 16 sites order 2 model Metal2 Y+z+hn; 16 sites order 0 model Metal2 Y+z+hq+C; 16 sites order 2 model Metal2 Y+z+hn+A | 16 negotiated 4, 16 model 4, 16 negotiated Metal2 Y 2, 16 model Metal2 Y 2, 16 negotiated Metal2 Y+z 2, 16 model Metal2 Y+z 2, 16 negotiated Metal2 Y+z+hq 1, 16 negotiated Metal2 Y+z+hn 1, 16 model Metal2 Y+z+hq 1, 16 model Metal2 Y+z+hn 1, 16 negotiated Metal2 Y+z+hq+C 1, 16 negotiated Metal2 Y+z+hn+A 1, 16 model Metal2 Y+z+hq+C 1, 16 model Metal2 Y+z+hn+A 1, 16 negotiated Metal2 every signal net 2, 16 negotiated Metal2 Y+hn+hp+n1+z 1, 16 negotiated Metal2 B+hn+hp+n1+z 1, 16 negotiated Metal2 B+Y+hp+n1+z 1, 16 negotiated Metal2 B+Y+hn+n1+z 1, 16 negotiated Metal2 B+Y+hn+hp+z 1, 16 negotiated Metal2 B+Y+hn+hp+n1 1 | 119.9 | routing failed after 6 passes: 368 items still clash, on nets A B C D VDD VSS Y hn hp hq n1 z |

@@ -77,8 +77,8 @@ The sources of this table and their SHA-256 digests (first 12 digits) are given 
 | `circuits/register_ring_tb.v` | 5df2f6d39266 |
 | `circuits/sigma_delta_mac.v` | ee4e36f80669 |
 | `circuits/sigma_delta_mac_tb.v` | d7a9dd352d96 |
-| `circuits/ncl_generic.v` | 3d9b0558399a |
-| `studies/techmap_cells.v` | 0633130bfe12 |
+| `circuits/ncl_generic.v` | 921b189ec5d1 |
+| `studies/techmap_cells.v` | c9d2326d1c12 |
 | `studies/techmap_kit.v` | 2f3e68093f92 |
-| `blueprint_gates_typ_1p20V_25C.lib` | a5a0f2f49eff |
-| `blueprint_gates_slow_1p08V_125C.lib` | 91627fd8cdbc |
+| `blueprint_gates_typ_1p20V_25C.lib` | 6f2f8ef28d86 |
+| `blueprint_gates_slow_1p08V_125C.lib` | 62753509ce59 |
