@@ -379,13 +379,13 @@ with register 0's reset DATA as its first), 1000 ns without a register change (a
 register held at DATA while the one after it holds DATA) and 1536 register changes before the count. It also fails when
 either value never reaches register 2, and its PASS line gives the count of each value (12 DATA 0 and 12 DATA 1). The
 runs of the ring are given in the following table (`make ring` and `make block STAGE=sequential` inside `make check` of
-the CI run at commit RINGRUN).
+the CI run at commit c3e50e6).
 
 | netlist | cells | DATA wavefronts at r2 |
 |---|---|---|
 | generic | generic gates of 1 ns, NOR as an assignment | 24 (12 DATA 0, 12 DATA 1) |
 | mapped by Yosys | 1 th22s_x1, 7 th22r_x1, 4 sg13g2_nor2_1; models at the typical corner | 24 (12 DATA 0, 12 DATA 1) |
-| routed by ORFS | the mapped ring, the hung cells and the flow's port buffers, INSTANCES instances | 24 (12 DATA 0, 12 DATA 1) |
+| routed by ORFS | the mapped ring, the hung cells and the flow's port buffers, 57 instances | 24 (12 DATA 0, 12 DATA 1) |
 
 The test cases of `tests/cases/ring/` are patches to a copy of the ring: every register reset to NULL fails with "0 DATA
 wavefronts passed r2", D N D N fails with a stall, the inversion left out fails on the value D0 at r0's second

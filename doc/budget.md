@@ -121,6 +121,7 @@ The whole of `.ci/run` on a fresh clone of main, with an empty HOME and pinned t
 | cf0bb0b | 2026-12-23 | 26 min 57 s | 89 s | ports read by the netlist reader, stage list from `make stages`; blocks 130 and 123 s, sign-off 482 and 51 s |
 | 4caa2bb | 2026-12-23 | 28 min 27 s | 130 s | all eight cells characterised on the 5 by 5 grid, override bench; blocks 156 and 118 s, sign-off 488 and 78 s |
 | a603777 | 2026-12-24 | 28 min 26 s | 120 s | the register ring as the sequential block, with its generic, mapped and routed Icarus runs; blocks 116 and 122 s, sign-off 453 and 99 s; pinned to cores 2 and 3 while `make bench` ran on cores 0 and 1 |
+| c3e50e6 | 2026-12-24 | 45 min 35 s | 176 s | the synthesis study (6 s), the width repair and its survey case, the alternating ring; blocks 135 and 198 s, sign-off 708 and 144 s; a second CI run shared the machine on cores 2 and 3 for the last 30 minutes |
 
 The run at fc5615d took 23 min 20 s of the 60-minute limit: 9 min for `make` (synthesis, extraction and characterisation),
 12 min for `make check` (unit tests, block and sign-off), and about 1 min each for the raised-spacing run and the
@@ -192,6 +193,8 @@ that CI run.
 | 4caa2bb | gates-sequential | 8 | 12 | 866 | 0 | 78 | 118 | SIGNOFF PASS |
 | a603777 | gates-central | 4 | 13 | 499 | 6 | 453 | 116 | SIGNOFF PASS |
 | a603777 | gates-sequential | 8 | 12 | 866 | 0 | 99 | 122 | SIGNOFF PASS |
+| c3e50e6 | gates-central | 4 | 14 | 501 | 6 | 708 | 135 | SIGNOFF PASS |
+| c3e50e6 | gates-sequential | 8 | 13 | 868 | 0 | 144 | 198 | SIGNOFF PASS |
 
 Lock and goals were not applicable in the central runs, and lock, goals and faults in the sequential runs. Lock
 compares the project with the locked limits beside it, which a fresh clone in another folder does not have; in the
