@@ -11,14 +11,12 @@ import re
 import shutil
 import subprocess
 import sys
-import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from cellchar import circuits, function
+from cellchar import characterise, circuits, function, liberty_parser
 
 ROOT     = Path(__file__).resolve().parent.parent
-LIMITS   = ROOT / "signoff" / "gates.limits.toml"
 LIBRARY  = "blueprint_gates"
 MAPPINGS = ("library", "kit")
 RULE     = "=" * 77
@@ -60,32 +58,23 @@ CIRCUITS = {
 REQUEST = "B"
 
 
-# --- corners and Liberty files -----------------------------------------------------
-
-def corners(path=LIMITS):
-    try:
-        entries = tomllib.loads(Path(path).read_text()).get("corner", [])
-    except (OSError, tomllib.TOMLDecodeError) as error:
-        raise StudyError(f"cannot read the corners of {path}: {error}") from error
-    names = [entry.get("name") for entry in entries]
-    if not names or not all(names):
-        raise StudyError(f"{path}: no named [[corner]]")
-    return names
-
+# --- Liberty files ---------------------------------------------------------------
 
 def liberty_cells(path):
     """Area of every cell of a Liberty file, by name."""
     try:
-        text = Path(path).read_text()
-    except OSError as error:
-        raise StudyError(f"cannot read the Liberty file {path} ({error.strerror})") from error
+        library = liberty_parser.read(path)
+    except (OSError, liberty_parser.LibertyError) as error:
+        raise StudyError(f"cannot read the Liberty file {path}: {error}") from error
     areas = {}
-    for match in re.finditer(r"^\s*cell\s*\(\s*\"?(\w+)\"?\s*\)\s*\{(.*?)(?=^\s*cell\s*\(|\Z)", text,
-                             re.MULTILINE | re.DOTALL):
-        area = re.search(r"^\s*area\s*:\s*([0-9.eE+-]+)\s*;", match.group(2), re.MULTILINE)
-        if area is None:
-            raise StudyError(f"{path}: cell {match.group(1)} has no area")
-        areas[match.group(1)] = float(area.group(1))
+    for group in library.subgroups("cell"):
+        value = group.value("area")
+        if value is None:
+            raise StudyError(f"{path}: cell {group.name} has no area")
+        try:
+            areas[group.name] = float(value)
+        except ValueError:
+            raise StudyError(f"{path}: cell {group.name} has a garbled area '{value}'") from None
     if not areas:
         raise StudyError(f"{path}: no cell")
     return areas
@@ -374,7 +363,7 @@ def study_circuit(name, circuit, libraries, models, work, kit_liberties, counts,
     generic_count, _ = circuits.simulate(ROOT / circuit.bench, circuit.top,
                                          [*circuit.paths(), circuits.GENERIC], work / "generic")
     circuits.record(counts, name, "generic", generic_count)
-    typical = corners()[0]
+    typical = list(characterise.corners())[0]
     figures = {"count": generic_count}
     mapped = {}
     for mapping in MAPPINGS:
@@ -414,7 +403,7 @@ def main(argv=None):
         unknown = [name for name in names if name not in CIRCUITS]
         if unknown:
             raise StudyError(f"no circuit {', '.join(unknown)}: one of {', '.join(CIRCUITS)}")
-        corner_names = corners()
+        corner_names = list(characterise.corners())
         libraries, kit_liberties = {}, {}
         for corner in corner_names:
             own = Path(arguments.lib_folder) / f"{LIBRARY}_{corner}.lib"
@@ -436,7 +425,8 @@ def main(argv=None):
         sources += [(f"{LIBRARY}_{corner}.lib", libraries[corner][0]) for corner in corner_names]
         text = table(rows, corner_names, sources)
         check_pending(arguments.pending, misses(rows))
-    except (StudyError, circuits.CircuitError, function.FunctionError, subprocess.TimeoutExpired) as error:
+    except (StudyError, circuits.CircuitError, characterise.CharacterisationError, function.FunctionError,
+            subprocess.TimeoutExpired) as error:
         print(f"cellchar.study: FAILED: {error}", file=sys.stderr)
         return 1
     out = Path(arguments.table)

@@ -188,11 +188,18 @@ def test_missing_or_doubled_area_line_fails(text, message):
         study.stat_area(text, "full_adder")
 
 
-def test_liberty_cell_without_area_fails(tmp_path):
+@pytest.mark.parametrize("body, message", [
+    ("  cell (x) {\n    pin (A) { direction : input; }\n  }\n", "cell x has no area"),
+    ("  cell (x) {\n    area : wide;\n  }\n", "cell x has a garbled area 'wide'"),
+    ("", "no cell"),
+])
+def test_liberty_cell_without_or_with_a_garbled_area_fails(tmp_path, body, message):
     path = tmp_path / "a.lib"
-    path.write_text("library (a) {\n  cell (x) {\n    pin (A) { direction : input; }\n  }\n}\n")
-    with pytest.raises(study.StudyError, match="cell x has no area"):
+    path.write_text("library (a) {\n" + body + "}\n")
+    with pytest.raises(study.StudyError, match=message):
         study.liberty_cells(path)
+    with pytest.raises(study.StudyError, match="cannot read the Liberty file"):
+        study.liberty_cells(tmp_path / "none.lib")
 
 
 # --- comparison --------------------------------------------------------------------

@@ -75,6 +75,20 @@ Each is narrower than its kit emulation, by 3 to 7 sites. All four are over the 
 th24comp_x1 by nearly four times, and they stand in the row `blueprint:synthesis:time` of `signoff/pending`. In
 `make JOBS=8` on eight cores (one run on 2026-12-23 at the same commit) they took 43.2, 36.2, 20.2 and 69.0 s.
 
+The stage 3 cells are given in the following table, with their synthesis times from `make` in the CI run at commit
+c86d303 (two workers on two cores, so each cell had a core to itself while it was built). The kit emulations come
+from a search outside the project and were not run again here.
+
+| cell | devices | width (sites) | Metal2 nets | synthesis time (s) | kit emulation (sites) |
+|---|---|---|---|---|---|
+| oai222_x1 | 12 | 10 | none | 8.9 | 17 (three nor2_1, o21ai_1) |
+| nand5_x1 | 10 | 7 | none | 1.0 | 11 (nand4_1, and2_1) |
+| nor5_x1 | 10 | 7 | none | 1.0 | 11 (nor4_1, or2_1) |
+| th22_x2 | 14 | 9 | Y | 17.5 | 13 (two nand2_1, o21ai_1, Y fed back) |
+
+Each is narrower than its kit emulation, by 4 to 7 sites, and each is under the 20 s line. oai222_x1 routes one site
+over its narrowest 9 sites and th22_x2 puts Y on Metal2 without a proof; both are rows of `signoff/pending`.
+
 The release tries took 20.8 s of th23_x1's time in a profiled run; th34w2_x1 spends six tries on them without
 releasing a net. th23_x1 and th34w2_x1 stay three to four and a half times over the 20 s line, and this miss is a row of
 `signoff/pending`. In the profiled th23_x1 run, building the 25 grids of its tries took 53 s of 121 s and the
@@ -122,6 +136,7 @@ The whole of `.ci/run` on a fresh clone of main, with an empty HOME and pinned t
 | 4caa2bb | 2026-12-23 | 28 min 27 s | 130 s | all eight cells characterised on the 5 by 5 grid, override bench; blocks 156 and 118 s, sign-off 488 and 78 s |
 | a603777 | 2026-12-24 | 28 min 26 s | 120 s | the register ring as the sequential block, with its generic, mapped and routed Icarus runs; blocks 116 and 122 s, sign-off 453 and 99 s; pinned to cores 2 and 3 while `make bench` ran on cores 0 and 1 |
 | c3e50e6 | 2026-12-24 | 45 min 35 s | 176 s | the synthesis study (6 s), the width repair and its survey case, the alternating ring; blocks 135 and 198 s, sign-off 708 and 144 s; a second CI run shared the machine on cores 2 and 3 for the last 30 minutes |
+| c86d303 | 2026-12-24 | 56 min 0 s | 254 s | the stage 3 cells and the library stage run on the ring with all twelve cells; blocks 160, 165 and 159 s, sign-off 709, 133 and 160 s; pinned to cores 2 and 3 while the run at c3e50e6 held cores 0 and 1 for its first 15 minutes |
 
 The run at fc5615d took 23 min 20 s of the 60-minute limit: 9 min for `make` (synthesis, extraction and characterisation),
 12 min for `make check` (unit tests, block and sign-off), and about 1 min each for the raised-spacing run and the
@@ -195,6 +210,9 @@ that CI run.
 | a603777 | gates-sequential | 8 | 12 | 866 | 0 | 99 | 122 | SIGNOFF PASS |
 | c3e50e6 | gates-central | 4 | 14 | 501 | 6 | 708 | 135 | SIGNOFF PASS |
 | c3e50e6 | gates-sequential | 8 | 13 | 868 | 0 | 144 | 198 | SIGNOFF PASS |
+| c86d303 | gates-central | 4 | 14 | 509 | 6 | 709 | 160 | SIGNOFF PASS |
+| c86d303 | gates-sequential | 8 | 13 | 876 | 0 | 133 | 165 | SIGNOFF PASS |
+| c86d303 | gates-library | 12 | 13 | 1535 | 0 | 160 | 159 | SIGNOFF PASS |
 
 Lock and goals were not applicable in the central runs, and lock, goals and faults in the sequential runs. Lock
 compares the project with the locked limits beside it, which a fresh clone in another folder does not have; in the
@@ -215,6 +233,17 @@ At commit a603777 the sequential block is the register ring, mapped by Yosys, wi
 hung on its signals: 36 generated instances, 57 after the flow's port buffers. Its `make block` took 122 s, the
 ring's generic, mapped and routed Icarus runs and the Yosys mapping included, and the routed check of its sign-off run
 37 s. That CI run was pinned to cores 2 and 3 while `make bench` ran on cores 0 and 1 of the same machine.
+
+The CI run at commit c86d303 holds all three stages and took 56 min 0 s of the 60-minute limit: 23 min for `make`, of
+which characterisation took 556.7 s at the typical corner and 500.7 s at the slow one for 92 arcs, 4 min 14 s for the
+unit tests, 7 s for the synthesis study, 25 min for the three blocks and sign-off runs, and about 2 min each for the
+raised-spacing run and the survey. Characterisation took 17.6 minutes against its 15-minute line, and the three
+sign-off runs 16.7 minutes against the 14-minute line, the central faults 10.3 of them (615.4 s); both overruns are rows of
+`signoff/pending`. The library stage run repeats the logic and arcs checks of all twelve cells, which took 121.6 and 159.5 s
+side by side within its 160 s. The library block holds 52 generated instances, 81 after the flow's port buffers, and its routed ring
+passed 24 DATA wavefronts (12 DATA 0 and 12 DATA 1) through register 2, as the generic and mapped rings did. For its
+first 15 minutes that run shared the machine with the run at c3e50e6, so its `make` figures are high by an amount that
+was not measured.
 
 ## 6. Characterisation grid
 
