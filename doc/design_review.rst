@@ -745,9 +745,9 @@ gates-sequential on the block with the stage 2 cells hung on it.
        characterisation, because the 7 by 7 projection is over its line;
        the budget document gives the comparison in section 6.
      - ``taskset -c 0,1 bash .ci/run`` on a fresh clone, with the per-stage
-       figures in ``doc/budget.md``: with stages 1 to 3 at commit c86d303
-       it took 56 min 0 s, with characterisation and the sign-off runs over
-       their lines (rows of ``signoff/pending``)
+       figures in ``doc/budget.md``: with stages 1 to 3 at commit b5ee35a
+       it took 42 min 45 s, characterisation 13.7 and the sign-off runs
+       12.4 minutes
 
 
 11. Override pins in the stage 2 models

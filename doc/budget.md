@@ -76,7 +76,8 @@ th24comp_x1 by nearly four times, and they stand in the row `blueprint:synthesis
 `make JOBS=8` on eight cores (one run on 2026-12-23 at the same commit) they took 43.2, 36.2, 20.2 and 69.0 s.
 
 The stage 3 cells are given in the following table, with their synthesis times from `make` in the CI run at commit
-c86d303 (two workers on two cores, so each cell had a core to itself while it was built). The kit emulations come
+c86d303 (two workers on two cores, so each cell had a core to itself while it was built; another CI run shared the
+machine at the time). The kit emulations come
 from a search outside the project and were not run again here.
 
 | cell | devices | width (sites) | Metal2 nets | synthesis time (s) | kit emulation (sites) |
@@ -137,6 +138,7 @@ The whole of `.ci/run` on a fresh clone of main, with an empty HOME and pinned t
 | a603777 | 2026-12-24 | 28 min 26 s | 120 s | the register ring as the sequential block, with its generic, mapped and routed Icarus runs; blocks 116 and 122 s, sign-off 453 and 99 s; pinned to cores 2 and 3 while `make bench` ran on cores 0 and 1 |
 | c3e50e6 | 2026-12-24 | 45 min 35 s | 176 s | the synthesis study (6 s), the width repair and its survey case, the alternating ring; blocks 135 and 198 s, sign-off 708 and 144 s; a second CI run shared the machine on cores 2 and 3 for the last 30 minutes |
 | c86d303 | 2026-12-24 | 56 min 0 s | 254 s | the stage 3 cells and the library stage run on the ring with all twelve cells; blocks 160, 165 and 159 s, sign-off 709, 133 and 160 s; pinned to cores 2 and 3 while the run at c3e50e6 held cores 0 and 1 for its first 15 minutes |
+| b5ee35a | 2026-12-24 | 42 min 45 s | 171 s | the same three stages, alone on the machine; blocks 124, 128 and 139 s, sign-off 503, 118 and 125 s |
 
 The run at fc5615d took 23 min 20 s of the 60-minute limit: 9 min for `make` (synthesis, extraction and characterisation),
 12 min for `make check` (unit tests, block and sign-off), and about 1 min each for the raised-spacing run and the
@@ -213,6 +215,9 @@ that CI run.
 | c86d303 | gates-central | 4 | 14 | 509 | 6 | 709 | 160 | SIGNOFF PASS |
 | c86d303 | gates-sequential | 8 | 13 | 876 | 0 | 133 | 165 | SIGNOFF PASS |
 | c86d303 | gates-library | 12 | 13 | 1535 | 0 | 160 | 159 | SIGNOFF PASS |
+| b5ee35a | gates-central | 4 | 14 | 509 | 6 | 503 | 124 | SIGNOFF PASS |
+| b5ee35a | gates-sequential | 8 | 13 | 876 | 0 | 118 | 128 | SIGNOFF PASS |
+| b5ee35a | gates-library | 12 | 13 | 1535 | 0 | 125 | 139 | SIGNOFF PASS |
 
 Lock and goals were not applicable in the central runs, and lock, goals and faults in the sequential runs. Lock
 compares the project with the locked limits beside it, which a fresh clone in another folder does not have; in the
@@ -234,16 +239,16 @@ hung on its signals: 36 generated instances, 57 after the flow's port buffers. I
 ring's generic, mapped and routed Icarus runs and the Yosys mapping included, and the routed check of its sign-off run
 37 s. That CI run was pinned to cores 2 and 3 while `make bench` ran on cores 0 and 1 of the same machine.
 
-The CI run at commit c86d303 holds all three stages and took 56 min 0 s of the 60-minute limit: 23 min for `make`, of
-which characterisation took 556.7 s at the typical corner and 500.7 s at the slow one for 92 arcs, 4 min 14 s for the
-unit tests, 7 s for the synthesis study, 25 min for the three blocks and sign-off runs, and about 2 min each for the
-raised-spacing run and the survey. Characterisation took 17.6 minutes against its 15-minute line, and the three
-sign-off runs 16.7 minutes against the 14-minute line, the central faults 10.3 of them (615.4 s); both overruns are rows of
-`signoff/pending`. The library stage run repeats the logic and arcs checks of all twelve cells, which took 121.6 and 159.5 s
-side by side within its 160 s. The library block holds 52 generated instances, 81 after the flow's port buffers, and its routed ring
-passed 24 DATA wavefronts (12 DATA 0 and 12 DATA 1) through register 2, as the generic and mapped rings did. For its
-first 15 minutes that run shared the machine with the run at c3e50e6, so its `make` figures are high by an amount that
-was not measured.
+The CI run at commit b5ee35a holds all three stages and ran alone on the machine. It took 42 min 45 s of the
+60-minute limit: 17 min for `make`, of which characterisation took 433.8 s at the typical corner and 386.6 s at the
+slow one for 92 arcs (13.7 minutes against the 15-minute line), 2 min 51 s for the unit tests, 6 s for the synthesis
+study, 19 min for the three blocks and sign-off runs, and about 2 min each for the raised-spacing run and the survey.
+The three sign-off runs took 12.4 minutes against the 14-minute line, the central faults 438.0 s of them. The library
+stage run repeats the logic and arcs checks of all twelve cells, which took 100.4 and 124.5 s side by side within its
+125 s. The library block holds 52 generated instances, 81 after the flow's port buffers, and its routed ring passed 24
+DATA wavefronts (12 DATA 0 and 12 DATA 1) through register 2, as the generic and mapped rings did. The run at c86d303
+built and checked the same stages in 56 min 0 s while another CI run shared the machine for its first 15 minutes, so a
+run's figures on this machine move by a quarter or more with the load beside it.
 
 ## 6. Characterisation grid
 
