@@ -3,8 +3,11 @@
 // =============================================================================
 // The usual NCL full adder: each carry rail is a TH23 of the same rail of the
 // three inputs, and each sum rail a TH34w2 whose weighted input is the
-// opposite carry rail.  Both outputs are input-complete, so neither is DATA
-// before every input is, and neither returns to NULL before every input does.
+// opposite carry rail.  The sum is input-complete, and so is the adder: its
+// outputs are never both DATA before every input is, nor both NULL before
+// every input is.  The carry alone is not, because a carry rail goes DATA as
+// soon as two inputs agree and returns to NULL once its own three input
+// rails are low.
 //
 // Rails: X_f is DATA 0, X_t is DATA 1; both low is NULL.
 

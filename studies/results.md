@@ -71,7 +71,7 @@ The sources of this table and their SHA-256 digests (first 12 digits) are given 
 
 | file | digest |
 |---|---|
-| `circuits/full_adder.v` | 12d2f5a20bd8 |
+| `circuits/full_adder.v` | 4e7ba43d57f1 |
 | `circuits/full_adder_tb.v` | cbb746f81666 |
 | `circuits/register_ring.v` | eace0efcdf50 |
 | `circuits/register_ring_tb.v` | 5df2f6d39266 |
